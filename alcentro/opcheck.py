@@ -15,6 +15,8 @@ LOG_MARKS = ("Transient op started", "Transient op failed")
 TABLE_START = "opcheck: devices"
 TABLE_END = "opcheck: end"
 TABLE_ROWS = ("model", "vds", "vdsat")
+OPTIONAL_ROWS = ("vgs",)
+SHORTED_V = 1e-6
 BANNER = re.compile(r" \S+: \S")
 
 
@@ -45,11 +47,32 @@ def _block_devices(start, rows, source):
         number, tokens = rows[row]
         if len(tokens) != len(names):
             raise DeviceTableError(f"{source} line {number}: {len(tokens)} {row} entries for {len(names)} devices")
-    return list(zip(names, _numbers("vds", *rows["vds"], source), _numbers("vdsat", *rows["vdsat"], source)))
+    if "vgs" in rows:
+        number, tokens = rows["vgs"]
+        if len(tokens) != len(names):
+            raise DeviceTableError(f"{source} line {number}: {len(tokens)} vgs entries for {len(names)} devices")
+        gates = _numbers("vgs", *rows["vgs"], source)
+    else:
+        gates = [None] * len(names)
+    return list(zip(names, _numbers("vds", *rows["vds"], source), _numbers("vdsat", *rows["vdsat"], source), gates))
 
 
 def devices(log, source="log"):
     """(name, vds, vdsat) of every device that show m : vds vdsat printed between the table marks."""
+    return [device[:3] for device in _table(log, source) if not _shorted(device)]
+
+
+def shorted(log, source="log"):
+    """Names of the devices with gate, drain and source on one net (drawn dummies); needs a vgs row."""
+    return [device[0] for device in _table(log, source) if _shorted(device)]
+
+
+def _shorted(device):
+    _, vds, _, vgs = device
+    return vgs is not None and abs(vds) <= SHORTED_V and abs(vgs) <= SHORTED_V
+
+
+def _table(log, source):
     lines = log.splitlines()
     starts = [number for number, line in enumerate(lines) if line.strip() == TABLE_START]
     ends = [number for number, line in enumerate(lines) if line.strip() == TABLE_END]
@@ -67,7 +90,7 @@ def devices(log, source="log"):
         if BANNER.match(line):
             blocks.append((number + 1, {}))
             continue
-        if not blocks or words[0] not in ("device", *TABLE_ROWS):
+        if not blocks or words[0] not in ("device", *TABLE_ROWS, *OPTIONAL_ROWS):
             raise DeviceTableError(f"{source} line {number + 1}: {' '.join(words)!r} is not part of a device table")
         rows = blocks[-1][1]
         if words[0] in rows or (words[0] == "device") == bool(rows):
@@ -80,14 +103,19 @@ def devices(log, source="log"):
     return found
 
 
-def saturation(table):
+def saturation(table, dummies=0):
     """Every check of a device table as (passed, text), one summary line when all pass."""
+    if not table:
+        return [(False, f"no MOS device left to check after {dummies} shorted dummies")]
     results = [(False, f"{name}: vds = {vds:.4f} V, vdsat = {vdsat:.4f} V, |vds| must be above |vdsat|")
                for name, vds, vdsat in table if not abs(vds) > abs(vdsat)]
     if results:
         return results
     margin, name = min((abs(vds) - abs(vdsat), name) for name, vds, vdsat in table)
-    return [(True, f"{len(table)} MOS devices saturated, least margin {margin:.4f} V ({name})")]
+    text = f"{len(table)} MOS devices saturated, least margin {margin:.4f} V ({name})"
+    if dummies:
+        text += f", {dummies} shorted dummies left out"
+    return [(True, text)]
 
 
 def checks(op_path, log_path, expect, tolerance=TOLERANCE_V):
@@ -129,7 +157,7 @@ def checks(op_path, log_path, expect, tolerance=TOLERANCE_V):
     results.append((not errors, f"{log_path}: " + (f"holds '{errors[0].strip()}'" if errors else "no Error line")))
 
     try:
-        results += saturation(devices(log, log_path))
+        results += saturation(devices(log, log_path), len(shorted(log, log_path)))
     except DeviceTableError as error:
         results.append((False, str(error)))
     return results

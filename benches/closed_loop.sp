@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata op.dat out_p out_n
 echo "opcheck: devices"
-show m : vds vdsat
+show m : vds vgs vdsat
 echo "opcheck: end"
 let cm_error_mv = abs((v(out_p) + v(out_n)) / 2 - v(cm_target)) * 1e3
 echo "cm_error_mv = $&cm_error_mv"

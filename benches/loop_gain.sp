@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata op.dat out_p out_n
 echo "opcheck: devices"
-show m : vds vdsat
+show m : vds vgs vdsat
 echo "opcheck: end"
 
 * differential: voltage injection, then current injection, opposite signs on the two sides

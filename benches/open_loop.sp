@@ -30,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata op.dat out_p out_n
 echo "opcheck: devices"
-show m : vds vdsat
+show m : vds vgs vdsat
 echo "opcheck: end"
 
 ac dec 10 1 100meg

@@ -29,7 +29,4 @@ xloada2 mid_p cm_control vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as
 xloadb1 mid_n cm_control vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xloadb2 mid_n cm_control vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* estimated wire load of the common source
-cwire_tail tail vss 10f
-
 .ends alcentro_stage1

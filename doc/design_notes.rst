@@ -61,3 +61,59 @@ common-mode record crossed unity at 163 MHz with an unwrapped phase 247 degrees 
 the measure printed a margin of 427 degrees. A margin is now taken on the circle, in
 (-180, 180] degrees, so that run reads 67 degrees. A test winds the phase of a known loop by a
 whole turn in both directions.
+
+Drawn first stage
+-----------------
+
+``layout/alcentro_stage1.py`` draws the first stage from three pairs of placement strings and
+writes ``build/gds/alcentro_stage1.gds`` (``make layout``). The input pair is ``XABBAX`` over
+``XBAABX`` with 2-finger 10/1 units, the tail ``XTTTTTX`` twice with 2-finger 12.69/2 units,
+and the loads ``X|aB|X`` over ``X|bA|X`` with 3/2 fingers, where an upper-case letter starts a
+unit with its source on the left and ``|`` is a diffusion break. The pair's n-well is tied to
+``tail`` by an n-tap ring and sits 1.27 um from the ``vdd`` well that holds the tail and the N
+guard ring. ``mid_p`` and ``mid_n`` each reach both pair rows and both load rows on one met3
+column, on the left and on the right. The script runs the placement checker first and draws
+nothing if it reports a problem.
+
+The load dummies need the breaks. A dummy has gate, source and drain on ``vss``, and each
+interdigitated load row ends on a drain, so a dummy that butted the row would join ``mid_p`` or
+``mid_n`` to ``vss``. The checker reports that joint (``XaB|X`` gives ``drain of X (vss) meets
+drain of A (mid_p)``), and the planted fault ``load_joint`` draws one for LVS to catch.
+
+Met2 enclosure of via2 in the first layout
+------------------------------------------
+
+The first GDS failed DRC at the eight via2 cuts where the met2 buses meet the ``mid_p`` and
+``mid_n`` columns, in KLayout (``via2.5``) and in Magic (``via2.4a``). Each bus stopped 60 nm
+past the cut, and the rule asks 85 nm on two adjacent edges. Every met2 bus now runs 85 nm past
+its outermost via2, and ``signoff run signoff/alcentro_stage1.toml`` passes DRC and LVS.
+
+Dummies in the operating-point guard
+------------------------------------
+
+With the extracted core back in the whole circuit, the operating-point guard of the AC benches
+rejected every run: the 12 dummies of the core have zero ``vds`` and were read as devices in
+triode. The benches now print ``vgs`` too, and the guard leaves out a device whose ``vds`` and
+``vgs`` are both under 1 uV, counts it in its summary, and still fails a device with zero
+``vds`` and a gate bias. LVS shows that the only such devices are the shorted dummies.
+
+Schematic against extracted core
+--------------------------------
+
+At tt, with no mismatch, the extracted core changes the whole circuit by a few percent
+(``signoff sim signoff/alcentro.toml BENCH --corner tt --samples 0``, with ``--schematic`` for
+the first column; the schematic is the one without ``cwire_tail``).
+
+============================== ========== ==============
+Figure                         Schematic  Extracted core
+============================== ========== ==============
+Settling to 0.1%               81.8 ns    80.7 ns
+Closed-loop bandwidth          14.07 MHz  14.23 MHz
+Phase margin, differential     79.1 deg   78.6 deg
+Phase margin, common mode      67.7 deg   66.7 deg
+============================== ========== ==============
+
+Magic puts 21.8 fF of wiring on each of ``mid_p`` and ``mid_n`` (within 0.4% of each other) and
+124 fF on ``tail``, of which 55 fF is the pair's n-well to the substrate. The settling time and
+phase margins move by under 2%. The bandwidth rises by 1.1%, although the drawn drain junctions
+are larger than the schematic's estimate, and the cause was not isolated.

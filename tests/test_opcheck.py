@@ -296,3 +296,40 @@ def test_cli_garbled_expectation_fails(expect):
 def test_cli_repeated_node_fails():
     result = run("--op", "op_good.dat", "--expect", "out_p=0.8", "--expect", "out_p=0.9", "--log", "op_ngspice.log")
     assert result.returncode == 1 and "twice" in result.stderr
+
+
+def test_shorted_dummies_are_left_out_and_counted():
+    results = opcheck.checks(CASES / "op_good.dat", CASES / "op_show_dummies.log", OUTPUTS)
+    failed = [text for passed, text in results if not passed]
+    assert failed == ["m.xdut.xstage1.x2: vds = 0.0000 V, vdsat = 0.0500 V, |vds| must be above |vdsat|"]
+    assert opcheck.shorted((CASES / "op_show_dummies.log").read_text()) == ["m.xdut.xstage1.x0"]
+
+
+def test_dummy_count_in_summary():
+    lines = (CASES / "op_show_dummies.log").read_text().splitlines()
+    log = "\n".join(line.replace("-0.612                     0", "-0.612                  0.82")
+                     if line.strip().startswith("vds") else line for line in lines)
+    table = opcheck.devices(log)
+    assert [name for name, _, _ in table] == ["m.xdut.xstage1.x1", "m.xdut.xstage1.x2", "m.xdut.xstage1.x3"]
+    summary = opcheck.saturation(table, 1)
+    assert summary == [(True, "3 MOS devices saturated, least margin 0.5300 V (m.xdut.xstage1.x3), "
+                              "1 shorted dummies left out")]
+
+
+def test_zero_vds_without_vgs_row_is_not_a_dummy():
+    log = (CASES / "op_show_dummies.log").read_text()
+    log = "\n".join(line for line in log.splitlines() if not line.strip().startswith("vgs"))
+    assert opcheck.shorted(log) == []
+    assert len(opcheck.devices(log)) == 4
+    assert [text.split(":")[0] for _, text in opcheck.saturation(opcheck.devices(log))] == [
+        "m.xdut.xstage1.x0", "m.xdut.xstage1.x2"]
+
+
+def test_only_dummies_fails():
+    results = opcheck.checks(CASES / "op_good.dat", CASES / "op_show_only_dummies.log", OUTPUTS)
+    assert results[-1] == (False, "no MOS device left to check after 2 shorted dummies")
+
+
+def test_vgs_count_mismatch_fails():
+    with pytest.raises(opcheck.DeviceTableError, match="1 vgs entries for 2 devices"):
+        table("op_show_vgs_count.log")

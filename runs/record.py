@@ -1,0 +1,92 @@
+"""Running signoff for the records in runs/, and the facts that head each record."""
+
+import datetime
+import hashlib
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+CONFIG = "signoff/alcentro.toml"
+DRAWN_CELL = "alcentro_stage1"
+LAYOUT_KEYS = ("layout", "extracted", "netlist")
+INPUTS = ("signoff", "design", "benches", "alcentro", "layout", "build/gds")
+
+
+def fail(message):
+    sys.exit(f"{Path(sys.argv[0]).stem}: {message}")
+
+
+def run(command, log):
+    """Runs a command from the project root, keeps its output in log and returns it."""
+    log = ROOT / log
+    log.parent.mkdir(parents=True, exist_ok=True)
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    return result.returncode, result.stdout + result.stderr
+
+
+def git(*arguments):
+    return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+
+def snapshot():
+    """Hash of every file that the runs read, to tell whether the tree moved under them."""
+    hashes = {}
+    for folder in INPUTS:
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                hashes[str(path.relative_to(ROOT))] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return hashes
+
+
+def check_unchanged(before):
+    after = snapshot()
+    changed = sorted(path for path in before.keys() | after.keys() if before.get(path) != after.get(path))
+    if changed:
+        fail(f"these inputs changed during the runs, so no record is written: {', '.join(changed)}")
+
+
+def drawn_core(config=CONFIG):
+    """The layout file of the drawn cell in the configuration, or None while it is simulated as a schematic."""
+    with open(ROOT / config, "rb") as handle:
+        settings = tomllib.load(handle)
+    entries = [cell for cell in settings.get("cell", []) if cell.get("name") == DRAWN_CELL]
+    for entry in entries + [settings.get("library", {})]:
+        for key in LAYOUT_KEYS:
+            if entry.get(key):
+                path = entry[key]
+                for name, value in settings.get("vars", {}).items():
+                    path = path.replace(f"${name}", str(value))
+                if "{cell}" in path:
+                    path = path.replace("{cell}", DRAWN_CELL)
+                if not (ROOT / path).exists():
+                    fail(f"{CONFIG} gives {DRAWN_CELL} {key} = {entry[key]}, and {path} is missing")
+                return path
+    return None
+
+
+def header(title, command):
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    changed = [line[3:] for line in git("status", "--porcelain").splitlines() if line.strip()]
+    core = drawn_core()
+    if core:
+        source = (f"{CONFIG} gives {DRAWN_CELL} its layout ({core}), so the first stage is the core as "
+                  "extracted and every other block is its schematic. signoff's status column reads "
+                  "'on the schematic' for such a mix all the same")
+    else:
+        source = f"{CONFIG} gives {DRAWN_CELL} no layout, so every block is simulated from its schematic"
+    lines = [
+        f"# {title}",
+        "",
+        f"Made by `{command}` at commit {commit} on "
+        f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC.",
+    ]
+    if changed:
+        lines.append(f"The tree had uncommitted changes: {', '.join(f'`{path}`' for path in changed)}.")
+    lines += [f"Note that {source}.", ""]
+    return lines

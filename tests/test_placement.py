@@ -1,0 +1,172 @@
+import ast
+from pathlib import Path
+
+import pytest
+
+from alcentro.placement import Device, PlacementError, check, centroids, joints, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PAIR = {
+    "A": Device("mid_p", "in_p", "tail", "tail", fingers=2),
+    "B": Device("mid_n", "in_n", "tail", "tail", fingers=2),
+    "X": Device("tail", "tail", "tail", "tail", dummy=True),
+}
+
+LOADS = {
+    "A": Device("mid_p", "cm_control", "vss", "vss"),
+    "B": Device("mid_n", "cm_control", "vss", "vss"),
+    "X": Device("vss", "vss", "vss", "vss", dummy=True),
+}
+
+UNITS = {
+    "A": Device("d_a", "g_a", "s", "b"),
+    "B": Device("d_b", "g_b", "s", "b"),
+}
+
+
+def test_common_centroid_pair_is_accepted():
+    rows = ["XABBAX", "XBAABX"]
+    assert check(rows, PAIR) == []
+    centres = centroids(parse(rows, PAIR))
+    assert centres["A"] == pytest.approx((5.0, 0.5))
+    assert centres["B"] == pytest.approx((5.0, 0.5))
+    assert "X" not in centres
+
+
+def test_abba_over_baab_coincides():
+    rows = ["ABBA", "BAAB"]
+    centres = centroids(parse(rows, UNITS))
+    assert centres["A"] == centres["B"] == pytest.approx((2.0, 0.5))
+
+
+def test_aabb_over_aabb_does_not_coincide():
+    rows = ["AABB", "AABB"]
+    centres = centroids(parse(rows, UNITS))
+    assert centres["A"] == pytest.approx((1.0, 0.5))
+    assert centres["B"] == pytest.approx((3.0, 0.5))
+    problems = check(rows, UNITS)
+    assert len(problems) >= 1
+    assert any("centroids of A" in problem for problem in problems)
+
+
+def test_vertical_offset_is_reported():
+    rows = ["ABBA", "ABBA"]
+    assert centroids(parse(rows, UNITS))["A"][1] == pytest.approx(0.5)
+    lopsided = ["AAAB", "BBBA"]
+    centres = centroids(parse(lopsided, UNITS))
+    assert centres["A"][1] == pytest.approx(0.25)
+    assert centres["B"][1] == pytest.approx(0.75)
+    assert any("do not coincide" in problem for problem in check(lopsided, UNITS))
+
+
+def test_finger_orientation_follows_case():
+    row = parse(["Ab"], UNITS)[0]
+    first, second = row.fingers
+    assert (first.left_net, first.right_net) == ("s", "d_a")
+    assert (second.left_net, second.right_net) == ("d_b", "s")
+
+
+def test_unit_fingers_alternate():
+    row = parse(["XA"], PAIR)[0]
+    nets = [region.nets for region in row.regions]
+    assert nets == [("tail",), ("tail", "tail"), ("mid_p", "mid_p"), ("tail",)]
+
+
+def test_joint_between_nets_is_reported():
+    problems = check(["XaBbA|X"], LOADS)
+    assert problems == ["row 0, x 1: drain of X (vss) meets drain of A (mid_p)"]
+
+
+def test_loads_with_breaks_are_accepted():
+    rows = ["X|aBbA|X"]
+    assert check(rows, LOADS) == []
+    centres = centroids(parse(rows, LOADS))
+    assert centres["A"] == pytest.approx(centres["B"])
+
+
+def test_joint_is_reported_in_either_order():
+    left = check(["Ab"], UNITS, matched=())
+    right = check(["Ba"], UNITS, matched=())
+    assert left == ["row 0, x 1: drain of A (d_a) meets drain of B (d_b)"]
+    assert right == ["row 0, x 1: drain of B (d_b) meets drain of A (d_a)"]
+    assert check(["aB"], UNITS, matched=()) == []
+    assert check(["bA"], UNITS, matched=()) == []
+
+
+def test_drain_joint_between_two_devices():
+    problems = check(["aBAb"], UNITS, matched=())
+    assert problems == ["row 0, x 2: drain of B (d_b) meets source of A (s)",
+                        "row 0, x 3: drain of A (d_a) meets drain of B (d_b)"]
+
+
+def test_joints_count_every_shared_region():
+    parsed = parse(["XABBAX", "XBAABX"], PAIR)
+    found = joints(parsed)
+    assert len(found) == 2 * 9
+    assert all(not joint.nets_differ for joint in found)
+
+
+def test_body_joint_is_reported():
+    devices = dict(UNITS, C=Device("s", "g_c", "d_c", "other"))
+    problems = check(["AC"], devices, matched=())
+    assert any("body" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["ABQA"], "no Q"),
+    (["ABBA", "BAA"], "unequal length"),
+    (["ABBA", ""], "empty"),
+    ([], "no rows"),
+    (["AB-A"], "neither a letter"),
+    (["|AB"], "starts or ends"),
+    (["A||B"], "two breaks"),
+    ("ABBA", "list of row strings"),
+])
+def test_garbled_placement_fails(rows, message):
+    with pytest.raises(PlacementError, match=message):
+        check(rows, UNITS)
+
+
+def test_bad_net_map_fails():
+    with pytest.raises(PlacementError):
+        check(["AB"], {"A": ("d", "g", "s", "b")})
+    with pytest.raises(PlacementError):
+        Device("d", "g", "s", "b", fingers=0)
+    with pytest.raises(PlacementError, match="dummy"):
+        Device("d", "g", "s", "b", dummy=True)
+    with pytest.raises(PlacementError, match="not in the net map"):
+        check(["AB"], UNITS, matched=(("A", "C"),))
+
+
+def _patched_rows(patch, name):
+    added = [line[1:] for line in patch.read_text().splitlines()
+             if line.startswith("+") and not line.startswith("+++") and line[1:].startswith(name + " = ")]
+    assert len(added) == 1, f"{patch} changes {name} {len(added)} times"
+    return ast.literal_eval(added[0].split("=", 1)[1].strip())
+
+
+def test_planted_load_joint_is_reported():
+    from layout import alcentro_stage1 as layout
+
+    rows = _patched_rows(ROOT / "tests" / "faults" / "load_joint.patch", "LOAD_ROWS")
+    assert rows != layout.LOAD_ROWS
+    assert check(layout.LOAD_ROWS, layout.LOADS) == []
+    assert check(rows, layout.LOADS) == ["row 0, x 3: drain of A (mid_p) meets source of B (vss)"]
+
+
+def test_drawn_placements_are_accepted():
+    from layout import alcentro_stage1 as layout
+
+    assert layout.placement_problems() == []
+
+
+def test_layout_refuses_a_rejected_placement(tmp_path, monkeypatch, capsys):
+    from layout import alcentro_stage1 as layout
+
+    rows = _patched_rows(ROOT / "tests" / "faults" / "load_joint.patch", "LOAD_ROWS")
+    monkeypatch.setattr(layout, "LOAD_ROWS", rows)
+    output = tmp_path / "stage1.gds"
+    assert layout.main([str(output)]) == 1
+    assert not output.exists()
+    assert "loads: row 0, x 3" in capsys.readouterr().err

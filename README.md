@@ -44,7 +44,7 @@ row names them.
 | Common-mode recovery from either rail | at most 1000 ns | 129 ns | ss_hot | met on the schematic |
 | Settling to 0.1%, typical | at most 200 ns | 81.8 ns | tt | met on the schematic |
 | Settling to 0.1% | at most 200 ns | 112 ns | ss_hot | met on the schematic |
-| Untrimmed offset, sigma | at most 2.5 mV | 1.49 mV | ss_cold, 30 samples | met on the schematic |
+| Untrimmed offset, sigma | at most 2.5 mV | 1.67 mV at 30 samples, 1.41 mV at 300 (extracted core, `runs/sweeps.md`) | ss_cold, 30 samples | met on the schematic |
 | Untrimmed offset, sigma (stretch) | at most 1.5 mV | 1.49 mV | ss_cold, 30 samples | met on the schematic |
 | Open-loop gain, every mismatch sample | at least 55 dB | 71.5 dB | ss_hot | met on the schematic |
 | Output common mode off target, every sample | at most 30 mV | 11.7 mV | ss_cold | met on the schematic |
@@ -57,6 +57,24 @@ the devices in the deck, so a change of netlist order alone draws other samples:
 read 1.25 mV at ss_cold before the bench's sources were moved into a shared include, and 1.49 mV
 after, which is the spread to expect of a sigma taken from 30 samples. `signoff/pending` lists what
 is not met or not built yet, and CI prints it.
+
+## Drawn core
+
+The first stage, `alcentro_stage1`, is drawn by `layout/alcentro_stage1.py` from placement
+strings, which the placement checker (`alcentro/placement.py`) reads first for centroids and
+diffusion joints. The input pair is a common-centroid array, ABBA over BAAB, with a dummy at each
+row end, in its own n-well on the common source. The tail sits in the `vdd` well inside an N guard
+ring, and the loads are interdigitated with shared sources inside a P guard ring. The core
+measures 2481 um2.
+
+![alcentro_stage1, drawn by make layout and pictured by make picture](doc/layout.png)
+
+`signoff/alcentro_stage1.toml` holds the drawn stage to DRC in KLayout and Magic, to LVS against
+`design/alcentro_stage1.spice`, and to one row of its own: the short-circuit differential
+transconductance from `in` to `mid` at 1 MHz, at least 0.242 mS, which gives the worst-corner
+gain-bandwidth of 77 MHz with the 0.5 pF Miller capacitor (`benches/stage1.sp`). Its planted fault
+`load_joint` types one load unit the wrong way round, so that `mid_p` shares a diffusion with
+`vss`, and LVS catches it.
 
 ## Pins
 
@@ -79,7 +97,8 @@ bash .ci/run
 
 The first runs the main job, the settling bench at typical, and prints the settling time. The
 second is what CI runs: it installs the Debian and PyPI packages that the project uses, then runs
-`make test`, which is pytest and `signoff run signoff/alcentro.toml`.
+`make test`, which is pytest, the first stage's GDS drawn from source, and `signoff run` on
+`signoff/alcentro_stage1.toml` and `signoff/alcentro.toml`.
 
 The project needs these tools, which the machine provides: ngspice 45, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends in one verdict line, and only
@@ -91,9 +110,13 @@ pending list.
 | Target | Does |
 |---|---|
 | `make` | the settling bench at tt |
-| `make test` | pytest, then `signoff run` on the configuration |
+| `make test` | pytest, the GDS, then `signoff run` on both configurations |
+| `make layout` | `build/gds/alcentro_stage1.gds`, drawn from the placement strings |
+| `make picture` | `doc/layout.png` from that GDS, through KLayout |
 | `make tables` | the gm/ID tables under `sizing/tables/`, from ngspice sweeps of the kit's devices |
 | `make sizes` | the device sizes of `sizing/budget.toml`, from the tables |
+| `make crossings` | every bench once at the corner crossings of the specification's ranges, recorded in `runs/crossings.md` |
+| `make sweeps` | 300 mismatch samples of offset, gain, bandwidth and common mode at ss_cold and ss_hot, and settling over supply and temperature at tt, recorded in `runs/sweeps.md` |
 | `make tolerance` | the settling bench again at a tenth of its tolerances, recorded in `runs/settling_tolerance.txt` |
 
 ## Layout of the repository
@@ -102,9 +125,10 @@ pending list.
 |---|---|
 | `design/` | one hand-written SPICE subcircuit a block |
 | `benches/` | ngspice decks, one a figure group, and their shared fixture |
-| `alcentro/` | Python measurements: settling time, loop gain, operating-point guard, gm/ID lookup |
+| `alcentro/` | Python measurements (settling time, loop gain, operating-point guard, transconductance), gm/ID lookup and the placement checker |
+| `layout/` | the gdstk script of the drawn first stage and the script of its picture |
 | `sizing/` | table generator, tables, budget and sizing script |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs (`cases/`) and the planted faults (`faults/`) |
 | `doc/` | design review and design notes |
 | `runs/` | records of runs made outside CI |
