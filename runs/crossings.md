@@ -1,7 +1,6 @@
 # Corner crossings
 
-Made by `make crossings` at commit fabc1ec on 2026-12-25 11:43 UTC.
-The tree had uncommitted changes: `Makefile`, `README.md`, `alcentro/opcheck.py`, `benches/closed_loop.sp`, `benches/loop_gain.sp`, `benches/open_loop.sp`, `design/alcentro_stage1.spice`, `doc/design_notes.rst`, `requirements.txt`, `signoff/alcentro.toml`, `signoff/pending`, `tests/test_opcheck.py`, `alcentro/placement.py`, `alcentro/sweeps.py`, `alcentro/transconductance.py`, `benches/stage1.sp`, `doc/layout.png`, `layout/`, `runs/crossings.md`, `runs/crossings.py`, `runs/record.py`, `runs/sweeps.md`, `runs/sweeps.py`, `signoff/alcentro_stage1.limits.toml`, `signoff/alcentro_stage1.toml`, `tests/cases/op_show_dummies.log`, `tests/cases/op_show_only_dummies.log`, `tests/cases/op_show_vgs_count.log`, `tests/cases/stage1_gm.dat`, `tests/cases/stage1_gm_elsewhere.dat`, `tests/cases/stage1_gm_garbled.dat`, `tests/cases/stage1_gm_missing.dat`, `tests/cases/stage1_mid.dat`, `tests/cases/stage1_op.dat`, `tests/cases/stage1_op_unbalanced.dat`, `tests/cases/stage1_probe.cir`, `tests/cases/stage1_probe.log`, `tests/cases/sweeps_config.toml`, `tests/cases/sweeps_empty.csv`, `tests/cases/sweeps_garbled.csv`, `tests/cases/sweeps_header.csv`, `tests/cases/sweeps_limits.toml`, `tests/cases/sweeps_nan.csv`, `tests/cases/sweeps_short_row.csv`, `tests/cases/sweeps_sim.log`, `tests/cases/sweeps_unbounded.toml`, `tests/cases/sweeps_values.csv`, `tests/faults/load_joint.patch`, `tests/test_placement.py`, `tests/test_sweeps.py`, `tests/test_transconductance.py`.
+Made by `make crossings` at commit ef52c90 on 2026-12-25 11:44 UTC.
 Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
 
 Every bench of `signoff/alcentro.toml` ran once at each crossing below, at typical samples (no mismatch), through `signoff run build/crossings/crossings.toml`, which ended in SIGNOFF PASS. runs/crossings.py writes that configuration from `signoff/alcentro.toml` and its locked limits, with the same benches, rows and limits and these corners in place of the locked ones.
