@@ -67,7 +67,7 @@ Drawn first stage
 
 ``layout/alcentro_stage1.py`` draws the first stage from three pairs of placement strings and
 writes ``build/gds/alcentro_stage1.gds`` (``make layout``). The input pair is ``XABBAX`` over
-``XBAABX`` with 2-finger 10/1 units, the tail ``XTTTTTX`` twice with 2-finger 12.69/2 units,
+``XBAABX`` with 4-finger 10/1 units, the tail ``XTTTTTX`` twice with 2-finger 12.69/2 units,
 and the loads ``X|aB|X`` over ``X|bA|X`` with 3/2 fingers, where an upper-case letter starts a
 unit with its source on the left and ``|`` is a diffusion break. The pair's n-well is tied to
 ``tail`` by an n-tap ring and sits 1.27 um from the ``vdd`` well that holds the tail and the N
@@ -97,23 +97,55 @@ triode. The benches now print ``vgs`` too, and the guard leaves out a device who
 ``vgs`` are both under 1 uV, counts it in its summary, and still fails a device with zero
 ``vds`` and a gate bias. LVS shows that the only such devices are the shorted dummies.
 
+Offset with the extracted core, and the wider pair
+--------------------------------------------------
+
+With the extracted core in the whole circuit, the offset sigma over the 30 CI samples at ss_cold
+read 1.67 mV, against 1.49 mV on the schematic, and missed the specification's 1.5 mV stretch
+row. The extracted netlist lists its devices finger by finger and in another order, so signoff
+draws other samples. Over 300 samples the sigma was 1.41 mV extracted and 1.35 mV on the
+schematic, above the architecture's 1.2 mV budget, so the draws alone did not explain the miss.
+Three changes were tried on the schematic, each with ``signoff sim signoff/alcentro.toml offset
+--corner ss_cold --samples 300 -D core=`` and ``loop_gain`` at the five corners.
+
+============================================ ================ ==============================
+Change                                       Sigma, 300 (mV)  Result
+============================================ ================ ==============================
+none (4 units of 20/1 a side, loads 3/2)     1.35
+loads and ``cm_control`` diodes 6/4          1.13             common-mode margin 37 deg at ff_hot
+loads and ``cm_control`` diodes 3/4          1.13             common-mode margin 43 deg at ff_hot
+pair units 40/1 with 4 fingers               1.09             kept
+============================================ ================ ==============================
+
+Longer loads raise the gate capacitance at ``cm_control``, whose pole sets the common-mode loop's
+margin, so both load changes fail the specification's 50 degrees. The wider pair adds
+transconductance at the same tail current, which lowers the loads' share of the offset, and it
+leaves the common-mode loop alone. Its differential margin fell from 77.9 to 68.7 degrees at the
+worst corner, still above the architecture's 65, and the worst settling fell from 112 ns to 77 ns
+because the loop crosses over higher. The pair now takes 160 um2 a side and gm1 is 0.40 mS at tt
+(the extracted stage alone), above the architecture's 0.35 mS.
+
 Schematic against extracted core
 --------------------------------
 
-At tt, with no mismatch, the extracted core changes the whole circuit by a few percent
-(``signoff sim signoff/alcentro.toml BENCH --corner tt --samples 0``, with ``--schematic`` for
-the first column; the schematic is the one without ``cwire_tail``).
+At tt, with no mismatch, the extracted core changes the whole circuit as below (``signoff sim
+signoff/alcentro.toml BENCH --corner tt --samples 0``, with ``--schematic`` for the first column,
+both with the 40/1 pair units).
 
 ============================== ========== ==============
 Figure                         Schematic  Extracted core
 ============================== ========== ==============
-Settling to 0.1%               81.8 ns    80.7 ns
-Closed-loop bandwidth          14.07 MHz  14.23 MHz
-Phase margin, differential     79.1 deg   78.6 deg
-Phase margin, common mode      67.7 deg   66.7 deg
+Settling to 0.1%               47.5 ns    62.5 ns
+Closed-loop bandwidth          18.54 MHz  18.85 MHz
+Phase margin, differential     71.2 deg   70.2 deg
+Phase margin, common mode      67.6 deg   66.4 deg
 ============================== ========== ==============
 
-Magic puts 21.8 fF of wiring on each of ``mid_p`` and ``mid_n`` (within 0.4% of each other) and
-124 fF on ``tail``, of which 55 fF is the pair's n-well to the substrate. The settling time and
-phase margins move by under 2%. The bandwidth rises by 1.1%, although the drawn drain junctions
-are larger than the schematic's estimate, and the cause was not isolated.
+Magic puts 34.8 fF of wiring on each of ``mid_p`` and ``mid_n`` (within 0.1% of each other) and
+184 fF on ``tail``, much of it the pair's n-well to the substrate. The bandwidth and both margins
+move by under 2%. The settling time moves by 31% although the response hardly changes: after the
+slew, the output overshoots its final value by 1.2 mV on the schematic and by 3.2 mV with the
+extracted core, and then returns with a time constant of about 10 ns. The band is 1.6 mV either side, so
+on the schematic the overshoot stays inside it and the run settles at the first entry, while the
+extracted run waits for the overshoot to decay. At ss_hot the extracted core settles in 72 ns
+against 77 ns on the schematic. The cause of the larger overshoot was not isolated.

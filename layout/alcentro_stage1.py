@@ -13,8 +13,8 @@ CELL = "alcentro_stage1"
 # placement strings, row 0 on top
 PAIR_ROWS = ["XABBAX", "XBAABX"]
 PAIR = {
-    "A": Device("mid_p", "in_p", "tail", "tail", fingers=2),
-    "B": Device("mid_n", "in_n", "tail", "tail", fingers=2),
+    "A": Device("mid_p", "in_p", "tail", "tail", fingers=4),
+    "B": Device("mid_n", "in_n", "tail", "tail", fingers=4),
     "X": Device("tail", "tail", "tail", "tail", dummy=True),
 }
 
@@ -294,7 +294,10 @@ def draw():
     loads = Array(LOAD_ROWS, LOADS, LOAD_W, LOAD_L, ["cm_control"], ["mid_p", "mid_n"], ["mid_n", "mid_p"], "vss")
 
     # floor plan, bottom up: loads in their p ring, then the pair in its own well, then the tail
-    half = tail.span // 2 + RING_GAP + RING
+    pair_half = pair.span // 2 + RING_GAP + RING
+    # room beside the pair's hole in the vdd well for the mid columns
+    half = max(tail.span // 2 + RING_GAP + RING, pair_half + WELL_ENCLOSURE + WELL_SPACE + 1500 + RING)
+    half += half % 5
     well_left, well_right = -half - WELL_ENCLOSURE, half + WELL_ENCLOSURE
 
     loads_ring_bottom = 0
@@ -312,7 +315,6 @@ def draw():
     pair_ring_bottom = pair_well_bottom + WELL_ENCLOSURE
     pair_y = pair_ring_bottom + RING + 100
     pair_ring_top = pair_y + pair.height + 100 + RING
-    pair_half = pair.span // 2 + RING_GAP + RING
     pair_x = -(pair.span // 2) + (pair.span // 2) % 5
     pair.draw(drawing, pair_x, pair_y, PSDM, (pair_ring_bottom + RING, pair_ring_top - RING))
     ring(drawing, -pair_half, pair_ring_bottom, pair_half, pair_ring_top, NSDM)
