@@ -29,34 +29,39 @@ to `in_n`. `out_p - out_n` is 4 (`sig_p - sig_n`), less the small loss in the 10
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the whole
-`signoff run signoff/alcentro.toml` of this commit, which ended in SIGNOFF OPEN: the model row
-is not built. Each row is the worst over the five corners (tt at 1.8 V and 27 C; ss at 1.62 V,
--20 and 105 C; ff at 1.98 V, -20 and 105 C), and over 30 fixed-seed mismatch samples where the
-row names them.
+Every row is held with the first stage drawn and extracted, and every other block as its
+schematic. The extracted column comes from the whole `signoff run signoff/alcentro.toml` of this
+commit, and the schematic column from `signoff run signoff/alcentro.toml -D core=`, which gives
+the first stage no layout. Both ended in SIGNOFF OPEN, because the model row is not built. Each
+figure is the worst over the five corners (tt at 1.8 V and 27 C; ss at 1.62 V, -20 and 105 C; ff
+at 1.98 V, -20 and 105 C), and over 30 fixed-seed mismatch samples where the row names them.
+`signoff run signoff/alcentro_stage1.toml` ends in SIGNOFF PASS.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Open-loop differential DC gain | at least 60 dB | 70.4 dB | ff_hot | met on the schematic |
-| Closed-loop -3 dB bandwidth | at least 8 MHz | 10.2 MHz | ss_hot | met on the schematic |
-| Phase margin, differential loop | at least 55 deg | 77.9 deg | ff_cold | met on the schematic |
-| Phase margin, common-mode loop | at least 50 deg | 64.0 deg | ff_hot | met on the schematic |
-| Common-mode recovery from either rail | at most 1000 ns | 129 ns | ss_hot | met on the schematic |
-| Settling to 0.1%, typical | at most 200 ns | 81.8 ns | tt | met on the schematic |
-| Settling to 0.1% | at most 200 ns | 112 ns | ss_hot | met on the schematic |
-| Untrimmed offset, sigma | at most 2.5 mV | 1.67 mV at 30 samples, 1.41 mV at 300 (extracted core, `runs/sweeps.md`) | ss_cold, 30 samples | met on the schematic |
-| Untrimmed offset, sigma (stretch) | at most 1.5 mV | 1.49 mV | ss_cold, 30 samples | met on the schematic |
-| Open-loop gain, every mismatch sample | at least 55 dB | 71.5 dB | ss_hot | met on the schematic |
-| Output common mode off target, every sample | at most 30 mV | 11.7 mV | ss_cold | met on the schematic |
-| Supply current | at most 1.2 mA | 0.518 mA | tt | met on the schematic |
-| Model against transistors, closed-loop bandwidth | at most 10% | | | not built (pending) |
-| HD3 at 1 Vpp and 1 MHz, on the model (stretch) | at most -60 dBc | | | not built |
+| Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
+|---|---|---|---|---|---|
+| Open-loop differential DC gain | at least 60 dB | 71.0 dB | 71.0 dB | ff_hot | met |
+| Closed-loop -3 dB bandwidth | at least 8 MHz | 13.2 MHz | 13.4 MHz | ss_hot | met |
+| Phase margin, differential loop | at least 55 deg | 68.7 deg | 67.6 deg | ff_cold | met |
+| Phase margin, common-mode loop | at least 50 deg | 64.0 deg | 62.6 deg | ff_hot | met |
+| Common-mode recovery from either rail | at most 1000 ns | 124 ns | 125 ns | ss_hot | met |
+| Settling to 0.1%, typical | at most 200 ns | 47.5 ns | 62.5 ns | tt | met |
+| Settling to 0.1% | at most 200 ns | 77.4 ns | 72.0 ns | ss_hot | met |
+| Untrimmed offset, sigma | at most 2.5 mV | 1.21 mV | 1.02 mV | ss_cold, 30 samples | met |
+| Untrimmed offset, sigma (stretch) | at most 1.5 mV | 1.21 mV | 1.02 mV | ss_cold, 30 samples | met |
+| Open-loop gain, every mismatch sample | at least 55 dB | 72.0 dB | 72.0 dB | ss_hot | met |
+| Output common mode off target, every sample | at most 30 mV | 12.2 mV | 10.3 mV | ss_cold | met |
+| Supply current | at most 1.2 mA | 0.518 mA | 0.518 mA | tt | met |
+| Model against transistors, closed-loop bandwidth | at most 10% | | | | not built (pending) |
+| HD3 at 1 Vpp and 1 MHz, on the model (stretch) | at most -60 dBc | | | | not built |
 
-The supply current includes the 10 uA bench current. The mismatch samples are drawn in the order of
-the devices in the deck, so a change of netlist order alone draws other samples: the offset sigma
-read 1.25 mV at ss_cold before the bench's sources were moved into a shared include, and 1.49 mV
-after, which is the spread to expect of a sigma taken from 30 samples. `signoff/pending` lists what
-is not met or not built yet, and CI prints it.
+The supply current includes the 10 uA bench current. Over 300 samples at ss_cold the offset sigma
+is 1.08 mV with the extracted core (`make sweeps`, recorded in `runs/sweeps.md` with the other
+300-sample figures and the settling time over supply and temperature). The mismatch samples are
+drawn in the order of the devices in the netlist, so the extracted core, which lists the pair
+finger by finger, draws other samples than the schematic, and a sigma taken from 30 samples
+moves by about 13% from one draw to the next. `make crossings` runs every bench at the corner
+crossings of the specification's ranges, and every row holds there (`runs/crossings.md`).
+`signoff/pending` lists what is not met or not built yet, and CI prints it.
 
 ## Drawn core
 
@@ -65,14 +70,15 @@ strings, which the placement checker (`alcentro/placement.py`) reads first for c
 diffusion joints. The input pair is a common-centroid array, ABBA over BAAB, with a dummy at each
 row end, in its own n-well on the common source. The tail sits in the `vdd` well inside an N guard
 ring, and the loads are interdigitated with shared sources inside a P guard ring. The core
-measures 2481 um2.
+measures 2720 um2.
 
 ![alcentro_stage1, drawn by make layout and pictured by make picture](doc/layout.png)
 
 `signoff/alcentro_stage1.toml` holds the drawn stage to DRC in KLayout and Magic, to LVS against
 `design/alcentro_stage1.spice`, and to one row of its own: the short-circuit differential
 transconductance from `in` to `mid` at 1 MHz, at least 0.242 mS, which gives the worst-corner
-gain-bandwidth of 77 MHz with the 0.5 pF Miller capacitor (`benches/stage1.sp`). Its planted fault
+gain-bandwidth of 77 MHz with the 0.5 pF Miller capacitor (`benches/stage1.sp`). The extracted
+stage gives 0.34 mS at ss_hot, its worst corner, and 0.40 mS at tt. Its planted fault
 `load_joint` types one load unit the wrong way round, so that `mid_p` shares a diffusion with
 `vss`, and LVS catches it.
 
