@@ -152,14 +152,18 @@ def misses(values, limits):
     return found
 
 
-def mismatch_ranges(output, bench, corner, figures):
-    """{figure: (least, greatest, sigma)} from the line 'BENCH CORNER mismatch: ...' that signoff sim prints."""
-    head = f"{bench} {corner} mismatch: "
+def _printed_line(output, head):
+    """The rest of the one line of signoff's output that starts with head."""
     lines = [line for line in output.splitlines() if line.startswith(head)]
     if len(lines) != 1:
         raise SweepError(f"{len(lines)} lines start with {head.strip()!r}, exactly one expected")
+    return lines[0][len(head):]
 
-    parts = {part.split("=", 1)[0]: part for part in lines[0][len(head):].split(", ")}
+
+def mismatch_ranges(output, bench, corner, figures):
+    """{figure: (least, greatest, sigma)} from the line 'BENCH CORNER mismatch: ...' that signoff sim prints."""
+    head = f"{bench} {corner} mismatch: "
+    parts = {part.split("=", 1)[0]: part for part in _printed_line(output, head).split(", ")}
     ranges = {}
     for name in figures:
         if name not in parts:
@@ -177,14 +181,11 @@ def mismatch_ranges(output, bench, corner, figures):
 def printed_values(output, bench, corner, figures):
     """{figure: value} from the line 'BENCH CORNER: a=1, b=2' that signoff sim prints for a run."""
     head = f"{bench} {corner}: "
-    lines = [line for line in output.splitlines() if line.startswith(head)]
-    if len(lines) != 1:
-        raise SweepError(f"{len(lines)} lines start with {head.strip()!r}, exactly one expected")
-
-    parts = dict(part.split("=", 1) for part in lines[0][len(head):].split(", ") if "=" in part)
+    line = _printed_line(output, head)
+    parts = dict(part.split("=", 1) for part in line.split(", ") if "=" in part)
     values = {}
     for name in figures:
         if name not in parts:
-            raise SweepError(f"{head.strip()} prints no {name}: {lines[0]}")
+            raise SweepError(f"{head.strip()} prints no {name}: {line}")
         values[name] = _number(parts[name], f"{head.strip()} {name}")
     return values

@@ -5,7 +5,7 @@ import argparse
 import json
 import tomllib
 
-from record import CONFIG, ROOT, check_unchanged, fail, header, run, snapshot
+from record import CONFIG, ROOT, check_unchanged, fail, header, misses, run, snapshot
 
 from alcentro import sweeps
 
@@ -222,12 +222,7 @@ def main():
     if offsets:
         lines += ["## Systematic offset", "", "| Corner | Offset (mV) |", "|---|---|"]
         lines += [f"| {corner} | {value:.3g} |" for corner, value in offsets.items()] + [""]
-    lines += ["## Misses", ""]
-    if missed:
-        lines += ["| Row | Corner | Figure | Limit |", "|---|---|---|---|"]
-        lines += [f"| {row} | {where} | {value:g} | {limit.text()} |" for row, where, value, limit in missed]
-    else:
-        lines.append("None. Every row holds at every crossing.")
+    lines += misses(missed, "Corner", "None. Every row holds at every crossing.")
     (ROOT / arguments.record).write_text("\n".join(lines) + "\n")
 
     print(f"{len(missed)} misses at the crossings, recorded in {arguments.record}")

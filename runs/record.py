@@ -90,3 +90,14 @@ def header(title, command):
         lines.append(f"The tree had uncommitted changes: {', '.join(f'`{path}`' for path in changed)}.")
     lines += [f"Note that {source}.", ""]
     return lines
+
+
+def misses(missed, place, none_text):
+    """The record's closing section: a table of (row, place, figure, limit), or none_text."""
+    lines = ["## Misses", ""]
+    if missed:
+        lines += [f"| Row | {place} | Figure | Limit |", "|---|---|---|---|"]
+        lines += [f"| {row} | {where} | {value:g} | {limit.text()} |" for row, where, value, limit in missed]
+    else:
+        lines.append(none_text)
+    return lines

@@ -4,7 +4,7 @@
 import argparse
 import shutil
 
-from record import CONFIG, ROOT, check_unchanged, fail, header, run, snapshot
+from record import CONFIG, ROOT, check_unchanged, fail, header, misses, run, snapshot
 
 from alcentro import sweeps
 
@@ -141,12 +141,7 @@ def main():
         lines.append(f"| {temperature} | " + " | ".join(cells) + " |")
     lines += ["", f"The slowest point is {settling_summary.worst_where} at {number(settling_summary.worst)} ns.", ""]
 
-    lines += ["## Misses", ""]
-    if missed:
-        lines += ["| Row | Where | Figure | Limit |", "|---|---|---|---|"]
-        lines += [f"| {row} | {where} | {value:g} | {limit.text()} |" for row, where, value, limit in missed]
-    else:
-        lines.append("None. Every sample and every sweep point holds its row's limit.")
+    lines += misses(missed, "Where", "None. Every sample and every sweep point holds its row's limit.")
     (ROOT / arguments.record).write_text("\n".join(lines) + "\n")
     print(f"{len(missed)} misses in the sweeps, recorded in {arguments.record}")
 
