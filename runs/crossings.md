@@ -1,6 +1,6 @@
 # Corner crossings
 
-Made by `make crossings` at commit 65964ed on 2026-12-25 11:58 UTC.
+Made by `make crossings` at commit 1522a69 on 2026-12-25 12:03 UTC.
 Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
 
 Every bench of `signoff/alcentro.toml` ran once at each crossing below, at typical samples (no mismatch), through `signoff run build/crossings/crossings.toml`, which ended in SIGNOFF PASS. runs/crossings.py writes that configuration from `signoff/alcentro.toml` and its locked limits, with the same benches, rows and limits and these corners in place of the locked ones.
