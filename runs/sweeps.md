@@ -1,6 +1,6 @@
 # Long sweeps
 
-Made by `make sweeps` at commit 4f01784 on 2026-12-25 11:59 UTC.
+Made by `make sweeps` at commit 6aedd0a on 2026-12-25 12:03 UTC.
 Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
 
 Each figure comes from `signoff sim signoff/alcentro.toml` on one bench, with the options given in its table. Mismatch samples are signoff's fixed-seed draws, so a rerun of the same netlist draws the same samples. The runs' own tables and values are kept under `build/sweeps/` until the next `make clean`.
