@@ -8,7 +8,7 @@ GDS := build/gds/alcentro_stage1.gds
 
 all: settling
 
-settling:
+settling: layout
 	signoff sim $(CONFIG) settling --corner tt
 
 test: pytest layout signoff

@@ -101,10 +101,10 @@ python3 -m pip install -r requirements.txt && make
 bash .ci/run
 ```
 
-The first runs the main job, the settling bench at typical, and prints the settling time. The
-second is what CI runs: it installs the Debian and PyPI packages that the project uses, then runs
-`make test`, which is pytest, the first stage's GDS drawn from source, and `signoff run` on
-`signoff/alcentro_stage1.toml` and `signoff/alcentro.toml`.
+The first draws the first stage and runs the main job, the settling bench at typical with the core
+extracted, and prints the settling time. The second is what CI runs: it installs the Debian and
+PyPI packages that the project uses, then runs `make test`, which is pytest, the first stage's GDS
+drawn from source, and `signoff run` on `signoff/alcentro_stage1.toml` and `signoff/alcentro.toml`.
 
 The project needs these tools, which the machine provides: ngspice 45, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends in one verdict line, and only
@@ -115,7 +115,7 @@ pending list.
 
 | Target | Does |
 |---|---|
-| `make` | the settling bench at tt |
+| `make` | the GDS, then the settling bench at tt |
 | `make test` | pytest, the GDS, then `signoff run` on both configurations |
 | `make layout` | `build/gds/alcentro_stage1.gds`, drawn from the placement strings |
 | `make picture` | `doc/layout.png` from that GDS, through KLayout |
