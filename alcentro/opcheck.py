@@ -59,17 +59,23 @@ def _block_devices(start, rows, source):
 
 def devices(log, source="log"):
     """(name, vds, vdsat) of every device that show m : vds vdsat printed between the table marks."""
-    return [device[:3] for device in _table(log, source) if not _shorted(device)]
+    return _partition(_table(log, source))[0]
 
 
 def shorted(log, source="log"):
     """Names of the devices with gate, drain and source on one net (drawn dummies); needs a vgs row."""
-    return [device[0] for device in _table(log, source) if _shorted(device)]
+    return _partition(_table(log, source))[1]
 
 
-def _shorted(device):
-    _, vds, _, vgs = device
-    return vgs is not None and abs(vds) <= SHORTED_V and abs(vgs) <= SHORTED_V
+def _partition(table):
+    """The devices to judge as (name, vds, vdsat), and the names of the shorted ones."""
+    judged, dummies = [], []
+    for name, vds, vdsat, vgs in table:
+        if vgs is not None and abs(vds) <= SHORTED_V and abs(vgs) <= SHORTED_V:
+            dummies.append(name)
+        else:
+            judged.append((name, vds, vdsat))
+    return judged, dummies
 
 
 def _table(log, source):
@@ -157,7 +163,8 @@ def checks(op_path, log_path, expect, tolerance=TOLERANCE_V):
     results.append((not errors, f"{log_path}: " + (f"holds '{errors[0].strip()}'" if errors else "no Error line")))
 
     try:
-        results += saturation(devices(log, log_path), len(shorted(log, log_path)))
+        judged, dummies = _partition(_table(log, log_path))
+        results += saturation(judged, len(dummies))
     except DeviceTableError as error:
         results.append((False, str(error)))
     return results

@@ -176,7 +176,6 @@ class Array:
 
     def draw(self, drawing, x0, y0, implant, ring_inner):
         """Draw with the lower zone's bottom at y0; ring_inner gives the ring's inner edges (bottom, top)."""
-        self.x0 = x0
         self.row1_bottom = y0 + self.bottom_zone
         self.row0_bottom = self.row1_bottom + self.width + self.channel
         self.row0_top = self.row0_bottom + self.width
@@ -349,27 +348,23 @@ def draw():
     tail.bus(drawing, "gate", "bias_p", reach=[edge_left])
     loads.bus(drawing, "gate", "cm_control", reach=[edge_left])
 
-    spans = {}
-    for array, side, net in ((pair, "top", "mid_p"), (pair, "bottom", "mid_p"), (loads, "top", "mid_p"),
-                             (loads, "bottom", "mid_p"), (pair, "top", "mid_n"), (pair, "bottom", "mid_n"),
-                             (loads, "top", "mid_n"), (loads, "bottom", "mid_n")):
-        x = mid_x if net == "mid_p" else -mid_x
-        y = array.bus(drawing, side, net, reach=[x])
-        drawing.square(VIA2, x, y, VIA2_CUT)
-        spans.setdefault(net, []).append(y)
-    for net, ys in spans.items():
-        x = mid_x if net == "mid_p" else -mid_x
+    for net, x in (("mid_p", mid_x), ("mid_n", -mid_x)):
+        ys = []
+        for array in (pair, loads):
+            for side in ("top", "bottom"):
+                y = array.bus(drawing, side, net, reach=[x])
+                drawing.square(VIA2, x, y, VIA2_CUT)
+                ys.append(y)
         drawing.box(MET3, x - COLUMN // 2, min(ys) - 200, x + COLUMN // 2, max(ys) + 200)
         drawing.label(MET3, net, x - COLUMN // 2, min(ys) - 200, x + COLUMN // 2, max(ys) + 200)
 
     pair_ring_y = pair_ring_top - RING // 2
+    tail_buses = [tail.bus(drawing, side, "tail", reach=[-tail_column_x, tail_column_x]) for side in ("top", "bottom")]
     for x in (-tail_column_x, tail_column_x):
-        ys = [pair_ring_y]
         via_stack(drawing, x, pair_ring_y)
-        for side in ("top", "bottom"):
-            y = tail.bus(drawing, side, "tail", reach=[-tail_column_x, tail_column_x])
+        for y in tail_buses:
             drawing.square(VIA2, x, y, VIA2_CUT)
-            ys.append(y)
+        ys = [pair_ring_y, *tail_buses]
         drawing.box(MET3, x - COLUMN // 2, min(ys) - 240, x + COLUMN // 2, max(ys) + 200)
 
     # ports
