@@ -4,7 +4,7 @@ CONFIG := signoff/alcentro.toml
 CONFIGS := signoff/alcentro_stage1.toml signoff/alcentro.toml
 GDS := build/gds/alcentro_stage1.gds
 
-.PHONY: all settling test pytest layout picture signoff tables sizes tolerance crossings sweeps clean
+.PHONY: all settling test pytest layout model picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise clean
 
 all: settling
 
@@ -19,11 +19,21 @@ pytest:
 layout:
 	$(PYTHON) -m layout.alcentro_stage1 $(GDS)
 
+model: build/model/alcentro_ota.osdi
+
+build/model/alcentro_ota.osdi: model/alcentro_ota.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # the klayout module comes with the machine's EDA python, not from PyPI
 picture: layout
 	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png
 
-signoff: layout
+# PLOTS names some of the figures, every one by default
+plots: picture model
+	$(PYTHON) runs/plots.py $(PLOTS)
+
+signoff: layout model
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 tables:
@@ -43,6 +53,12 @@ crossings: layout
 
 sweeps: layout
 	$(PYTHON) runs/sweeps.py
+
+hd3: layout model
+	$(PYTHON) runs/hd3.py
+
+characterise: layout
+	$(PYTHON) runs/characterise.py
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ let cm_error_mv = abs((v(out_p) + v(out_n)) / 2 - v(cm_target)) * 1e3
 echo "cm_error_mv = $&cm_error_mv"
 
 ac dec 40 10k 1g
+wrdata closed_loop.dat v(out_p)-v(out_n)
 let gain = mag(v(out_p) - v(out_n))
 meas ac gain_low find gain at=10k
 let gain_3db = gain_low / sqrt(2)

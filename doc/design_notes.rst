@@ -149,3 +149,30 @@ extracted core, and then returns with a time constant of about 10 ns. The band i
 on the schematic the overshoot stays inside it and the run settles at the first entry, while the
 extracted run waits for the overshoot to decay. At ss_hot the extracted core settles in 72 ns
 against 77 ns on the schematic. The cause of the larger overshoot was not isolated.
+
+Model bandwidth: the pair's transcapacitance
+--------------------------------------------
+
+The first cut of the Verilog-A model took each first-stage element from a single-ended drive of
+the block, and its closed-loop bandwidth at tt read 15.67 MHz against the transistors' 18.85 MHz,
+an error of 16.9% (``signoff sim`` of the ``model`` bench at tt, extracted core). Two causes were
+found in the block runs. A single-ended drive lets the tail node move, so the input capacitance
+read 417 fF where a differential drive, with the tail at AC ground as in the loop, reads 743 fF.
+Then the transistors' closed loop had a phase lag that grew with frequency and a gain that fell
+more slowly than the model's, the mark of a right-half-plane zero. The current into a held
+``mid_p`` per volt of differential input has a capacitive part of -230 fF beside gm1. It is the
+pair's drain charge following its gate, a transcapacitance that BSIM does not make reciprocal, so
+it does not show up in the input or the ``mid`` admittance. With the block runs driven
+differentially and this transcapacitance in the model as ``c_forward``, the error fell to 6.6% and
+then 0.32%, and it is under 0.5% at every corner.
+
+Model distortion: a fold inside the fit
+---------------------------------------
+
+The first comparison of the model's HD3 with the short transistor transient at tt (``make hd3``)
+read -77.7 dBc on the model and -92.2 dBc on the transistors, 14.5 dB apart. The model passed the
+``mid`` excursion through ``u_span tanh(u / u_span)`` to keep the stage-2 cubic inside its fit of
++-30 mV. That fold bends the linear term by ``u**2 / (3 u_span**2)``, which at the few millivolts
+of ``mid`` swing is a third-order term near -45 dB before the loop takes it down. The fold now
+leaves ``u`` alone inside the span and only saturates beyond it, and the two figures agree within
+1.5 dB (runs/hd3.md).

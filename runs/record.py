@@ -70,14 +70,15 @@ def drawn_core(config=CONFIG):
     return None
 
 
-def header(title, command):
+def header(title, command, rows=True):
     commit = git("rev-parse", "--short", "HEAD").strip()
     changed = [line[3:] for line in git("status", "--porcelain").splitlines() if line.strip()]
     core = drawn_core()
     if core:
         source = (f"{CONFIG} gives {DRAWN_CELL} its layout ({core}), so the first stage is the core as "
-                  "extracted and every other block is its schematic. signoff's status column reads "
-                  "'on the schematic' for such a mix all the same")
+                  "extracted and every other block is its schematic")
+        if rows:
+            source += ". signoff's status column reads 'on the schematic' for such a mix all the same"
     else:
         source = f"{CONFIG} gives {DRAWN_CELL} no layout, so every block is simulated from its schematic"
     lines = [

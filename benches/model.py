@@ -1,0 +1,235 @@
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from alcentro import macromodel as fit  # noqa: E402
+from alcentro import spectrum  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "alcentro_ota.osdi"
+V_OUT = 0.8
+U_SPAN = 0.03
+IBIAS = 10e-6
+FREQUENCY = 1e6
+SWING_PP = 1.0
+SETTLE_PERIODS = 4
+RECORD_PERIODS = 16
+POINTS_PER_PERIOD = 64
+SHORT_SETTLE = 2
+SHORT_PERIODS = 4
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = vdd
+
+    def simulate(self, deck, **parameters):
+        lines = [
+            ".control",
+            "set num_threads=1",
+            ".endc",
+            f".include {self.header}",
+            f".include {self.netlist}",
+        ]
+        lines += [f".param {name}={value:.12g}" for name, value in parameters.items()]
+        (self.folder / "setup.spice").write_text("\n".join(lines) + "\n")
+        log = self.folder / f"{deck}.log"
+        with log.open("w") as stream:
+            result = subprocess.run(
+                ["ngspice", "-b", str(DECKS / f"{deck}.sp")],
+                cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
+        text = log.read_text()
+        if result.returncode != 0 or "error" in text.lower() or "singular" in text.lower():
+            raise fit.ModelError(f"ngspice failed on {deck}, see {log}")
+
+    def table(self, name, *columns):
+        return fit.read_table(self.folder / name, columns)
+
+    def point(self, name, *columns):
+        table = fit.read_table(self.folder / name, columns, least=1)
+        return [float(table[column][0]) for column in columns]
+
+
+def measure_blocks(bench):
+    p = {}
+    bench.simulate("bias")
+    v_ibias, v_bias_p, v_bias_n, supply = bench.point("bias.dat", "v_ibias", "v_bias_p", "v_bias_n", "supply")
+    p["r_ibias"] = v_ibias / IBIAS
+
+    bench.simulate("feedback")
+    v_in_cm, = bench.point("feedback.dat", "v_in_cm")
+
+    # second stage
+    bench.simulate("stage2_balance", v_bias_p=v_bias_p)
+    balance = bench.table("stage2_balance.dat", "sink")
+    v_mid = fit.zero_crossing(balance["scale"], balance["sink"])
+    p["v_mid"], p["v_out"], p["u_span"] = v_mid, V_OUT, U_SPAN
+
+    bench.simulate("stage2", v_bias_p=v_bias_p, v_mid=v_mid, v_out=V_OUT, u_span=U_SPAN)
+    supply += bench.point("stage2_op.dat", "supply")[0]
+    grid = bench.table("stage2_grid.dat", "mid", "out", "sink")
+    terms, residual = fit.fit_sink(grid["mid"], grid["out"], grid["sink"], v_mid, V_OUT)
+    p.update(terms)
+    opened = bench.table("stage2_open.dat", "out")
+    p["v_low"], p["v_high"] = fit.swing(opened["scale"], opened["out"])
+    ac = bench.table("stage2_ac.dat", *[f"{n}_{part}" for n in ("y11", "y21", "y12", "y22") for part in ("re", "im")])
+    frequency = ac["scale"]
+    _, c_gd = fit.shunt_rc(frequency, -fit.complex_column(ac, "y12"))
+    _, c_input2 = fit.shunt_rc(frequency, fit.complex_column(ac, "y11"))
+    gm2, _ = fit.shunt_rc(frequency[:3], fit.complex_column(ac, "y21")[:3])
+    _, c_output2 = fit.shunt_rc(frequency, fit.complex_column(ac, "y22"))
+    p["c_gd"] = c_gd
+    p["c_gs"] = c_input2 - c_gd
+    c_out = c_output2 - c_gd
+
+    # first stage
+    bench.simulate("stage1_balance", v_bias_p=v_bias_p, v_in_cm=v_in_cm, v_mid=v_mid)
+    balance = bench.table("stage1_balance.dat", "control", "sink")
+    v_control = fit.zero_crossing(balance["control"], balance["sink"])
+
+    bench.simulate("stage1", v_bias_p=v_bias_p, v_in_cm=v_in_cm, v_mid=v_mid, v_control=v_control)
+    supply += bench.point("stage1_op.dat", "supply")[0]
+    pair = bench.table("stage1_pair.dat", "side")
+    p["gm1"], p["i_tail"] = fit.input_pair(pair["scale"], pair["side"])
+    load = bench.table("stage1_load.dat", "sink")
+    p["g_load"] = fit.slope(load["scale"], load["sink"], v_control, 0.01)
+    table = bench.table("stage1_input.dat", "y_in_re", "y_in_im", "y_forward_re", "y_forward_im")
+    _, c_input1 = fit.shunt_rc(table["scale"], fit.complex_column(table, "y_in"))
+    # current into mid_p per volt on in_p, with in_n in antiphase
+    _, c_forward = fit.shunt_rc(table["scale"], -fit.complex_column(table, "y_forward"))
+    p["c_forward"] = c_forward
+    p["c_in"] = c_input1
+    table = bench.table("stage1_mid.dat", "y_mid_re", "y_mid_im")
+    g_mid, c_mid = fit.shunt_rc(table["scale"], fit.complex_column(table, "y_mid"))
+    c1 = c_mid
+    p["r1"] = 1 / g_mid
+    table = bench.table("stage1_control.dat", "y_control_re", "y_control_im")
+    _, c_control = fit.shunt_rc(table["scale"], fit.complex_column(table, "y_control"))
+
+    # miller network
+    bench.simulate("miller", v_mid=v_mid, v_out=V_OUT)
+    ac = bench.table("miller_ac.dat", *[f"{n}_{part}" for n in ("y11", "y21", "y12", "y22") for part in ("re", "im")])
+    series = -fit.complex_column(ac, "y12")
+    p["r_z"], p["c_c"] = fit.series_rc(ac["scale"], series)
+    _, c_miller_mid = fit.shunt_rc(ac["scale"], fit.complex_column(ac, "y11") - series)
+    _, c_miller_out = fit.shunt_rc(ac["scale"], fit.complex_column(ac, "y22") - series)
+    p["c1"] = c1 + c_miller_mid
+    p["c_out"] = c_out + c_miller_out
+
+    # common-mode feedback
+    bench.simulate("cmfb", v_bias_n=v_bias_n, v_out=V_OUT, c_control=c_control)
+    cmfb_supply, cmfb_control = bench.point("cmfb_op.dat", "supply", "control")
+    supply += cmfb_supply
+    table = bench.table("cmfb_dm.dat", "y_dm_re", "y_dm_im")
+    p["g_sense"], p["c_sense"] = fit.shunt_rc(table["scale"], fit.complex_column(table, "y_dm"))
+    table = bench.table("cmfb_cm.dat", "h_re", "h_im", "y_cm_re", "y_cm_im")
+    _, p["c_sense_cm"] = fit.shunt_rc(table["scale"][:40], fit.complex_column(table, "y_cm")[:40])
+    p["a_cm"], p["a1_cm"], p["b1_cm"], p["b2_cm"] = fit.second_order(
+        table["scale"], fit.complex_column(table, "h"), 100e6)
+    p["i_supply"] = supply
+
+    checks = {"gm2_ac": gm2, "gm2_fit": p["k10"], "sink_fit_residual": residual, "v_in_cm": v_in_cm,
+              "v_control": v_control, "v_control_cmfb": cmfb_control, "v_bias_p": v_bias_p, "v_bias_n": v_bias_n}
+    return p, checks
+
+
+def write_model(folder, parameters):
+    card = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
+    text = "\n".join([
+        ".control",
+        f"pre_osdi {OSDI}",
+        ".endc",
+        f".model alcentro_ota_card alcentro_ota {card}",
+        ".subckt alcentro_ota in_p in_n out_p out_n cm_target ibias vdd vss",
+        "nota in_p in_n out_p out_n cm_target ibias vdd vss alcentro_ota_card",
+        ".ends alcentro_ota",
+    ])
+    (Path(folder) / "ota.spice").write_text(text + "\n")
+
+
+def write_transistors(folder):
+    (Path(folder) / "ota.spice").write_text(f".include {ROOT / 'design' / 'alcentro_ota.spice'}\n")
+
+
+def closed_loop(bench, name):
+    bench.simulate("closed_loop")
+    table = bench.table("closed_loop_ac.dat", "gain_re", "gain_im")
+    gain = fit.complex_column(table, "gain")
+    (bench.folder / f"closed_loop_{name}.dat").write_text((bench.folder / "closed_loop_ac.dat").read_text())
+    return abs(gain[0]), fit.bandwidth(table["scale"], gain)
+
+
+def distortion(bench, gain, settle=SETTLE_PERIODS, periods=RECORD_PERIODS, name="spectrum"):
+    amplitude = SWING_PP / 2 / gain / 2
+    (bench.folder / "stimulus.spice").write_text(
+        f".param amplitude={amplitude:.9g} frequency={FREQUENCY:.9g} points_per_period={POINTS_PER_PERIOD}\n"
+        f".param settle_periods={settle} record_periods={periods}\n")
+    bench.simulate("distortion")
+    table = bench.table("distortion.dat", "vdiff")
+    record = spectrum.coherent_record(table["scale"], table["vdiff"], settle / FREQUENCY,
+                                      FREQUENCY, periods, POINTS_PER_PERIOD)
+    levels = spectrum.harmonics(record, periods)
+    bins, dbc = spectrum.spectrum_dbc(record, periods, FREQUENCY)
+    with (bench.folder / f"{name}.csv").open("w") as stream:
+        stream.write("frequency_hz,level_dbc\n")
+        for frequency, level in zip(bins, dbc):
+            stream.write(f"{frequency:.6g},{level:.3f}\n")
+    return levels, np.ptp(record)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--compare", action="store_true",
+                        help="also run the short transistor transient and compare its HD3 with the model's")
+    arguments = parser.parse_args()
+    env = os.environ
+    if not OSDI.is_file():
+        raise fit.ModelError(f"{OSDI} is not built (make model)")
+    bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]))
+    parameters, checks = measure_blocks(bench)
+    (bench.folder / "model.params").write_text(
+        "".join(f"{name} {value:.9g}\n" for name, value in sorted({**parameters, **checks}.items())))
+
+    write_model(bench.folder, parameters)
+    gain_model, bw_model = closed_loop(bench, "model")
+    levels, swing_pp = distortion(bench, gain_model)
+    if arguments.compare:
+        short_model, _ = distortion(bench, gain_model, SHORT_SETTLE, SHORT_PERIODS, "spectrum_model_short")
+
+    write_transistors(bench.folder)
+    gain_transistors, bw_transistors = closed_loop(bench, "transistors")
+    if arguments.compare:
+        short_transistors, swing_transistors = distortion(bench, gain_transistors, SHORT_SETTLE, SHORT_PERIODS,
+                                                          "spectrum_transistors_short")
+
+    print(f"gain_model = {gain_model:.5g}")
+    print(f"gain_transistors = {gain_transistors:.5g}")
+    print(f"bw_model_mhz = {bw_model / 1e6:.5g}")
+    print(f"bw_transistors_mhz = {bw_transistors / 1e6:.5g}")
+    print(f"bw_error_pct = {fit.error_pct(bw_model, bw_transistors):.4g}")
+    print(f"swing_vpp = {swing_pp:.4g}")
+    print(f"hd2_dbc = {levels[2]:.2f}")
+    print(f"hd3_dbc = {levels[3]:.2f}")
+    if arguments.compare:
+        print(f"swing_transistors_vpp = {swing_transistors:.4g}")
+        print(f"hd3_model_short_dbc = {short_model[3]:.2f}")
+        print(f"hd3_transistors_short_dbc = {short_transistors[3]:.2f}")
+        print(f"hd3_difference_db = {short_model[3] - short_transistors[3]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fit.ModelError, spectrum.SpectrumError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,251 @@
+"""Readers and figures of the datasheet's curves.
+
+The files under cases/plots_* are written by hand in the formats of the run folders: ngspice's
+wrdata with wr_vecnames, its run logs, signoff's cells.spice, and the model's spectrum.csv.
+"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alcentro import loopgain, plots
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+OFFSETS = CASES / "plots_offset"
+SPECTRUM = CASES / "plots_model" / "spectrum.csv"
+EDGE = plots.EDGE_S
+TAU = 10e-9
+PNG = b"\x89PNG\r\n\x1a\n"
+LIMIT_BYTES = 200 * 1024
+
+
+def first_order(start, final):
+    time = np.arange(0, EDGE + 700e-9, 0.1e-9)
+    age = np.clip(time - EDGE, 0, None)
+    return time, final + (start - final) * np.exp(-age / TAU)
+
+
+def check_png(path):
+    assert path.read_bytes()[:8] == PNG
+    assert path.stat().st_size < LIMIT_BYTES
+
+
+# settling step
+
+def test_rising_step_error_and_settling():
+    time, signal = first_order(-0.8, 0.8)
+    error, settle = plots.step_error(time, signal)
+    at_tau = np.argmin(np.abs(time - EDGE - TAU))
+    assert error[at_tau] == pytest.approx(-np.exp(-1), rel=1e-3)
+    assert error[-1] == pytest.approx(0, abs=1e-9)
+    assert settle == pytest.approx(TAU * np.log(1000), abs=0.1e-9)
+
+
+def test_falling_step_error_is_positive():
+    time, signal = first_order(0.8, -0.8)
+    error, _ = plots.step_error(time, signal)
+    at_tau = np.argmin(np.abs(time - EDGE - TAU))
+    assert error[at_tau] == pytest.approx(np.exp(-1), rel=1e-3)
+
+
+def test_read_step():
+    time, signal = plots.read_step(CASES / "settle_step.dat")
+    assert time[2] == pytest.approx(110.5e-9)
+    assert signal[2] == pytest.approx(0.9)
+    assert len(time) == 7
+
+
+@pytest.mark.parametrize("name", ["wave_ac.dat", "settle_missing_column.dat", "settle_garbled.dat", "absent.dat"])
+def test_read_step_rejects(name):
+    with pytest.raises(ValueError):
+        plots.read_step(CASES / name)
+
+
+# closed loop
+
+def test_read_response():
+    freq, gain = plots.read_response(CASES / "plots_closed_loop.dat")
+    assert freq.tolist() == [1e4, 1e6, 2e7, 1e9]
+    assert gain[2] == pytest.approx(2 - 2j)
+    assert 20 * np.log10(abs(gain[0])) == pytest.approx(20 * np.log10(4), abs=1e-5)
+
+
+@pytest.mark.parametrize("name", ["wave_ac.dat", "settle_step.dat", "wave_tran.dat", "absent.dat"])
+def test_read_response_rejects(name):
+    with pytest.raises(ValueError):
+        plots.read_response(CASES / name)
+
+
+# printed figures
+
+def test_printed_figure():
+    log = CASES / "plots_closed_loop.log"
+    assert plots.printed_figure(log, "bw_mhz") == pytest.approx(18.8467)
+    assert plots.printed_figure(log, "gain_low") == pytest.approx(3.952693)
+
+
+@pytest.mark.parametrize("name", ["bw", "cm_error", "offset_mv"])
+def test_printed_figure_rejects(name):
+    with pytest.raises(plots.PlotError):
+        plots.printed_figure(CASES / "plots_closed_loop.log", name)
+
+
+def test_printed_figure_twice(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("bw_mhz = 18.8\nbw_mhz = 19.1\n")
+    with pytest.raises(plots.PlotError, match="2 lines"):
+        plots.printed_figure(log, "bw_mhz")
+
+
+# offset samples
+
+def test_read_offsets():
+    assert plots.read_offsets(OFFSETS, "ss_cold", 3).tolist() == [1.5, -0.5, 2.0]
+
+
+@pytest.mark.parametrize("samples", [2, 4])
+def test_read_offsets_count(samples):
+    with pytest.raises(plots.PlotError, match="numbered 1 to"):
+        plots.read_offsets(OFFSETS, "ss_cold", samples)
+
+
+def test_read_offsets_other_corner():
+    with pytest.raises(plots.PlotError):
+        plots.read_offsets(OFFSETS, "ss_hot", 3)
+
+
+@pytest.mark.parametrize("text", ["offset_mv = n/a\n", "vout = 1e-3\n", "offset_mv = 1.0\noffset_mv = 1.2\n", ""])
+def test_read_offsets_garbled(tmp_path, text):
+    shutil.copytree(OFFSETS, tmp_path / "offset")
+    (tmp_path / "offset" / "ss_cold_sample_2" / "run.log").write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.read_offsets(tmp_path / "offset", "ss_cold", 3)
+
+
+def test_statistics():
+    mean, sigma = plots.statistics([2, 4, 4, 4, 5, 5, 7, 9])
+    assert mean == pytest.approx(5)
+    assert sigma == pytest.approx(np.sqrt(32 / 7))
+    assert plots.statistics([1.5, -0.5, 2.0]) == pytest.approx((1.0, np.sqrt(1.75)))
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, np.nan], [[1.0, 2.0], [3.0, 4.0]]])
+def test_statistics_rejects(values):
+    with pytest.raises(plots.PlotError):
+        plots.statistics(values)
+
+
+# netlist of the runs
+
+def test_netlist_source():
+    assert plots.netlist_source(OFFSETS / "ss_cold_sample_1") == "extracted"
+    assert plots.netlist_source(CASES / "plots_schematic") == "schematic"
+    assert plots.common_source([OFFSETS / "ss_cold_sample_1", OFFSETS / "ss_cold_sample_3"]) == "extracted"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mixed_sources(order):
+    folders = [OFFSETS / "ss_cold_sample_1", CASES / "plots_schematic"][::order]
+    with pytest.raises(plots.PlotError, match="mix"):
+        plots.common_source(folders)
+
+
+def test_netlist_source_rejects(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.netlist_source(tmp_path)
+    (tmp_path / "cells.spice").write_text("* alcentro_bias\n.subckt alcentro_bias ibias bias_p bias_n vdd vss\n.ends\n")
+    with pytest.raises(plots.PlotError, match="no alcentro_stage1"):
+        plots.netlist_source(tmp_path)
+
+
+# model spectrum
+
+def test_read_spectrum():
+    freq, level = plots.read_spectrum(SPECTRUM)
+    assert len(freq) == 8
+    assert freq[2] == 1e6 and level[2] == 0
+    assert plots.harmonic(freq, level, 3) == (1e6, -72.5)
+    assert plots.harmonic(freq, level, 2) == (1e6, -85.0)
+
+
+def test_harmonic_beyond_the_bins():
+    with pytest.raises(plots.PlotError, match="no bin"):
+        plots.harmonic(*plots.read_spectrum(SPECTRUM), 5)
+
+
+def test_harmonic_needs_the_fundamental_at_zero():
+    freq, level = plots.read_spectrum(CASES / "plots_spectrum_unreferenced.csv")
+    with pytest.raises(plots.PlotError, match="0 dBc"):
+        plots.harmonic(freq, level, 3)
+
+
+@pytest.mark.parametrize("name", ["plots_spectrum_garbled.csv", "plots_spectrum_header.csv", "absent.csv",
+                                  "plots_closed_loop.dat"])
+def test_read_spectrum_rejects(name):
+    with pytest.raises(plots.PlotError):
+        plots.read_spectrum(CASES / name)
+
+
+def test_read_spectrum_order(tmp_path):
+    path = tmp_path / "spectrum.csv"
+    path.write_text("frequency_hz,level_dbc\n0,-110\n2000000,-85\n1000000,0\n")
+    with pytest.raises(plots.PlotError, match="increasing"):
+        plots.read_spectrum(path)
+
+
+# figures
+
+def test_figures(tmp_path):
+    steps = {"tt": first_order(-0.8, 0.8), "ss_cold": first_order(-0.79, 0.79)}
+    plots.settling_figure(steps, "extracted", "footer", tmp_path / "settling.png")
+    freq, gain = plots.read_response(CASES / "plots_closed_loop.dat")
+    plots.closed_loop_figure(freq, gain, 2e7, "tt", "extracted", "footer", tmp_path / "closed_loop.png")
+    loops = {"differential": loopgain.read_probe(CASES / "loop_dm.dat"),
+             "common mode": loopgain.read_probe(CASES / "loop_cm.dat")}
+    plots.loop_gain_figure(loops, "tt", "extracted", "footer", tmp_path / "loop_gain.png")
+    offsets = plots.read_offsets(OFFSETS, "ss_cold", 3)
+    plots.offset_figure(offsets, "ss_cold", "extracted", "footer", tmp_path / "offset.png")
+    plots.spectrum_figure(*plots.read_spectrum(SPECTRUM), "footer", tmp_path / "hd3.png")
+    for name in ("settling", "closed_loop", "loop_gain", "offset", "hd3"):
+        check_png(tmp_path / f"{name}.png")
+
+
+def test_empty_figures(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.settling_figure({}, "extracted", "footer", tmp_path / "settling.png")
+    with pytest.raises(plots.PlotError):
+        plots.loop_gain_figure({}, "tt", "extracted", "footer", tmp_path / "loop_gain.png")
+    with pytest.raises(plots.PlotError):
+        plots.offset_figure(np.array([]), "ss_cold", "extracted", "footer", tmp_path / "offset.png")
+    assert not list(tmp_path.iterdir())
+
+
+# generator
+
+def generate(*arguments):
+    return subprocess.run([sys.executable, "runs/plots.py", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("figures", [["hd3"], []])
+def test_generator_without_spectrum(tmp_path, figures):
+    result = generate(*figures, "--model", str(tmp_path), "--out", str(tmp_path / "pictures"))
+    assert result.returncode != 0
+    assert "spectrum.csv is missing" in result.stderr
+    assert not (tmp_path / "pictures").exists()
+
+
+def test_generator_with_spectrum(tmp_path):
+    result = generate("hd3", "--model", str(SPECTRUM.parent), "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    check_png(tmp_path / "hd3.png")
+
+
+def test_generator_unknown_figure(tmp_path):
+    result = generate("hd2", "--model", str(SPECTRUM.parent), "--out", str(tmp_path))
+    assert result.returncode != 0
+    assert "no figure hd2" in result.stderr
