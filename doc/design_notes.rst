@@ -176,3 +176,13 @@ read -77.7 dBc on the model and -92.2 dBc on the transistors, 14.5 dB apart. The
 of ``mid`` swing is a third-order term near -45 dB before the loop takes it down. The fold now
 leaves ``u`` alone inside the span and only saturates beyond it, and the two figures agree within
 1.5 dB (runs/hd3.md).
+
+Model common-mode loop fit
+--------------------------
+
+The CMFB's response from output common mode to ``cm_control`` is -0.9 V/V with a pole-zero pair
+near 1 MHz, where the 0.2 pF bypass meets the 300 kOhm sense pole, and more poles above 100 MHz.
+A fit of a gain over two poles failed at every band: up to 300 MHz it gave a negative second
+coefficient, an unstable pole. The fit now has one zero and two poles and is taken up to 100 MHz,
+past the common-mode crossover of 39 MHz, where it stays within 7% of the block run. The
+differential figures do not depend on it.

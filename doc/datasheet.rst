@@ -1,0 +1,268 @@
+Alcentro datasheet
+==================
+
+Alcentro is a fully differential two-stage Miller OTA with continuous-time common-mode feedback,
+closed in a gain-of-4 resistive loop. It drives the 1 pF sampling capacitors of the 10-bit ADC in
+an accelerator's on-die supply-droop and thermal telemetry, and settles a 1.6 V differential
+output step to 0.1% in 72 ns at its slowest corner. It is built from SKY130 1.8 V devices and
+draws 0.52 mA from a 1.62 to 1.98 V supply.
+
+Design
+------
+
+The first stage is a pfet_01v8 differential pair of four 40/1 units a side, on a 50 uA tail, with
+NMOS current-source loads whose gates are driven by the common-mode feedback. The second stage is
+an NMOS common-source device per side, 150 uA on a PMOS current-source load. Each side is
+compensated by a 0.5 pF cap_mim_m3_1 Miller capacitor in series with a 1.8 kOhm res_high_po
+nulling resistor. The CMFB senses the outputs through 300 kOhm res_high_po resistors, bypassed by
+0.2 pF, and an lvt differential pair compares their midpoint with ``cm_target``. The loop around
+the amplifier is a res_high_po network per side: R_in of 9.9 kOhm, R_f of four R_in units in
+series, and a shunt of 8.6 kOhm from each input to ``vss`` that sets the input common mode near
+0.25 V. A 10 uA bench current into ``ibias`` sets every bias through simple NMOS and PMOS mirrors.
+
+::
+
+                 r_in                                        r_f (4 r_in)
+ sig_p ---/\/\/---+------------------------------------------/\/\/\/\---- out_n
+                  |in_p   +---------+  mid_p  +---------+
+                  +-------| stage 1 |---------| stage 2 |---+--------------- out_p
+                  |       | pfet    |  mid_n  | nfet cs |   |
+                 r_sh     | pair,   |---------| pmos    |---|-+------------- out_n
+                  |       | nmos    |    |    | loads   |   | |
+                 vss      | loads   |    +-- cc + rz ---+   | |
+                          +---------+       (each side)     | |
+                            ^ cm_control                    | |
+                            |      +------------------+     | |
+                            +------| cmfb: 300 k sense|<----+-+
+                                   | lvt error pair   |<---- cm_target (0.8 V)
+                                   +------------------+
+          ibias (10 uA) --> alcentro_bias --> bias_p, bias_n
+
+The loop is drawn for ``sig_p`` only. ``sig_n`` feeds ``in_n`` the same way, and R_f returns
+``out_p`` to ``in_n``.
+
+============================ ================================ ===============================================
+Block                        File                             Contents
+============================ ================================ ===============================================
+``alcentro``                 design/alcentro.spice            amplifier and feedback network
+``alcentro_ota``             design/alcentro_ota.spice        the five blocks and their estimated wire loads
+``alcentro_bias``            design/alcentro_bias.spice       reference diode and mirrors for ``bias_p``, ``bias_n``
+``alcentro_stage1``          design/alcentro_stage1.spice     input pair, tail and loads (drawn)
+``alcentro_stage2``          design/alcentro_stage2.spice     common-source stages and their loads
+``alcentro_miller``          design/alcentro_miller.spice     Cc and Rz of each side
+``alcentro_cmfb``            design/alcentro_cmfb.spice       sense network and error amplifier
+``alcentro_feedback``        design/alcentro_feedback.spice   R_in, R_f and shunt of each side
+============================ ================================ ===============================================
+
+Pins
+----
+
+===================== ========= ==========================================================
+Pin                   Direction Function
+===================== ========= ==========================================================
+``sig_p``, ``sig_n``  input     differential input, 0.4 V common mode, through R_in
+``out_p``, ``out_n``  output    differential output, 0.8 V common mode, 1 pF load each
+``cm_target``         input     output common-mode target, 0.8 V, a gate input
+``ibias``             input     10 uA bias current flowing into the pin
+``vdd``               supply    1.62 to 1.98 V
+``vss``               supply    ground
+===================== ========= ==========================================================
+
+Operating conditions
+--------------------
+
+=================================== ======================================================
+Condition                           Value
+=================================== ======================================================
+Supply                              1.62 to 1.98 V
+Junction temperature                -20 to 105 C
+Bias current into ``ibias``          10 uA
+``cm_target``                       0.8 V, through 1 kOhm in every testbench
+Input common mode                   0.4 V at the sources
+Source resistance                   100 Ohm a side
+Load                                1 pF cap_mim_m3_1 a side
+=================================== ======================================================
+
+The five corners of every figure below are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -20 and
+105 C), and ff_cold and ff_hot (1.98 V, -20 and 105 C).
+
+Specification
+-------------
+
+Every row comes from the whole ``signoff run signoff/alcentro.toml`` at commit 6d86211, which
+ended in SIGNOFF PASS. The extracted column has the first stage as its Magic extraction and every
+other block as its schematic. The schematic column is ``signoff run signoff/alcentro.toml -D
+core=`` at the same commit, which also ended in SIGNOFF PASS. Each figure is the worst over the
+five corners, and over 30 fixed-seed mismatch samples where the row names them. The model column
+is the Verilog-A model, closed in the same loop by the ``model`` bench of the extracted run.
+
+=================================================== =============== ============ ============ ========== ================= ==============
+Row                                                 Limit           Schematic    Extracted    Model      Worst (extracted) Bench
+=================================================== =============== ============ ============ ========== ================= ==============
+Open-loop differential DC gain                      at least 60 dB  70.96 dB     70.96 dB     not run    ff_hot            open_loop
+Closed-loop -3 dB bandwidth                         at least 8 MHz  13.18 MHz    13.40 MHz    13.36 MHz  ss_hot            closed_loop
+Phase margin, differential loop                     at least 55     68.7 deg     67.6 deg     not run    ff_cold           loop_gain
+Phase margin, common-mode loop                      at least 50     64.0 deg     62.6 deg     not run    ff_hot            loop_gain
+Common mode within 30 mV of target from either rail at most 1000 ns  124.3 ns     124.5 ns     not run    ss_hot            cm_start
+Settling to 0.1%, typical                           at most 200 ns  47.5 ns      62.5 ns      not run    tt                settling
+Settling to 0.1%                                    at most 200 ns  77.4 ns      72.0 ns      not run    ss_hot            settling
+Untrimmed offset sigma                              at most 2.5 mV  1.21 mV      1.02 mV      not run    ss_cold           offset
+Untrimmed offset sigma (stretch)                    at most 1.5 mV  1.21 mV      1.02 mV      not run    ss_cold           offset
+Open-loop gain, every mismatch sample               at least 55 dB  71.95 dB     71.96 dB     not run    ss_hot            open_loop
+Output common mode off target, every sample         at most 30 mV   12.2 mV      10.3 mV      not run    ss_cold           closed_loop
+Supply current                                      at most 1.2 mA  0.518 mA     0.518 mA     0.518 mA   tt                supply
+Model against transistors, closed-loop bandwidth    at most 10%     0.30%        0.28%        (the row)  ss_hot            model
+HD3 at 1 Vpp and 1 MHz, on the model (stretch)      at most -60     -85.4 dBc    -84.9 dBc    (the row)  ss_hot            model
+=================================================== =============== ============ ============ ========== ================= ==============
+
+The supply current includes the 10 uA bench current. The model's supply current is the sum of
+the block runs' currents. Over 300 samples at ss_cold the extracted offset sigma is 1.08 mV
+(``make sweeps``, runs/sweeps.md). Every row also holds at the 13 corner crossings of the
+specification's ranges (``make crossings``, runs/crossings.md).
+
+The extracted figures at each corner are given below.
+
+=========================== ========== ========== ========== ========== ==========
+Figure (extracted)          tt         ss_cold    ss_hot     ff_cold    ff_hot
+=========================== ========== ========== ========== ========== ==========
+Open-loop DC gain (dB)      74.5       76.6       72.0       75.5       71.0
+Closed-loop bandwidth (MHz) 18.85      18.95      13.40      26.00      18.03
+Model bandwidth (MHz)       18.81      18.92      13.36      25.98      17.99
+Phase margin, diff (deg)    70.2       68.5       72.7       67.6       72.2
+Phase margin, cm (deg)      66.4       70.2       68.5       63.9       62.6
+Settling to 0.1% (ns)       62.5       68.9       72.0       51.4       52.8
+Model HD3 (dBc)             -90.7      -92.0      -84.9      -93.9      -87.1
+=========================== ========== ========== ========== ========== ==========
+
+Characterisation
+----------------
+
+These figures are not rows of the specification and are held to no limit. They come from the
+transistors with the extracted core, through ``make characterise`` at commit 6d86211, which
+runs the benches slew, swing, noise, rejection and supply with ``signoff sim`` at the five corners
+and records them in runs/characterisation.md with their methods.
+
+============================================== ======== ======== ======== ======== ========
+Figure                                         tt       ss_cold  ss_hot   ff_cold  ff_hot
+============================================== ======== ======== ======== ======== ========
+Slope of the 1.6 V step, 20 to 80% (V/us)      60.4     56.4     47.1     76.2     62.6
+Swing at 1% gain compression (V differential)  +-1.36   +-1.38   +-1.27   +-1.40   +-1.29
+Input noise at 10 kHz (nV/rtHz)                188      179      197      177      194
+Input noise at 1 MHz (nV/rtHz)                 48.1     44.6     56.8     42.0     53.7
+Output noise, 1 kHz to 1 GHz (uV rms)          862      789      904      843      969
+Output noise over one LSB (estimate)           0.55     0.51     0.58     0.54     0.62
+PSRR at DC, worst of 30 samples (dB)           72.2     68.2     72.0     72.8     74.2
+PSRR at 1 MHz, worst of 30 samples (dB)        70.7     67.1     70.3     71.5     72.0
+CMRR at DC and 1 MHz, worst of 30 samples (dB) 48.2     48.1     48.4     48.0     48.3
+Idle power (mW)                                0.933    0.755    0.819    1.073    1.144
+============================================== ======== ======== ======== ======== ========
+
+The slew figure is the slope of the settling row's step between 20% and 80% of its 1.6 V swing,
+which is part slewing and part linear settling, so the peak slew rate is higher. The swing is
+the differential output at which the incremental closed-loop gain has fallen 1% below its
+small-signal value of 3.95. Input noise is referred to the source voltage ahead of the 100 Ohm
+source resistors. At tt the output noise power comes from the stage-1 loads (37%), the input pair
+(20%), the shunt resistors (18%), R_in (15%), R_f (4%) and the stage-2 devices (3%).
+
+The specification gives no full scale for the ADC, so the 1.6 V differential step is taken as its
+full scale, which makes one LSB 1.5625 mV. The ratio to the LSB is an estimate on that basis, and
+because ngspice has no periodic noise analysis the sampled noise is estimated by the whole-band
+rms of ``.noise``. PSRR and CMRR are the differential gain over the differential output per volt
+of ``vdd`` ripple or of input common mode. A symmetric circuit gives none, so they are taken over
+30 mismatch samples. The CMRR of 48 dB is set by the mismatch of the feedback network, whose
+resistor ratios turn input common mode into a differential error. The CMFB holds the output
+common mode to -31.6 dB of ``vdd`` ripple at tt.
+
+The drawn first stage measures 35.6 um by 76.4 um, 2720 um2.
+
+Model
+-----
+
+``model/alcentro_ota.va`` is a Verilog-A macromodel with the pins of ``alcentro_ota``, compiled
+by OpenVAF (``make model``) to build/model/alcentro_ota.osdi. It uses continuous-time constructs
+only. Its parameters are measured at each corner by the ``model`` bench, ``benches/model.py``, from
+block runs of the leaf cells through the corner's kit header and netlists, with the drawn first
+stage extracted. No parameter is carried from another run.
+
+================================ ================================================ ===================
+Element                          Measured from                                    tt value
+================================ ================================================ ===================
+input capacitance ``c_in``       differential input admittance, ``mid`` held      743 fF
+``gm1`` and ``i_tail``           side current against a DC sweep of the input      0.404 mS, 50.0 uA
+transcapacitance ``c_forward``   ``mid`` current per volt of differential input    230 fF
+``r1``, ``c1``                   differential admittance of ``mid``               395 kOhm, 104 fF
+``g_load``                       ``mid`` current against ``cm_control``           0.182 mS
+``r_z``, ``c_c``                 series branch of the Miller block's two-port     1.83 kOhm, 509 fF
+stage-2 sink current             cubic fit over ``mid`` +-30 mV and ``out`` 0.4    gm2 1.90 mS
+                                 to 1.2 V
+``c_gs``, ``c_gd``, ``c_out``    stage-2 and Miller two-ports                      89, 7.6, 36 fF
+``v_low``, ``v_high``            open-output stage-2 transfer, 10% of peak gain   0.15 V, 1.66 V
+``g_sense``, ``c_sense``         CMFB admittance under differential drive         3.3 uS, 210 fF
+common-mode loop                 ``cm_control`` per volt of output common mode,   -0.86 V/V
+                                 one zero and two poles fitted up to 100 MHz
+``i_supply``, ``r_ibias``        block supply currents, reference diode           0.518 mA, 64 kOhm
+================================ ================================================ ===================
+
+The input stage is ``i_tail / 2 tanh(gm1 vid / i_tail)`` a side, so its current limit sets the
+slew. The pair's drain charge follows its gate without a matching gate charge, and this
+transcapacitance puts a right-half-plane zero near 280 MHz that the closed loop needs for its
+phase. The stage-2 cubic is only used within its fit. Beyond 30 mV of ``mid`` excursion the
+excursion is saturated, and the outputs are clamped softly at ``v_low`` and ``v_high``.
+
+The ``model`` bench then closes the model and the transistors in the same ``alcentro`` wiring,
+kit feedback network and 1 pF loads, compares their closed-loop -3 dB bandwidths and prints the
+error, and runs a 1 MHz record of the model of 16 periods, 64 points a period, at 1 Vpp
+differential output for its HD3. The bandwidths agree within 0.28% at every corner and within
+0.31% at the 13 crossings. ``make hd3`` compares the model's HD3 with a 4-period transistor
+transient at tt: -90.7 dBc on the model and -92.2 dBc on the transistors, 1.5 dB apart
+(runs/hd3.md, commit 6d86211).
+
+Curves
+------
+
+Every curve is drawn by ``make plots`` from signoff's run folders at commit 6d86211. The
+settling, Bode and offset curves come from the transistors with the extracted core, and the
+spectrum from the model.
+
+.. image:: plots/settling.png
+
+.. image:: plots/closed_loop.png
+
+.. image:: plots/loop_gain.png
+
+.. image:: plots/offset.png
+
+.. image:: plots/hd3.png
+
+Layout
+------
+
+The drawn core is the first stage. The input pair is a common-centroid array, ABBA over BAAB,
+with a dummy at each row end, in its own n-well tied to the common source. The tail is in the
+``vdd`` well inside an N guard ring, and the loads are interdigitated with shared sources inside a
+P guard ring. The core passes DRC in KLayout and Magic and matches its schematic in netgen
+(``signoff run signoff/alcentro_stage1.toml``, SIGNOFF PASS). The picture is drawn by ``make
+picture``.
+
+.. image:: layout.png
+
+Verification
+------------
+
+CI (``bash .ci/run``) runs pytest, draws the GDS and compiles the model from source, then
+``signoff run`` on both configurations. Four faults are planted in copies of the project, and
+each must turn a passing item into a failing one.
+
+=========================== ============================================ =========================
+Fault                       Planted in                                   Caught by
+=========================== ============================================ =========================
+``cmfb_inputs_swapped``     ``alcentro_cmfb``                            cmfb_recovery
+``miller_tenth``            ``alcentro_miller``                          phase_margin_diff
+``miller_crossed``          ``alcentro_ota``, each Miller network on the model_agreement (41 to
+                            other side's stage-1 output                  66% error)
+``load_joint``              placement string of the layout script        LVS
+=========================== ============================================ =========================
+
+Not covered: slew, swing and noise are nominal only, the model is not run on the rows other than
+bandwidth, supply current and HD3, and no transient noise was run, because ngspice's devices are
+silent in transient.

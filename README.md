@@ -30,12 +30,13 @@ to `in_n`. `out_p - out_n` is 4 (`sig_p - sig_n`), less the small loss in the 10
 ## Results
 
 Every row is held with the first stage drawn and extracted, and every other block as its
-schematic. The extracted column comes from the whole `signoff run signoff/alcentro.toml` of this
-commit, and the schematic column from `signoff run signoff/alcentro.toml -D core=`, which gives
-the first stage no layout. Both ended in SIGNOFF OPEN, because the model row is not built. Each
-figure is the worst over the five corners (tt at 1.8 V and 27 C; ss at 1.62 V, -20 and 105 C; ff
-at 1.98 V, -20 and 105 C), and over 30 fixed-seed mismatch samples where the row names them.
-`signoff run signoff/alcentro_stage1.toml` ends in SIGNOFF PASS.
+schematic. The extracted column comes from the whole `signoff run signoff/alcentro.toml` at
+commit 6d86211, and the schematic column from `signoff run signoff/alcentro.toml -D core=` at the
+same commit, which gives the first stage no layout. Both ended in SIGNOFF PASS, and so does
+`signoff run signoff/alcentro_stage1.toml`. Each figure is the worst over the five corners (tt at
+1.8 V and 27 C; ss at 1.62 V, -20 and 105 C; ff at 1.98 V, -20 and 105 C), and over 30
+fixed-seed mismatch samples where the row names them. The datasheet (`doc/datasheet.rst`) gives
+the same run corner by corner, with the model's figures and the characterisation.
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
@@ -51,8 +52,8 @@ at 1.98 V, -20 and 105 C), and over 30 fixed-seed mismatch samples where the row
 | Open-loop gain, every mismatch sample | at least 55 dB | 72.0 dB | 72.0 dB | ss_hot | met |
 | Output common mode off target, every sample | at most 30 mV | 12.2 mV | 10.3 mV | ss_cold | met |
 | Supply current | at most 1.2 mA | 0.518 mA | 0.518 mA | tt | met |
-| Model against transistors, closed-loop bandwidth | at most 10% | | | | not built (pending) |
-| HD3 at 1 Vpp and 1 MHz, on the model (stretch) | at most -60 dBc | | | | not built |
+| Model against transistors, closed-loop bandwidth | at most 10% | 0.30% | 0.28% | ss_hot | met |
+| HD3 at 1 Vpp and 1 MHz, on the model (stretch) | at most -60 dBc | -85.4 dBc | -84.9 dBc | ss_hot | met |
 
 The supply current includes the 10 uA bench current. Over 300 samples at ss_cold the offset sigma
 is 1.08 mV with the extracted core (`make sweeps`, recorded in `runs/sweeps.md` with the other
@@ -61,7 +62,18 @@ drawn in the order of the devices in the netlist, so the extracted core, which l
 finger by finger, draws other samples than the schematic, and a sigma taken from 30 samples
 moves by about 13% from one draw to the next. `make crossings` runs every bench at the corner
 crossings of the specification's ranges, and every row holds there (`runs/crossings.md`).
-`signoff/pending` lists what is not met or not built yet, and CI prints it.
+`signoff/pending` lists what is not met or not built yet, and CI prints it. It is empty.
+
+## Model
+
+`model/alcentro_ota.va` is a Verilog-A macromodel of `alcentro_ota`, compiled by OpenVAF. Its
+parameters come from block runs of the leaf cells at each corner, made by the `model` bench
+(`benches/model.py` and the decks in `benches/model/`). The bench closes the model and the
+transistors in the same loop and load, prints the error of the model's closed-loop bandwidth,
+and reads the model's HD3 at 1 MHz and 1 Vpp from a 16-period record. `make hd3` compares that
+HD3 with a short transistor transient at tt (`runs/hd3.md`): the two agree within 1.5 dB. The
+planted fault `miller_crossed` returns each Miller network to the other side's first-stage
+output, which no block run sees, and the model's bandwidth error rises to between 41% and 66%.
 
 ## Drawn core
 
@@ -104,10 +116,11 @@ bash .ci/run
 The first draws the first stage and runs the main job, the settling bench at typical with the core
 extracted, and prints the settling time. The second is what CI runs: it installs the Debian and
 PyPI packages that the project uses, then runs `make test`, which is pytest, the first stage's GDS
-drawn from source, and `signoff run` on `signoff/alcentro_stage1.toml` and `signoff/alcentro.toml`.
+drawn from source, the model compiled from source, and `signoff run` on
+`signoff/alcentro_stage1.toml` and `signoff/alcentro.toml`.
 
-The project needs these tools, which the machine provides: ngspice 45, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends in one verdict line, and only
+The project needs these tools, which the machine provides: ngspice 45, OpenVAF, the SKY130 kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends in one verdict line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the
 pending list.
 
@@ -116,9 +129,13 @@ pending list.
 | Target | Does |
 |---|---|
 | `make` | the GDS, then the settling bench at tt |
-| `make test` | pytest, the GDS, then `signoff run` on both configurations |
+| `make test` | pytest, the GDS and the model, then `signoff run` on both configurations |
 | `make layout` | `build/gds/alcentro_stage1.gds`, drawn from the placement strings |
+| `make model` | `build/model/alcentro_ota.osdi`, compiled by OpenVAF |
 | `make picture` | `doc/layout.png` from that GDS, through KLayout |
+| `make plots` | the datasheet's curves in `doc/plots/`, from signoff runs kept under `build/plots/` |
+| `make hd3` | the model's HD3 against a short transistor transient at tt, recorded in `runs/hd3.md` |
+| `make characterise` | slew, swing, noise, rejection, power and area at the five corners, recorded in `runs/characterisation.md` |
 | `make tables` | the gm/ID tables under `sizing/tables/`, from ngspice sweeps of the kit's devices |
 | `make sizes` | the device sizes of `sizing/budget.toml`, from the tables |
 | `make crossings` | every bench once at the corner crossings of the specification's ranges, recorded in `runs/crossings.md` |
@@ -130,11 +147,12 @@ pending list.
 | Folder | Contents |
 |---|---|
 | `design/` | one hand-written SPICE subcircuit a block |
-| `benches/` | ngspice decks, one a figure group, and their shared fixture |
-| `alcentro/` | Python measurements (settling time, loop gain, operating-point guard, transconductance), gm/ID lookup and the placement checker |
+| `benches/` | ngspice decks, one a figure group, their shared fixture, and the model bench with its block-run decks |
+| `model/` | the Verilog-A model |
+| `alcentro/` | Python measurements (settling time, loop gain, operating-point guard, transconductance, model parameters, spectra, characterisation), plots, gm/ID lookup and the placement checker |
 | `layout/` | the gdstk script of the drawn first stage and the script of its picture |
 | `sizing/` | table generator, tables, budget and sizing script |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs (`cases/`) and the planted faults (`faults/`) |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, its plots, design review and design notes |
 | `runs/` | records of runs made outside CI |

@@ -1,13 +1,12 @@
 # Characterisation
 
-Made by `make characterise` at commit 74325dc on 2026-12-25 12:26 UTC.
-The tree had uncommitted changes: `Makefile`, `benches/closed_loop.sp`, `doc/design_notes.rst`, `signoff/alcentro.toml`, `alcentro/characterise.py`, `alcentro/macromodel.py`, `alcentro/plots.py`, `alcentro/spectrum.py`, `benches/model.py`, `benches/model/`, `benches/noise.sp`, `benches/rejection.sp`, `benches/slew.sp`, `benches/swing.sp`, `model/`, `runs/characterisation.md`, `runs/characterise.py`, `runs/hd3.py`, `runs/plots.py`, `signoff/probe.toml`, `tests/cases/characterise_cells.spice`, `tests/cases/characterise_slew_ragged.dat`, `tests/cases/characterise_swing_nan.dat`, `tests/cases/characterise_totals.txt`, `tests/cases/characterise_totals_garbled.txt`, `tests/cases/characterise_totals_no_total.txt`, `tests/cases/model_admittance.dat`, `tests/cases/model_admittance_empty.dat`, `tests/cases/model_admittance_garbled.dat`, `tests/cases/model_admittance_nan.dat`, `tests/cases/model_admittance_short.dat`, `tests/cases/plots_closed_loop.dat`, `tests/cases/plots_closed_loop.log`, `tests/cases/plots_model/`, `tests/cases/plots_offset/`, `tests/cases/plots_schematic/`, `tests/cases/plots_spectrum_garbled.csv`, `tests/cases/plots_spectrum_header.csv`, `tests/cases/plots_spectrum_unreferenced.csv`, `tests/faults/miller_crossed.patch`, `tests/test_characterise.py`, `tests/test_macromodel.py`, `tests/test_plots.py`, `tests/test_spectrum.py`.
-Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
+Made by `make characterise` at commit 6d86211 on 2026-12-25 12:40 UTC.
+Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic.
 
 Every figure comes from transistors, with the first stage as its extracted layout and the other blocks as their schematics, in the surroundings that every bench shares: 100 Ohm source resistors, the 1 pF MIM loads, the 10 uA bench current and the 0.8 V target through 1 kOhm. The runs were:
 
-- `signoff sim signoff/alcentro.toml supply slew swing noise rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`
-- `signoff sim signoff/alcentro.toml rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --samples 30`
+- `signoff sim signoff/alcentro.toml supply slew swing noise rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`
+- `signoff sim signoff/alcentro.toml rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 30`
 
 Their run folders and logs are kept under `build/characterise/` until the next `make clean`. None of these figures is a row of the specification, so none is held to a limit.
 

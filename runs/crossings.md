@@ -1,6 +1,7 @@
 # Corner crossings
 
-Made by `make crossings` at commit 1522a69 on 2026-12-25 12:03 UTC.
+Made by `make crossings` at commit 6d86211 on 2026-12-25 12:40 UTC.
+The tree had uncommitted changes: `runs/hd3.md`.
 Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
 
 Every bench of `signoff/alcentro.toml` ran once at each crossing below, at typical samples (no mismatch), through `signoff run build/crossings/crossings.toml`, which ended in SIGNOFF PASS. runs/crossings.py writes that configuration from `signoff/alcentro.toml` and its locked limits, with the same benches, rows and limits and these corners in place of the locked ones.
@@ -31,8 +32,6 @@ These rows are left out:
 
 - `offset_sigma`, because a sigma needs mismatch samples.
 - `offset_sigma_stretch`, because a sigma needs mismatch samples.
-- `model_agreement`, because no bench `model` is in the configuration yet.
-- `hd3_model`, because no bench `model` is in the configuration yet.
 
 signoff runs no bench that no row reads, so the offset bench is run at every crossing on its own, by `signoff sim build/crossings/crossings.toml offset --samples 0`. Its figure is the systematic offset, which the specification does not bound.
 
@@ -52,6 +51,8 @@ The table is signoff's own `spec/table.md` of the run.
 | Open-loop gain, every mismatch sample | at least 55 | 70.444 | dB | ff_1v62_hot | 70.444 | 77.068 | met on the schematic |
 | Output common mode off its target, every mismatch sample | at most 30 | 9.1057 | mV | ss_1v98_hot | 0.17037 | 9.1057 | met on the schematic |
 | Supply current | at most 1.2 | 0.57763 | mA | ff_rc_high_hot | 0.45273 | 0.57763 | met on the schematic |
+| Verilog-A model against the transistors, closed-loop -3 dB bandwidth | at most 10 | 0.3124 | % | ss_1v98_hot | 0.0529 | 0.3124 | met on the schematic |
+| HD3 at 1 Vpp differential output and 1 MHz, on the model (stretch) | at most -60 | -84.22 | dBc | fs_1v62_hot | -95.13 | -84.22 | met on the schematic (stretch) |
 
 ## Systematic offset
 
