@@ -1,43 +1,10 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
 
 class ModelError(ValueError):
     pass
-
-
-def read_table(path, columns, least=2):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < least + 1:
-        raise ModelError(f"{path}: fewer than {least} rows of data")
-    header = lines[0]
-    for name in columns:
-        if name not in header:
-            raise ModelError(f"{path}: no column {name} (has {' '.join(header)})")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise ModelError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ModelError(f"{path}:{number}: not finite: {' '.join(fields)}")
-        rows.append(values)
-    data = np.array(rows)
-    table = {name: data[:, index] for index, name in enumerate(header)}
-    table["scale"] = data[:, 0]
-    return table
-
-
-def complex_column(table, name):
-    return table[f"{name}_re"] + 1j * table[f"{name}_im"]
 
 
 def zero_crossing(x, y):

@@ -23,26 +23,25 @@ def coherent_record(time, value, start, frequency, periods, points_per_period):
     return np.interp(samples, time, value)
 
 
+def _magnitudes(record, periods):
+    record = np.asarray(record, dtype=float)
+    magnitudes = np.abs(np.fft.rfft(record - record.mean()))
+    if magnitudes[periods] == 0:
+        raise SpectrumError("no fundamental in the record")
+    return magnitudes
+
+
 def harmonics(record, periods, highest=9):
     """Level of each harmonic in dBc, from an FFT of a record of exactly 'periods' cycles."""
-    record = np.asarray(record, dtype=float)
     if len(record) < 2 * periods * (highest + 1):
         raise SpectrumError(f"{len(record)} samples cannot resolve harmonic {highest} of {periods} periods")
-    spectrum = np.abs(np.fft.rfft(record - record.mean()))
-    fundamental = spectrum[periods]
-    if fundamental == 0:
-        raise SpectrumError("no fundamental in the record")
-    levels = {}
-    for order in range(2, highest + 1):
-        levels[order] = 20 * math.log10(max(spectrum[order * periods], 1e-300) / fundamental)
-    return levels
+    magnitudes = _magnitudes(record, periods)
+    return {order: 20 * math.log10(max(magnitudes[order * periods], 1e-300) / magnitudes[periods])
+            for order in range(2, highest + 1)}
 
 
 def spectrum_dbc(record, periods, frequency):
     """Every bin of the record, in dBc against the fundamental, with its frequency."""
-    record = np.asarray(record, dtype=float)
-    spectrum = np.abs(np.fft.rfft(record - record.mean()))
-    if spectrum[periods] == 0:
-        raise SpectrumError("no fundamental in the record")
-    bins = np.arange(len(spectrum)) * frequency / periods
-    return bins, 20 * np.log10(np.maximum(spectrum, 1e-300) / spectrum[periods])
+    magnitudes = _magnitudes(record, periods)
+    bins = np.arange(len(magnitudes)) * frequency / periods
+    return bins, 20 * np.log10(np.maximum(magnitudes, 1e-300) / magnitudes[periods])

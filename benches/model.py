@@ -10,7 +10,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from alcentro import macromodel as fit  # noqa: E402
-from alcentro import spectrum  # noqa: E402
+from alcentro import spectrum, waveform  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "alcentro_ota.osdi"
@@ -27,11 +27,10 @@ SHORT_PERIODS = 4
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
-        self.vdd = vdd
 
     def simulate(self, deck, **parameters):
         lines = [
@@ -52,12 +51,16 @@ class Bench:
         if result.returncode != 0 or "error" in text.lower() or "singular" in text.lower():
             raise fit.ModelError(f"ngspice failed on {deck}, see {log}")
 
-    def table(self, name, *columns):
-        return fit.read_table(self.folder / name, columns)
+    def read(self, name, *columns, kind="real"):
+        """The scale of a wrdata file and the vectors asked for."""
+        path = self.folder / name
+        _, scale, vectors = waveform.read(path)
+        return scale, *(waveform.vector(vectors, column, path, kind) for column in columns)
 
     def point(self, name, *columns):
-        table = fit.read_table(self.folder / name, columns, least=1)
-        return [float(table[column][0]) for column in columns]
+        """The values of an operating point."""
+        _, *values = self.read(name, *columns)
+        return [float(value[0]) for value in values]
 
 
 def measure_blocks(bench):
@@ -71,71 +74,60 @@ def measure_blocks(bench):
 
     # second stage
     bench.simulate("stage2_balance", v_bias_p=v_bias_p)
-    balance = bench.table("stage2_balance.dat", "sink")
-    v_mid = fit.zero_crossing(balance["scale"], balance["sink"])
+    mid, sink = bench.read("stage2_balance.dat", "sink")
+    v_mid = fit.zero_crossing(mid, sink)
     p["v_mid"], p["v_out"], p["u_span"] = v_mid, V_OUT, U_SPAN
 
     bench.simulate("stage2", v_bias_p=v_bias_p, v_mid=v_mid, v_out=V_OUT, u_span=U_SPAN)
     supply += bench.point("stage2_op.dat", "supply")[0]
-    grid = bench.table("stage2_grid.dat", "mid", "out", "sink")
-    terms, residual = fit.fit_sink(grid["mid"], grid["out"], grid["sink"], v_mid, V_OUT)
+    _, mid, out, sink = bench.read("stage2_grid.dat", "mid", "out", "sink")
+    terms, residual = fit.fit_sink(mid, out, sink, v_mid, V_OUT)
     p.update(terms)
-    opened = bench.table("stage2_open.dat", "out")
-    p["v_low"], p["v_high"] = fit.swing(opened["scale"], opened["out"])
-    ac = bench.table("stage2_ac.dat", *[f"{n}_{part}" for n in ("y11", "y21", "y12", "y22") for part in ("re", "im")])
-    frequency = ac["scale"]
-    _, c_gd = fit.shunt_rc(frequency, -fit.complex_column(ac, "y12"))
-    _, c_input2 = fit.shunt_rc(frequency, fit.complex_column(ac, "y11"))
-    gm2, _ = fit.shunt_rc(frequency[:3], fit.complex_column(ac, "y21")[:3])
-    _, c_output2 = fit.shunt_rc(frequency, fit.complex_column(ac, "y22"))
+    p["v_low"], p["v_high"] = fit.swing(*bench.read("stage2_open.dat", "out"))
+    frequency, y11, y21, y12, y22 = bench.read("stage2_ac.dat", "y11", "y21", "y12", "y22", kind="complex")
+    _, c_gd = fit.shunt_rc(frequency, -y12)
+    _, c_input2 = fit.shunt_rc(frequency, y11)
+    gm2, _ = fit.shunt_rc(frequency[:3], y21[:3])
+    _, c_output2 = fit.shunt_rc(frequency, y22)
     p["c_gd"] = c_gd
     p["c_gs"] = c_input2 - c_gd
     c_out = c_output2 - c_gd
 
     # first stage
     bench.simulate("stage1_balance", v_bias_p=v_bias_p, v_in_cm=v_in_cm, v_mid=v_mid)
-    balance = bench.table("stage1_balance.dat", "control", "sink")
-    v_control = fit.zero_crossing(balance["control"], balance["sink"])
+    _, control, sink = bench.read("stage1_balance.dat", "control", "sink")
+    v_control = fit.zero_crossing(control, sink)
 
     bench.simulate("stage1", v_bias_p=v_bias_p, v_in_cm=v_in_cm, v_mid=v_mid, v_control=v_control)
     supply += bench.point("stage1_op.dat", "supply")[0]
-    pair = bench.table("stage1_pair.dat", "side")
-    p["gm1"], p["i_tail"] = fit.input_pair(pair["scale"], pair["side"])
-    load = bench.table("stage1_load.dat", "sink")
-    p["g_load"] = fit.slope(load["scale"], load["sink"], v_control, 0.01)
-    table = bench.table("stage1_input.dat", "y_in_re", "y_in_im", "y_forward_re", "y_forward_im")
-    _, c_input1 = fit.shunt_rc(table["scale"], fit.complex_column(table, "y_in"))
+    p["gm1"], p["i_tail"] = fit.input_pair(*bench.read("stage1_pair.dat", "side"))
+    p["g_load"] = fit.slope(*bench.read("stage1_load.dat", "sink"), v_control, 0.01)
+    frequency, y_in, y_forward = bench.read("stage1_input.dat", "y_in", "y_forward", kind="complex")
+    _, p["c_in"] = fit.shunt_rc(frequency, y_in)
     # current into mid_p per volt on in_p, with in_n in antiphase
-    _, c_forward = fit.shunt_rc(table["scale"], -fit.complex_column(table, "y_forward"))
-    p["c_forward"] = c_forward
-    p["c_in"] = c_input1
-    table = bench.table("stage1_mid.dat", "y_mid_re", "y_mid_im")
-    g_mid, c_mid = fit.shunt_rc(table["scale"], fit.complex_column(table, "y_mid"))
-    c1 = c_mid
+    _, p["c_forward"] = fit.shunt_rc(frequency, -y_forward)
+    g_mid, c_mid = fit.shunt_rc(*bench.read("stage1_mid.dat", "y_mid", kind="complex"))
     p["r1"] = 1 / g_mid
-    table = bench.table("stage1_control.dat", "y_control_re", "y_control_im")
-    _, c_control = fit.shunt_rc(table["scale"], fit.complex_column(table, "y_control"))
+    _, c_control = fit.shunt_rc(*bench.read("stage1_control.dat", "y_control", kind="complex"))
 
     # miller network
     bench.simulate("miller", v_mid=v_mid, v_out=V_OUT)
-    ac = bench.table("miller_ac.dat", *[f"{n}_{part}" for n in ("y11", "y21", "y12", "y22") for part in ("re", "im")])
-    series = -fit.complex_column(ac, "y12")
-    p["r_z"], p["c_c"] = fit.series_rc(ac["scale"], series)
-    _, c_miller_mid = fit.shunt_rc(ac["scale"], fit.complex_column(ac, "y11") - series)
-    _, c_miller_out = fit.shunt_rc(ac["scale"], fit.complex_column(ac, "y22") - series)
-    p["c1"] = c1 + c_miller_mid
+    frequency, y11, y21, y12, y22 = bench.read("miller_ac.dat", "y11", "y21", "y12", "y22", kind="complex")
+    series = -y12
+    p["r_z"], p["c_c"] = fit.series_rc(frequency, series)
+    _, c_miller_mid = fit.shunt_rc(frequency, y11 - series)
+    _, c_miller_out = fit.shunt_rc(frequency, y22 - series)
+    p["c1"] = c_mid + c_miller_mid
     p["c_out"] = c_out + c_miller_out
 
     # common-mode feedback
     bench.simulate("cmfb", v_bias_n=v_bias_n, v_out=V_OUT, c_control=c_control)
     cmfb_supply, cmfb_control = bench.point("cmfb_op.dat", "supply", "control")
     supply += cmfb_supply
-    table = bench.table("cmfb_dm.dat", "y_dm_re", "y_dm_im")
-    p["g_sense"], p["c_sense"] = fit.shunt_rc(table["scale"], fit.complex_column(table, "y_dm"))
-    table = bench.table("cmfb_cm.dat", "h_re", "h_im", "y_cm_re", "y_cm_im")
-    _, p["c_sense_cm"] = fit.shunt_rc(table["scale"][:40], fit.complex_column(table, "y_cm")[:40])
-    p["a_cm"], p["a1_cm"], p["b1_cm"], p["b2_cm"] = fit.second_order(
-        table["scale"], fit.complex_column(table, "h"), 100e6)
+    p["g_sense"], p["c_sense"] = fit.shunt_rc(*bench.read("cmfb_dm.dat", "y_dm", kind="complex"))
+    frequency, h, y_cm = bench.read("cmfb_cm.dat", "h", "y_cm", kind="complex")
+    _, p["c_sense_cm"] = fit.shunt_rc(frequency[:40], y_cm[:40])
+    p["a_cm"], p["a1_cm"], p["b1_cm"], p["b2_cm"] = fit.second_order(frequency, h, 100e6)
     p["i_supply"] = supply
 
     checks = {"gm2_ac": gm2, "gm2_fit": p["k10"], "sink_fit_residual": residual, "v_in_cm": v_in_cm,
@@ -163,10 +155,9 @@ def write_transistors(folder):
 
 def closed_loop(bench, name):
     bench.simulate("closed_loop")
-    table = bench.table("closed_loop_ac.dat", "gain_re", "gain_im")
-    gain = fit.complex_column(table, "gain")
+    frequency, gain = bench.read("closed_loop_ac.dat", "gain", kind="complex")
     (bench.folder / f"closed_loop_{name}.dat").write_text((bench.folder / "closed_loop_ac.dat").read_text())
-    return abs(gain[0]), fit.bandwidth(table["scale"], gain)
+    return abs(gain[0]), fit.bandwidth(frequency, gain)
 
 
 def distortion(bench, gain, settle=SETTLE_PERIODS, periods=RECORD_PERIODS, name="spectrum"):
@@ -175,9 +166,8 @@ def distortion(bench, gain, settle=SETTLE_PERIODS, periods=RECORD_PERIODS, name=
         f".param amplitude={amplitude:.9g} frequency={FREQUENCY:.9g} points_per_period={POINTS_PER_PERIOD}\n"
         f".param settle_periods={settle} record_periods={periods}\n")
     bench.simulate("distortion")
-    table = bench.table("distortion.dat", "vdiff")
-    record = spectrum.coherent_record(table["scale"], table["vdiff"], settle / FREQUENCY,
-                                      FREQUENCY, periods, POINTS_PER_PERIOD)
+    time, vdiff = bench.read("distortion.dat", "vdiff")
+    record = spectrum.coherent_record(time, vdiff, settle / FREQUENCY, FREQUENCY, periods, POINTS_PER_PERIOD)
     levels = spectrum.harmonics(record, periods)
     bins, dbc = spectrum.spectrum_dbc(record, periods, FREQUENCY)
     with (bench.folder / f"{name}.csv").open("w") as stream:
@@ -195,7 +185,7 @@ def main():
     env = os.environ
     if not OSDI.is_file():
         raise fit.ModelError(f"{OSDI} is not built (make model)")
-    bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"]))
+    bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     parameters, checks = measure_blocks(bench)
     (bench.folder / "model.params").write_text(
         "".join(f"{name} {value:.9g}\n" for name, value in sorted({**parameters, **checks}.items())))
@@ -230,6 +220,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (fit.ModelError, spectrum.SpectrumError) as problem:
+    except (fit.ModelError, spectrum.SpectrumError, waveform.WaveformError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         sys.exit(1)

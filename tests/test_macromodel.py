@@ -5,32 +5,42 @@ import numpy as np
 import pytest
 
 from alcentro import macromodel as fit
+from alcentro import waveform
 
 CASES = Path(__file__).parent / "cases"
 
 
-def test_table_reads_back_an_admittance():
-    table = fit.read_table(CASES / "model_admittance.dat", ["y_re", "y_im"])
-    assert list(table["scale"]) == [1e5, 1e6, 1e7]
-    conductance, capacitance = fit.shunt_rc(table["scale"], fit.complex_column(table, "y"))
+def read_admittance(name, vector="y"):
+    path = CASES / name
+    _, scale, vectors = waveform.read(path)
+    return scale, waveform.vector(vectors, vector, path, "complex")
+
+
+def test_admittance_file_reads_back():
+    frequency, admittance = read_admittance("model_admittance.dat")
+    assert list(frequency) == [1e5, 1e6, 1e7]
+    conductance, capacitance = fit.shunt_rc(frequency, admittance)
     assert conductance == pytest.approx(1e-4, rel=1e-6)
     assert capacitance == pytest.approx(1e-13, rel=1e-6)
 
 
 @pytest.mark.parametrize("name", ["missing", "nan", "short", "garbled", "empty"])
-def test_table_refuses_a_bad_file(name):
+def test_bad_admittance_file_fails(name):
+    with pytest.raises(waveform.WaveformError):
+        read_admittance(f"model_admittance_{name}.dat")
+
+
+def test_admittance_file_without_the_vector_fails():
+    with pytest.raises(waveform.WaveformError, match="no vector y_forward"):
+        read_admittance("model_admittance.dat", "y_forward")
+
+
+def test_fit_needs_two_frequencies():
+    frequency, admittance = read_admittance("model_admittance.dat")
     with pytest.raises(fit.ModelError):
-        fit.read_table(CASES / f"model_admittance_{name}.dat", ["y_re", "y_im"])
-
-
-def test_table_refuses_a_missing_column():
-    with pytest.raises(fit.ModelError, match="no column y_forward_re"):
-        fit.read_table(CASES / "model_admittance.dat", ["y_forward_re"])
-
-
-def test_table_counts_its_rows():
+        fit.shunt_rc(frequency[:1], admittance[:1])
     with pytest.raises(fit.ModelError):
-        fit.read_table(CASES / "model_admittance.dat", ["y_re"], least=4)
+        fit.series_rc(frequency[:1], admittance[:1])
 
 
 def test_zero_crossing_of_a_line():

@@ -17,8 +17,7 @@ let out_cm = (v(out_p) + v(out_n)) / 2
 wrdata closed_loop_op.dat out_cm
 
 ac dec 40 10k 1g
-let gain_re = real(v(out_p) - v(out_n))
-let gain_im = imag(v(out_p) - v(out_n))
-wrdata closed_loop_ac.dat gain_re gain_im
+let gain = v(out_p) - v(out_n)
+wrdata closed_loop_ac.dat gain
 .endc
 .end

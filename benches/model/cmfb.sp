@@ -22,19 +22,16 @@ wrdata cmfb_op.dat supply control
 
 * differential drive: the sense network's load on each output
 ac dec 10 100k 100meg
-let y_dm_re = real(-i(vout_p) / 0.5)
-let y_dm_im = imag(-i(vout_p) / 0.5)
-wrdata cmfb_dm.dat y_dm_re y_dm_im
+let y_dm = -i(vout_p) / 0.5
+wrdata cmfb_dm.dat y_dm
 
 * common-mode drive: cm_control per volt, and each output's load
 alter @vout_p[acmag] = 1
 alter @vout_n[acmag] = 1
 alter @vout_n[acphase] = 0
 ac dec 20 10k 1g
-let h_re = real(v(cm_control))
-let h_im = imag(v(cm_control))
-let y_cm_re = real(-i(vout_p))
-let y_cm_im = imag(-i(vout_p))
-wrdata cmfb_cm.dat h_re h_im y_cm_re y_cm_im
+let h = v(cm_control)
+let y_cm = -i(vout_p)
+wrdata cmfb_cm.dat h y_cm
 .endc
 .end

@@ -36,11 +36,9 @@ wrdata stage1_load.dat sink
 
 * differential input admittance, with mid_p and mid_n held
 ac dec 10 100k 100meg
-let y_in_re = real(-i(vin_p) / 0.5)
-let y_in_im = imag(-i(vin_p) / 0.5)
-let y_forward_re = real(-i(vmid_p) / 0.5)
-let y_forward_im = imag(-i(vmid_p) / 0.5)
-wrdata stage1_input.dat y_in_re y_in_im y_forward_re y_forward_im
+let y_in = -i(vin_p) / 0.5
+let y_forward = -i(vmid_p) / 0.5
+wrdata stage1_input.dat y_in y_forward
 
 * differential mid output admittance
 alter @vin_p[acmag] = 0
@@ -49,17 +47,15 @@ alter @vmid_p[acmag] = 0.5
 alter @vmid_n[acmag] = 0.5
 alter @vmid_n[acphase] = 180
 ac dec 10 100k 100meg
-let y_mid_re = real(-i(vmid_p) / 0.5)
-let y_mid_im = imag(-i(vmid_p) / 0.5)
-wrdata stage1_mid.dat y_mid_re y_mid_im
+let y_mid = -i(vmid_p) / 0.5
+wrdata stage1_mid.dat y_mid
 
 * cm_control admittance, the gates of the four loads
 alter @vmid_p[acmag] = 0
 alter @vmid_n[acmag] = 0
 alter @vcontrol[acmag] = 1
 ac dec 10 100k 100meg
-let y_control_re = real(-i(vcontrol))
-let y_control_im = imag(-i(vcontrol))
-wrdata stage1_control.dat y_control_re y_control_im
+let y_control = -i(vcontrol)
+wrdata stage1_control.dat y_control
 .endc
 .end

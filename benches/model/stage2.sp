@@ -33,6 +33,9 @@ dc vmid_p $&low $&high $&step vout_p 0.4 1.2 0.02
 let sink = -i(vout_p)
 let mid = v(mid_p)
 let out = v(out_p)
+* the nested sweep repeats its scale, so the points are numbered instead
+let point = vector(length(sink))
+setscale point
 wrdata stage2_grid.dat mid out sink
 
 let low = v_mid - 0.3
@@ -46,14 +49,6 @@ let y11 = -i(vmid_p)
 let y21 = -i(vout_p)
 let y12 = -i(vmid_n)
 let y22 = -i(vout_n)
-let y11_re = real(y11)
-let y11_im = imag(y11)
-let y21_re = real(y21)
-let y21_im = imag(y21)
-let y12_re = real(y12)
-let y12_im = imag(y12)
-let y22_re = real(y22)
-let y22_im = imag(y22)
-wrdata stage2_ac.dat y11_re y11_im y21_re y21_im y12_re y12_im y22_re y22_im
+wrdata stage2_ac.dat y11 y21 y12 y22
 .endc
 .end
