@@ -5,7 +5,8 @@ Alcentro is a fully differential two-stage Miller OTA with continuous-time commo
 closed in a gain-of-4 resistive loop. It drives the 1 pF sampling capacitors of the 10-bit ADC in
 an accelerator's on-die supply-droop and thermal telemetry, and settles a 1.6 V differential
 output step to 0.1% in 72 ns at its slowest corner. It is built from SKY130 1.8 V devices and
-draws 0.52 mA from a 1.62 to 1.98 V supply.
+draws 0.52 mA from a 1.62 to 1.98 V supply. Both figures are from the transistors with the core
+extracted, in the whole run of the specification table below.
 
 Design
 ------
@@ -182,7 +183,8 @@ Model
 by OpenVAF (``make model``) to build/model/alcentro_ota.osdi. It uses continuous-time constructs
 only. Its parameters are measured at each corner by the ``model`` bench, ``benches/model.py``, from
 block runs of the leaf cells through the corner's kit header and netlists, with the drawn first
-stage extracted. No parameter is carried from another run.
+stage extracted. No parameter is carried from another run. The tt values below are those of the
+``model`` bench at tt in the extracted whole run at commit 6d86211 (its model.params).
 
 ================================ ================================================ ===================
 Element                          Measured from                                    tt value

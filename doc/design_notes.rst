@@ -169,8 +169,9 @@ then 0.32%, and it is under 0.5% at every corner.
 Model distortion: a fold inside the fit
 ---------------------------------------
 
-The first comparison of the model's HD3 with the short transistor transient at tt (``make hd3``)
-read -77.7 dBc on the model and -92.2 dBc on the transistors, 14.5 dB apart. The model passed the
+The first comparison of the model's HD3 with the short transistor transient at tt, with the core
+extracted (``signoff sim signoff/alcentro.toml hd3 --corner tt``, the bench that ``make hd3``
+runs), read -77.7 dBc on the model and -92.2 dBc on the transistors, 14.5 dB apart. The model passed the
 ``mid`` excursion through ``u_span tanh(u / u_span)`` to keep the stage-2 cubic inside its fit of
 +-30 mV. That fold bends the linear term by ``u**2 / (3 u_span**2)``, which at the few millivolts
 of ``mid`` swing is a third-order term near -45 dB before the loop takes it down. The fold now
@@ -180,9 +181,10 @@ leaves ``u`` alone inside the span and only saturates beyond it, and the two fig
 Model common-mode loop fit
 --------------------------
 
-The CMFB's response from output common mode to ``cm_control`` is -0.9 V/V with a pole-zero pair
-near 1 MHz, where the 0.2 pF bypass meets the 300 kOhm sense pole, and more poles above 100 MHz.
-A fit of a gain over two poles failed at every band: up to 300 MHz it gave a negative second
-coefficient, an unstable pole. The fit now has one zero and two poles and is taken up to 100 MHz,
-past the common-mode crossover of 39 MHz, where it stays within 7% of the block run. The
-differential figures do not depend on it.
+In the ``cmfb`` block run of the ``model`` bench at tt (schematic of the CMFB), the response from
+output common mode to ``cm_control`` is -0.9 V/V, with a pole-zero pair near 1 MHz where the 0.2
+pF bypass meets the 300 kOhm sense pole, and more poles above 100 MHz. A fit of a gain over two
+poles up to 100 MHz gave a negative second coefficient, an unstable pole, and so did a fit with a
+zero up to 300 MHz. The fit now has one zero and two poles and is taken up to 100 MHz, past the
+common-mode crossover of 39 MHz, where it stays within 7% of the block run. The differential
+figures do not depend on it.

@@ -71,9 +71,10 @@ parameters come from block runs of the leaf cells at each corner, made by the `m
 (`benches/model.py` and the decks in `benches/model/`). The bench closes the model and the
 transistors in the same loop and load, prints the error of the model's closed-loop bandwidth,
 and reads the model's HD3 at 1 MHz and 1 Vpp from a 16-period record. `make hd3` compares that
-HD3 with a short transistor transient at tt (`runs/hd3.md`): the two agree within 1.5 dB. The
-planted fault `miller_crossed` returns each Miller network to the other side's first-stage
-output, which no block run sees, and the model's bandwidth error rises to between 41% and 66%.
+HD3 with a short transistor transient at tt, with the core extracted (`runs/hd3.md`, commit
+6d86211): the two agree within 1.5 dB. The planted fault `miller_crossed` returns each Miller
+network to the other side's first-stage output, which no block run sees, and in the fault run of
+the same whole `signoff run` the model's bandwidth error rises to between 41% and 66%.
 
 ## Drawn core
 
@@ -82,7 +83,8 @@ strings, which the placement checker (`alcentro/placement.py`) reads first for c
 diffusion joints. The input pair is a common-centroid array, ABBA over BAAB, with a dummy at each
 row end, in its own n-well on the common source. The tail sits in the `vdd` well inside an N guard
 ring, and the loads are interdigitated with shared sources inside a P guard ring. The core
-measures 2720 um2.
+measures 2720 um2, the bounding box of the GDS that `make layout` draws (`make characterise`,
+`runs/characterisation.md`).
 
 ![alcentro_stage1, drawn by make layout and pictured by make picture](doc/layout.png)
 
@@ -90,7 +92,8 @@ measures 2720 um2.
 `design/alcentro_stage1.spice`, and to one row of its own: the short-circuit differential
 transconductance from `in` to `mid` at 1 MHz, at least 0.242 mS, which gives the worst-corner
 gain-bandwidth of 77 MHz with the 0.5 pF Miller capacitor (`benches/stage1.sp`). The extracted
-stage gives 0.34 mS at ss_hot, its worst corner, and 0.40 mS at tt. Its planted fault
+stage gives 0.34 mS at ss_hot, its worst corner, and 0.40 mS at tt, in `signoff run
+signoff/alcentro_stage1.toml`. Its planted fault
 `load_joint` types one load unit the wrong way round, so that `mid_p` shares a diffusion with
 `vss`, and LVS catches it.
 
