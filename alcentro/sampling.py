@@ -14,6 +14,7 @@ WINDOW_S = 20e-9
 GAP_S = 1e-9
 DRIFT_V = 0.2e-3
 EDGE_TOLERANCE_S = 1e-9
+FOOT_FRACTION = 1e-3
 
 
 class SamplingError(ValueError):
@@ -23,6 +24,7 @@ class SamplingError(ValueError):
 @dataclass
 class Strobe:
     rise: float
+    instant: float
     width: float
     position: int
     track_start: float
@@ -82,6 +84,7 @@ def strobes(time, output, clock, sample, convert, enables, expected, full_scale=
 
     clock_edges = crossings(time, clock, level, True)
     rises = crossings(time, sample, level, True)
+    feet = crossings(time, sample, FOOT_FRACTION * high, True)
     falls = crossings(time, sample, level, False)
     convert_rises = crossings(time, convert, level, True)
     convert_falls = crossings(time, convert, level, False)
@@ -123,9 +126,15 @@ def strobes(time, output, clock, sample, convert, enables, expected, full_scale=
             raise SamplingError(f"the output still moves {spread * 1e3:.3f} mV before the end of the conversion "
                                 f"at {ends[0] * 1e9:.1f} ns (at most {drift * 1e3:.3f} mV)")
 
-        error = abs(np.interp(rise, time, output) - settled)
-        track = last_exit(time, output, settled, band_fraction * full_scale, start, stop - window)
-        found.append(Strobe(rise, width, position, start, settled, error, track))
+        # the output is read at the foot of the strobe's edge: the switch's charge kicks it as the edge goes on
+        foot = feet[feet <= rise]
+        instant = foot[-1] if foot.size else rise
+        error = abs(np.interp(instant, time, output) - settled)
+
+        # the adc's own switching after the strobe is not tracking, unless the strobe missed the band
+        band = band_fraction * full_scale
+        track = last_exit(time, output, settled, band, start, instant if error <= band else stop - window)
+        found.append(Strobe(rise, instant, width, position, start, settled, error, track))
     return found
 
 

@@ -153,3 +153,15 @@ def test_command_line_missing_file_fails(tmp_path):
         sampling.main(["--dir", str(tmp_path), "--file", "none.dat", "--output", "vdiff", "--clock", "clk",
                        "--sample", "sample", "--convert", "convert", "--enables", "en0,en1", "--strobes", "1"])
     assert "sampling:" in str(exit_info.value)
+
+
+def test_kick_during_the_strobe_edge_is_not_the_sample():
+    time, output, clock_signal, sample, convert, enables = record([15])
+    edge_start = 15 * PERIOD
+    kicked = output + np.where((time > edge_start + 0.002e-9) & (time < edge_start + 3e-9), 30e-3, 0.0)
+    strobe = sampling.strobes(time, kicked, clock_signal, sample, convert, enables, 1)[0]
+    assert strobe.instant == pytest.approx(edge_start + sampling.FOOT_FRACTION * EDGE, abs=2e-12)
+    assert strobe.error < 1e-4
+    # the same kick before the edge is read
+    early = output + np.where((time > edge_start - 3e-9) & (time < edge_start + 3e-9), 30e-3, 0.0)
+    assert sampling.strobes(time, early, clock_signal, sample, convert, enables, 1)[0].error > 29e-3
