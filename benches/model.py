@@ -22,8 +22,6 @@ SWING_PP = 1.0
 SETTLE_PERIODS = 4
 RECORD_PERIODS = 16
 POINTS_PER_PERIOD = 64
-SHORT_SETTLE = 2
-SHORT_PERIODS = 4
 
 
 class Bench:
@@ -180,7 +178,7 @@ def distortion(bench, gain, settle=SETTLE_PERIODS, periods=RECORD_PERIODS, name=
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--compare", action="store_true",
-                        help="also run the short transistor transient and compare its HD3 with the model's")
+                        help="also run the transistors over the model's distortion record and compare the HD3")
     arguments = parser.parse_args()
     env = os.environ
     if not OSDI.is_file():
@@ -193,14 +191,11 @@ def main():
     write_model(bench.folder, parameters)
     gain_model, bw_model = closed_loop(bench, "model")
     levels, swing_pp = distortion(bench, gain_model)
-    if arguments.compare:
-        short_model, _ = distortion(bench, gain_model, SHORT_SETTLE, SHORT_PERIODS, "spectrum_model_short")
 
     write_transistors(bench.folder)
     gain_transistors, bw_transistors = closed_loop(bench, "transistors")
     if arguments.compare:
-        short_transistors, swing_transistors = distortion(bench, gain_transistors, SHORT_SETTLE, SHORT_PERIODS,
-                                                          "spectrum_transistors_short")
+        levels_transistors, swing_transistors = distortion(bench, gain_transistors, name="spectrum_transistors")
 
     print(f"gain_model = {gain_model:.5g}")
     print(f"gain_transistors = {gain_transistors:.5g}")
@@ -212,9 +207,8 @@ def main():
     print(f"hd3_dbc = {levels[3]:.2f}")
     if arguments.compare:
         print(f"swing_transistors_vpp = {swing_transistors:.4g}")
-        print(f"hd3_model_short_dbc = {short_model[3]:.2f}")
-        print(f"hd3_transistors_short_dbc = {short_transistors[3]:.2f}")
-        print(f"hd3_difference_db = {short_model[3] - short_transistors[3]:.2f}")
+        print(f"hd3_transistors_dbc = {levels_transistors[3]:.2f}")
+        print(f"hd3_difference_db = {levels[3] - levels_transistors[3]:.2f}")
 
 
 if __name__ == "__main__":

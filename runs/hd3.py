@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The model's HD3 against a short transistor transient at tt, recorded in runs/hd3.md."""
+"""The model's HD3 against a transistor transient of the same record at tt, recorded in runs/hd3.md."""
 
 from record import ROOT, check_unchanged, fail, header, run, snapshot
 
@@ -10,8 +10,7 @@ OUT = "build/hd3"
 RECORD = "runs/hd3.md"
 LIMIT_DB = 6.0
 FIGURES = ["gain_model", "gain_transistors", "bw_model_mhz", "bw_transistors_mhz", "swing_vpp",
-           "swing_transistors_vpp", "hd3_dbc", "hd3_model_short_dbc", "hd3_transistors_short_dbc",
-           "hd3_difference_db"]
+           "swing_transistors_vpp", "hd3_dbc", "hd3_transistors_dbc", "hd3_difference_db"]
 
 
 def main():
@@ -31,18 +30,15 @@ def main():
     lines += [
         f"The bench `hd3` (`{' '.join(command)}`) extracts the model's parameters from the block runs at tt, "
         "then drives the model and the transistors, in the same closed loop with the kit's feedback network and "
-        "1 pF loads, with a 1 MHz sine sized for 1 Vpp differential output. Each record is sampled coherently and "
-        "read with numpy's FFT. The transistor record is 4 periods after 2 periods of settling, and the model is "
-        "also run over that same short record beside its 16-period record of the `model` bench.",
+        "1 pF loads, with a 1 MHz sine sized for 1 Vpp differential output. Both records are 16 periods after 4 "
+        "periods of settling, the record of the `model` bench, sampled coherently and read with numpy's FFT.",
         "",
         "| Figure | Model | Transistors |",
         "|---|---|---|",
         f"| Closed-loop gain | {figure['gain_model']:.4f} | {figure['gain_transistors']:.4f} |",
         f"| -3 dB bandwidth (MHz) | {figure['bw_model_mhz']:.4g} | {figure['bw_transistors_mhz']:.4g} |",
         f"| Output swing (Vpp differential) | {figure['swing_vpp']:.4g} | {figure['swing_transistors_vpp']:.4g} |",
-        f"| HD3, 4-period record (dBc) | {figure['hd3_model_short_dbc']:.2f} | "
-        f"{figure['hd3_transistors_short_dbc']:.2f} |",
-        f"| HD3, 16-period record (dBc) | {figure['hd3_dbc']:.2f} | not run |",
+        f"| HD3, 16-period record (dBc) | {figure['hd3_dbc']:.2f} | {figure['hd3_transistors_dbc']:.2f} |",
         "",
         f"The model's HD3 lies {abs(difference):.2f} dB {'above' if difference > 0 else 'below'} the "
         f"transistors' over the same record.",
