@@ -1,0 +1,321 @@
+`timescale 1ns/1ps
+
+module sequencer_rules #(
+    parameter int BREAK_CYCLES = 1,
+    parameter int SETTLE_CYCLES = 10,
+    parameter int CONVERT_CYCLES = 14
+) (
+    input logic       clk,
+    input logic       rst_n,
+    input logic       scan,
+    input logic [8:0] mask,
+    input logic [3:0] channel,
+    input logic [8:0] switch_on,
+    input logic       sample,
+    input logic [3:0] sample_channel,
+    input logic       converting,
+    input real        held
+);
+
+    import front_end::*;
+
+    // zero closes on the third edge after release: two synchroniser edges, then the break
+    localparam int SYNC_CYCLES = 2;
+    localparam int ZERO_AGE = SYNC_CYCLES + BREAK_CYCLES;
+    localparam int DECISION_AGE = ZERO_AGE + SETTLE_CYCLES;
+
+    // the adc may still be converting a strobe that came just before the reset, so the first strobe
+    // may wait out one conversion beyond the latest that an unrequested zero allows
+    localparam int FIRST_STROBE_AGE = DECISION_AGE + BREAK_CYCLES + SETTLE_CYCLES + CONVERT_CYCLES;
+
+    typedef enum {
+        AFTER_RESET,
+        FIRST_STEP,
+        CONVERSION,
+        STEP,
+        RESYNC
+    } mode_t;
+
+    int checks = 0;
+    int failures = 0;
+    int unknown_outputs = 0;
+    real worst_error = 0.0;
+
+    bit powered = 0;
+    bit released = 0;
+    bit reset_seen = 0;
+
+    // clock edges since rst_n was last low
+    int age = 0;
+    int cycle = 0;
+    realtime last_edge = 0;
+
+    int last_on = -1;
+    int off_run = 0;
+    int track_position = -1;
+    int track_run = 0;
+    logic previous_sample = 1'b0;
+    logic [3:0] previous_channel = 4'd0;
+
+    mode_t mode = AFTER_RESET;
+    int step_position;
+    int step_start;
+    int step_break;
+    int step_strobe;
+    int deadline;
+
+    function automatic void fail(string name, string message);
+        failures++;
+        $display("FAIL %0.3f ns %s: %s", $realtime, name, message);
+    endfunction
+
+    function automatic void rule(bit passed, string name, string message);
+        checks++;
+        if (!passed)
+            fail(name, message);
+    endfunction
+
+    function automatic int unknown_bits(logic [13:0] value, int width);
+        int count = 0;
+        for (int index = 0; index < width; index++) begin
+            if ($isunknown(value[index]))
+                count++;
+        end
+        return count;
+    endfunction
+
+    // -1 for every switch off, -2 for several or unknown
+    function automatic int position_on(logic [8:0] value);
+        if ($isunknown(value) || $countones(value) > 1)
+            return -2;
+        for (int position = 0; position <= ZERO; position++) begin
+            if (value[position])
+                return position;
+        end
+        return -1;
+    endfunction
+
+    function automatic string pattern(int position);
+        if (position < 0)
+            return "every switch off";
+        return $sformatf("position %0d on", position);
+    endfunction
+
+    function automatic void expect_switches(int position, string name, string situation);
+        rule(position_on(switch_on) == position, name,
+             $sformatf("%s: %s expected, switch_on = %b", situation, pattern(position), switch_on));
+    endfunction
+
+    function automatic void expect_no_strobe(string name, string situation);
+        rule(sample === 1'b0, name, $sformatf("%s: no strobe expected, sample = %b", situation, sample));
+    endfunction
+
+    function automatic void start_step(int current);
+        step_position = next_position(scan, mask, channel, current);
+        step_start = cycle;
+        step_break = (step_position != current) ? BREAK_CYCLES : 0;
+        step_strobe = cycle + step_break + SETTLE_CYCLES;
+        mode = STEP;
+    endfunction
+
+    function automatic void follow_strobe();
+        if (sample === 1'b1 && sample_channel <= ZERO) begin
+            step_position = sample_channel;
+            step_start = cycle;
+            mode = CONVERSION;
+        end
+    endfunction
+
+    // reset, the zero window after it and the first strobe
+    function automatic void check_reset_sequence();
+        if (age < ZERO_AGE) begin
+            expect_switches(-1, "reset_sequence", $sformatf("%0d edges after release", age));
+            expect_no_strobe("reset_sequence", "during reset");
+        end else if (age < DECISION_AGE) begin
+            expect_switches(ZERO, "reset_sequence", $sformatf("zero's window after reset, %0d edges after release", age));
+            expect_no_strobe("reset_sequence", "before zero has tracked its window");
+        end else begin
+            if (zero_requested(scan, mask, channel)) begin
+                step_position = ZERO;
+                step_break = 0;
+            end else begin
+                step_position = next_position(scan, mask, channel, ZERO);
+                step_break = BREAK_CYCLES;
+            end
+            step_start = cycle;
+            deadline = cycle + FIRST_STROBE_AGE - age;
+            mode = FIRST_STEP;
+            check_first_step();
+        end
+    endfunction
+
+    function automatic void check_first_step();
+        if (cycle < step_start + step_break) begin
+            expect_switches(-1, "reset_sequence", "break after zero's window");
+            expect_no_strobe("reset_sequence", "break after zero's window");
+        end else begin
+            expect_switches(step_position, "reset_sequence", "first requested position");
+            if (sample === 1'b1) begin
+                rule(sample_channel == step_position, "reset_sequence",
+                     $sformatf("first strobe names %0d, position %0d expected", sample_channel, step_position));
+                follow_strobe();
+            end else begin
+                rule(cycle < deadline, "reset_sequence",
+                     $sformatf("no strobe %0d edges after release", FIRST_STROBE_AGE));
+                if (cycle >= deadline)
+                    mode = RESYNC;
+            end
+        end
+    endfunction
+
+    // a step follows the inputs read at the edge that starts it
+    function automatic void check_step();
+        bit matched = 1'b1;
+        if (cycle < step_start + step_break) begin
+            matched = (position_on(switch_on) == -1) && (sample === 1'b0);
+        end else if (cycle < step_strobe) begin
+            matched = (position_on(switch_on) == step_position) && (sample === 1'b0);
+        end else begin
+            matched = (position_on(switch_on) == step_position) && (sample === 1'b1)
+                      && (sample_channel == step_position);
+        end
+        rule(matched, "step_sequence",
+             $sformatf("cycle %0d of a step to %0d (break %0d, strobe at cycle %0d): switch_on = %b, sample = %b, sample_channel = %0d",
+                       cycle - step_start, step_position, step_break, step_strobe - step_start,
+                       switch_on, sample, sample_channel));
+        if (!matched) begin
+            mode = RESYNC;
+            follow_strobe();
+        end else if (cycle == step_strobe) begin
+            follow_strobe();
+        end
+    endfunction
+
+    function automatic void check_conversion();
+        if (cycle < step_start + CONVERT_CYCLES) begin
+            expect_switches(step_position, "conversion_hold", "conversion");
+            expect_no_strobe("step_sequence", "conversion");
+        end else begin
+            start_step(step_position);
+            check_step();
+        end
+    endfunction
+
+    function automatic void check_cycle();
+        int position = position_on(switch_on);
+        real error;
+
+        if (age == 0 || reset_seen)
+            mode = AFTER_RESET;
+        reset_seen = 1'b0;
+
+        rule(position != -2, "one_switch", $sformatf("switch_on = %b", switch_on));
+
+        if (position >= 0) begin
+            rule(last_on < 0 || position == last_on || off_run >= BREAK_CYCLES, "break",
+                 $sformatf("position %0d closed %0d cycles after position %0d opened", position, off_run, last_on));
+            last_on = position;
+            off_run = 0;
+        end else if (position == -1) begin
+            rule(age < ZERO_AGE || off_run < BREAK_CYCLES, "zero_default",
+                 $sformatf("every switch off for %0d cycles outside reset", off_run + 1));
+            off_run++;
+        end
+
+        if (sample === 1'b1) begin
+            rule(previous_sample !== 1'b1, "strobe_width", "sample high for a second cycle");
+            rule(sample_channel <= ZERO && position == int'(sample_channel), "strobe_channel",
+                 $sformatf("sample_channel = %0d with switch_on = %b", sample_channel, switch_on));
+            rule(track_position == int'(sample_channel) && track_run >= SETTLE_CYCLES, "track_window",
+                 $sformatf("strobe of %0d after %0d tracking cycles of position %0d",
+                           sample_channel, track_run, track_position));
+            if (sample_channel <= ZERO) begin
+                error = held - settled_output(sample_channel);
+                if (error < 0.0)
+                    error = -error;
+                if (error > worst_error)
+                    worst_error = error;
+                rule(error <= TOLERANCE, "sample_value",
+                     $sformatf("position %0d sampled %0.4f V, settled output %0.4f V",
+                               sample_channel, held, settled_output(sample_channel)));
+            end
+        end else begin
+            rule(sample_channel === previous_channel || (age <= 1 && sample_channel === 4'd0), "channel_held",
+                 $sformatf("sample_channel moved from %0d to %0d without a strobe", previous_channel, sample_channel));
+        end
+
+        // the strobe cycle starts the conversion, so the adc is busy in it
+        if (position >= 0 && converting === 1'b0) begin
+            if (position != track_position)
+                track_run = 0;
+            track_position = position;
+            track_run++;
+        end else begin
+            track_position = -1;
+            track_run = 0;
+        end
+
+        case (mode)
+            AFTER_RESET: check_reset_sequence();
+            FIRST_STEP: check_first_step();
+            CONVERSION: check_conversion();
+            STEP: check_step();
+            RESYNC: follow_strobe();
+        endcase
+
+        previous_sample = sample;
+        previous_channel = sample_channel;
+    endfunction
+
+    // per-cycle rules, 1 ns after each edge; the stimulus moves 2 ns or more after an edge
+    always @(posedge clk) begin
+        last_edge = $realtime;
+        cycle++;
+        if (rst_n === 1'b1) begin
+            age++;
+            released = released || powered;
+        end else begin
+            age = 0;
+        end
+        #1;
+        if (powered)
+            check_cycle();
+    end
+
+    always @(negedge rst_n) begin
+        powered = 1'b1;
+        reset_seen = 1'b1;
+        age = 0;
+        #0.5;
+        checks++;
+        unknown_outputs += unknown_bits(14'(switch_on), 9);
+        rule(switch_on === 9'd0, "reset_sequence", $sformatf("switch_on = %b 0.5 ns after rst_n fell", switch_on));
+    end
+
+    // outputs known in the middle of every cycle
+    always @(negedge clk) begin
+        if (released) begin
+            checks++;
+            unknown_outputs += unknown_bits({switch_on, sample, sample_channel}, 14);
+        end else if (powered && rst_n === 1'b0) begin
+            checks++;
+            unknown_outputs += unknown_bits(14'(switch_on), 9);
+        end
+    end
+
+    // outputs move only on an edge, except the switches opening at reset
+    always @(switch_on) begin
+        if (powered) begin
+            rule($countones(switch_on) <= 1, "one_switch", $sformatf("switch_on = %b between edges", switch_on));
+            rule($realtime == last_edge || (switch_on === 9'd0 && rst_n === 1'b0), "edge_aligned",
+                 $sformatf("switch_on = %b between edges", switch_on));
+        end
+    end
+
+    always @(sample or sample_channel) begin
+        if (powered)
+            rule($realtime == last_edge, "edge_aligned",
+                 $sformatf("sample = %b, sample_channel = %0d between edges", sample, sample_channel));
+    end
+
+endmodule

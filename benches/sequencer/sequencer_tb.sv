@@ -1,0 +1,360 @@
+`timescale 1ns/1ps
+
+module sequencer_tb;
+
+    import front_end::*;
+
+    localparam int BREAK_CYCLES = 1;
+    localparam int SETTLE_CYCLES = 10;
+    localparam int CONVERT_CYCLES = 14;
+    localparam int STEP_CYCLES = BREAK_CYCLES + SETTLE_CYCLES + CONVERT_CYCLES;
+
+    localparam int SEED = 1;
+    localparam int RANDOM_CYCLES = 20000;
+
+    // a case that waits longer than this for an event has lost it
+    localparam int WAIT_LIMIT = 4 * STEP_CYCLES;
+
+    logic clk = 1'b0;
+    logic rst_n;
+    logic scan = 1'b1;
+    logic [8:0] mask = 9'h1ff;
+    logic [3:0] channel = 4'd0;
+    logic [8:0] switch_on;
+    logic sample;
+    logic [3:0] sample_channel;
+    logic converting;
+    real held;
+
+    int cycle_limit;
+    int cycles = 0;
+    integer seed = SEED;
+
+    string case_name;
+    int case_checks;
+    int case_failures;
+    int case_unknown;
+
+    alcentro_sequencer dut (
+        .clk, .rst_n, .scan, .mask, .channel,
+        .switch_on, .sample, .sample_channel
+    );
+
+    front_end_model #(
+        .CONVERT_CYCLES(CONVERT_CYCLES)
+    ) model (
+        .clk, .switch_on, .sample, .converting, .held
+    );
+
+    sequencer_rules #(
+        .BREAK_CYCLES(BREAK_CYCLES),
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .CONVERT_CYCLES(CONVERT_CYCLES)
+    ) rules (
+        .clk, .rst_n, .scan, .mask, .channel,
+        .switch_on, .sample, .sample_channel, .converting, .held
+    );
+
+    always #10 clk = ~clk;
+
+    // a hang ends without the summary
+    always @(posedge clk) begin
+        cycles++;
+        if (cycles > cycle_limit) begin
+            $display("cycle limit of %0d reached in case %s", cycle_limit, case_name);
+            $finish;
+        end
+    end
+
+    function automatic int draw(int range);
+        return $unsigned($random(seed)) % range;
+    endfunction
+
+    task automatic begin_case(string name);
+        case_name = name;
+        case_checks = rules.checks;
+        case_failures = rules.failures;
+        case_unknown = rules.unknown_outputs;
+    endtask
+
+    task automatic end_case();
+        $display("case %s: %0d checks, %0d failures, %0d unknown outputs", case_name,
+                 rules.checks - case_checks, rules.failures - case_failures,
+                 rules.unknown_outputs - case_unknown);
+    endtask
+
+    // every task starts and ends 2 ns after an edge, where the register bank moves the inputs
+    task automatic run(int count);
+        repeat (count) @(posedge clk);
+        #2;
+    endtask
+
+    task automatic set_inputs(logic scan_value, logic [8:0] mask_value, logic [3:0] channel_value);
+        scan = scan_value;
+        mask = mask_value;
+        channel = channel_value;
+    endtask
+
+    // rst_n falls assert_ns after an edge, and rises release_ns after the edge low_edges later
+    task automatic reset_pulse(real assert_ns, int low_edges, real release_ns);
+        #(assert_ns - 2.0);
+        rst_n = 1'b0;
+        if (low_edges == 0) begin
+            #(release_ns - assert_ns);
+        end else begin
+            repeat (low_edges) @(posedge clk);
+            #(release_ns);
+        end
+        rst_n = 1'b1;
+        @(posedge clk);
+        #2;
+    endtask
+
+    task automatic wait_strobe();
+        int waited = 0;
+        while (sample !== 1'b1 && waited < WAIT_LIMIT) begin
+            run(1);
+            waited++;
+        end
+        if (sample !== 1'b1)
+            rules.fail("case_setup", $sformatf("no strobe within %0d cycles", WAIT_LIMIT));
+    endtask
+
+    // the first cycle of a position that was not on before
+    task automatic wait_new_position();
+        logic [8:0] previous = switch_on;
+        int waited = 0;
+        while ((switch_on === previous || switch_on === 9'd0) && waited < WAIT_LIMIT) begin
+            if (switch_on !== 9'd0)
+                previous = switch_on;
+            run(1);
+            waited++;
+        end
+        if (switch_on === previous || switch_on === 9'd0)
+            rules.fail("case_setup", $sformatf("no new position within %0d cycles", WAIT_LIMIT));
+    endtask
+
+    task automatic power_up();
+        begin_case("power_up");
+        set_inputs(1'b1, 9'h1ff, 4'd0);
+        #1 rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #7 rst_n = 1'b1;
+        @(posedge clk);
+        #2;
+        run(3 * STEP_CYCLES);
+        end_case();
+    endtask
+
+    task automatic every_bit();
+        begin_case("every_bit");
+        set_inputs(1'b1, 9'h1ff, 4'd0);
+        run(10 * STEP_CYCLES);
+        end_case();
+    endtask
+
+    task automatic one_bit();
+        begin_case("one_bit");
+        for (int position = 0; position <= ZERO; position++) begin
+            set_inputs(1'b1, 9'd1 << position, 4'd0);
+            run(3 * STEP_CYCLES);
+        end
+        end_case();
+    endtask
+
+    task automatic empty_mask();
+        begin_case("empty_mask");
+        set_inputs(1'b1, 9'h0aa, 4'd0);
+        run(2 * STEP_CYCLES);
+        set_inputs(1'b1, 9'h000, 4'd0);
+        run(3 * STEP_CYCLES);
+        end_case();
+    endtask
+
+    task automatic channel_out_of_range();
+        begin_case("channel_out_of_range");
+        for (int value = 9; value <= 15; value++) begin
+            set_inputs(1'b0, 9'h1ff, 4'(value % 8));
+            run(2 * STEP_CYCLES);
+            set_inputs(1'b0, 9'h1ff, 4'(value));
+            run(2 * STEP_CYCLES);
+        end
+        end_case();
+    endtask
+
+    // a new value at each cycle of the track window, or of the conversion; no two
+    // neighbours in the list select the same position
+    task automatic channel_changes(string name, bit during_conversion);
+        logic [3:0] channels [0:13] = '{4'd5, 4'd9, 4'd1, 4'd6, 4'd12, 4'd3, 4'd0, 4'd15, 4'd4, 4'd7,
+                                        4'd2, 4'd10, 4'd6, 4'd1};
+        begin_case(name);
+        set_inputs(1'b0, 9'h1ff, 4'd2);
+        for (int offset = 0; offset < (during_conversion ? CONVERT_CYCLES : SETTLE_CYCLES); offset++) begin
+            if (during_conversion) begin
+                wait_strobe();
+            end else begin
+                wait_new_position();
+            end
+            run(offset);
+            channel = channels[offset];
+            run(1);
+        end
+        run(2 * STEP_CYCLES);
+        end_case();
+    endtask
+
+    task automatic mask_changes(string name, bit during_conversion);
+        logic [8:0] masks [0:4] = '{9'h155, 9'h0aa, 9'h100, 9'h011, 9'h1fe};
+        begin_case(name);
+        set_inputs(1'b1, 9'h1ff, 4'd0);
+        for (int offset = 0; offset < (during_conversion ? CONVERT_CYCLES : SETTLE_CYCLES); offset++) begin
+            if (during_conversion) begin
+                wait_strobe();
+            end else begin
+                wait_new_position();
+            end
+            run(offset);
+            mask = masks[offset % 5];
+            run(1);
+        end
+        run(2 * STEP_CYCLES);
+        end_case();
+    endtask
+
+    task automatic scan_to_fixed_and_back();
+        begin_case("scan_to_fixed_and_back");
+        set_inputs(1'b1, 9'h0f0, 4'd3);
+        run(2 * STEP_CYCLES);
+        wait_strobe();
+        run(5);
+        scan = 1'b0;
+        run(3 * STEP_CYCLES);
+        wait_strobe();
+        run(CONVERT_CYCLES + 4);
+        scan = 1'b1;
+        run(3 * STEP_CYCLES);
+        wait_strobe();
+        scan = 1'b0;
+        channel = 4'd12;
+        run(3 * STEP_CYCLES);
+        scan = 1'b1;
+        run(3 * STEP_CYCLES);
+        end_case();
+    endtask
+
+    task automatic reset_during_settle();
+        begin_case("reset_during_settle");
+        set_inputs(1'b1, 9'h0ff, 4'd0);
+        for (int offset = 0; offset < SETTLE_CYCLES; offset += 3) begin
+            wait_new_position();
+            run(offset);
+            reset_pulse(7.0, 3, 13.0);
+            run(2 * STEP_CYCLES);
+        end
+        end_case();
+    endtask
+
+    task automatic reset_during_break();
+        begin_case("reset_during_break");
+        set_inputs(1'b1, 9'h0ff, 4'd0);
+        wait_strobe();
+        run(CONVERT_CYCLES);
+        reset_pulse(4.0, 1, 16.0);
+        run(2 * STEP_CYCLES);
+        end_case();
+    endtask
+
+    task automatic reset_in_strobe(string name, int low_edges);
+        begin_case(name);
+        for (int position = 0; position <= ZERO; position++) begin
+            set_inputs(1'b1, 9'h1ff & ~(9'd1 << position), 4'd0);
+            wait_strobe();
+            reset_pulse(5.0, low_edges, 15.0);
+            run(2 * STEP_CYCLES);
+        end
+        set_inputs(1'b0, 9'h1ff, 4'd8);
+        wait_strobe();
+        reset_pulse(5.0, low_edges, 15.0);
+        run(2 * STEP_CYCLES);
+        end_case();
+    endtask
+
+    task automatic reset_during_conversion();
+        begin_case("reset_during_conversion");
+        set_inputs(1'b1, 9'h0f1, 4'd0);
+        for (int offset = 1; offset < CONVERT_CYCLES; offset += 4) begin
+            wait_strobe();
+            run(offset);
+            reset_pulse(9.0, 0, 12.0);
+            run(2 * STEP_CYCLES);
+        end
+        end_case();
+    endtask
+
+    // input changes and resets at random cycles, from a fixed seed
+    task automatic random_sequence();
+        int choice;
+        int resets = 0;
+        real assert_ns;
+        int low_edges;
+        begin_case("random");
+        for (int count = 0; count < RANDOM_CYCLES; count++) begin
+            choice = draw(1000);
+            if (choice < 20) begin
+                case (draw(4))
+                    0: mask = 9'd0;
+                    1: mask = 9'd1 << draw(9);
+                    2: mask = 9'h1ff;
+                    default: mask = 9'(draw(512));
+                endcase
+            end else if (choice < 40) begin
+                channel = 4'(draw(16));
+            end else if (choice < 45) begin
+                scan = !scan;
+            end else if (choice < 48) begin
+                assert_ns = 3.0 + draw(12);
+                low_edges = draw(20);
+                resets++;
+                if (low_edges == 0)
+                    reset_pulse(assert_ns, 0, assert_ns + 1.0 + draw(17 - int'(assert_ns)));
+                else
+                    reset_pulse(assert_ns, low_edges, 3.0 + draw(14));
+            end
+            run(1);
+        end
+        $display("random: seed %0d, %0d cycles, %0d resets", SEED, RANDOM_CYCLES, resets);
+        end_case();
+    endtask
+
+    initial begin
+        if (!$value$plusargs("cycle_limit=%d", cycle_limit)) begin
+            $display("no +cycle_limit given");
+            $finish;
+        end
+
+        power_up();
+        every_bit();
+        one_bit();
+        empty_mask();
+        channel_out_of_range();
+        channel_changes("channel_change_during_settle", 1'b0);
+        channel_changes("channel_change_during_conversion", 1'b1);
+        mask_changes("mask_change_during_settle", 1'b0);
+        mask_changes("mask_change_during_conversion", 1'b1);
+        scan_to_fixed_and_back();
+        reset_during_settle();
+        reset_during_break();
+        reset_in_strobe("reset_in_strobe", 2);
+        reset_in_strobe("short_reset_in_strobe", 0);
+        reset_during_conversion();
+        random_sequence();
+
+        $display("largest sample error = %0.4f mV", rules.worst_error * 1e3);
+        $display("checks = %0d", rules.checks);
+        $display("failures = %0d", rules.failures);
+        $display("unknown_outputs = %0d", rules.unknown_outputs);
+        $display("sequencer bench finished");
+        $finish;
+    end
+
+endmodule

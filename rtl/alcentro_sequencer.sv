@@ -1,0 +1,162 @@
+`timescale 1ns/1ps
+
+module alcentro_sequencer #(
+    parameter int BREAK_CYCLES = 1,
+    parameter int SETTLE_CYCLES = 10,
+    parameter int CONVERT_CYCLES = 14
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       scan,
+    input  logic [8:0] mask,
+    input  logic [3:0] channel,
+    output logic [8:0] switch_on,
+    output logic       sample,
+    output logic [3:0] sample_channel
+);
+
+    localparam logic [3:0] ZERO = 4'd8;
+
+    // the adc is not reset with the sequencer and finishes a conversion that a reset interrupts,
+    // so no strobe comes until a whole conversion and track window have passed since release
+    localparam int GUARD_CYCLES = CONVERT_CYCLES + SETTLE_CYCLES - 1;
+    localparam int WIDTH = $clog2(GUARD_CYCLES + 1);
+
+    typedef enum logic [1:0] {
+        BREAK,
+        TRACK,
+        CONVERT
+    } phase_t;
+
+    logic rst_meta_n;
+    logic rst_sync_n;
+
+    phase_t phase, phase_next;
+    logic [WIDTH-1:0] count, count_next;
+    logic [WIDTH-1:0] guard, guard_next;
+    logic [3:0] position, position_next;
+    logic requested, requested_next;
+    logic [3:0] chosen;
+    logic [8:0] above;
+    logic [8:0] pool;
+    logic zero_requested;
+    logic start_step;
+    logic strobe;
+
+    // reset synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_meta_n <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            rst_meta_n <= 1'b1;
+            rst_sync_n <= rst_meta_n;
+        end
+    end
+
+    // next position: the lowest set bit above position, else the lowest set bit
+    always_comb begin
+        above = mask & ~((9'(2) << position) - 9'(1));
+        pool = (above != '0) ? above : mask;
+        chosen = ZERO;
+        if (scan) begin
+            for (int index = 8; index >= 0; index--) begin
+                if (pool[index])
+                    chosen = 4'(index);
+            end
+        end else if (channel < ZERO) begin
+            chosen = channel;
+        end
+    end
+
+    assign zero_requested = scan ? (mask[8] || mask == '0) : (channel >= ZERO);
+
+    // step control
+    always_comb begin
+        phase_next = phase;
+        count_next = (count != '0) ? count - 1'b1 : count;
+        guard_next = (guard != '0) ? guard - 1'b1 : guard;
+        position_next = position;
+        requested_next = requested;
+        start_step = 1'b0;
+        strobe = 1'b0;
+
+        case (phase)
+            BREAK: begin
+                if (count == '0) begin
+                    phase_next = TRACK;
+                    count_next = WIDTH'(SETTLE_CYCLES - 1);
+                end
+            end
+            TRACK: begin
+                // only the zero selected after reset can be unrequested
+                if (count == '0) begin
+                    if (requested || zero_requested) begin
+                        requested_next = 1'b1;
+                        strobe = (guard == '0);
+                    end else begin
+                        start_step = 1'b1;
+                    end
+                end
+            end
+            CONVERT: begin
+                if (count == '0)
+                    start_step = 1'b1;
+            end
+            default: begin
+                phase_next = BREAK;
+                count_next = WIDTH'(BREAK_CYCLES - 1);
+            end
+        endcase
+
+        if (strobe) begin
+            phase_next = CONVERT;
+            count_next = WIDTH'(CONVERT_CYCLES - 1);
+        end
+
+        if (start_step) begin
+            position_next = chosen;
+            requested_next = 1'b1;
+            if (chosen != position) begin
+                phase_next = BREAK;
+                count_next = WIDTH'(BREAK_CYCLES - 1);
+            end else begin
+                phase_next = TRACK;
+                count_next = WIDTH'(SETTLE_CYCLES - 1);
+            end
+        end
+    end
+
+    // state and strobe, cleared by the synchronised reset
+    always_ff @(posedge clk) begin
+        if (!rst_sync_n) begin
+            phase <= BREAK;
+            count <= WIDTH'(BREAK_CYCLES - 1);
+            guard <= WIDTH'(GUARD_CYCLES);
+            position <= ZERO;
+            requested <= 1'b0;
+            sample <= 1'b0;
+            sample_channel <= '0;
+        end else begin
+            phase <= phase_next;
+            count <= count_next;
+            guard <= guard_next;
+            position <= position_next;
+            requested <= requested_next;
+            sample <= strobe;
+            if (strobe)
+                sample_channel <= position;
+        end
+    end
+
+    // switches, opened at once by rst_n
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            switch_on <= '0;
+        else if (!rst_sync_n || phase_next == BREAK)
+            switch_on <= '0;
+        else
+            switch_on <= 9'(1) << position_next;
+    end
+
+endmodule

@@ -1,0 +1,145 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from alcentro import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+BENCH = ROOT / "benches" / "sequencer.py"
+FAULT = Path(__file__).parent / "faults" / "sequencer_no_break.patch"
+
+
+def good_text():
+    return (CASES / "logic_good.log").read_text()
+
+
+def run_bench(tmp_path, *arguments, env=None):
+    return subprocess.run([sys.executable, str(BENCH), "--dir", str(tmp_path / "run"), *arguments],
+                          cwd=ROOT, capture_output=True, text=True, env=env)
+
+
+def test_good_log_counts():
+    summary = logic.read_log(good_text())
+    assert (summary.checks, summary.failures, summary.unknown_outputs) == (153330, 3, 3)
+    assert summary.cases["reset_in_strobe"] == (3252, 2, 0)
+    assert summary.cases["short_reset_in_strobe"] == (3272, 0, 3)
+    assert [rule for _, rule in summary.failed_rules] == ["track_window", "sample_value", "break"]
+
+
+def test_case_order_does_not_matter():
+    lines = good_text().splitlines()
+    cases = [line for line in lines if line.startswith("case ")]
+    others = [line for line in lines if not line.startswith("case ")]
+    reordered = logic.read_log("\n".join(cases[::-1] + others))
+    assert (reordered.checks, reordered.failures, reordered.unknown_outputs) == (153330, 3, 3)
+
+
+def test_main_prints_both_figures(capsys):
+    logic.main([str(CASES / "logic_good.log")])
+    assert capsys.readouterr().out == "failures = 3\nunknown_outputs = 3\n"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("logic_no_end.log", "no end line"),
+    ("logic_garbled_count.log", "unrecognised line 'failures = 3x'"),
+    ("logic_duplicate.log", "failures reported twice"),
+    ("logic_cycle_limit.log", "unrecognised line 'cycle limit"),
+])
+def test_bad_logs_fail(name, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.read_log((CASES / name).read_text())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("failures = 3\n", "failures = 2\n", "add up to 3 failures, the total says 2"),
+    ("FAIL 160420.000 ns break: position 3 closed 0 cycles after position 2 opened\n", "",
+     "2 FAIL lines for failures = 3"),
+    ("case reset_during_settle: 1789", "case reset_during_settle: 1788", "add up to 153329 checks"),
+    ("case short_reset_in_strobe: 3272 checks, 0 failures, 3", "case short_reset_in_strobe: 3272 checks, 0 failures, 1",
+     "add up to 1 unknown_outputs"),
+    ("case reset_during_break: 407 checks, 0 failures, 0 unknown outputs\n", "", "cases reset_during_break did not"),
+    ("unknown_outputs = 3\n", "", "no unknown_outputs line"),
+    ("(1ps)\n", "(1ps)\ncase extra: 1 checks, 0 failures, 0 unknown outputs\n", "after the end line"),
+    ("random: seed 1", "random: seed one", "unrecognised line"),
+])
+def test_inconsistent_logs_fail(old, new, message):
+    text = good_text()
+    assert old in text
+    with pytest.raises(logic.LogicError, match=message):
+        logic.read_log(text.replace(old, new))
+
+
+def test_empty_log_and_missing_file_fail(tmp_path):
+    with pytest.raises(logic.LogicError, match="no end line"):
+        logic.read_log("")
+    with pytest.raises(SystemExit, match="logic: "):
+        logic.main([str(tmp_path / "absent.log")])
+
+
+def test_bench_on_the_rtl(tmp_path):
+    result = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "failures = 0\nunknown_outputs = 0\n"
+    summary = logic.read_log((tmp_path / "run" / "sequencer.log").read_text())
+    assert summary.checks > 100000
+    assert set(logic.REQUIRED_CASES) <= set(summary.cases)
+
+
+def test_bench_counts_the_planted_fault(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    with FAULT.open() as stream:
+        subprocess.run(["patch", "-p1", "-d", str(copy)], stdin=stream, check=True, capture_output=True)
+    result = run_bench(tmp_path, "--rtl", str(copy / "rtl"))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert int(figures["failures"]) > 0
+    summary = logic.read_log((tmp_path / "run" / "sequencer.log").read_text())
+    assert "break" in {rule for _, rule in summary.failed_rules}
+
+
+def test_bench_without_iverilog_prints_no_figure(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "vvp").symlink_to(shutil.which("vvp"))
+    result = run_bench(tmp_path, env={**os.environ, "PATH": str(tools)})
+    assert result.returncode != 0
+    assert "iverilog is not on PATH" in result.stderr
+    assert result.stdout == ""
+
+
+def test_bench_without_vvp_prints_no_figure(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "iverilog").symlink_to(shutil.which("iverilog"))
+    result = run_bench(tmp_path, env={**os.environ, "PATH": str(tools)})
+    assert result.returncode != 0
+    assert "vvp is not on PATH" in result.stderr
+    assert result.stdout == ""
+
+
+def test_bench_fails_on_a_broken_design(tmp_path):
+    broken = tmp_path / "rtl"
+    broken.mkdir()
+    text = (ROOT / "rtl" / "alcentro_sequencer.sv").read_text()
+    (broken / "alcentro_sequencer.sv").write_text(text.replace("endmodule", ""))
+    result = run_bench(tmp_path, "--rtl", str(broken))
+    assert result.returncode != 0
+    assert "iverilog failed" in result.stderr
+    assert result.stdout == ""
+
+    result = run_bench(tmp_path, "--rtl", str(tmp_path / "absent"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_bench_stopped_by_its_cycle_limit_prints_no_figure(tmp_path):
+    result = run_bench(tmp_path, "--cycle-limit", "500")
+    assert result.returncode != 0
+    assert "cycle limit of 500 reached" in result.stderr
+    assert result.stdout == ""
