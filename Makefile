@@ -3,15 +3,16 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/alcentro.toml
 CONFIGS := signoff/alcentro_stage1.toml signoff/alcentro.toml
 GDS := build/gds/alcentro_stage1.gds
+FRONT_LOGIC := build/rtl/front_logic.vvp
 
-.PHONY: all settling test pytest layout model picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise clean
+.PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-loop overshoot clean
 
 all: settling
 
 settling: layout
 	signoff sim $(CONFIG) settling --corner tt
 
-test: pytest layout signoff
+test: pytest layout rtl signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -21,9 +22,21 @@ layout:
 
 model: build/model/alcentro_ota.osdi
 
+# the front-end decks run the sequencer and the adc's conversion timer as one icarus build
+rtl: $(FRONT_LOGIC)
+
+$(FRONT_LOGIC): benches/front/front_logic.sv rtl/alcentro_sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 build/model/alcentro_ota.osdi: model/alcentro_ota.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# the stock OpenROAD flow on the sequencer, under build/flow
+flow:
+	bash flow/run.sh
+	$(PYTHON) -m alcentro.flowreport
 
 # the klayout module comes with the machine's EDA python, not from PyPI
 picture: layout
@@ -33,7 +46,7 @@ picture: layout
 plots: picture model
 	$(PYTHON) runs/plots.py $(PLOTS)
 
-signoff: layout model
+signoff: layout model rtl
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 tables:
@@ -59,6 +72,12 @@ hd3: layout model
 
 characterise: layout
 	$(PYTHON) runs/characterise.py
+
+front-loop: layout
+	$(PYTHON) runs/front_loop.py
+
+overshoot: layout model
+	$(PYTHON) runs/overshoot.py
 
 clean:
 	rm -rf build

@@ -124,8 +124,12 @@ def saturation(table, dummies=0):
     return [(True, text)]
 
 
-def checks(op_path, log_path, expect, tolerance=TOLERANCE_V):
-    """Every check as (passed, text); expect maps node names to volts."""
+def checks(op_path, log_path, expect, tolerance=TOLERANCE_V, switches=()):
+    """Every check as (passed, text); expect maps node names to volts.
+
+    Devices whose names start with one of switches (a mux's switches and gate buffers) sit in triode
+    or off by design, so they are left out of the saturation check; each prefix must match a device.
+    """
     results = []
     if not expect:
         results.append((False, "no expected node level given"))
@@ -164,14 +168,19 @@ def checks(op_path, log_path, expect, tolerance=TOLERANCE_V):
 
     try:
         judged, dummies = _partition(_table(log, log_path))
+        for prefix in switches:
+            left = [device for device in judged if not device[0].startswith(prefix)]
+            results.append((len(left) < len(judged), f"{len(judged) - len(left)} devices under {prefix} "
+                            "left out of the saturation check"))
+            judged = left
         results += saturation(judged, len(dummies))
     except DeviceTableError as error:
         results.append((False, str(error)))
     return results
 
 
-def failures(op_path, log_path, expect, tolerance=TOLERANCE_V):
-    return [text for passed, text in checks(op_path, log_path, expect, tolerance) if not passed]
+def failures(op_path, log_path, expect, tolerance=TOLERANCE_V, switches=()):
+    return [text for passed, text in checks(op_path, log_path, expect, tolerance, switches) if not passed]
 
 
 def _expectation(text):
@@ -189,6 +198,8 @@ def add_options(parser, required):
     parser.add_argument("--expect", action="append", default=[], type=_expectation, metavar="NODE=VOLTS")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_V, help="volts")
     parser.add_argument("--log", required=required, help="ngspice log of the run")
+    parser.add_argument("--switches", action="append", default=[], metavar="PREFIX",
+                        help="devices left out of the saturation check, such as m.xmux.")
 
 
 def guard(args, folder, name):
@@ -196,7 +207,7 @@ def guard(args, folder, name):
     expect = dict(args.expect)
     if len(expect) != len(args.expect):
         return "a node is expected twice"
-    results = checks(folder / args.op, folder / args.log, expect, args.tolerance)
+    results = checks(folder / args.op, folder / args.log, expect, args.tolerance, args.switches)
     for passed, text in results:
         print(f"{name}: {'ok' if passed else 'FAIL'} {text}", file=sys.stderr)
     failed = [text for passed, text in results if not passed]

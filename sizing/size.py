@@ -16,8 +16,9 @@ GRID = 0.01
 JUNCTION = 0.29
 MIN_FINGER = 0.42
 
-TOP_KEYS = {"corner", "device"}
+TOP_KEYS = {"corner", "device", "switch"}
 DEVICE_KEYS = {"name", "model", "l", "id", "instances", "nf", "gm_id", "w", "reason"}
+SWITCH_KEYS = {"name", "model", "l", "instances", "nf", "w", "reason"}
 
 COLUMNS = (
     ("name", "<", "{}"),
@@ -72,9 +73,12 @@ def read_budget(path):
     devices = budget.get("device")
     if not isinstance(devices, list) or not devices:
         raise BudgetError(f"{path}: no [[device]] entries")
+    switches = budget.get("switch", [])
+    if not isinstance(switches, list):
+        raise BudgetError(f"{path}: switch must be a list of [[switch]] entries")
     names = set()
-    for entry in devices:
-        check_device(entry, path)
+    for entry in devices + switches:
+        check_device(entry, path, SWITCH_KEYS if entry in switches else DEVICE_KEYS)
         if entry["name"] in names:
             raise BudgetError(f"{path}: device {entry['name']} appears twice")
         names.add(entry["name"])
@@ -89,7 +93,8 @@ def is_count(value):
     return isinstance(value, int) and not isinstance(value, bool) and value >= 1
 
 
-def check_device(entry, path):
+def check_device(entry, path, keys=DEVICE_KEYS):
+    """Switches and gate drivers are sized by on-resistance or edge rate, so they give w and no current."""
     if not isinstance(entry, dict):
         raise BudgetError(f"{path}: device entries must be tables")
     name = entry.get("name")
@@ -97,16 +102,16 @@ def check_device(entry, path):
         raise BudgetError(f"{path}: device without a name")
     where = f"{path}: {name}"
 
-    unknown = set(entry) - DEVICE_KEYS
+    unknown = set(entry) - keys
     if unknown:
         raise BudgetError(f"{where}: unknown key(s) {', '.join(sorted(unknown))}")
-    missing = {"model", "l", "id", "instances", "nf", "reason"} - set(entry)
+    missing = ({"model", "l", "id", "instances", "nf", "reason"} if keys is DEVICE_KEYS else keys - {"name"}) - set(entry)
     if missing:
         raise BudgetError(f"{where}: missing key(s) {', '.join(sorted(missing))}")
 
     if entry["model"] not in DEVICES:
         raise BudgetError(f"{where}: unknown model {entry['model']!r}")
-    for key in ("l", "id"):
+    for key in ("l", "id") if keys is DEVICE_KEYS else ("l",):
         if not is_number(entry[key]) or entry[key] <= 0:
             raise BudgetError(f"{where}: {key} must be a positive number")
     for key in ("instances", "nf"):
@@ -120,6 +125,29 @@ def check_device(entry, path):
     for key in ("gm_id", "w"):
         if key in entry and (not is_number(entry[key]) or entry[key] <= 0):
             raise BudgetError(f"{where}: {key} must be a positive number")
+
+
+def fixed_width(entry):
+    """The entry's width, which must put every finger on the 0.01 um grid and above the kit's minimum."""
+    nf = entry["nf"]
+    step = nf * GRID
+    steps = entry["w"] / step
+    if abs(steps - round(steps)) > 1e-6:
+        raise BudgetError(f"{entry['name']}: w = {entry['w']} um is not a multiple of {step:.2f} um")
+    w = round(round(steps) * step, 2)
+    if w / nf < MIN_FINGER - 1e-9:
+        raise BudgetError(
+            f"{entry['name']}: finger width {w / nf:.3f} um is below the kit's {MIN_FINGER} um"
+        )
+    return w
+
+
+def size_switch(entry):
+    row = {name: None for name, _, _ in COLUMNS}
+    w = fixed_width(entry)
+    row.update(name=entry["name"], model=entry["model"], w=w, l=entry["l"], nf=entry["nf"],
+               inst=entry["instances"], reason=entry["reason"], **junctions(w, entry["nf"]))
+    return row
 
 
 def size_device(entry, table):
@@ -177,12 +205,13 @@ def size_budget(path, corner=None, folder=TABLES):
             rows.append(size_device(entry, tables[model]))
         except TableError as error:
             raise BudgetError(f"{entry['name']}: {error}") from None
+    rows += [size_switch(entry) for entry in budget.get("switch", [])]
     return corner, rows
 
 
 def format_rows(corner, rows):
     cells = [[name for name, _, _ in COLUMNS]]
-    cells += [[form.format(row[name]) for name, _, form in COLUMNS] for row in rows]
+    cells += [["-" if row[name] is None else form.format(row[name]) for name, _, form in COLUMNS] for row in rows]
     widths = [max(len(line[index]) for line in cells) for index in range(len(COLUMNS))]
     lines = [f"# corner {corner}, w l pd ps in um, ad as in um^2, gm in S, cgg in F, one instance"]
     for line in cells:

@@ -333,3 +333,18 @@ def test_only_dummies_fails():
 def test_vgs_count_mismatch_fails():
     with pytest.raises(opcheck.DeviceTableError, match="1 vgs entries for 2 devices"):
         table("op_show_vgs_count.log")
+
+
+def test_switches_are_left_out_by_prefix():
+    results = opcheck.checks(CASES / "op_show_triode.dat", CASES / "op_show_triode.log",
+                             {"v(diode)": 0.7608, "v(low)": 0.05}, 0.001, switches=("m.xswitch.",))
+    assert (True, "1 devices under m.xswitch. left out of the saturation check") in results
+    assert results[-1][0] and results[-1][1].startswith("3 MOS devices saturated")
+
+
+def test_switch_prefix_matching_nothing_fails():
+    found = failures("op_show_triode.dat", "op_show_triode.log", expect={"v(diode)": 0.7608, "v(low)": 0.05},
+                     tolerance=0.001)
+    with_prefix = opcheck.failures(CASES / "op_show_triode.dat", CASES / "op_show_triode.log",
+                                   {"v(diode)": 0.7608, "v(low)": 0.05}, 0.001, switches=("m.xmux.",))
+    assert with_prefix == ["0 devices under m.xmux. left out of the saturation check", *found]

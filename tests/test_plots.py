@@ -249,3 +249,131 @@ def test_generator_unknown_figure(tmp_path):
     result = generate("hd2", "--model", str(SPECTRUM.parent), "--out", str(tmp_path))
     assert result.returncode != 0
     assert "no figure hd2" in result.stderr
+
+
+# front-end timing
+
+CYCLE = 20e-9
+LOGIC_EDGE = 0.1e-9
+LOGIC_HIGH = 1.8
+BAND = 1.6e-3
+
+
+def pulses(time, starts, stops):
+    """0 to LOGIC_HIGH pulses with 0.1 ns edges, each from a start to its stop in cycles."""
+    signal = np.zeros_like(time)
+    for start, stop in zip(np.array(starts) * CYCLE, np.array(stops) * CYCLE):
+        signal = np.maximum(signal, np.clip((time - start) / LOGIC_EDGE, 0, 1) *
+                            np.clip((stop - time) / LOGIC_EDGE, 0, 1))
+    return LOGIC_HIGH * signal
+
+
+def front_record(spans, strobes, levels, kick=0.0, cycles=80):
+    """spans is [(position, on, off)] in cycles; the output settles to each position's level from its enable
+    edge and is kicked by kick at the end of every conversion."""
+    time = np.arange(0, cycles * CYCLE, 0.05e-9)
+    ticks = np.arange(cycles)
+    clock = pulses(time, ticks, ticks + 0.5)
+    strobe = pulses(time, strobes, np.array(strobes) + 1)
+    converting = pulses(time, strobes, np.array(strobes) + 14)
+    enables = [np.zeros_like(time) for _ in range(9)]
+    output = np.zeros_like(time)
+    for position, on, off in spans:
+        enables[position] += pulses(time, [on], [off])
+        after = time >= on * CYCLE
+        start = np.interp(on * CYCLE, time, output)
+        output[after] = levels[position] + (start - levels[position]) * np.exp(-(time[after] - on * CYCLE) / TAU)
+    for end in np.array(strobes) + 14:
+        after = time >= end * CYCLE
+        output[after] += kick * np.exp(-(time[after] - end * CYCLE) / TAU)
+    return time, output, clock, strobe, converting, enables
+
+
+def scan_record(levels=(-0.8, 0.8)):
+    return front_record([(0, 5, 29), (1, 30, 80)], [15, 40], dict(enumerate(levels)))
+
+
+def fixed_record(kick=0.2):
+    return front_record([(1, 5, 80)], [15, 39, 63], {1: 0.8}, kick=kick)
+
+
+def test_scan_step():
+    window = plots.scan_step(scan_record())
+    assert (window.previous, window.strobe.position) == (0, 1)
+    assert window.strobe.rise == pytest.approx(40 * CYCLE + LOGIC_EDGE / 2, abs=1e-12)
+    assert window.start == pytest.approx(29 * CYCLE - LOGIC_EDGE / 2, abs=1e-12)
+    assert window.end == pytest.approx(54 * CYCLE - LOGIC_EDGE / 2, abs=1e-12)
+    assert window.strobe.settled == pytest.approx(0.8, abs=1e-6)
+    # 1.6 V into a 1.6 mV band takes tau ln(1000) from the enable edge
+    assert window.strobe.track_start == pytest.approx(30 * CYCLE + LOGIC_EDGE / 2, abs=1e-12)
+    assert window.strobe.track_settle == pytest.approx(TAU * np.log(1000), abs=0.1e-9)
+
+
+def test_scan_step_falling():
+    rising = plots.scan_step(scan_record())
+    falling = plots.scan_step(scan_record((0.8, -0.8)))
+    assert falling.strobe.settled == pytest.approx(-rising.strobe.settled, abs=1e-6)
+    assert falling.strobe.track_settle == pytest.approx(rising.strobe.track_settle, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("kick", [0.2, 0.05])
+def test_fixed_strobe(kick):
+    window = plots.fixed_strobe(fixed_record(kick))
+    assert (window.previous, window.strobe.position) == (1, 1)
+    assert window.strobe.rise == pytest.approx(39 * CYCLE + LOGIC_EDGE / 2, abs=1e-12)
+    assert window.start == pytest.approx(29 * CYCLE - LOGIC_EDGE / 2, abs=1e-12)
+    assert window.end == pytest.approx(53 * CYCLE - LOGIC_EDGE / 2, abs=1e-12)
+    assert window.strobe.track_start == pytest.approx(window.start, abs=1e-12)
+    assert window.strobe.track_settle == pytest.approx(TAU * np.log(kick / BAND), abs=0.2e-9)
+
+
+def test_scan_step_needs_a_change_of_position():
+    with pytest.raises(plots.PlotError, match="no strobe follows a change"):
+        plots.scan_step(fixed_record())
+
+
+def test_fixed_strobe_needs_a_repeat():
+    with pytest.raises(plots.PlotError, match="no strobe repeats"):
+        plots.fixed_strobe(scan_record())
+
+
+def test_timing_figure(tmp_path):
+    plots.timing_figure(scan_record(), fixed_record(), "tt", "extracted", "footer", tmp_path / "front_timing.png")
+    check_png(tmp_path / "front_timing.png")
+
+
+def shortened(record):
+    time, *signals, enables = record
+    return (time[:-1], *signals, enables)
+
+
+def emptied(record):
+    return (np.array([]), *(np.array([]) for _ in range(4)), [np.array([]) for _ in range(9)])
+
+
+def garbled(record):
+    time, output, *rest = record
+    output = output.copy()
+    output[100] = np.nan
+    return (time, output, *rest)
+
+
+def one_enable(record):
+    *signals, enables = record
+    return (*signals, enables[:1])
+
+
+def no_strobe(record):
+    time, output, clock, strobe, *rest = record
+    return (time, output, clock, np.zeros_like(strobe), *rest)
+
+
+@pytest.mark.parametrize("change", [shortened, emptied, garbled, one_enable, no_strobe])
+@pytest.mark.parametrize("which", ["scan", "fixed"])
+def test_timing_figure_rejects(tmp_path, change, which):
+    records = {"scan": scan_record(), "fixed": fixed_record()}
+    records[which] = change(records[which])
+    with pytest.raises(ValueError):
+        plots.timing_figure(records["scan"], records["fixed"], "tt", "extracted", "footer",
+                            tmp_path / "front_timing.png")
+    assert not list(tmp_path.iterdir())

@@ -117,6 +117,17 @@ def test_missing_corner_table(tables):
         sized(tables, "budget_sizes.toml", corner="ff_hot")
 
 
+def test_switch_takes_its_width_and_junctions(tables):
+    _, rows = sized(tables, "budget_switch.toml")
+    switch = rows["test.switch"]
+    assert (switch["w"], switch["l"], switch["nf"], switch["inst"]) == (30.0, 0.15, 4, 16)
+    # two drain and three source fingers of 7.5 um
+    assert switch["ad"] == pytest.approx(2 * 7.5 * 0.29, rel=1e-9)
+    assert switch["as"] == pytest.approx(3 * 7.5 * 0.29, rel=1e-9)
+    assert switch["gm/id"] is None
+    assert "test.single" in rows
+
+
 # budgets that must fail
 
 @pytest.mark.parametrize(
@@ -133,6 +144,8 @@ def test_missing_corner_table(tables):
         ("budget_narrow.toml", "finger width"),
         ("budget_fractional_nf.toml", "whole number"),
         ("budget_none.toml", "no such budget"),
+        ("budget_switch_current.toml", "unknown key"),
+        ("budget_switch_no_width.toml", "missing key"),
     ],
 )
 def test_bad_budget(tables, budget, message):

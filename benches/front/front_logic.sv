@@ -1,0 +1,41 @@
+`timescale 1ns/1ps
+
+// the sequencer and the ADC's conversion timer, as one d_cosim instance: Icarus runs once a process
+module front_logic #(
+    parameter int CONVERT_CYCLES = 14
+) (
+    input  logic [15:0] in,
+    output logic [17:0] out
+);
+
+    logic clk, rst_n, scan, sample;
+    logic [8:0] mask, switch_on;
+    logic [3:0] channel, sample_channel;
+    // the ADC is not reset by the sequencer's reset
+    logic [3:0] remaining = '0;
+    logic converting, preset;
+
+    assign {clk, rst_n, scan, mask, channel} = in;
+
+    alcentro_sequencer sequencer (
+        .clk, .rst_n, .scan, .mask, .channel,
+        .switch_on, .sample, .sample_channel
+    );
+
+    // the ADC samples at the strobe's rising edge and keeps its capacitor off the output
+    // for CONVERT_CYCLES cycles from it
+    always_ff @(posedge clk)
+        if (sample)
+            remaining <= 4'(CONVERT_CYCLES - 1);
+        else if (remaining != 0)
+            remaining <= remaining - 4'd1;
+
+    // an unknown strobe before the first clock edge starts no conversion
+    assign converting = (sample === 1'b1) || (remaining != 0);
+    // the capacitor is preset from the second to the last but one cycle of the conversion, so that
+    // its preset switch never overlaps the track switch
+    assign preset = remaining > 4'd1;
+
+    assign out = {switch_on, sample, sample_channel, converting, !converting, preset, !preset};
+
+endmodule
