@@ -12,8 +12,9 @@ vsrc_n src_n 0 pwl(0 0.5 100n 0.5 101n 0.3)
 save v(out_p) v(out_n)
 tran 0.1n 800n 0 0.2n
 let vdiff = v(out_p) - v(out_n)
+let vcm = (v(out_p) + v(out_n)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat vdiff
+wrdata settle.dat vdiff vcm
 .endc
 .end

@@ -148,7 +148,8 @@ slew, the output overshoots its final value by 1.2 mV on the schematic and by 3.
 extracted core, and then returns with a time constant of about 10 ns. The band is 1.6 mV either side, so
 on the schematic the overshoot stays inside it and the run settles at the first entry, while the
 extracted run waits for the overshoot to decay. At ss_hot the extracted core settles in 72 ns
-against 77 ns on the schematic. The cause of the larger overshoot was not isolated.
+against 77 ns on the schematic. The cause of the larger overshoot is found with the model in the
+note on the settling tail below.
 
 Model bandwidth: the pair's transcapacitance
 --------------------------------------------
@@ -188,3 +189,99 @@ poles up to 100 MHz gave a negative second coefficient, an unstable pole, and so
 zero up to 300 MHz. The fit now has one zero and two poles and is taken up to 100 MHz, past the
 common-mode crossover of 39 MHz, where it stays within 7% of the block run. The differential
 figures do not depend on it.
+
+The settling tail with the extracted core
+-----------------------------------------
+
+The model reproduces the extracted core's tail at tt: 61.6 ns and 3.32 mV of overshoot, against
+62.5 ns and 3.15 mV on the transistors (``make overshoot``, runs/overshoot.md). Its parameters from
+the schematic core give 46.6 ns and 1.23 mV. Seven parameters differ between the two cores, and
+each was returned to its schematic value alone in the extracted card. The input capacitance
+``c_in`` (743 fF extracted against 708 fF) accounts for most of it: undone alone, it brings the
+overshoot to 1.71 mV and the settling to 56.6 ns. The first-stage node ``c1`` (104 fF against
+62 fF, the 35 fF of wiring on ``mid``) gives 2.76 mV, ``c_forward`` 3.13 mV, and the
+common-mode loop's terms and ``r1`` change nothing. With every change but ``c1`` undone the
+overshoot is 1.58 mV and the run settles at 45.7 ns. The cause is therefore the gate wiring of
+the drawn pair: ``c_in`` sits on the ``in`` nodes of the feedback network, about 3.5 kOhm, and its
+pole near 60 MHz lowers the differential loop's damping a little, enough to lift the overshoot
+past the 1.6 mV band.
+
+On the model a longer Rz removes the overshoot (0.75 mV at 2.6 kOhm, against 3.32 mV at the
+drawn 1.83 kOhm). On the transistors, Rz drawn 14 um long settles in 48.2 ns at tt against 62.5 ns,
+but in 79.1 ns at ss_hot against 72.0 ns, and 16 um long gives 82.3 ns there (same record, five
+corners of the ``settling`` and ``loop_gain`` benches). Both margins rise by 1 to 4 degrees. The
+worst-corner settling, the main figure, loses margin, so Rz stays at 10 um.
+
+The model's common mode in the step
+-----------------------------------
+
+In the settling step the model's output common mode moves by 4.7 mV at most, where the
+transistors' moves by 28.9 mV at tt (runs/overshoot.md). The model's common-mode loop is a linear
+fit of small-signal block runs, and the transistors' excursion comes from the slewing first stage
+and the second stage's large-signal current, which the loop's fit does not carry. The model is
+held to the differential bandwidth and distortion only, and the datasheet says so.
+
+Two Icarus builds in one deck
+-----------------------------
+
+The first front-end deck ran the sequencer and a separate ADC timer as two ``d_cosim``
+instances. Icarus's library runs one simulation a process, and the second instance stopped with
+"This VVP simulation has already run and can not be reused". The decks now load one build,
+benches/front/front_logic.sv, that holds the sequencer and the ADC's conversion timer, with one
+input vector and one output vector.
+
+Strobe one nanosecond after the clock
+-------------------------------------
+
+``d_cosim`` delays its outputs by 1 ns unless told otherwise, so the strobe rose 1.08 ns after the
+clock edge and the measurement refused it as not on a rising edge. The model line now gives a
+delay of 0.3 ns, near a sky130hd flop's clock-to-output time, and the bridges keep 0.1 ns edges.
+
+The ADC's switch kicks the output at the strobe
+-----------------------------------------------
+
+The first front_scan run at tt read a sample error of 24.2 mV at full scale with a settled output.
+The sample was read at the strobe's 50% point, and by then the ADC's transmission gate had
+coupled its gate edge into the output: the differential output dips by 24 mV within 0.05 ns of
+the edge's start and recovers in about 2 ns. The conversion timer also switched the preset gate
+in the same instant as the track gate, so the two briefly conducted together. The ADC's sample is
+taken as the track gate opens, so the measurement reads the output at the foot of the strobe's
+edge (0.1% of its swing), and the preset gate now closes one cycle after the strobe and opens one
+cycle before the capacitor returns. The error then reads 0.027 mV at tt.
+
+DC point with every switch open
+-------------------------------
+
+The plan starts each front-end deck from a DC point with the first position selected. The
+sequencer's reset clears every switch at once and the decks start in reset, so the DC point has
+every switch open. After release the sequencer holds every switch off for the break, tracks
+``zero`` for its window and only then breaks to the first position, about 280 ns into the run.
+The ADC is not reset with the sequencer and may still be converting, so the first strobe after a
+reset is held back by CONVERT_CYCLES + SETTLE_CYCLES - 1 cycles from release. The runs are longer
+by that much, 1.84 us for front_scan and 1.8 us for front_fixed, and each still takes about 14 s a
+corner.
+
+Mux switches outside the gm/ID tables
+-------------------------------------
+
+The switches and gate buffers are drawn at L = 0.15, which the gm/ID tables do not hold, and are
+sized for on-resistance and edge rate, not for a current. sizing/budget.toml lists them as
+``[[switch]]`` entries with their width, fingers and reason, and ``make sizes`` gives their
+junctions like those of the other devices.
+
+Operating-point guard on the front end
+--------------------------------------
+
+The first loop-gain run of the front end failed its operating-point guard on the mux's switches,
+which sit in triode or off by design, and on the enable buffers, whose inverters sit at a rail.
+The guard now takes prefixes of devices to leave out (``--switches m.xmux.``), counts them in its
+report, and fails if a prefix matches no device.
+
+Isolation and the switch leakage
+--------------------------------
+
+The review's isolation case estimated 0.2 to 0.6 uA of leakage a switch for an lvt device at ff,
+105 C. The kit's models give much less: an nfet_01v8 switch leaks about 0.1 nA at ss_hot, and
+isolation reads 0.37 uV there. One run outside the repository with lvt switches at ff_hot leaked
+11.7 nA a switch and read 0.044 mV. The isolation row would therefore not catch an lvt switch, so
+the switch device is held by sizing/budget.toml and the design-size test instead.

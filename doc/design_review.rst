@@ -44,7 +44,7 @@ covers it. A second reading of the plan added the last row, whose case was also 
        8 kOhm, so a model without it reads 18 to 23% under the transistors' bandwidth.
      - serious
      - The model carries the pair's gate capacitance, measured by the stage-1 block run.
-     - model_agreement at every corner (the model is not built yet).
+     - model_agreement at every corner, with c_in taken from the stage-1 block run.
    * - With the cm_control diode at half the load current its pole costs 27 degrees at a 46 MHz
        crossover, and the common-mode margin falls to 45 to 50 degrees.
      - serious
@@ -65,7 +65,8 @@ covers it. A second reading of the plan added the last row, whose case was also 
      - serious
      - The second stage's large-signal transfer is fitted from a block sweep, and the model's HD3
        is compared once with a short transistor transient.
-     - hd3_model and a recorded comparison run (not built yet).
+     - hd3_model, and ``make hd3`` (runs/hd3.md), which runs the model and the transistors over
+       the same 16-period record at tt.
    * - In a differential step the loads stay fixed, so each Miller capacitor gets half the tail.
      - minor
      - Slew is budgeted as I_tail / (2 Cc).
@@ -84,3 +85,63 @@ covers it. A second reading of the plan added the last row, whose case was also 
        the probe moved onto the stage-2 drains, which also cuts the Miller loop, read crossovers
        of 146 MHz (differential) and 163 MHz (common mode), where the bench reads 11 MHz and
        39 MHz.
+
+Front end
+---------
+
+The multiplexer and sequencer were read the same way before design work, with hand calculations,
+across the front end and the amplifier together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With a fixed-mode strobe every 15 cycles and 14 of them converting, the ADC's 1 pF returns
+       20 ns before the next strobe. It steps the output by about 0.77 of the difference, and 15%
+       of that is left at the strobe: 5 LSB for a 50 mV droop, 120 mV after a mid-scale reset.
+     - serious
+     - Every strobe follows a track window of SETTLE_CYCLES with its position on and the ADC
+       not converting, in both modes, so the fixed-mode period is 24 cycles. The front-end decks
+       load each output with the ADC's switched 1 pF, preset to the opposite full scale while it
+       converts.
+     - The sequencer bench's track-window rule, and fixed_sample_error and fixed_track_settle at
+       every corner.
+   * - With the selected channel at mid-scale and the others at one rail, the off switches load
+       sig_p and sig_n alike, so the isolation bench reads zero whatever the leakage.
+     - serious
+     - The selected channel sits at plus and minus full scale, the other channels' p legs at vss
+       and n legs at vdd, then swapped, against the same selection with every channel in range.
+     - isolation at every corner, isolation_mismatch over 30 samples at ss_hot.
+   * - A 20/0.15 switch reaches about 107 Ohm on the 0.5 V leg at ss, 1.62 V, 105 C.
+     - minor
+     - Switches of 30/0.15 nfet_01v8, not lvt, and the on-resistance printed from a DC sweep.
+     - on_resistance at every corner.
+   * - With every switch open sig floats, the feedback factor rises from 0.104 to 0.178 at low
+       frequency, and the differential margin falls to about 46 to 49 degrees.
+     - minor
+     - A ninth position, zero, shorts sig_p to sig_n and is selected whenever no sense point is.
+     - ``make front-loop`` (runs/front_loop_gain.md), with zero selected and with every switch
+       open.
+   * - The network and the amplifier give about 0.56 to 0.89 mV rms at the output, above the
+       0.45 mV quantisation noise, which no transient row sees.
+     - minor
+     - The datasheet states the noise estimate and the effective resolution beside the front-end
+       rows.
+     - The noise bench of the characterisation, quoted in the datasheet's front-end section
+       (runs/front_end.md).
+   * - A 3 us front-end transient at a 0.2 ns step would take about 12 minutes a corner.
+     - minor
+     - Three levels in scan mode and three strobes in fixed mode, in two decks that run in
+       parallel.
+     - The time of one corner of each deck, in the datasheet's front-end section.
+   * - An asynchronous reset on the edge that raises sample clears it 0.3 to 0.6 ns later, and
+       the ADC may start a conversion on the runt.
+     - minor
+     - switch_on is cleared at once, while sample and sample_channel are cleared on the edge of
+       the synchronised reset.
+     - The sequencer bench's reset-in-strobe cases and its strobe-width rule, and the
+       strobe_width rows of both front-end decks.

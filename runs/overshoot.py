@@ -44,7 +44,11 @@ def step(folder, values, name):
     bench.folder.mkdir(parents=True, exist_ok=True)
     model.write_model(bench.folder, values)
     bench.simulate("settling")
-    path = bench.folder / "settle.dat"
+    return response(bench.folder / "settle.dat")
+
+
+def response(path):
+    """(settling time, overshoot, common-mode excursion) of a settle.dat holding vdiff and vcm."""
     _, time, vectors = waveform.read(path)
     vdiff = waveform.vector(vectors, "vdiff", path)
     vcm = waveform.vector(vectors, "vcm", path)
@@ -116,6 +120,10 @@ def main():
         except (ValueError, model.fit.ModelError) as problem:
             fail(f"{label}: {problem}")
     runs = {length: transistors(length) for length in LENGTHS}
+    try:
+        drawn = response(ROOT / OUT / f"transistors_{DRAWN_LENGTH}" / "spec" / "settling" / "tt" / "settle.dat")
+    except ValueError as problem:
+        fail(f"the transistors' step at tt: {problem}")
     check_unchanged(inputs)
 
     lines += [
@@ -133,6 +141,8 @@ def main():
     ]
     lines += [f"| {label} | {settle * 1e9:.1f} | {overshoot * 1e3:.2f} | {excursion * 1e3:.2f} |"
               for label, settle, overshoot, excursion in results]
+    lines.append(f"| transistors, extracted core (the `settling` bench at tt, below) | {drawn[0] * 1e9:.1f} | "
+                 f"{drawn[1] * 1e3:.2f} | {drawn[2] * 1e3:.2f} |")
     lines += [
         "",
         "## Rz on the transistors",
