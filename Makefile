@@ -5,7 +5,7 @@ CONFIGS := signoff/alcentro_stage1.toml signoff/alcentro.toml
 GDS := build/gds/alcentro_stage1.gds
 FRONT_LOGIC := build/rtl/front_logic.vvp
 
-.PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-loop overshoot clean
+.PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-end front-loop overshoot clean
 
 all: settling
 
@@ -72,6 +72,9 @@ hd3: layout model
 
 characterise: layout
 	$(PYTHON) runs/characterise.py
+
+front-end: layout rtl
+	$(PYTHON) runs/front_end.py
 
 front-loop: layout
 	$(PYTHON) runs/front_loop.py

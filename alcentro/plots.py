@@ -3,12 +3,14 @@
 import csv
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from matplotlib.figure import Figure
+from matplotlib.patches import Patch
 
-from alcentro import loopgain, settling, waveform
+from alcentro import loopgain, sampling, settling, waveform
 
 EDGE_S = 100.5e-9
 MIN_STEP_V = 1.0
@@ -17,6 +19,8 @@ FUNDAMENTAL_TOLERANCE_DB = 0.01
 EXTRACTED = re.compile(r"^\* alcentro_stage1, extracted by ", re.MULTILINE)
 WIDTH = 7.5
 DPI = 100
+TIMING_MARGIN_S = 40e-9
+ZERO_POSITION = 8
 
 
 class PlotError(ValueError):
@@ -296,4 +300,151 @@ def spectrum_figure(freq, level, footer, path):
     axis.set_ylabel("Level (dBc)")
     axis.legend(fontsize=8, loc="upper right")
     axis.grid(alpha=0.3)
+    _save(figure, path)
+
+
+@dataclass(frozen=True)
+class TimingWindow:
+    strobe: sampling.Strobe
+    previous: int
+    start: float
+    end: float
+
+
+def _position_name(position):
+    return "zero" if position == ZERO_POSITION else f"position {position}"
+
+
+def _front_record(record):
+    """A record (time, vdiff, clock, strobe, converting, enables) as checked float arrays, and the logic threshold."""
+    time, output, clock, strobe, converting, enables = record
+    if len(enables) < 2:
+        raise PlotError("at least two enables are needed")
+    named = {"output": output, "clock": clock, "strobe": strobe, "converting": converting}
+    named.update({_position_name(position): signal for position, signal in enumerate(enables)})
+    arrays = {name: waveform.series(time, signal, PlotError, ("time", name))[1].astype(float)
+              for name, signal in named.items()}
+    level = np.max(arrays["clock"]) / 2
+    if not level > 0:
+        raise PlotError("the clock never rises")
+    checked = [np.asarray(time, dtype=float), *(arrays[name] for name in ("output", "clock", "strobe", "converting")),
+               [arrays[_position_name(position)] for position in range(len(enables))]]
+    return checked, level
+
+
+def _front_strobes(record):
+    record, level = _front_record(record)
+    time, output, clock, strobe, converting, enables = record
+    rises = sampling.crossings(time, strobe, level, True)
+    if rises.size == 0:
+        raise PlotError("the record holds no strobe")
+    return record, level, sampling.strobes(time, output, clock, strobe, converting, enables, rises.size)
+
+
+def _conversion_end(time, converting, level, strobe):
+    ends = sampling.crossings(time, converting, level, False)
+    ends = ends[ends > strobe.rise]
+    if ends.size == 0:
+        raise PlotError(f"the conversion of the strobe at {strobe.rise * 1e9:.2f} ns does not end in the record")
+    return ends[0]
+
+
+def scan_step(record):
+    """The first strobe whose position differs from the last strobe's; start is where the break begins."""
+    (time, _, _, _, converting, enables), level, found = _front_strobes(record)
+    for last, strobe in zip(found, found[1:]):
+        if strobe.position == last.position:
+            continue
+        falls = sampling.crossings(time, enables[last.position], level, False)
+        falls = falls[(falls > last.rise) & (falls <= strobe.track_start)]
+        if falls.size != 1:
+            raise PlotError(f"{_position_name(last.position)} turns off {falls.size} times before the strobe at "
+                            f"{strobe.rise * 1e9:.2f} ns, once expected")
+        return TimingWindow(strobe, last.position, falls[0], _conversion_end(time, converting, level, strobe))
+    raise PlotError("no strobe follows a change of position")
+
+
+def fixed_strobe(record):
+    """The first strobe that repeats the last strobe's position; start is where the ADC's capacitor returns."""
+    (time, _, _, _, converting, enables), level, found = _front_strobes(record)
+    for last, strobe in zip(found, found[1:]):
+        if strobe.position != last.position:
+            continue
+        turned = sampling.crossings(time, enables[strobe.position], level, False)
+        if np.any((turned > last.rise) & (turned < strobe.rise)):
+            continue
+        returns = sampling.crossings(time, converting, level, False)
+        returns = returns[(returns > last.rise) & (returns < strobe.rise)]
+        if returns.size != 1:
+            raise PlotError(f"the ADC's capacitor returns {returns.size} times before the strobe at "
+                            f"{strobe.rise * 1e9:.2f} ns, once expected")
+        return TimingWindow(strobe, last.position, returns[0], _conversion_end(time, converting, level, strobe))
+    raise PlotError("no strobe repeats the last strobe's position with its switch held on")
+
+
+def _shade(axis, age, where, color):
+    axis.fill_between(age, 0, 1, where=where, transform=axis.get_xaxis_transform(), color=color, alpha=0.15,
+                      linewidth=0)
+
+
+def timing_figure(scan, fixed, corner, source, footer, path):
+    """scan and fixed are records (time, vdiff, clock, strobe, converting, enables) of the two front-end decks."""
+    windows = [scan_step(scan), fixed_strobe(fixed)]
+    left = min(window.start - window.strobe.rise for window in windows) - TIMING_MARGIN_S
+    right = max(window.end - window.strobe.rise for window in windows) + TIMING_MARGIN_S
+    band = sampling.BAND_FRACTION * sampling.FULL_SCALE_V * 1e3
+
+    figure = Figure(figsize=(WIDTH, 6.5), dpi=DPI)
+    axes = figure.subplots(3, 2, sharex=True, gridspec_kw={"height_ratios": [1.6, 1, 1]})
+    figure.suptitle(f"Front-end timing at {corner} ({source_text(source)})", fontsize=11)
+    figure.text(0.01, 0.01, footer, fontsize=6.5, color="0.35", wrap=True)
+    titles = [f"Scan step, {_position_name(windows[0].previous)} to {_position_name(windows[0].strobe.position)}",
+              f"Fixed mode, {_position_name(windows[1].strobe.position)}"]
+
+    for column, (record, window, title) in enumerate(zip((scan, fixed), windows, titles)):
+        logic, output, error = axes[:, column]
+        (time, vdiff, _, strobe, converting, enables), level = _front_record(record)
+        strobe_at = window.strobe.rise
+        sampled = np.interp(window.strobe.instant, time, vdiff)
+        age = (time - strobe_at) * 1e9
+        inside = (age >= left * 1e9) & (age <= right * 1e9)
+        age, vdiff, strobe, converting = age[inside], vdiff[inside], strobe[inside], converting[inside]
+        enables = [signal[inside] for signal in enables]
+
+        # lanes from the top: the enables that are on in the window, then the strobe and the conversion
+        lanes = [(_position_name(position), signal) for position, signal in enumerate(enables)
+                 if np.any(signal > level)]
+        lanes += [("strobe", strobe), ("converting", converting)]
+        for lane, (name, signal) in enumerate(reversed(lanes)):
+            logic.plot(age, lane + 0.7 * signal / (2 * level), linewidth=1.2, color="C0")
+        logic.set_yticks(range(len(lanes)), labels=[name for name, _ in reversed(lanes)], fontsize=8)
+        logic.set_ylim(-0.3, len(lanes) + 0.4)
+        logic.set_title(title, fontsize=9)
+
+        every_off = np.all(np.array(enables) < level, axis=0)
+        tracking = (age >= (window.strobe.track_start - strobe_at) * 1e9) & (age <= 0)
+        for axis in (logic, output, error):
+            _shade(axis, age, every_off, "C3")
+            _shade(axis, age, tracking, "C2")
+            _shade(axis, age, converting > level, "0.4")
+            axis.axvline(0, color="C1", linestyle="--", linewidth=0.8)
+            axis.grid(alpha=0.3, axis="x" if axis is logic else "both")
+
+        output.plot(age, vdiff, linewidth=1.2, color="C0")
+        output.plot((window.strobe.instant - strobe_at) * 1e9, sampled, "o", color="C1", markersize=4)
+        error.plot(age, (vdiff - window.strobe.settled) * 1e3, linewidth=1.2, color="C0")
+        error.axhspan(-band, band, color="0.8", zorder=0)
+        settle_at = (window.strobe.track_start + window.strobe.track_settle - strobe_at) * 1e9
+        error.axvline(settle_at, color="C2", linestyle=":", linewidth=1)
+        error.text(0.55, 0.95, f"within 0.1% in {window.strobe.track_settle * 1e9:.1f} ns", transform=error.transAxes,
+                   ha="center", va="top", fontsize=8)
+        error.set_ylim(-4 * band, 4 * band)
+        error.set_xlabel("Time from the strobe (ns)")
+
+    axes[1, 0].set_ylabel("vdiff (V)")
+    axes[2, 0].set_ylabel("From settled (mV)")
+    axes[0, 0].set_xlim(left * 1e9, right * 1e9)
+    shades = [Patch(color=color, alpha=0.3, label=label) for color, label in
+              (("C3", "break"), ("C2", "track window"), ("0.4", "conversion"))]
+    axes[0, 1].legend(handles=shades, fontsize=7, loc="upper center", ncol=3, framealpha=0.9)
     _save(figure, path)

@@ -5,7 +5,7 @@ import argparse
 
 from record import CONFIG, ROOT, fail, git, run
 
-from alcentro import loopgain, plots
+from alcentro import loopgain, plots, waveform
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 OFFSET_CORNER = "ss_cold"
@@ -21,8 +21,12 @@ SIMULATIONS = {
     "closed_loop": ("closed_loop", ["--corner", "tt", "--samples", "0"]),
     "loop_gain": ("loop_gain", ["--corner", "tt", "--samples", "0"]),
     "offset": ("offset", ["--corner", OFFSET_CORNER, "--samples", str(OFFSET_SAMPLES)]),
+    "timing": (("front_scan", "front_fixed"), ["--corner", "tt"]),
 }
 FIGURES = list(SIMULATIONS)
+PICTURE_NAMES = {"timing": "front_timing"}
+FRONT_VECTORS = ["vdiff", "clock", "strobe", "converting"]
+FRONT_ENABLES = [f"on{position}" for position in range(9)]
 
 
 def commit():
@@ -33,14 +37,18 @@ def commit():
 
 
 def simulate(name, stamp):
-    """Runs one figure's bench into build/plots/NAME and returns its bench folder and the footer."""
-    bench, options = SIMULATIONS[name]
+    """Runs one figure's benches into build/plots/NAME and returns the bench folder, or a list of them for a
+    figure of several benches, and the footer."""
+    benches, options = SIMULATIONS[name]
+    several = not isinstance(benches, str)
+    benches = list(benches) if several else [benches]
     out = f"{OUT}/{name}"
-    command = ["signoff", "sim", CONFIG, bench, *options, "--out", out]
+    command = ["signoff", "sim", CONFIG, *benches, *options, "--out", out]
     code, _ = run(command, f"{OUT}/{name}.log")
     if code != 0:
         fail(f"{' '.join(command)} ended with exit status {code}, see {OUT}/{name}.log")
-    return ROOT / out / "spec" / bench, f"make plots: {' '.join(command)}, commit {stamp}"
+    folders = [ROOT / out / "spec" / bench for bench in benches]
+    return folders if several else folders[0], f"make plots: {' '.join(command)}, commit {stamp}"
 
 
 def run_folders(bench_folder, corners):
@@ -98,6 +106,23 @@ def offset(stamp, out):
     return lambda: plots.offset_figure(offsets, OFFSET_CORNER, source, footer, out / "offset.png")
 
 
+def read_front(path):
+    """(time, vdiff, clock, strobe, converting, enables) of a front-end deck's front.dat."""
+    scale_name, time, vectors = waveform.read(path)
+    if scale_name != "time":
+        raise plots.PlotError(f"{path}: the scale is {scale_name}, not time")
+    signals = [waveform.vector(vectors, name, path) for name in FRONT_VECTORS]
+    return (time, *signals, [waveform.vector(vectors, name, path) for name in FRONT_ENABLES])
+
+
+def timing(stamp, out):
+    bench_folders, footer = simulate("timing", stamp)
+    folders = [run_folders(folder, ["tt"])["tt"] for folder in bench_folders]
+    scan, fixed = (read_front(folder / "front.dat") for folder in folders)
+    source = plots.common_source(folders)
+    return lambda: plots.timing_figure(scan, fixed, "tt", source, footer, out / f"{PICTURE_NAMES['timing']}.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     # argparse rejects an empty list against choices, so the names are checked here
@@ -112,7 +137,7 @@ def main():
     stamp = commit()
     out = ROOT / arguments.out
     readers = {"settling": step, "closed_loop": closed_loop, "loop_gain": loop_gain, "offset": offset,
-               "hd3": lambda stamp, out: spectrum(stamp, out, arguments.model)}
+               "timing": timing, "hd3": lambda stamp, out: spectrum(stamp, out, arguments.model)}
 
     # every input is read before anything is drawn
     try:
@@ -123,7 +148,7 @@ def main():
         fail(str(error))
 
     for name in figures:
-        path = out / f"{name}.png"
+        path = out / f"{PICTURE_NAMES.get(name, name)}.png"
         print(f"{path}: {path.stat().st_size / 1024:.0f} kB")
 
 
