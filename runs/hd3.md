@@ -1,17 +1,16 @@
 # HD3 of the model and the transistors
 
-Made by `make hd3` at commit 6d86211 on 2026-12-25 12:40 UTC.
+Made by `make hd3` at commit d392af9 on 2026-12-25 14:12 UTC.
 Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic.
 
-The bench `hd3` (`signoff sim signoff/alcentro.toml hd3 --corner tt --out build/hd3`) extracts the model's parameters from the block runs at tt, then drives the model and the transistors, in the same closed loop with the kit's feedback network and 1 pF loads, with a 1 MHz sine sized for 1 Vpp differential output. Each record is sampled coherently and read with numpy's FFT. The transistor record is 4 periods after 2 periods of settling, and the model is also run over that same short record beside its 16-period record of the `model` bench.
+The bench `hd3` (`signoff sim signoff/alcentro.toml hd3 --corner tt --out build/hd3`) extracts the model's parameters from the block runs at tt, then drives the model and the transistors, in the same closed loop with the kit's feedback network and 1 pF loads, with a 1 MHz sine sized for 1 Vpp differential output. Both records are 16 periods after 4 periods of settling, the record of the `model` bench, sampled coherently and read with numpy's FFT.
 
 | Figure | Model | Transistors |
 |---|---|---|
 | Closed-loop gain | 3.9527 | 3.9527 |
 | -3 dB bandwidth (MHz) | 18.81 | 18.85 |
 | Output swing (Vpp differential) | 0.9989 | 0.9989 |
-| HD3, 4-period record (dBc) | -90.72 | -92.23 |
-| HD3, 16-period record (dBc) | -90.72 | not run |
+| HD3, 16-period record (dBc) | -90.72 | -92.23 |
 
 The model's HD3 lies 1.52 dB above the transistors' over the same record.
 That is within the 6 dB that the model's distortion is held to.
