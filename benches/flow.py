@@ -17,9 +17,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "flow.log"
 
+    work = folder / "work" if "SIGNOFF_DIR" in os.environ else WORK
+
     # the flow's own output stays in the log, where no line of it can pass for a figure
     with log.open("w") as stream:
         result = subprocess.run(["bash", str(ROOT / "flow" / "run.sh")], cwd=ROOT,
+                                env={**os.environ, "FLOW_WORK": str(work)},
                                 stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-LOG_TAIL:]
@@ -27,7 +30,7 @@ def main():
         sys.exit(f"flow: flow/run.sh exited with {result.returncode}, see {log}")
 
     try:
-        results, libraries = flowreport.figures(WORK)
+        results, libraries = flowreport.figures(work)
     except flowreport.FlowReportError as error:
         sys.exit(f"flow: {error}")
     for corner, library in libraries.items():

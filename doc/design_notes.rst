@@ -285,3 +285,31 @@ The review's isolation case estimated 0.2 to 0.6 uA of leakage a switch for an l
 isolation reads 0.37 uV there. One run outside the repository with lvt switches at ff_hot leaked
 11.7 nA a switch and read 0.044 mV. The isolation row would therefore not catch an lvt switch, so
 the switch device is held by sizing/budget.toml and the design-size test instead.
+
+Loop margins of the front end
+-----------------------------
+
+With ``zero`` selected the front end keeps the amplifier's margins: at least 67.6 degrees
+differential and 62.8 degrees common mode over the five corners. With every switch open the
+differential margin falls to 43.1 to 49.6 degrees, with the crossover 35 to 45% higher, as the
+review expected (``make front-loop``, runs/front_loop_gain.md). The loop rings more there but stays
+stable. The sequencer holds that state for the one-cycle break and during reset only, and selects
+``zero`` three cycles after reset is released.
+
+Sampled noise against the budget
+--------------------------------
+
+The front end's plan gave 9.0 to 9.3 effective bits for one sample, from 0.56 to 0.89 mV rms at
+the output. The amplifier's ``.noise`` runs give 0.79 to 0.97 mV rms (runs/characterisation.md),
+so one sample has 8.76 to 8.99 effective bits, and the mean of four in fixed mode 9.45 to 9.59
+(runs/front_end.md). The specification sets no noise row, so the figures are stated in the
+datasheet and nothing was changed.
+
+One flow work folder for every run
+----------------------------------
+
+The first ``make crossings`` with the logic rows ran the ``flow`` bench at all 13 crossings at
+once, because the crossings' configuration judges every row at every crossing, and every run
+wrote the same build/flow/work. Twelve of the thirteen runs lost their files to another one. The
+flow bench now keeps its work in its own run folder, and ``make crossings`` leaves out the benches
+that run once with no corner (``flow`` and ``sequencer``) and says so in its record.

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow/work
+# FLOW_WORK lets each signoff run keep its own work folder
+work=${FLOW_WORK:-$root/build/flow/work}
 config=$root/flow/config.mk
 flow=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$config" WORK_HOME="$work" "$@")
 

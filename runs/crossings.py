@@ -58,12 +58,17 @@ def merged(config_path):
 def crossings_config(config_path):
     """The settings, benches and rows of the configuration, with its rows fitted to one typical run a corner."""
     source, sources = merged(config_path)
-    benches = source.get("bench", [])
+    # a bench that no corner bears on runs once in the whole run, not at the crossings
+    once = {bench["name"] for bench in source.get("bench", []) if "no_corners" in bench}
+    benches = [bench for bench in source.get("bench", []) if bench["name"] not in once]
     owners = {bench["name"] for bench in benches} | set(source.get("library", {}).get("cells", []))
 
     rows, narrowed, dropped = [], [], []
     for row in source.get("spec", []):
         owner = row["figure"].split(".")[0]
+        if owner in once:
+            dropped.append((row["name"], f"its bench `{owner}` runs once with no corner, so no crossing bears on it"))
+            continue
         if owner not in owners:
             dropped.append((row["name"], f"no bench `{owner}` is in the configuration yet"))
             continue
