@@ -1,7 +1,7 @@
 # Corner crossings
 
-Made by `make crossings` at commit 6d86211 on 2026-12-25 12:40 UTC.
-The tree had uncommitted changes: `runs/hd3.md`.
+Made by `make crossings` at commit 1bbac38 on 2026-12-25 14:24 UTC.
+The tree had uncommitted changes: `README.md`, `doc/datasheet.rst`.
 Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
 
 Every bench of `signoff/alcentro.toml` ran once at each crossing below, at typical samples (no mismatch), through `signoff run build/crossings/crossings.toml`, which ended in SIGNOFF PASS. runs/crossings.py writes that configuration from `signoff/alcentro.toml` and its locked limits, with the same benches, rows and limits and these corners in place of the locked ones.
@@ -24,14 +24,21 @@ Every bench of `signoff/alcentro.toml` ran once at each crossing below, at typic
 
 ## Rows
 
-Rows that the locked limits hold at named corners only are judged at every crossing with their own limit: `settling_typical` (tt), `gain_mismatch` (ss_cold and ss_hot), `cm_mismatch` (ss_cold and ss_hot), `supply_current` (tt).
-The mismatch rows (`gain_mismatch`, `cm_mismatch`) are judged at typical samples.
+Rows that the locked limits hold at named corners only are judged at every crossing with their own limit: `isolation_mismatch` (ss_hot), `settling_typical` (tt), `gain_mismatch` (ss_cold and ss_hot), `cm_mismatch` (ss_cold and ss_hot), `supply_current` (tt).
+The mismatch rows (`isolation_mismatch`, `gain_mismatch`, `cm_mismatch`) are judged at typical samples.
 This asks more of the crossings than the specification does, so a miss of one of these rows alone is a finding for review rather than a missed row of the specification.
 
 These rows are left out:
 
 - `offset_sigma`, because a sigma needs mismatch samples.
 - `offset_sigma_stretch`, because a sigma needs mismatch samples.
+- `logic_failures`, because its bench `sequencer` runs once with no corner, so no crossing bears on it.
+- `logic_unknown_outputs`, because its bench `sequencer` runs once with no corner, so no crossing bears on it.
+- `flow_route_violations`, because its bench `flow` runs once with no corner, so no crossing bears on it.
+- `flow_setup_slack_slow`, because its bench `flow` runs once with no corner, so no crossing bears on it.
+- `flow_hold_slack_slow`, because its bench `flow` runs once with no corner, so no crossing bears on it.
+- `flow_setup_slack_fast`, because its bench `flow` runs once with no corner, so no crossing bears on it.
+- `flow_hold_slack_fast`, because its bench `flow` runs once with no corner, so no crossing bears on it.
 
 signoff runs no bench that no row reads, so the offset bench is run at every crossing on its own, by `signoff sim build/crossings/crossings.toml offset --samples 0`. Its figure is the systematic offset, which the specification does not bound.
 
@@ -41,6 +48,15 @@ The table is signoff's own `spec/table.md` of the run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| Scan mode: largest difference between the output at a strobe and the position's settled output | at most 1.6 | 0.031579 | mV | ss_rc_low_cold | 0.015465 | 0.031579 | met on the schematic |
+| Fixed mode: largest difference between the output at a strobe and the position's settled output | at most 1.6 | 0.031544 | mV | ss_rc_low_cold | 0.015433 | 0.031544 | met on the schematic |
+| Scan mode: settling to 0.1% of full scale from the later of the enable edge and the end of the conversion | at most 200 | 59.564 | ns | ff_rc_high_hot | 46.521 | 59.564 | met on the schematic |
+| Fixed mode: settling to 0.1% of full scale after the ADC's capacitor returns at the opposite full scale | at most 200 | 61.953 | ns | ss_1v98_cold | 47.624 | 61.953 | met on the schematic |
+| Scan mode: narrowest strobe | at least 19 | 20 | ns | ss_1v98_cold | 20 | 20 | met on the schematic |
+| Fixed mode: narrowest strobe | at least 19 | 20 | ns | ss_1v98_cold | 20 | 20 | met on the schematic |
+| Change of the differential output with the other channels' legs at the rails | at most 0.78 | 0.00075066 | mV | sf_1v62_hot | 1e-08 | 0.00075066 | met on the schematic |
+| Change of the differential output with the other channels' legs at the rails, every mismatch sample | at most 0.78 | 0.00075066 | mV | sf_1v62_hot | 1e-08 | 0.00075066 | met on the schematic |
+| Switch on-resistance, worst leg over 0.3 to 0.5 V | at most 100 | 79.974 | Ohm | ss_rc_low_hot | 19.119 | 79.974 | met on the schematic |
 | Open-loop differential DC gain | at least 60 | 70.444 | dB | ff_1v62_hot | 70.444 | 77.068 | met on the schematic |
 | Closed-loop -3 dB bandwidth, gain of 4 | at least 8 | 13.847 | MHz | ff_rc_high_hot | 13.847 | 24.825 | met on the schematic |
 | Phase margin of the differential loop | at least 55 | 67.592 | deg | ss_rc_low_cold | 67.592 | 72.868 | met on the schematic |
