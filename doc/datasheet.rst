@@ -6,7 +6,9 @@ closed in a gain-of-4 resistive loop. It drives the 1 pF sampling capacitors of 
 an accelerator's on-die supply-droop and thermal telemetry, and settles a 1.6 V differential
 output step to 0.1% in 72 ns at its slowest corner. It is built from SKY130 1.8 V devices and
 draws 0.52 mA from a 1.62 to 1.98 V supply. Both figures are from the transistors with the core
-extracted, in the whole run of the specification table below.
+extracted, in the whole run of the specification table below. Ahead of the amplifier, an
+eight-channel multiplexer and a SystemVerilog sequencer make the telemetry's front end, described
+in its own section below.
 
 Design
 ------
@@ -215,9 +217,131 @@ The ``model`` bench then closes the model and the transistors in the same ``alce
 kit feedback network and 1 pF loads, compares their closed-loop -3 dB bandwidths and prints the
 error, and runs a 1 MHz record of the model of 16 periods, 64 points a period, at 1 Vpp
 differential output for its HD3. The bandwidths agree within 0.28% at every corner and within
-0.31% at the 13 crossings. ``make hd3`` compares the model's HD3 with a 4-period transistor
-transient at tt: -90.7 dBc on the model and -92.2 dBc on the transistors, 1.5 dB apart
-(runs/hd3.md, commit 6d86211).
+0.31% at the 13 crossings. ``make hd3`` runs the transistors over the model's 16-period record at
+tt: -90.72 dBc on the model and -92.23 dBc on the transistors, 1.5 dB apart (runs/hd3.md).
+
+The model follows the differential response. Its common-mode loop is a linear fit of small-signal
+block runs, so it does not carry the large-signal common-mode excursion of a step: in the settling
+row's step at tt the model's output common mode moves by 4.7 mV and the transistors' by 28.9 mV
+(``make overshoot``, runs/overshoot.md). The same record traces the extracted core's settling
+tail, 3.3 mV of overshoot that decays in about 10 ns, to the pair's input capacitance, which
+the drawn gate wiring raises from 708 to 743 fF.
+
+Front end
+---------
+
+``alcentro_frontend`` puts the multiplexer ``alcentro_mux`` ahead of ``alcentro``. Each sense
+point reaches ``sig_p`` and ``sig_n`` through one nfet_01v8 switch a leg, 30/0.15 in four fingers,
+with its body on ``vss``. A ninth switch, 10/0.15, shorts ``sig_p`` to ``sig_n`` as the position
+``zero``, which holds the amplifier's input at zero differential whenever no sense point is on. Each
+enable drives its switch gates through two inverters, 0.5/1 and 2/4, sized for a gate edge well
+under 1 ns. The multiplexer loads each of ``sig_p`` and ``sig_n`` with nine drains and an estimated
+20 fF of wiring.
+
+The sequencer ``alcentro_sequencer`` (rtl/alcentro_sequencer.sv) runs on the 50 MHz telemetry
+clock. A step of a new position opens every switch for one cycle, closes the position's switch
+for a track window of ten cycles, and raises ``sample`` for one cycle. The ADC takes its sample at
+that edge and converts for 14 cycles, the strobe's included, while the position stays on. A scan
+step therefore takes 25 cycles (500 ns), so the nine positions are visited at 222 kS/s each. In
+fixed mode the strobe repeats every 24 cycles (480 ns, about 2.1 MS/s), because every strobe
+follows a full track window after the ADC's capacitor returns. A change of ``scan``, ``mask`` or
+``channel`` takes effect at the next step. ``rst_n`` opens every switch at once. After its release
+through two flops, the sequencer breaks, selects ``zero`` for one track window, and holds the
+first strobe until 23 cycles after release, because the ADC is not reset with it and may still be
+converting.
+
+============================ ================ ============================================================
+Parameter                    Value            Meaning
+============================ ================ ============================================================
+``BREAK_CYCLES``             1                cycles with every switch open between two positions
+``SETTLE_CYCLES``            10               track window before every strobe
+``CONVERT_CYCLES``           14               cycles for which the ADC's capacitor is off the output
+============================ ================ ============================================================
+
+.. image:: plots/front_timing.png
+
+The timing diagram comes from the ``front_scan`` and ``front_fixed`` runs at tt, on the
+transistors with the first stage extracted and the multiplexer as its schematic, drawn by ``make
+plots``.
+
+Characteristics of the front end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``make front-end`` (runs/front_end.md): ``signoff sim`` of the
+``front_scan``, ``front_fixed`` and ``isolation`` benches at the five corners, on the transistors
+with the first stage extracted and every other block, the multiplexer included, as its schematic.
+In both transient benches the sequencer runs inside ngspice as Icarus code, its outputs reach the
+multiplexer's buffers through bridges with 0.1 ns edges, and each output is loaded by the ADC's
+sampling network: a 1 pF cap_mim_m3_1 behind a transmission gate that opens for the conversion,
+while the capacitor is preset to the opposite full scale.
+
+================================================ ======== ======== ======== ======== ========
+Figure                                           tt       ss_cold  ss_hot   ff_cold  ff_hot
+================================================ ======== ======== ======== ======== ========
+Sample error, scan (mV)                          0.027    0.025    0.022    0.027    0.019
+Sample error, fixed (mV)                         0.027    0.025    0.022    0.027    0.019
+Track settling to 0.1%, scan (ns)                55.8     62.7     61.7     45.9     45.5
+Track settling to 0.1%, fixed (ns)               55.8     62.7     61.6     46.2     45.5
+Strobe width (ns)                                20       20       20       20       20
+Switch on-resistance, worst leg (Ohm)            41.1     65.9     80.0     19.1     39.0
+Gain error at full scale (%)                     -1.61    -1.69    -1.81    -1.58    -1.84
+Isolation (uV)                                   0.0018   0.00003  0.37     0.00002  0.18
+================================================ ======== ======== ======== ======== ========
+
+The project's own rows hold the sample error to 1.6 mV, the track settling to 200 ns, the strobe
+width to at least 19 ns, the isolation to 0.78 mV (half an LSB), also over 30 mismatch samples at
+ss_hot, and the on-resistance to 100 Ohm. The gain error is that of the settled output against four
+times the sense point's voltage, and comes mostly from the 100 Ohm source and the switch in series
+with R_in. It is the same at both full scales, and moves by 0.25% over the corners. The output
+offset at mid-scale is zero in these runs because they have no mismatch. Over 30 mismatch samples
+at ss_hot the worst isolation is 0.38 uV.
+
+The sampled noise is an estimate, because ngspice has no periodic noise analysis. The amplifier's
+output noise from ``.noise`` (runs/characterisation.md) is taken for the noise of one sample and
+added in power to the 451 uV rms quantisation noise of a 10-bit ADC over 1.6 V. The switches add
+about 15 to 30 uV rms, a hand estimate that moves the total by under 0.05%.
+
+================================================ ======== ======== ======== ======== ========
+Noise                                            tt       ss_cold  ss_hot   ff_cold  ff_hot
+================================================ ======== ======== ======== ======== ========
+Amplifier, at the output (uV rms)                862      789      904      843      969
+With quantisation, one sample (uV rms)           973      909      1010     956      1069
+Effective bits, one sample                       8.89     8.99     8.84     8.92     8.76
+Effective bits, mean of four in fixed mode       9.53     9.59     9.50     9.55     9.45
+================================================ ======== ======== ======== ======== ========
+
+The mean of four takes the samples' noise as uncorrelated, which the flicker noise is not, so
+those figures are an upper bound.
+
+With ``zero`` selected the differential loop keeps at least 67.6 degrees of margin at the five
+corners, and with every switch open it falls to 43.1 degrees at ff_cold (``make front-loop``,
+runs/front_loop_gain.md), because ``sig`` floats and the feedback factor rises. The sequencer
+holds that state only for the one-cycle break and while ``rst_n`` is low.
+
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd by one script,
+flow/run.sh (``make flow``), with a 20 ns clock, a 5% timing derate, and the flow's slow and fast
+corners (sky130_fd_sc_hd ss at 100 C and 1.60 V, ff at -40 C and 1.95 V), on a 100 um square die.
+The inputs are constrained as a register bank of the same clock domain, and ``rst_n`` to a 5 ns
+bound into its synchroniser. The ``flow`` bench of the whole run at commit 8a2e56b reads the routed
+block, and times it at each corner in its own OpenROAD session with that corner's library alone
+and the routed parasitics.
+
+================================================ ==================
+Figure                                           Value
+================================================ ==================
+Cells                                            275, 34 of them flops, and 77 tap cells
+Cell area                                        2542 um2, 41% of the 6277 um2 core
+Violations left after routing, antenna included  0
+Setup slack, slow / fast                         4.47 ns / 4.74 ns
+Hold slack, slow / fast                          0.63 ns / 0.16 ns
+================================================ ==================
+
+The setup figure is that of the 5 ns bound on ``rst_n``. The paths from the register inputs keep
+7.68 ns at the slow corner, in the same run's slow-corner slack report. The flow's own ``make
+lvs`` fails as installed and is not used, and the routed GDS is not run through DRC or LVS here.
 
 Curves
 ------
@@ -251,8 +375,9 @@ picture``.
 Verification
 ------------
 
-CI (``bash .ci/run``) runs pytest, draws the GDS and compiles the model from source, then
-``signoff run`` on both configurations. Four faults are planted in copies of the project, and
+CI (``bash .ci/run``) runs pytest, draws the GDS and compiles the model and the front-end logic
+from source, then ``signoff run`` on both configurations, which runs the sequencer's testbench in
+Icarus and the OpenROAD flow from the RTL. Five faults are planted in copies of the project, and
 each must turn a passing item into a failing one.
 
 =========================== ============================================ =========================
@@ -263,8 +388,14 @@ Fault                       Planted in                                   Caught 
 ``miller_crossed``          ``alcentro_ota``, each Miller network on the model_agreement (41 to
                             other side's stage-1 output                  66% error)
 ``load_joint``              placement string of the layout script        LVS
+``sequencer_no_break``      ``alcentro_sequencer``, the next position    logic_failures
+                            closes in the cycle the last one opens
 =========================== ============================================ =========================
 
 Not covered: slew, swing and noise are nominal only, the model is not run on the rows other than
 bandwidth, supply current and HD3, and no transient noise was run, because ngspice's devices are
-silent in transient.
+silent in transient. The multiplexer is simulated as its schematic with estimated wire loads, as
+every block but the first stage is. The isolation row cannot tell an lvt switch from the
+nfet_01v8 one, because the kit's leakage is far below the review's estimate (design notes), so the
+device is held by the sizing budget's test instead. The sampled noise of the front end is an
+estimate from ``.noise``, and its gain error and offset are nominal, without mismatch.

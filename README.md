@@ -1,10 +1,35 @@
 # Alcentro
 
-Alcentro is a fully differential two-stage Miller OTA with continuous-time common-mode feedback,
-closed in a gain-of-4 resistive loop. It drives the 1 pF sampling capacitor of the 10-bit ADC in
-an accelerator's on-die supply-droop and thermal telemetry, and settles to 0.1% of a 0.4 V
-differential input step within 200 ns. It is built from SKY130 1.8 V devices, runs from 1.62 to
-1.98 V and covers junction temperatures from -20 to 105 C.
+Alcentro is the analog front end of an accelerator's on-die supply-droop and thermal telemetry.
+A transistor multiplexer connects one of eight differential sense points, or a short across the
+inputs (`zero`), to a fully differential two-stage Miller OTA with continuous-time common-mode
+feedback, closed in a gain-of-4 resistive loop. The amplifier drives the 1 pF sampling capacitors
+of the 10-bit ADC and settles to 0.1% of a 0.4 V differential input step within 200 ns. A
+synchronous SystemVerilog sequencer chooses the position with a break before every change, lets
+the amplifier track for ten clock cycles, and strobes the ADC. It is built from SKY130 1.8 V
+devices and sky130hd cells, runs from 1.62 to 1.98 V and covers junction temperatures from -20 to
+105 C.
+
+```
+                       alcentro_frontend
+           +---------------------------------------------------+
+ ch0_p/n --|-+ alcentro_mux         sig_p +----------+  out_p  |     +-----------------+
+ ch1_p/n --|-+ nfet_01v8 30/0.15 ---------| alcentro |---------|---->| ADC: 1 pF       |
+   ...     | | a leg; zero shorts --------| (below)  |---------|---->| behind a switch |
+ ch7_p/n --|-+ sig_p to sig_n       sig_n +----------+  out_n  |     +-----------------+
+           |   ^ on0..on8                                      |              ^
+           +---|-----------------------------------------------+              | sample
+               | switch_on[8:0]                                               |
+           +---+------------------------------+                               |
+ clk ------| alcentro_sequencer (sky130hd)    |-------------------------------+
+ rst_n ----| break 1, track 10, convert 14    |---- sample_channel[3:0]
+ scan -----| cycles of the 50 MHz clock       |
+ mask -----|                                  |
+ channel --|                                  |
+           +----------------------------------+
+```
+
+The amplifier, `alcentro`:
 
 ```
                  r_in                                        r_f (4 r_in)
@@ -29,11 +54,16 @@ to `in_n`. `out_p - out_n` is 4 (`sig_p - sig_n`), less the small loss in the 10
 
 ## Results
 
-Every row is held with the first stage drawn and extracted, and every other block as its
-schematic. The extracted column comes from the whole `signoff run signoff/alcentro.toml` at
-commit 6d86211, and the schematic column from `signoff run signoff/alcentro.toml -D core=` at the
-same commit, which gives the first stage no layout. Both ended in SIGNOFF PASS, and so does
-`signoff run signoff/alcentro_stage1.toml`. Each figure is the worst over the five corners (tt at
+Every row is held with the first stage drawn and extracted, and every other block, the
+multiplexer included, as its schematic.
+
+### Amplifier
+
+The extracted column comes from the whole `signoff run signoff/alcentro.toml` at commit 6d86211,
+and the schematic column from `signoff run signoff/alcentro.toml -D core=` at the same commit,
+which gives the first stage no layout. Both ended in SIGNOFF PASS, and so does `signoff run
+signoff/alcentro_stage1.toml`. No netlist of the amplifier has changed since, and the whole run at
+commit 8a2e56b gives the same extracted figures. Each figure is the worst over the five corners (tt at
 1.8 V and 27 C; ss at 1.62 V, -20 and 105 C; ff at 1.98 V, -20 and 105 C), and over 30
 fixed-seed mismatch samples where the row names them. The datasheet (`doc/datasheet.rst`) gives
 the same run corner by corner, with the model's figures and the characterisation.
@@ -64,17 +94,54 @@ moves by about 13% from one draw to the next. `make crossings` runs every bench 
 crossings of the specification's ranges, and every row holds there (`runs/crossings.md`).
 `signoff/pending` lists what is not met or not built yet, and CI prints it. It is empty.
 
+### Front end and logic
+
+These rows come from the whole `signoff run signoff/alcentro.toml` at commit 8a2e56b, which ended in
+SIGNOFF PASS. The front-end rows are the project's own and hold at the five corners; the logic rows
+are the specification's and run once, in Icarus and in the OpenROAD flow. The transient rows run
+`alcentro_frontend` with the sequencer inside ngspice through Icarus, and each output loaded by
+the ADC's switched 1 pF.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Sample error at a strobe, scan mode | at most 1.6 mV | 0.027 mV | tt | met |
+| Sample error at a strobe, fixed mode | at most 1.6 mV | 0.027 mV | tt | met |
+| Track settling to 0.1%, scan mode | at most 200 ns | 62.7 ns | ss_cold | met |
+| Track settling to 0.1% after the ADC's kick, fixed mode | at most 200 ns | 62.7 ns | ss_cold | met |
+| Strobe width, both modes | at least 19 ns | 20 ns | every corner | met |
+| Isolation from the other channels at the rails | at most 0.78 mV | 0.00037 mV | ss_hot | met |
+| Isolation, every mismatch sample | at most 0.78 mV | 0.00038 mV | ss_hot, 30 samples | met |
+| Switch on-resistance, worst leg | at most 100 Ohm | 80.0 Ohm | ss_hot | met |
+| Failed checks of the sequencer's testbench | 0 | 0 | Icarus | met |
+| Unknown outputs after reset | 0 | 0 | Icarus | met |
+| Violations left in the routed sequencer | 0 | 0 | OpenROAD flow | met |
+| Setup slack, slow and fast corners | at least 0 | 4.47 ns and 4.74 ns | OpenROAD flow | met |
+| Hold slack, slow and fast corners | at least 0 | 0.63 ns and 0.16 ns | OpenROAD flow | met |
+
+`make front-end` gives the same figures corner by corner in `runs/front_end.md`, with the gain
+error at full scale (-1.58% to -1.84%) and the sampled noise estimate (8.76 to 8.99 effective bits
+for one sample, up to 9.59 for the mean of four in fixed mode). The loop margins of the front end
+are recorded by `make front-loop` in `runs/front_loop_gain.md`: at least 67.6 degrees differential
+with `zero` selected, and 43.1 degrees with every switch open, a state that the sequencer holds
+only for the one-cycle break and in reset. One corner of `front_scan` takes 17 to 20 s and one of
+`front_fixed` 14 to 19 s on one core (`runs/front_end.md`). The planted fault
+`sequencer_no_break` closes the next position's switch in the cycle in which the last one opens,
+and in the fault run of the same whole run the testbench counts 1174 failed checks.
+
 ## Model
 
 `model/alcentro_ota.va` is a Verilog-A macromodel of `alcentro_ota`, compiled by OpenVAF. Its
 parameters come from block runs of the leaf cells at each corner, made by the `model` bench
 (`benches/model.py` and the decks in `benches/model/`). The bench closes the model and the
 transistors in the same loop and load, prints the error of the model's closed-loop bandwidth,
-and reads the model's HD3 at 1 MHz and 1 Vpp from a 16-period record. `make hd3` compares that
-HD3 with a short transistor transient at tt, with the core extracted (`runs/hd3.md`, commit
-6d86211): the two agree within 1.5 dB. The planted fault `miller_crossed` returns each Miller
-network to the other side's first-stage output, which no block run sees, and in the fault run of
-the same whole `signoff run` the model's bandwidth error rises to between 41% and 66%.
+and reads the model's HD3 at 1 MHz and 1 Vpp from a 16-period record. `make hd3` runs the
+transistors over the same 16-period record at tt, with the core extracted (`runs/hd3.md`): -90.72
+dBc on the model against -92.23 dBc on the transistors, 1.5 dB apart. The model follows the
+differential response only. In the settling step its output common mode moves by 4.7 mV where the
+transistors' moves by 28.9 mV at tt (`make overshoot`, `runs/overshoot.md`). The planted fault
+`miller_crossed` returns each Miller network to the other side's first-stage output, which no
+block run sees, and in the fault run of the same whole `signoff run` the model's bandwidth error
+rises to between 41% and 66%.
 
 ## Drawn core
 
@@ -99,6 +166,29 @@ signoff/alcentro_stage1.toml`. Its planted fault
 
 ## Pins
 
+`alcentro_frontend` has the pins of `alcentro` less `sig_p` and `sig_n`, and these:
+
+| Pin | Direction | Function |
+|---|---|---|
+| `ch0_p`, `ch0_n` to `ch7_p`, `ch7_n` | input | sense points, each leg 0.3 to 0.5 V about 0.4 V, 100 Ohm a leg |
+| `on0` to `on7` | input | switch enables of the sense points, from `switch_on[7:0]` |
+| `on8` | input | enable of `zero`, from `switch_on[8]` |
+
+The sequencer's ports:
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk` | input | 1 | 50 MHz telemetry clock |
+| `rst_n` | input | 1 | clears `switch_on` at once, released through two flops, which also clear `sample` and `sample_channel` |
+| `scan` | input | 1 | 1: scan the positions set in `mask`, ascending and wrapping; 0: hold `channel` |
+| `mask` | input | 9 | positions of the scan, bit 8 being `zero` |
+| `channel` | input | 4 | position in fixed mode, 0 to 7, or 8 to 15 for `zero` |
+| `switch_on` | output | 9 | switch enables, at most one set, registered |
+| `sample` | output | 1 | one-cycle strobe to the ADC, registered |
+| `sample_channel` | output | 4 | the position on at the strobe |
+
+The amplifier's pins:
+
 | Pin | Direction | Function |
 |---|---|---|
 | `sig_p`, `sig_n` | input | differential input, 0.4 V common mode, through R_in |
@@ -119,11 +209,14 @@ bash .ci/run
 The first draws the first stage and runs the main job, the settling bench at typical with the core
 extracted, and prints the settling time. The second is what CI runs: it installs the Debian and
 PyPI packages that the project uses, then runs `make test`, which is pytest, the first stage's GDS
-drawn from source, the model compiled from source, and `signoff run` on
-`signoff/alcentro_stage1.toml` and `signoff/alcentro.toml`.
+drawn from source, the model and the front-end logic compiled from source, and `signoff run` on
+`signoff/alcentro_stage1.toml` and `signoff/alcentro.toml`. The latter runs the stock OpenROAD
+flow on the sequencer from its RTL.
 
-The project needs these tools, which the machine provides: ngspice 45, OpenVAF, the SKY130 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends in one verdict line, and only
+The project needs these tools, which the machine provides: ngspice 45 with its Icarus
+co-simulation libraries, Icarus Verilog 13, OpenVAF, the SKY130 kit under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, and `signoff`, the sign-off
+command. `signoff run` ends in one verdict line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the
 pending list.
 
@@ -132,12 +225,17 @@ pending list.
 | Target | Does |
 |---|---|
 | `make` | the GDS, then the settling bench at tt |
-| `make test` | pytest, the GDS and the model, then `signoff run` on both configurations |
+| `make test` | pytest, the GDS, the model and the logic, then `signoff run` on both configurations |
 | `make layout` | `build/gds/alcentro_stage1.gds`, drawn from the placement strings |
 | `make model` | `build/model/alcentro_ota.osdi`, compiled by OpenVAF |
+| `make rtl` | `build/rtl/front_logic.vvp`, the sequencer and the ADC's conversion timer for the front-end decks, compiled by Icarus |
+| `make flow` | the stock OpenROAD flow on the sequencer under `build/flow/`, and its violations and slack |
 | `make picture` | `doc/layout.png` from that GDS, through KLayout |
 | `make plots` | the datasheet's curves in `doc/plots/`, from signoff runs kept under `build/plots/` |
-| `make hd3` | the model's HD3 against a short transistor transient at tt, recorded in `runs/hd3.md` |
+| `make hd3` | the model's HD3 against the transistors over the same 16-period record at tt, recorded in `runs/hd3.md` |
+| `make front-end` | sampling, gain error, isolation, on-resistance and the sampled noise estimate of the front end at the five corners, recorded in `runs/front_end.md` |
+| `make front-loop` | both loop margins of the front end with `zero` selected and with every switch open, recorded in `runs/front_loop_gain.md` |
+| `make overshoot` | the settling tail traced on the model one parameter at a time, and Rz tried on the transistors, recorded in `runs/overshoot.md` |
 | `make characterise` | slew, swing, noise, rejection, power and area at the five corners, recorded in `runs/characterisation.md` |
 | `make tables` | the gm/ID tables under `sizing/tables/`, from ngspice sweeps of the kit's devices |
 | `make sizes` | the device sizes of `sizing/budget.toml`, from the tables |
@@ -150,9 +248,11 @@ pending list.
 | Folder | Contents |
 |---|---|
 | `design/` | one hand-written SPICE subcircuit a block |
-| `benches/` | ngspice decks, one a figure group, their shared fixture, and the model bench with its block-run decks |
+| `rtl/` | the sequencer in SystemVerilog |
+| `flow/` | the OpenROAD flow's configuration, constraints, run script and slack report |
+| `benches/` | ngspice decks, one a figure group, their shared fixtures, the model bench with its block-run decks, the sequencer's testbench, and the front end's co-simulated logic |
 | `model/` | the Verilog-A model |
-| `alcentro/` | Python measurements (settling time, loop gain, operating-point guard, transconductance, model parameters, spectra, characterisation), plots, gm/ID lookup and the placement checker |
+| `alcentro/` | Python measurements (settling time, loop gain, operating-point guard, transconductance, model parameters, spectra, characterisation, strobed samples, isolation, the logic and flow reports), plots, gm/ID lookup and the placement checker |
 | `layout/` | the gdstk script of the drawn first stage and the script of its picture |
 | `sizing/` | table generator, tables, budget and sizing script |
 | `signoff/` | the two configurations, the locked limits and the pending list |
