@@ -7,12 +7,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from alcentro import waveform
+from alcentro.settling import BAND_FRACTION, DRIFT_V, GAP_S, WINDOW_S, window_mean
 
 FULL_SCALE_V = 1.6
-BAND_FRACTION = 1e-3
-WINDOW_S = 20e-9
-GAP_S = 1e-9
-DRIFT_V = 0.2e-3
 EDGE_TOLERANCE_S = 1e-9
 FOOT_FRACTION = 1e-3
 
@@ -40,14 +37,6 @@ def crossings(time, signal, level, rising):
     index = index[above[index + 1] == rising]
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def window_mean(time, signal, start, stop):
-    """Trapezoidal mean over [start, stop] and the spread there."""
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
-    return np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start), v.max() - v.min()
 
 
 def last_exit(time, signal, centre, band, start, stop):
