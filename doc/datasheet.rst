@@ -326,7 +326,7 @@ flow/run.sh (``make flow``), with a 20 ns clock, a 5% timing derate, and the flo
 corners (sky130_fd_sc_hd ss at 100 C and 1.60 V, ff at -40 C and 1.95 V), on a 100 um square die.
 The inputs are constrained as a register bank of the same clock domain, and ``rst_n`` to a 5 ns
 bound into its synchroniser. The ``flow`` bench of the whole run at commit 8a2e56b reads the routed
-block, and times it at each corner in its own OpenROAD session with that corner's library alone
+block, and times it at each corner in its own OpenROAD run with that corner's library alone
 and the routed parasitics.
 
 ================================================ ==================

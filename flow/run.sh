@@ -16,7 +16,7 @@ TMPDIR=/tmp "${flow[@]}" finish
 results=$work/results/sky130hd/alcentro_sequencer/base
 reports=$work/reports/sky130hd/alcentro_sequencer/base
 
-# one openroad session a corner, each with its own liberty alone
+# one openroad run a corner, each with its own liberty alone
 for corner in slow fast; do
   variable=${corner^^}_LIB_FILES
   liberty=$("${flow[@]}" -s "print-$variable" | sed -n "s/^$variable: //p")
