@@ -5,9 +5,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from alcentro.characterise import ADC_BITS, FULL_SCALE_V
+
 GAIN = 4
-ADC_BITS = 10
-FULL_SCALE_V = 1.6
 STROBE_LINE = re.compile(r"strobe at (?P<rise>\S+) ns: position (?P<position>\d+), settled (?P<settled>\S+) mV, "
                          r"error (?P<error>\S+) mV, track settling (?P<track>\S+) ns, width (?P<width>\S+) ns")
 MADE_BY = re.compile(r"^Made by `(?P<command>[^`]+)` at commit (?P<commit>\w+) on (?P<date>[^.]+ UTC)\.$",

@@ -7,9 +7,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from alcentro import waveform
+from alcentro.characterise import FULL_SCALE_V
 from alcentro.settling import BAND_FRACTION, DRIFT_V, GAP_S, WINDOW_S, window_mean
 
-FULL_SCALE_V = 1.6
 EDGE_TOLERANCE_S = 1e-9
 FOOT_FRACTION = 1e-3
 

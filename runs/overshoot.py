@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The settling tail's overshoot on the model, one element at a time, recorded in runs/overshoot.md."""
 
+import re
 import sys
 
 import numpy as np
@@ -16,11 +17,15 @@ CONFIG = "signoff/alcentro.toml"
 OUT = "build/overshoot"
 RECORD = "runs/overshoot.md"
 EDGE_S = 100.5e-9
-CHECKS = {"gm2_ac", "gm2_fit", "sink_fit_residual", "v_in_cm", "v_control", "v_control_cmfb", "v_bias_p", "v_bias_n"}
 CORES = {"extracted": [], "schematic": ["-D", "core="]}
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 DRAWN_LENGTH = 10
 LENGTHS = [DRAWN_LENGTH, 14, 16]
+
+
+def declared():
+    """Names of the Verilog-A model's parameters; model.params also holds the bench's checks."""
+    return set(re.findall(r"^\s*parameter real (\w+)", (ROOT / "model" / "alcentro_ota.va").read_text(), re.MULTILINE))
 
 
 def parameters(core):
@@ -30,10 +35,10 @@ def parameters(core):
     if code != 0:
         fail(f"the model bench with the {core} core ended with exit status {code}, see {out}.log")
     folder = ROOT / out / "spec" / "model" / "tt"
-    values = {}
+    values, names = {}, declared()
     for line in (folder / "model.params").read_text().splitlines():
         name, value = line.split()
-        if name not in CHECKS:
+        if name in names:
             values[name] = float(value)
     return folder, values
 
