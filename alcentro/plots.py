@@ -16,7 +16,9 @@ EDGE_S = 100.5e-9
 MIN_STEP_V = 1.0
 SPECTRUM_COLUMNS = ["frequency_hz", "level_dbc"]
 FUNDAMENTAL_TOLERANCE_DB = 0.01
-EXTRACTED = re.compile(r"^\* alcentro_stage1, extracted by ", re.MULTILINE)
+EXTRACTED = re.compile(r"^\* (alcentro_\w+), extracted by ", re.MULTILINE)
+AMPLIFIER = ("alcentro_stage1", "alcentro_stage2", "alcentro_miller", "alcentro_cmfb", "alcentro_bias",
+             "alcentro_feedback")
 WIDTH = 7.5
 DPI = 100
 TIMING_MARGIN_S = 40e-9
@@ -28,7 +30,8 @@ class PlotError(ValueError):
 
 
 def netlist_source(folder):
-    """'extracted' when the run's cells.spice holds the extracted stage-1 core, else 'schematic'."""
+    """How the run's cells.spice holds the amplifier's blocks: 'extracted' for every one extracted,
+    'core' for the first stage alone, 'schematic' for none."""
     path = Path(folder) / "cells.spice"
     try:
         text = path.read_text()
@@ -36,7 +39,14 @@ def netlist_source(folder):
         raise PlotError(f"{path}: cannot be read ({error})") from None
     if ".subckt alcentro_stage1 " not in text:
         raise PlotError(f"{path}: holds no alcentro_stage1")
-    return "extracted" if EXTRACTED.search(text) else "schematic"
+    extracted = set(EXTRACTED.findall(text)) & set(AMPLIFIER)
+    if not extracted:
+        return "schematic"
+    if extracted == {"alcentro_stage1"}:
+        return "core"
+    if extracted == set(AMPLIFIER):
+        return "extracted"
+    raise PlotError(f"{path}: only {', '.join(sorted(extracted))} of the amplifier's blocks are extracted")
 
 
 def common_source(folders):
@@ -48,6 +58,8 @@ def common_source(folders):
 
 def source_text(source):
     if source == "extracted":
+        return "transistors, every block extracted"
+    if source == "core":
         return "transistors, extracted stage-1 core"
     if source == "schematic":
         return "transistors, schematic"

@@ -6,7 +6,7 @@ import os
 import re
 import tomllib
 
-from record import CONFIG, DRAWN_CELL, ROOT, check_unchanged, drawn_core, fail, header, run, snapshot
+from record import CONFIG, ROOT, check_unchanged, drawn_blocks, fail, header, run, snapshot
 
 from alcentro import characterise, sweeps
 
@@ -40,7 +40,7 @@ def locked_corners(config):
 
 
 def simulate(config, benches, arguments, name):
-    """Runs signoff sim and returns its printed output; fails on any error or a first stage left schematic."""
+    """Runs signoff sim and returns its printed output; fails on any error or a drawn block left schematic."""
     out = f"{OUT}/{name}"
     code, output = run(["signoff", "sim", config, *benches, *arguments, "--out", out], f"{OUT}/{name}.log")
     if code != 0:
@@ -48,8 +48,9 @@ def simulate(config, benches, arguments, name):
     schematic = SCHEMATIC_LINE.findall(output)
     if len(schematic) != 1:
         fail(f"signoff sim {' '.join(benches)} does not say which blocks are schematics, see {OUT}/{name}.log")
-    if DRAWN_CELL in [cell.strip() for cell in schematic[0].split(",")]:
-        fail(f"signoff sim {' '.join(benches)} simulated {DRAWN_CELL} from its schematic")
+    left = [cell.strip() for cell in schematic[0].split(",") if cell.strip() in drawn_blocks(config)]
+    if left:
+        fail(f"signoff sim {' '.join(benches)} simulated {', '.join(left)} from the schematic")
     return ROOT / out, output
 
 
@@ -85,9 +86,10 @@ def main():
     parser.add_argument("--record", default=RECORD)
     arguments = parser.parse_args()
 
-    core = drawn_core(arguments.config)
-    if not core:
-        fail(f"{arguments.config} gives {DRAWN_CELL} no layout, and these figures are taken with the extracted core")
+    layouts = drawn_blocks(arguments.config)
+    missing = [cell for cell, path in layouts.items() if not path]
+    if missing:
+        fail(f"{arguments.config} gives {', '.join(missing)} no layout, and these figures are taken extracted")
     inputs = snapshot()
     lines = header("Characterisation", "make characterise", rows=False)
     corners = locked_corners(arguments.config)
@@ -107,7 +109,7 @@ def main():
         sampled_folder, sampled_output = simulate(arguments.config, ["rejection"],
                                                   [*where, "--samples", str(SAMPLES)], "rejection_samples")
         sampled = {corner: sample_figures(sampled_folder, "rejection", corner, sampled_output) for corner in names}
-        width, height, area = characterise.core_area(ROOT / core)
+        areas = {cell: characterise.core_area(ROOT / path) for cell, path in layouts.items()}
         power = {corner: characterise.idle_power(figures[corner]["idd_ma"], vdd) for corner, _, vdd, _ in corners}
     except ValueError as error:
         fail(str(error))
@@ -216,10 +218,11 @@ def main():
                         "Same at 1 MHz (dB)"], rows)
 
     lines += ["## Area", "",
-              f"The area is the bounding box of the top cell of `{core}`, which `make layout` draws. Only the "
-              "first stage is drawn, so it is the area of the drawn core alone.", ""]
+              "Each area is the bounding box of the top cell of the block's GDS, which `make layout` draws under "
+              "build/gds. The blocks are not yet assembled, so the sum leaves out the wiring between them.", ""]
     lines += table(["Cell", "Width (um)", "Height (um)", "Area (um2)"],
-                   [[DRAWN_CELL, number(width), number(height), number(area)]])
+                   [[cell, number(width), number(height), number(area)] for cell, (width, height, area) in areas.items()]
+                   + [["sum", "", "", number(sum(area for _, _, area in areas.values()))]])
 
     lines += ["## Not covered", "",
               "Slew, swing and noise are taken on the nominal circuit only, without mismatch, and only at the "

@@ -93,7 +93,7 @@ def main():
                      for corner in CORNERS}
         folders = [ROOT / OUT / "spec" / bench / corner for bench in BENCHES for corner in CORNERS]
         if plots.common_source(folders) != "extracted":
-            fail(f"the runs under {OUT} simulated the first stage from its schematic")
+            fail(f"the runs under {OUT} did not simulate every block of the amplifier as extracted")
         settled = {corner: frontend.settled_outputs(
             frontend.read_strobes(ROOT / OUT / "spec" / "front_scan" / corner / "post.log"), [*SOURCES, MID_SCALE])
             for corner in CORNERS}

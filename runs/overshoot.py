@@ -17,7 +17,7 @@ CONFIG = "signoff/alcentro.toml"
 OUT = "build/overshoot"
 RECORD = "runs/overshoot.md"
 EDGE_S = 100.5e-9
-CORES = {"extracted": [], "schematic": ["-D", "core="]}
+CORES = {"extracted": [], "schematic": ["-D", "drawn="]}
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 DRAWN_LENGTH = 10
 LENGTHS = [DRAWN_LENGTH, 14, 16]
@@ -132,7 +132,7 @@ def main():
     check_unchanged(inputs)
 
     lines += [
-        "The `model` bench is run at tt with the first stage extracted and, with `-D core=`, as its schematic. "
+        "The `model` bench is run at tt with the first stage extracted and, with `-D drawn=`, as its schematic. "
         "Each case below writes a model card from those parameters, changes what its name says, and runs the "
         "settling row's step (-0.2 V to +0.2 V differential, 1 ns edge at 100.5 ns) in the same loop and loads "
         "as the transistors, at the settling deck's tolerances. The settling time is read as in the `settling` "

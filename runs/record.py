@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 CONFIG = "signoff/alcentro.toml"
-DRAWN_CELL = "alcentro_stage1"
+DRAWN_CELLS = ("alcentro_stage1", "alcentro_stage2", "alcentro_miller", "alcentro_cmfb", "alcentro_bias",
+               "alcentro_feedback")
 LAYOUT_KEYS = ("layout", "extracted", "netlist")
 INPUTS = ("signoff", "design", "benches", "alcentro", "layout", "build/gds")
 
@@ -51,36 +52,52 @@ def check_unchanged(before):
         fail(f"these inputs changed during the runs, so no record is written: {', '.join(changed)}")
 
 
-def drawn_core(config=CONFIG):
-    """The layout file of the drawn cell in the configuration, or None while it is simulated as a schematic."""
+def layout_of(cell, config=CONFIG):
+    """The layout file of a cell in the configuration, or None while it is simulated as a schematic."""
     with open(ROOT / config, "rb") as handle:
         settings = tomllib.load(handle)
-    entries = [cell for cell in settings.get("cell", []) if cell.get("name") == DRAWN_CELL]
+    entries = [entry for entry in settings.get("cell", []) if entry.get("name") == cell]
     for entry in entries + [settings.get("library", {})]:
         for key in LAYOUT_KEYS:
-            if entry.get(key):
+            if key in entry:
                 path = entry[key]
+                if not path:
+                    return None
                 for name, value in settings.get("vars", {}).items():
                     path = path.replace(f"${name}", str(value))
-                if "{cell}" in path:
-                    path = path.replace("{cell}", DRAWN_CELL)
+                path = path.replace("{cell}", cell)
+                if not path:
+                    return None
                 if not (ROOT / path).exists():
-                    fail(f"{CONFIG} gives {DRAWN_CELL} {key} = {entry[key]}, and {path} is missing")
+                    fail(f"{config} gives {cell} {key} = {entry[key]}, and {path} is missing")
                 return path
     return None
+
+
+def drawn_blocks(config=CONFIG):
+    """Layout file of every drawn block of the amplifier, or None for a block left schematic."""
+    return {cell: layout_of(cell, config) for cell in DRAWN_CELLS}
+
+
+def source_note(config=CONFIG):
+    """Which blocks the configuration simulates from layout, as a sentence."""
+    layouts = drawn_blocks(config)
+    extracted = [cell for cell, path in layouts.items() if path]
+    if len(extracted) == len(layouts):
+        return (f"{config} gives every block of the amplifier its layout under build/gds, so all six are "
+                "simulated as extracted and the multiplexer as its schematic")
+    if not extracted:
+        return f"{config} gives no block a layout, so every block is simulated from its schematic"
+    return (f"{config} gives {', '.join(extracted)} a layout, so those are simulated as extracted and "
+            "every other block as its schematic")
 
 
 def header(title, command, rows=True):
     commit = git("rev-parse", "--short", "HEAD").strip()
     changed = [line[3:] for line in git("status", "--porcelain").splitlines() if line.strip()]
-    core = drawn_core()
-    if core:
-        source = (f"{CONFIG} gives {DRAWN_CELL} its layout ({core}), so the first stage is the core as "
-                  "extracted and every other block is its schematic")
-        if rows:
-            source += ". signoff's status column reads 'on the schematic' for such a mix all the same"
-    else:
-        source = f"{CONFIG} gives {DRAWN_CELL} no layout, so every block is simulated from its schematic"
+    source = source_note()
+    if rows:
+        source += ". signoff's status column reads 'on the schematic' for such a mix all the same"
     lines = [
         f"# {title}",
         "",

@@ -143,9 +143,27 @@ def test_statistics_rejects(values):
 # netlist of the runs
 
 def test_netlist_source():
-    assert plots.netlist_source(OFFSETS / "ss_cold_sample_1") == "extracted"
+    assert plots.netlist_source(OFFSETS / "ss_cold_sample_1") == "core"
     assert plots.netlist_source(CASES / "plots_schematic") == "schematic"
-    assert plots.common_source([OFFSETS / "ss_cold_sample_1", OFFSETS / "ss_cold_sample_3"]) == "extracted"
+    assert plots.common_source([OFFSETS / "ss_cold_sample_1", OFFSETS / "ss_cold_sample_3"]) == "core"
+
+
+def extracted_cells(folder, cells):
+    folder.mkdir()
+    text = "".join(f"* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends {cell}\n" for cell in cells)
+    (folder / "cells.spice").write_text(text)
+    return folder
+
+
+def test_every_block_extracted(tmp_path):
+    assert plots.netlist_source(extracted_cells(tmp_path / "all", plots.AMPLIFIER)) == "extracted"
+    assert plots.source_text("extracted") == "transistors, every block extracted"
+
+
+def test_some_blocks_extracted_fail(tmp_path):
+    folder = extracted_cells(tmp_path / "two", ["alcentro_stage1", "alcentro_miller"])
+    with pytest.raises(plots.PlotError, match="alcentro_miller, alcentro_stage1 of the"):
+        plots.netlist_source(folder)
 
 
 @pytest.mark.parametrize("order", [1, -1])
