@@ -1,0 +1,198 @@
+"""Layout of alcentro_stage2: drive devices and loads placed from strings, written as GDS."""
+
+import sys
+
+from alcentro.placement import Device, check
+from layout import units
+from layout.units import (Array, BUS, COLUMN, CUT, DIFF, Drawing, ENDCAP, HEAD, HEAD_LICON, IMPLANT, LI, LICON,
+                          LI_WIDE, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, RING, RING_GAP, RING_MET, SD,
+                          STRIP, VIA, VIA2, VIA2_CUT, VIA_CUT, WELL_ENCLOSURE, column, ring)
+
+CELL = "alcentro_stage2"
+
+# placement strings, row 0 on top
+# Every row holds three fingers of each side with a lone drain at each end, so that each output
+# gets two shared and two lone drain regions, and both rows mirror each other about the centre.
+DRIVE_ROWS = ["X|aBbAaB|X", "X|bAaBbA|X"]
+DRIVE = {
+    "A": Device("out_p", "mid_p", "vss", "vss"),
+    "B": Device("out_n", "mid_n", "vss", "vss"),
+    "X": Device("vss", "vss", "vss", "vss", dummy=True),
+}
+
+LOAD_ROWS = ["X|aBbAaB|X", "X|bAaBbA|X"]
+LOADS = {
+    "A": Device("out_p", "bias_p", "vdd", "vdd"),
+    "B": Device("out_n", "bias_p", "vdd", "vdd"),
+    "X": Device("vdd", "vdd", "vdd", "vdd", dummy=True),
+}
+
+# finger sizes in nm, as in design/alcentro_stage2.spice
+DRIVE_W, DRIVE_L = 5210, 500
+LOAD_W, LOAD_L = 15000, 500
+
+COLUMN_CLEARANCE = 500
+WELL_GAP = 1000
+
+
+class ShortGateArray(Array):
+    """Array of gates too short for the shared unit's head contact.
+
+    A gate of 0.5 um cannot hold its licon at the shared offset, and two met1 stubs of the shared
+    width do not pass between fingers at its pitch. Each head therefore gets a poly pad round its
+    licon, the stubs are narrowed to the via's enclosure, and the contacts sit a quarter pitch off
+    the finger centre, so that the two rows' stubs alternate.
+    """
+
+    pad = CUT + 2 * 80
+    stub = VIA_CUT + 2 * 55
+
+    def draw(self, drawing, x0, y0, implant, ring_inner):
+        """Draw with the lower zone's bottom at y0; ring_inner gives the ring's inner edges (bottom, top)."""
+        head_offset = (self.length + SD) // 4
+        head_offset -= head_offset % 5
+        self.row1_bottom = y0 + self.bottom_zone
+        self.row0_bottom = self.row1_bottom + self.width + self.channel
+        self.row0_top = self.row0_bottom + self.width
+        bus_ends = {}
+        rows = ((self.row0_bottom, True, "top", ring_inner[1]), (self.row1_bottom, False, "bottom", ring_inner[0]))
+        for (regions, gates, _), (bottom, heads_down, side, ring_edge) in zip(self.geometry, rows):
+            top = bottom + self.width
+            edge = bottom if heads_down else top
+            away = 1 if heads_down else -1
+            offset = -head_offset if heads_down else head_offset
+
+            # gates with their padded heads
+            for gate_x0, gate_x1, finger in gates:
+                x0g, x1g = x0 + gate_x0, x0 + gate_x1
+                drawing.box(DIFF, x0g - SD, bottom, x1g + SD, top)
+                far = top + ENDCAP if heads_down else bottom - ENDCAP
+                drawing.box(POLY, x0g, edge - away * HEAD, x1g, far)
+                licon_y = edge - away * (HEAD_LICON + CUT // 2)
+                licon_x = (x0g + x1g) // 2 + offset
+                drawing.square(POLY, licon_x, licon_y, self.pad)
+                drawing.square(LICON, licon_x, licon_y, CUT)
+                drawing.square(LI, licon_x, licon_y, LI_WIDE)
+                if finger.dummy:
+                    # tie the dummy gate to its own diffusion on the head side
+                    region_x = x0g - SD // 2 if offset < 0 else x1g + SD // 2
+                    drawing.box(LI, region_x, licon_y - LI_WIDE // 2, licon_x, licon_y + LI_WIDE // 2)
+                    drawing.box(LI, region_x - LI_WIDE // 2, edge + away * 200, region_x + LI_WIDE // 2,
+                                licon_y - away * (LI_WIDE // 2))
+                    continue
+                drawing.square(MCON, licon_x, licon_y, CUT)
+                bus = self.gate_bus_y(finger.gate)
+                drawing.box(MET1, licon_x - self.stub // 2, licon_y + away * (CUT // 2 + 60),
+                            licon_x + self.stub // 2, bus - away * (VIA_CUT // 2 + 85))
+                drawing.square(VIA, licon_x, bus, VIA_CUT)
+                ends = bus_ends.setdefault(("gate", finger.gate), [licon_x, licon_x])
+                ends[0], ends[1] = min(ends[0], licon_x), max(ends[1], licon_x)
+            first, last = x0 + gates[0][0], x0 + gates[-1][1]
+            drawing.box(NPC, first - 100, edge - away * HEAD, last + 100, edge - away * 150)
+
+            # sources and drains up or down to their bus or ring
+            for region_x0, region_x1, region in regions:
+                x = x0 + (region_x0 + region_x1) // 2
+                net = region.nets[0]
+                _, _, metal_bottom, metal_top = column(drawing, x, bottom, top)
+                if net == self.ring_net:
+                    target = ring_edge + away * (RING_MET // 2)
+                else:
+                    target = self.bus_y(side, net) + away * (VIA_CUT // 2 + 85)
+                    drawing.square(VIA, x, self.bus_y(side, net), VIA_CUT)
+                    ends = bus_ends.setdefault((side, net), [x, x])
+                    ends[0], ends[1] = min(ends[0], x), max(ends[1], x)
+                if heads_down:
+                    drawing.box(MET1, x - STRIP // 2, metal_bottom, x + STRIP // 2, target)
+                else:
+                    drawing.box(MET1, x - STRIP // 2, target, x + STRIP // 2, metal_top)
+
+        drawing.box(implant, x0 - IMPLANT, self.row1_bottom - IMPLANT, x0 + self.span + IMPLANT,
+                    self.row0_top + IMPLANT)
+        self.bus_ends = bus_ends
+
+
+def mirrored(array, nets):
+    """Reach for each of two buses so that each spans the mirror image of the other's vias."""
+    ends = [array.bus_ends[("gate", net)] for net in nets]
+    return [[-ends[1][1], -ends[1][0]], [-ends[0][1], -ends[0][0]]]
+
+
+def draw():
+    """The whole second stage as a gdstk cell; placements are drawn as given."""
+    drawing = Drawing(CELL)
+    drive = ShortGateArray(DRIVE_ROWS, DRIVE, DRIVE_W, DRIVE_L, ["mid_p", "mid_n"], ["out_p", "out_n"],
+                           ["out_n", "out_p"], "vss")
+    loads = ShortGateArray(LOAD_ROWS, LOADS, LOAD_W, LOAD_L, ["bias_p"], ["out_p", "out_n"], ["out_n", "out_p"],
+                           "vdd")
+
+    # floor plan, bottom up: drive devices in their p ring, then the loads in a well on vdd
+    half = max(drive.span, loads.span) // 2 + RING_GAP + RING
+    half += half % 5
+    edge = half + WELL_ENCLOSURE
+
+    drive_ring_bottom = 0
+    drive_y = drive_ring_bottom + RING + 100
+    drive_x = -(drive.span // 2) + (drive.span // 2) % 5
+    drive_ring_top = drive_y + drive.height + 100 + RING
+    drive.draw(drawing, drive_x, drive_y, NSDM, (drive_ring_bottom + RING, drive_ring_top - RING))
+    ring(drawing, -half, drive_ring_bottom, half, drive_ring_top, PSDM)
+
+    well_bottom = drive_ring_top + WELL_GAP
+    loads_ring_bottom = well_bottom + WELL_ENCLOSURE
+    loads_y = loads_ring_bottom + RING + 100
+    loads_x = -(loads.span // 2) + (loads.span // 2) % 5
+    loads_ring_top = loads_y + loads.height + 100 + RING
+    loads.draw(drawing, loads_x, loads_y, PSDM, (loads_ring_bottom + RING, loads_ring_top - RING))
+    ring(drawing, -half, loads_ring_bottom, half, loads_ring_top, NSDM)
+    drawing.box(NWELL, -edge, well_bottom, edge, loads_ring_top + WELL_ENCLOSURE)
+
+    # gate buses out to the block's sides, each pair spanning mirror images
+    reach_p, reach_n = mirrored(drive, ("mid_p", "mid_n"))
+    drive.bus(drawing, "gate", "mid_p", reach=[-edge, *reach_p])
+    drive.bus(drawing, "gate", "mid_n", reach=[edge, *reach_n])
+    loads.bus(drawing, "gate", "bias_p", reach=[-edge, edge])
+
+    # met3 columns between the arrays and the rings: out_p on the left, out_n on the right
+    column_x = max(drive.span, loads.span) // 2 + COLUMN_CLEARANCE + COLUMN // 2
+    column_x += column_x % 5
+    for net, x in (("out_p", -column_x), ("out_n", column_x)):
+        ys = []
+        for array in (drive, loads):
+            for side in ("top", "bottom"):
+                y = array.bus(drawing, side, net, reach=[x])
+                drawing.square(VIA2, x, y, VIA2_CUT)
+                ys.append(y)
+        drawing.box(MET3, x - COLUMN // 2, min(ys) - 200, x + COLUMN // 2, max(ys) + 200)
+        drawing.label(MET3, net, x - COLUMN // 2, min(ys) - 200, x + COLUMN // 2, max(ys) + 200)
+
+    # ports
+    for array, net, x0, x1 in ((drive, "mid_p", -edge, -edge + 1000),
+                               (drive, "mid_n", edge - 1000, edge),
+                               (loads, "bias_p", -edge, -edge + 1000)):
+        y = array.gate_bus_y(net)
+        drawing.label(MET2, net, x0, y - BUS // 2, x1, y + BUS // 2)
+    drawing.label(MET1, "vdd", -half, loads_ring_top - RING_MET, half, loads_ring_top)
+    drawing.label(MET1, "vss", -half, drive_ring_bottom, half, drive_ring_bottom + RING_MET)
+
+    return drawing.cell
+
+
+def placement_problems():
+    """Checker findings for both arrays, prefixed with the array's name."""
+    problems = []
+    for name, rows, devices in (("drive", DRIVE_ROWS, DRIVE), ("loads", LOAD_ROWS, LOADS)):
+        problems += [f"{name}: {problem}" for problem in check(rows, devices, (("A", "B"),))]
+    return problems
+
+
+def write(path):
+    units.write(draw, path)
+
+
+def main(argv=None):
+    return units.run(CELL, draw, placement_problems, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
