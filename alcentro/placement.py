@@ -1,4 +1,4 @@
-"""Placement strings of a drawn MOS array, their diffusion joints and device centroids."""
+"""Placement strings of drawn MOS and resistor arrays, their diffusion joints and device centroids."""
 
 from dataclasses import dataclass
 import string
@@ -32,6 +32,47 @@ class Device:
             raise PlacementError(
                 f"a dummy must have gate, source and drain on one net, not gate {self.gate}, "
                 f"source {self.source} and drain {self.drain}")
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """One resistor of the net map, ``units`` like segments in series from end a to end b."""
+    a: str
+    b: str
+    body: str
+    units: int = 1
+    dummy: bool = False
+
+    def __post_init__(self):
+        for terminal in ("a", "b", "body"):
+            net = getattr(self, terminal)
+            if not isinstance(net, str) or not net:
+                raise PlacementError(f"end {terminal} must be a non-empty string, not {net!r}")
+        if isinstance(self.units, bool) or not isinstance(self.units, int) or self.units < 1:
+            raise PlacementError(f"a resistor needs a whole number of at least one segment, not {self.units!r}")
+        if self.dummy and self.a != self.b:
+            raise PlacementError(f"a dummy resistor must have both ends on one net, not {self.a} and {self.b}")
+        if not self.dummy and self.a == self.b:
+            raise PlacementError(f"a resistor with both ends on {self.a} must be marked as a dummy")
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One resistor segment: its device letter, row, slot, place in the series chain and end nets."""
+    letter: str
+    row: int
+    slot: int
+    order: int
+    a_on_top: bool
+    top_net: str
+    bottom_net: str
+    body: str
+    dummy: bool
+
+    @property
+    def x(self):
+        """Centre of the segment, in pitches."""
+        return self.slot + 0.5
 
 
 @dataclass(frozen=True)
@@ -81,11 +122,12 @@ class Region:
 
 @dataclass(frozen=True)
 class Row:
-    """Fingers and diffusion regions of one row, both in order from the left."""
+    """Fingers and diffusion regions, or resistor segments, of one row, in order from the left."""
     index: int
     slots: int
     fingers: tuple
     regions: tuple
+    segments: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -119,8 +161,8 @@ def _net_map(devices):
     for letter, device in devices.items():
         if not (isinstance(letter, str) and len(letter) == 1 and letter in string.ascii_uppercase):
             raise PlacementError(f"net map key {letter!r} is not one upper-case letter")
-        if not isinstance(device, Device):
-            raise PlacementError(f"net map entry {letter} is a {type(device).__name__}, not a Device")
+        if not isinstance(device, (Device, Resistor)):
+            raise PlacementError(f"net map entry {letter} is a {type(device).__name__}, not a Device or Resistor")
     return devices
 
 
@@ -141,6 +183,13 @@ def _row(index, text, devices):
         raise PlacementError(f"row {index} ({text!r}) starts or ends with a break")
     if BREAK * 2 in text:
         raise PlacementError(f"row {index} ({text!r}) has two breaks side by side")
+    kinds = {type(devices[char.upper()]) for char in text if char != BREAK}
+    if len(kinds) > 1:
+        raise PlacementError(f"row {index} ({text!r}) mixes MOS devices and resistors")
+    if kinds == {Resistor}:
+        if BREAK in text:
+            raise PlacementError(f"row {index} ({text!r}) is a resistor row, which takes no break")
+        return Row(index, len(text), (), ())
 
     # fingers alternate inside a unit, starting from the letter's case
     fingers = []
@@ -182,11 +231,56 @@ def parse(rows, devices):
         raise PlacementError("the placement has no rows")
     devices = _net_map(devices)
     parsed = [_row(index, text, devices) for index, text in enumerate(rows)]
+    resistor_rows = [index for index, text in enumerate(rows) if isinstance(devices[text[0].upper()], Resistor)]
+    if resistor_rows and len(resistor_rows) != len(parsed):
+        raise PlacementError("the placement mixes rows of MOS devices and rows of resistors")
+    if resistor_rows:
+        parsed = _segments(parsed, rows, devices)
     lengths = {row.slots for row in parsed}
     if len(lengths) > 1:
         spans = ", ".join(f"row {row.index} {row.slots}" for row in parsed)
         raise PlacementError(f"rows of unequal length, in slots: {spans}")
     return parsed
+
+
+def _node(letter, device, order):
+    """Net between segment order - 1 and segment order of a resistor's chain."""
+    if device.dummy:
+        return device.a
+    if order == 0:
+        return device.a
+    if order == device.units:
+        return device.b
+    return f"{letter}.{order}"
+
+
+def _segments(parsed, rows, devices):
+    """Resistor rows with their segments, numbered along each device in string order."""
+    placed = {}
+    result = []
+    for row, text in zip(parsed, rows):
+        segments = []
+        for slot, char in enumerate(text):
+            letter = char.upper()
+            device = devices[letter]
+            order = placed.get(letter, 0)
+            placed[letter] = order + 1
+            a_side, b_side = _node(letter, device, order), _node(letter, device, order + 1)
+            top, bottom = (a_side, b_side) if char.isupper() else (b_side, a_side)
+            segments.append(Segment(letter, row.index, slot, order, char.isupper(), top, bottom,
+                                    device.body, device.dummy))
+        result.append(Row(row.index, row.slots, (), (), tuple(segments)))
+    return result
+
+
+def segment_counts(parsed):
+    """Segments placed of every resistor that is not a dummy, keyed by letter."""
+    counts = {}
+    for row in parsed:
+        for segment in row.segments:
+            if not segment.dummy:
+                counts[segment.letter] = counts.get(segment.letter, 0) + 1
+    return counts
 
 
 def joints(parsed):
@@ -204,9 +298,9 @@ def centroids(parsed):
     """Centroid (x, y) in pitches of every device that is not a dummy, keyed by letter."""
     positions = {}
     for row in parsed:
-        for finger in row.fingers:
-            if not finger.dummy:
-                positions.setdefault(finger.letter, []).append((finger.x, row.index))
+        for unit in (*row.fingers, *row.segments):
+            if not unit.dummy:
+                positions.setdefault(unit.letter, []).append((unit.x, row.index))
     return {letter: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
             for letter, points in sorted(positions.items())}
 
@@ -234,6 +328,27 @@ def check(rows, devices, matched=(("A", "B"),)):
         if joint.bodies_differ:
             problems.append(f"{where}: body of {left.letter} ({left.body}) meets "
                             f"body of {right.letter} ({right.body})")
+
+    counts = segment_counts(parsed)
+    if any(row.segments for row in parsed):
+        for letter, device in sorted(devices.items()):
+            count = counts.get(letter, 0)
+            if isinstance(device, Resistor) and not device.dummy and count != device.units:
+                problems.append(f"resistor {letter} has {count} segments placed for {device.units} units")
+    chains = {}
+    for row in parsed:
+        for left, right in zip(row.segments, row.segments[1:]):
+            if left.body != right.body:
+                problems.append(f"row {row.index}, x {right.slot}: body of {left.letter} ({left.body}) meets "
+                                f"body of {right.letter} ({right.body})")
+        for segment in row.segments:
+            if not segment.dummy:
+                chains.setdefault(segment.letter, []).append(segment)
+    for letter, chain in sorted(chains.items()):
+        for before, after in zip(chain, chain[1:]):
+            if before.a_on_top == after.a_on_top:
+                problems.append(f"resistor {letter}: segments {before.order + 1} and {after.order + 1} face the "
+                                f"same way, so the join between them crosses the row")
 
     centres = centroids(parsed)
     for group in groups:

@@ -1,4 +1,5 @@
-"""Layers, rules and unit devices shared by the drawn blocks: MOS finger rows, tap rings, labels."""
+"""Layers, rules and unit devices shared by the drawn blocks: MOS finger rows, resistor rows, MIM
+capacitors, tap rings, labels."""
 
 import argparse
 import pathlib
@@ -12,6 +13,7 @@ NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLYRES = (66, 13)
 LICON = (66, 44)
 NPC = (95, 20)
 LI = (67, 20)
@@ -21,10 +23,14 @@ VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+RPM = (86, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 # rule-driven dimensions, nm
 SD = 360            # contacted source or drain between gates
@@ -50,6 +56,26 @@ BUS_GAP = 400
 WELL_ENCLOSURE = 300
 WELL_SPACE = 1270
 RING_GAP = 1000     # array diffusion to ring tap
+
+# res_high_po segments
+HEAD_POLY = 2080    # poly beyond the resistor marker, for one 2.0 um contact slot
+SLOT = 190          # contact slot across the segment
+SLOT_LENGTH = 2000
+SLOT_SPACE = 520
+SLOT_MARGIN = 80
+SEGMENT_SPACE = 480
+RPM_ENCLOSURE = 200
+RPM_WIDTH = 1270
+RESISTOR_NPC = 95
+RESISTOR_RING_GAP = 1000
+
+# cap_mim_m3_1
+VIA3_CUT = 200
+VIA3_PITCH = 400
+MIM_MET3 = 200      # bottom plate beyond the capm
+MIM_VIA3 = 300      # capm edge to the nearest via3
+MIM_MET4 = 200      # top plate inside the capm
+MIM_SPACE = 2000    # capm to capm, for the bottom plates' 1.2 um and magic's 1.34 um to other met3
 
 
 class Drawing:
@@ -214,6 +240,183 @@ class Array:
         x0, x1 = min([x0, *reach]), max([x1, *reach])
         drawing.box(MET2, x0 - VIA2_CUT // 2 - 85, y - BUS // 2, x1 + VIA2_CUT // 2 + 85, y + BUS // 2)
         return y
+
+
+class ResistorRow:
+    """One row of like sky130_fd_pr__res_high_po segments, drawn upright side by side in a p-tap ring.
+
+    Each letter of the placement string is one segment (see alcentro.placement.Resistor). Every
+    segment has the same poly body of width by length nm, where length is the resistor marker and
+    so the l that Magic extracts, and the same contacted heads. A head on the ring net is tied
+    straight to the ring, and every other head climbs in met1 to a met2 track of its net above or
+    below the row; the tracks join the segments of a device in series.
+
+        row = ResistorRow("XABbaX", devices, 2000, 5000, "vss")
+        row.draw(drawing, x0, y0)             # ring's outer lower-left corner
+        y = row.bus(drawing, "top", "mid_p", reach=[x])
+
+    ``top_buses`` and ``bottom_buses`` order the tracks outward from the row; by default they
+    follow the heads from the left. An entry may be a tuple of nets that share one track level,
+    side by side, where their spans do not meet. After construction both attributes list the
+    nets alone, and ``top_levels`` and ``bottom_levels`` hold the levels. ``width``, ``height``
+    and ``segment_x(slot)`` place the row.
+    """
+
+    def __init__(self, text, devices, width, length, ring_net, top_buses=None, bottom_buses=None):
+        (self.parsed,) = parse([text], devices)
+        self.segments = self.parsed.segments
+        if not self.segments:
+            raise ValueError(f"{text!r} is not a resistor row")
+        self.segment_width, self.length, self.ring_net = width, length, ring_net
+        if width % 5 or length % 5:
+            raise ValueError(f"segment {width} by {length} nm is off the 5 nm grid")
+        self.top_levels = self._levels("top_net", top_buses)
+        self.bottom_levels = self._levels("bottom_net", bottom_buses)
+        self.top_buses = [net for level in self.top_levels for net in level]
+        self.bottom_buses = [net for level in self.bottom_levels for net in level]
+        self.pitch = width + SEGMENT_SPACE
+        self.span = len(self.segments) * self.pitch - SEGMENT_SPACE
+        self.zones = {side: BUS_GAP + len(buses) * (BUS + BUS_GAP)
+                      for side, buses in (("top", self.top_levels), ("bottom", self.bottom_levels))}
+        self.core_height = length + 2 * HEAD_POLY
+        self.width = 2 * (RING + RESISTOR_RING_GAP) + self.span
+        self.height = 2 * (RING + RESISTOR_RING_GAP) + self.zones["top"] + self.zones["bottom"] + self.core_height
+
+    def _levels(self, side, order):
+        """Track levels outward from the row, each a tuple of nets."""
+        nets = []
+        for segment in self.segments:
+            net = getattr(segment, side)
+            if net != self.ring_net and net not in nets:
+                nets.append(net)
+        if order is None:
+            return [(net,) for net in nets]
+        levels = [tuple(entry) if isinstance(entry, (tuple, list)) else (entry,) for entry in order]
+        named = [net for level in levels for net in level]
+        if sorted(named) != sorted(nets):
+            raise ValueError(f"tracks {list(order)} do not name exactly the nets {nets} of the "
+                             f"{side.split('_')[0]} heads")
+        return levels
+
+    def segment_x(self, slot):
+        """Left edge of a segment's body."""
+        return self.x0 + RING + RESISTOR_RING_GAP + slot * self.pitch
+
+    def bus_y(self, side, net):
+        """Centre of the met2 track of a net above (top) or below (bottom) the row."""
+        levels = self.top_levels if side == "top" else self.bottom_levels
+        index = next(number for number, level in enumerate(levels) if net in level)
+        if side == "top":
+            return self.head_top + BUS_GAP + index * (BUS + BUS_GAP) + BUS // 2
+        return self.head_bottom - BUS_GAP - index * (BUS + BUS_GAP) - BUS // 2
+
+    def draw(self, drawing, x0, y0):
+        self.x0, self.y0 = x0, y0
+        self.ring_box = (x0, y0, x0 + self.width, y0 + self.height)
+        self.head_bottom = y0 + RING + RESISTOR_RING_GAP + self.zones["bottom"]
+        self.body_bottom = self.head_bottom + HEAD_POLY
+        self.body_top = self.body_bottom + self.length
+        self.head_top = self.body_top + HEAD_POLY
+        self.bus_ends = {}
+
+        for segment in self.segments:
+            left = self.segment_x(segment.slot)
+            right = left + self.segment_width
+            drawing.box(POLY, left, self.head_bottom, right, self.head_top)
+            drawing.box(POLYRES, left, self.body_bottom, right, self.body_top)
+            for side, net, edge, away in (("top", segment.top_net, self.body_top, 1),
+                                          ("bottom", segment.bottom_net, self.body_bottom, -1)):
+                self._head(drawing, left, right, edge, away, side, net)
+
+        first, last = self.segment_x(0), self.segment_x(0) + self.span
+        rpm = (first - RPM_ENCLOSURE, self.head_bottom - RPM_ENCLOSURE,
+               last + RPM_ENCLOSURE, self.head_top + RPM_ENCLOSURE)
+        grow = max(0, RPM_WIDTH - (rpm[2] - rpm[0]))
+        grow = (grow + 9) // 10 * 5
+        rpm = (rpm[0] - grow, rpm[1], rpm[2] + grow, rpm[3])
+        drawing.box(RPM, *rpm)
+        # one implant over the row and its ring, as the two would stand closer than psdm.1 allows
+        drawing.box(PSDM, *self.ring_box)
+        drawing.box(NPC, first - RESISTOR_NPC, self.head_bottom - RESISTOR_NPC, last + RESISTOR_NPC,
+                    self.head_top + RESISTOR_NPC)
+
+        for side, buses in (("top", self.top_buses), ("bottom", self.bottom_buses)):
+            for net in buses:
+                left, right = self.bus_ends[(side, net)]
+                y = self.bus_y(side, net)
+                drawing.box(MET2, left - VIA2_CUT // 2 - 85, y - BUS // 2, right + VIA2_CUT // 2 + 85, y + BUS // 2)
+        ring(drawing, *self.ring_box, PSDM)
+
+    def _head(self, drawing, left, right, edge, away, side, net):
+        """Contact slots, li, mcon and met1 of one head, and its met1 to a track or the ring."""
+        far = edge + away * HEAD_POLY
+        for x in cuts(left, right, SLOT, SLOT + SLOT_SPACE, SLOT_MARGIN):
+            drawing.box(LICON, x - SLOT // 2, edge, x + SLOT // 2, edge + away * SLOT_LENGTH)
+        li_near = edge - away * SLOT_MARGIN
+        drawing.box(LI, left, li_near, right, far)
+        columns = cuts(left, right, CUT, MCON_PITCH, 60)
+        rows = cuts(min(li_near, far), max(li_near, far), CUT, MCON_PITCH, 60)
+        for x in columns:
+            for y in rows:
+                drawing.square(MCON, x, y, CUT)
+        metal_left, metal_right = columns[0] - CUT // 2 - 60, columns[-1] + CUT // 2 + 60
+        metal_low, metal_high = rows[0] - CUT // 2 - 60, rows[-1] + CUT // 2 + 60
+        drawing.box(MET1, min(metal_left, left), metal_low, max(metal_right, right), metal_high)
+
+        centre = (left + right) // 2
+        centre -= centre % 5
+        start = metal_high if away > 0 else metal_low
+        if net == self.ring_net:
+            ring_edge = self.ring_box[3] - RING if away > 0 else self.ring_box[1] + RING
+            target = ring_edge + away * (RING_MET // 2)
+        else:
+            y = self.bus_y(side, net)
+            drawing.square(VIA, centre, y, VIA_CUT)
+            target = y + away * (VIA_CUT // 2 + 85)
+            ends = self.bus_ends.setdefault((side, net), [centre, centre])
+            ends[0], ends[1] = min(ends[0], centre), max(ends[1], centre)
+        drawing.box(MET1, centre - STUB // 2, start, centre + STUB // 2, target)
+
+    def bus(self, drawing, side, net, reach=()):
+        """Centre y of a net's met2 track, stretched in met2 to reach every x given."""
+        y = self.bus_y(side, net)
+        x0, x1 = self.bus_ends[(side, net)]
+        x0, x1 = min([x0, *reach]), max([x1, *reach])
+        drawing.box(MET2, x0 - VIA2_CUT // 2 - 85, y - BUS // 2, x1 + VIA2_CUT // 2 + 85, y + BUS // 2)
+        return y
+
+
+class Mim:
+    """One sky130_fd_pr__cap_mim_m3_1 of width by length nm: a met3 bottom plate, the capm, and a
+    via3 array up to the met4 top plate, which is the first terminal in the netlist.
+
+        cap = Mim(15800, 15800)
+        cap.draw(drawing, x0, y0)             # capm lower-left corner
+        cap.capm, cap.bottom, cap.top         # boxes of the capm and of the two plates
+
+    Side by side, capms need MIM_SPACE between them. Any other met3 keeps 1.34 um from the capm.
+    """
+
+    def __init__(self, width, length):
+        if width % 5 or length % 5:
+            raise ValueError(f"capacitor {width} by {length} nm is off the 5 nm grid")
+        if min(width, length) < 2 * MIM_VIA3 + VIA3_CUT:
+            raise ValueError(f"capacitor {width} by {length} nm has no room for a via3")
+        self.capacitor_width, self.capacitor_length = width, length
+        self.width = width + 2 * MIM_MET3
+        self.height = length + 2 * MIM_MET3
+
+    def draw(self, drawing, x0, y0):
+        x1, y1 = x0 + self.capacitor_width, y0 + self.capacitor_length
+        self.capm = (x0, y0, x1, y1)
+        self.bottom = (x0 - MIM_MET3, y0 - MIM_MET3, x1 + MIM_MET3, y1 + MIM_MET3)
+        self.top = (x0 + MIM_MET4, y0 + MIM_MET4, x1 - MIM_MET4, y1 - MIM_MET4)
+        drawing.box(CAPM, *self.capm)
+        drawing.box(MET3, *self.bottom)
+        drawing.box(MET4, *self.top)
+        for x in cuts(x0, x1, VIA3_CUT, VIA3_PITCH, MIM_VIA3):
+            for y in cuts(y0, y1, VIA3_CUT, VIA3_PITCH, MIM_VIA3):
+                drawing.square(VIA3, x, y, VIA3_CUT)
 
 
 def tap_bar(drawing, x0, y0, x1, y1, implant, start=None, stop=None):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from alcentro.placement import Device, PlacementError, check, centroids, joints, parse
+from alcentro.placement import Device, PlacementError, Resistor, check, centroids, joints, parse
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -17,6 +17,12 @@ LOADS = {
     "A": Device("mid_p", "cm_control", "vss", "vss"),
     "B": Device("mid_n", "cm_control", "vss", "vss"),
     "X": Device("vss", "vss", "vss", "vss", dummy=True),
+}
+
+ZEROS = {
+    "A": Resistor("mid_p", "zero_p", "vss", units=2),
+    "B": Resistor("mid_n", "zero_n", "vss", units=2),
+    "X": Resistor("vss", "vss", "vss", dummy=True),
 }
 
 UNITS = {
@@ -170,3 +176,106 @@ def test_layout_refuses_a_rejected_placement(tmp_path, monkeypatch, capsys):
     assert layout.main([str(output)]) == 1
     assert not output.exists()
     assert "loads: row 0, x 3" in capsys.readouterr().err
+
+
+# resistor rows
+def test_interdigitated_resistors_are_accepted():
+    rows = ["XABbaX"]
+    assert check(rows, ZEROS) == []
+    centres = centroids(parse(rows, ZEROS))
+    assert centres["A"] == centres["B"] == pytest.approx((3.0, 0.0))
+    assert "X" not in centres
+
+
+def test_lopsided_resistors_are_rejected():
+    problems = check(["XAaBbX"], ZEROS)
+    assert problems == ["centroids of A (2, 0) and B (4, 0) do not coincide"]
+
+
+def test_segments_chain_in_string_order():
+    segments = parse(["XABbaX"], ZEROS)[0].segments
+    nets = [(segment.letter, segment.order, segment.top_net, segment.bottom_net) for segment in segments]
+    assert nets == [("X", 0, "vss", "vss"), ("A", 0, "mid_p", "A.1"), ("B", 0, "mid_n", "B.1"),
+                    ("B", 1, "zero_n", "B.1"), ("A", 1, "zero_p", "A.1"), ("X", 1, "vss", "vss")]
+
+
+def test_single_segment_orientation_follows_case():
+    devices = {"R": Resistor("in", "out", "vss")}
+    assert parse(["R"], devices)[0].segments[0].top_net == "in"
+    assert parse(["r"], devices)[0].segments[0].top_net == "out"
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["XABbX"], "A has 1 segments placed for 2 units"),
+    (["XABbaaX"], "A has 3 segments placed for 2 units"),
+    (["XAaX"], "B has 0 segments placed for 2 units"),
+])
+def test_wrong_segment_count_is_reported(rows, message):
+    assert any(message in problem for problem in check(rows, ZEROS, matched=()))
+
+
+def test_segments_facing_the_same_way_are_reported():
+    problems = check(["XABBaX"], ZEROS)
+    assert problems == ["resistor B: segments 1 and 2 face the same way, so the join between them crosses the row"]
+
+
+def test_resistor_body_joint_is_reported():
+    devices = dict(ZEROS, W=Resistor("vdd", "vdd", "vdd", dummy=True))
+    problems = check(["WABbaX"], devices)
+    assert problems == ["row 0, x 1: body of W (vdd) meets body of A (vss)"]
+
+
+def test_dummy_resistor_with_two_nets_is_refused():
+    with pytest.raises(PlacementError, match="one net"):
+        Resistor("vss", "out_p", "vss", dummy=True)
+    with pytest.raises(PlacementError, match="dummy"):
+        Resistor("vss", "vss", "vss")
+
+
+@pytest.mark.parametrize("arguments", [("a", "", "vss"), ("a", "b", "vss", 0), ("a", "b", "vss", 1.5),
+                                       ("a", "b", "vss", True), (None, "b", "vss")])
+def test_bad_resistor_fails(arguments):
+    with pytest.raises(PlacementError):
+        Resistor(*arguments)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["XAB|baX"], "takes no break"),
+    (["XABbaX", "XABba"], "unequal length"),
+    (["XAB-aX"], "neither a letter"),
+    (["XABQaX"], "no Q"),
+    (["XABbaM"], "mixes MOS devices and resistors"),
+    (["XABbaX", "MMMMMM"], "mixes rows"),
+    ("XABbaX", "list of row strings"),
+])
+def test_garbled_resistor_placement_fails(rows, message):
+    devices = dict(ZEROS, M=Device("d", "g", "s", "b"))
+    with pytest.raises(PlacementError, match=message):
+        check(rows, devices)
+
+
+def test_drawn_miller_placement_is_accepted():
+    from layout import alcentro_miller as layout
+
+    assert layout.placement_problems() == []
+
+
+def test_miller_layout_refuses_a_rejected_placement(tmp_path, monkeypatch, capsys):
+    from layout import alcentro_miller as layout
+
+    monkeypatch.setattr(layout, "ZERO_ROW", "XaaX")
+    output = tmp_path / "miller.gds"
+    assert layout.main([str(output)]) == 1
+    assert not output.exists()
+    assert "rz: resistor A has 2 segments placed for 1 units" in capsys.readouterr().err
+
+
+def test_resistor_row_tracks_must_name_the_head_nets():
+    from layout.units import ResistorRow
+
+    row = ResistorRow("XABbaX", ZEROS, 2000, 5000, "vss", top_buses=[("mid_p", "mid_n"), "zero_n", "zero_p"])
+    assert row.top_levels == [("mid_p", "mid_n"), ("zero_n",), ("zero_p",)]
+    assert row.top_buses == ["mid_p", "mid_n", "zero_n", "zero_p"]
+    assert row.bottom_buses == ["A.1", "B.1"]
+    with pytest.raises(ValueError, match="do not name exactly"):
+        ResistorRow("XABbaX", ZEROS, 2000, 5000, "vss", top_buses=["mid_p", "zero_n", "zero_p"])
