@@ -4,9 +4,8 @@ import sys
 
 from alcentro.placement import Device, check
 from layout import units
-from layout.units import (Array, BUS, COLUMN, CUT, DIFF, Drawing, ENDCAP, HEAD, HEAD_LICON, IMPLANT, LI, LICON,
-                          LI_WIDE, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, RING, RING_GAP, RING_MET, SD,
-                          STRIP, VIA, VIA2, VIA2_CUT, VIA_CUT, WELL_ENCLOSURE, column, ring)
+from layout.units import (BUS, COLUMN, Drawing, MET1, MET2, MET3, NSDM, NWELL, PSDM, RING, ring, RING_GAP,
+                          RING_MET, ShortGateArray, VIA2, VIA2_CUT, WELL_ENCLOSURE)
 
 CELL = "alcentro_stage2"
 
@@ -33,83 +32,6 @@ LOAD_W, LOAD_L = 15000, 500
 
 COLUMN_CLEARANCE = 500
 WELL_GAP = 1000
-
-
-class ShortGateArray(Array):
-    """Array of gates too short for the shared unit's head contact.
-
-    A gate of 0.5 um cannot hold its licon at the shared offset, and two met1 stubs of the shared
-    width do not pass between fingers at its pitch. Each head therefore gets a poly pad round its
-    licon, the stubs are narrowed to the via's enclosure, and the contacts sit a quarter pitch off
-    the finger centre, so that the two rows' stubs alternate.
-    """
-
-    pad = CUT + 2 * 80
-    stub = VIA_CUT + 2 * 55
-
-    def draw(self, drawing, x0, y0, implant, ring_inner):
-        """Draw with the lower zone's bottom at y0; ring_inner gives the ring's inner edges (bottom, top)."""
-        head_offset = (self.length + SD) // 4
-        head_offset -= head_offset % 5
-        self.row1_bottom = y0 + self.bottom_zone
-        self.row0_bottom = self.row1_bottom + self.width + self.channel
-        self.row0_top = self.row0_bottom + self.width
-        bus_ends = {}
-        rows = ((self.row0_bottom, True, "top", ring_inner[1]), (self.row1_bottom, False, "bottom", ring_inner[0]))
-        for (regions, gates, _), (bottom, heads_down, side, ring_edge) in zip(self.geometry, rows):
-            top = bottom + self.width
-            edge = bottom if heads_down else top
-            away = 1 if heads_down else -1
-            offset = -head_offset if heads_down else head_offset
-
-            # gates with their padded heads
-            for gate_x0, gate_x1, finger in gates:
-                x0g, x1g = x0 + gate_x0, x0 + gate_x1
-                drawing.box(DIFF, x0g - SD, bottom, x1g + SD, top)
-                far = top + ENDCAP if heads_down else bottom - ENDCAP
-                drawing.box(POLY, x0g, edge - away * HEAD, x1g, far)
-                licon_y = edge - away * (HEAD_LICON + CUT // 2)
-                licon_x = (x0g + x1g) // 2 + offset
-                drawing.square(POLY, licon_x, licon_y, self.pad)
-                drawing.square(LICON, licon_x, licon_y, CUT)
-                drawing.square(LI, licon_x, licon_y, LI_WIDE)
-                if finger.dummy:
-                    # tie the dummy gate to its own diffusion on the head side
-                    region_x = x0g - SD // 2 if offset < 0 else x1g + SD // 2
-                    drawing.box(LI, region_x, licon_y - LI_WIDE // 2, licon_x, licon_y + LI_WIDE // 2)
-                    drawing.box(LI, region_x - LI_WIDE // 2, edge + away * 200, region_x + LI_WIDE // 2,
-                                licon_y - away * (LI_WIDE // 2))
-                    continue
-                drawing.square(MCON, licon_x, licon_y, CUT)
-                bus = self.gate_bus_y(finger.gate)
-                drawing.box(MET1, licon_x - self.stub // 2, licon_y + away * (CUT // 2 + 60),
-                            licon_x + self.stub // 2, bus - away * (VIA_CUT // 2 + 85))
-                drawing.square(VIA, licon_x, bus, VIA_CUT)
-                ends = bus_ends.setdefault(("gate", finger.gate), [licon_x, licon_x])
-                ends[0], ends[1] = min(ends[0], licon_x), max(ends[1], licon_x)
-            first, last = x0 + gates[0][0], x0 + gates[-1][1]
-            drawing.box(NPC, first - 100, edge - away * HEAD, last + 100, edge - away * 150)
-
-            # sources and drains up or down to their bus or ring
-            for region_x0, region_x1, region in regions:
-                x = x0 + (region_x0 + region_x1) // 2
-                net = region.nets[0]
-                _, _, metal_bottom, metal_top = column(drawing, x, bottom, top)
-                if net == self.ring_net:
-                    target = ring_edge + away * (RING_MET // 2)
-                else:
-                    target = self.bus_y(side, net) + away * (VIA_CUT // 2 + 85)
-                    drawing.square(VIA, x, self.bus_y(side, net), VIA_CUT)
-                    ends = bus_ends.setdefault((side, net), [x, x])
-                    ends[0], ends[1] = min(ends[0], x), max(ends[1], x)
-                if heads_down:
-                    drawing.box(MET1, x - STRIP // 2, metal_bottom, x + STRIP // 2, target)
-                else:
-                    drawing.box(MET1, x - STRIP // 2, target, x + STRIP // 2, metal_top)
-
-        drawing.box(implant, x0 - IMPLANT, self.row1_bottom - IMPLANT, x0 + self.span + IMPLANT,
-                    self.row0_top + IMPLANT)
-        self.bus_ends = bus_ends
 
 
 def mirrored(array, nets):

@@ -145,6 +145,9 @@ def row_geometry(row, length):
 class Array:
     """Two rows of one device type, gate heads facing a channel between them."""
 
+    pad = 0             # poly pad round each gate licon
+    stub = STUB
+
     def __init__(self, rows, devices, width, length, gate_buses, top_buses, bottom_buses, ring_net):
         self.parsed = parse(rows, devices)
         self.width, self.length = width, length
@@ -159,6 +162,10 @@ class Array:
         self.top_zone = BUS_GAP + len(top_buses) * (BUS + BUS_GAP)
         self.bottom_zone = BUS_GAP + len(bottom_buses) * (BUS + BUS_GAP)
         self.height = self.bottom_zone + 2 * width + self.channel + self.top_zone
+
+    def head_offset(self):
+        """Gate licon off the finger centre."""
+        return HEAD_OFFSET
 
     def bus_y(self, side, net):
         """Centre of a met2 bus beside the rows."""
@@ -183,7 +190,7 @@ class Array:
             top = bottom + self.width
             edge = bottom if heads_down else top
             away = 1 if heads_down else -1
-            offset = -HEAD_OFFSET if heads_down else HEAD_OFFSET
+            offset = -self.head_offset() if heads_down else self.head_offset()
 
             # gates with their heads
             for gate_x0, gate_x1, finger in gates:
@@ -193,6 +200,8 @@ class Array:
                 drawing.box(POLY, x0g, edge - away * HEAD, x1g, far)
                 licon_y = edge - away * (HEAD_LICON + CUT // 2)
                 licon_x = (x0g + x1g) // 2 + offset
+                if self.pad:
+                    drawing.square(POLY, licon_x, licon_y, self.pad)
                 drawing.square(LICON, licon_x, licon_y, CUT)
                 drawing.square(LI, licon_x, licon_y, LI_WIDE)
                 if finger.dummy:
@@ -204,8 +213,8 @@ class Array:
                     continue
                 drawing.square(MCON, licon_x, licon_y, CUT)
                 bus = self.gate_bus_y(finger.gate)
-                drawing.box(MET1, licon_x - STUB // 2, licon_y + away * (CUT // 2 + 60),
-                            licon_x + STUB // 2, bus - away * (VIA_CUT // 2 + 85))
+                drawing.box(MET1, licon_x - self.stub // 2, licon_y + away * (CUT // 2 + 60),
+                            licon_x + self.stub // 2, bus - away * (VIA_CUT // 2 + 85))
                 drawing.square(VIA, licon_x, bus, VIA_CUT)
                 ends = bus_ends.setdefault(("gate", finger.gate), [licon_x, licon_x])
                 ends[0], ends[1] = min(ends[0], licon_x), max(ends[1], licon_x)
@@ -240,6 +249,23 @@ class Array:
         x0, x1 = min([x0, *reach]), max([x1, *reach])
         drawing.box(MET2, x0 - VIA2_CUT // 2 - 85, y - BUS // 2, x1 + VIA2_CUT // 2 + 85, y + BUS // 2)
         return y
+
+
+class ShortGateArray(Array):
+    """Array of gates too short for the shared head contact.
+
+    A gate of 0.5 um cannot hold its licon at the shared offset, and two met1 stubs of the shared
+    width do not pass between fingers at its pitch. Each head therefore gets a poly pad round its
+    licon, the stubs are narrowed to the via's enclosure, and the contacts sit a quarter pitch off
+    the finger centre, so that the two rows' stubs alternate.
+    """
+
+    pad = CUT + 2 * 80
+    stub = VIA_CUT + 2 * 55
+
+    def head_offset(self):
+        offset = (self.length + SD) // 4
+        return offset - offset % 5
 
 
 class ResistorRow:
