@@ -1,8 +1,9 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/alcentro.toml
-CONFIGS := signoff/alcentro_stage1.toml signoff/alcentro.toml
-GDS := build/gds/alcentro_stage1.gds
+BLOCKS := stage1 stage2 miller cmfb bias feedback
+CONFIGS := $(BLOCKS:%=signoff/alcentro_%.toml) signoff/alcentro.toml
+GDS := $(BLOCKS:%=build/gds/alcentro_%.gds)
 FRONT_LOGIC := build/rtl/front_logic.vvp
 
 .PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-end front-loop overshoot clean
@@ -18,7 +19,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 layout:
-	$(PYTHON) -m layout.alcentro_stage1 $(GDS)
+	for block in $(BLOCKS); do $(PYTHON) -m layout.alcentro_$$block build/gds/alcentro_$$block.gds || exit 1; done
 
 model: build/model/alcentro_ota.osdi
 
