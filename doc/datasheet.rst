@@ -4,9 +4,9 @@ Alcentro datasheet
 Alcentro is a fully differential two-stage Miller OTA with continuous-time common-mode feedback,
 closed in a gain-of-4 resistive loop. It drives the 1 pF sampling capacitors of the 10-bit ADC in
 an accelerator's on-die supply-droop and thermal telemetry, and settles a 1.6 V differential
-output step to 0.1% in 72 ns at its slowest corner. It is built from SKY130 1.8 V devices and
-draws 0.52 mA from a 1.62 to 1.98 V supply. Both figures are from the transistors with the core
-extracted, in the whole run of the specification table below. Ahead of the amplifier, an
+output step to 0.1% in 73 ns at its slowest corner. It is built from SKY130 1.8 V devices and
+draws 0.52 mA from a 1.62 to 1.98 V supply. Both figures are from the transistors with every
+block extracted from its layout, in the whole run of the specification table below. Ahead of the amplifier, an
 eight-channel multiplexer and a SystemVerilog sequencer make the telemetry's front end, described
 in its own section below.
 
@@ -48,13 +48,13 @@ The loop is drawn for ``sig_p`` only. ``sig_n`` feeds ``in_n`` the same way, and
 Block                        File                             Contents
 ============================ ================================ ===============================================
 ``alcentro``                 design/alcentro.spice            amplifier and feedback network
-``alcentro_ota``             design/alcentro_ota.spice        the five blocks and their estimated wire loads
-``alcentro_bias``            design/alcentro_bias.spice       reference diode and mirrors for ``bias_p``, ``bias_n``
+``alcentro_ota``             design/alcentro_ota.spice        the five blocks and the estimated wire loads between them
+``alcentro_bias``            design/alcentro_bias.spice       reference diode and mirrors for ``bias_p``, ``bias_n`` (drawn)
 ``alcentro_stage1``          design/alcentro_stage1.spice     input pair, tail and loads (drawn)
-``alcentro_stage2``          design/alcentro_stage2.spice     common-source stages and their loads
-``alcentro_miller``          design/alcentro_miller.spice     Cc and Rz of each side
-``alcentro_cmfb``            design/alcentro_cmfb.spice       sense network and error amplifier
-``alcentro_feedback``        design/alcentro_feedback.spice   R_in, R_f and shunt of each side
+``alcentro_stage2``          design/alcentro_stage2.spice     common-source stages and their loads (drawn)
+``alcentro_miller``          design/alcentro_miller.spice     Cc and Rz of each side (drawn)
+``alcentro_cmfb``            design/alcentro_cmfb.spice       sense network and error amplifier (drawn)
+``alcentro_feedback``        design/alcentro_feedback.spice   R_in, R_f and shunt of each side (drawn)
 ============================ ================================ ===============================================
 
 Pins
@@ -92,36 +92,37 @@ The five corners of every figure below are tt (1.8 V, 27 C), ss_cold and ss_hot 
 Specification
 -------------
 
-Every row comes from the whole ``signoff run signoff/alcentro.toml`` at commit 6d86211, which
-ended in SIGNOFF PASS. The extracted column has the first stage as its Magic extraction and every
-other block as its schematic. The schematic column is ``signoff run signoff/alcentro.toml -D
-core=`` at the same commit, which also ended in SIGNOFF PASS. Each figure is the worst over the
-five corners, and over 30 fixed-seed mismatch samples where the row names them. The model column
-is the Verilog-A model, closed in the same loop by the ``model`` bench of the extracted run.
+Every row comes from the whole ``signoff run signoff/alcentro.toml`` at commit 8d9928b, which
+ended in SIGNOFF PASS. The extracted column has every block of the amplifier as its Magic
+extraction. The schematic column is ``signoff run signoff/alcentro.toml -D drawn=`` at the same
+commit, which gives no block a layout and also ended in SIGNOFF PASS. Each figure is the worst over
+the five corners, and over 30 fixed-seed mismatch samples where the row names them. The model
+column is the Verilog-A model, closed in the same loop by the ``model`` bench of the extracted run.
 
 =================================================== =============== ============ ============ ========== ================= ==============
 Row                                                 Limit           Schematic    Extracted    Model      Worst (extracted) Bench
 =================================================== =============== ============ ============ ========== ================= ==============
-Open-loop differential DC gain                      at least 60 dB  70.96 dB     70.96 dB     not run    ff_hot            open_loop
-Closed-loop -3 dB bandwidth                         at least 8 MHz  13.18 MHz    13.40 MHz    13.36 MHz  ss_hot            closed_loop
-Phase margin, differential loop                     at least 55     68.7 deg     67.6 deg     not run    ff_cold           loop_gain
-Phase margin, common-mode loop                      at least 50     64.0 deg     62.6 deg     not run    ff_hot            loop_gain
-Common mode within 30 mV of target from either rail at most 1000 ns  124.3 ns     124.5 ns     not run    ss_hot            cm_start
-Settling to 0.1%, typical                           at most 200 ns  47.5 ns      62.5 ns      not run    tt                settling
-Settling to 0.1%                                    at most 200 ns  77.4 ns      72.0 ns      not run    ss_hot            settling
-Untrimmed offset sigma                              at most 2.5 mV  1.21 mV      1.02 mV      not run    ss_cold           offset
-Untrimmed offset sigma (stretch)                    at most 1.5 mV  1.21 mV      1.02 mV      not run    ss_cold           offset
-Open-loop gain, every mismatch sample               at least 55 dB  71.95 dB     71.96 dB     not run    ss_hot            open_loop
-Output common mode off target, every sample         at most 30 mV   12.2 mV      10.3 mV      not run    ss_cold           closed_loop
+Open-loop differential DC gain                      at least 60 dB  70.96 dB     70.97 dB     not run    ff_hot            open_loop
+Closed-loop -3 dB bandwidth                         at least 8 MHz  13.18 MHz    13.01 MHz    12.86 MHz  ss_hot            closed_loop
+Phase margin, differential loop                     at least 55     68.7 deg     67.5 deg     not run    ff_cold           loop_gain
+Phase margin, common-mode loop                      at least 50     64.0 deg     62.7 deg     not run    ff_hot            loop_gain
+Common mode within 30 mV of target from either rail at most 1000 ns  124.3 ns     152.7 ns     not run    ss_hot            cm_start
+Settling to 0.1%, typical                           at most 200 ns  47.5 ns      65.3 ns      not run    tt                settling
+Settling to 0.1%                                    at most 200 ns  77.4 ns      73.2 ns      not run    ss_hot            settling
+Untrimmed offset sigma                              at most 2.5 mV  1.21 mV      1.00 mV      not run    ss_cold           offset
+Untrimmed offset sigma (stretch)                    at most 1.5 mV  1.21 mV      1.00 mV      not run    ss_cold           offset
+Open-loop gain, every mismatch sample               at least 55 dB  71.95 dB     71.99 dB     not run    ss_hot            open_loop
+Output common mode off target, every sample         at most 30 mV   12.2 mV      11.4 mV      not run    ss_cold           closed_loop
 Supply current                                      at most 1.2 mA  0.518 mA     0.518 mA     0.518 mA   tt                supply
-Model against transistors, closed-loop bandwidth    at most 10%     0.30%        0.28%        (the row)  ss_hot            model
-HD3 at 1 Vpp and 1 MHz, on the model (stretch)      at most -60     -85.4 dBc    -84.9 dBc    (the row)  ss_hot            model
+Model against transistors, closed-loop bandwidth    at most 10%     0.30%        1.25%        (the row)  ff_hot            model
+HD3 at 1 Vpp and 1 MHz, on the model (stretch)      at most -60     -85.4 dBc    -84.7 dBc    (the row)  ss_hot            model
 =================================================== =============== ============ ============ ========== ================= ==============
 
 The supply current includes the 10 uA bench current. The model's supply current is the sum of
-the block runs' currents. Over 300 samples at ss_cold the extracted offset sigma is 1.08 mV
+the block runs' currents. Over 300 samples at ss_cold the extracted offset sigma is 0.998 mV
 (``make sweeps``, runs/sweeps.md). Every row also holds at the 13 corner crossings of the
-specification's ranges (``make crossings``, runs/crossings.md).
+specification's ranges with every block extracted (``make crossings`` at commit 8d9928b,
+runs/crossings.md), where the slowest settling is 70.1 ns.
 
 The extracted figures at each corner are given below.
 
@@ -129,12 +130,12 @@ The extracted figures at each corner are given below.
 Figure (extracted)          tt         ss_cold    ss_hot     ff_cold    ff_hot
 =========================== ========== ========== ========== ========== ==========
 Open-loop DC gain (dB)      74.5       76.6       72.0       75.5       71.0
-Closed-loop bandwidth (MHz) 18.85      18.95      13.40      26.00      18.03
-Model bandwidth (MHz)       18.81      18.92      13.36      25.98      17.99
-Phase margin, diff (deg)    70.2       68.5       72.7       67.6       72.2
-Phase margin, cm (deg)      66.4       70.2       68.5       63.9       62.6
-Settling to 0.1% (ns)       62.5       68.9       72.0       51.4       52.8
-Model HD3 (dBc)             -90.7      -92.0      -84.9      -93.9      -87.1
+Closed-loop bandwidth (MHz) 18.18      18.43      13.01      24.88      17.23
+Model bandwidth (MHz)       17.98      18.26      12.86      24.62      17.01
+Phase margin, diff (deg)    70.0       68.1       72.4       67.5       72.1
+Phase margin, cm (deg)      66.3       69.9       68.2       64.0       62.7
+Settling to 0.1% (ns)       65.3       71.2       73.2       53.7       55.4
+Model HD3 (dBc)             -90.6      -92.0      -84.7      -93.7      -86.8
 =========================== ========== ========== ========== ========== ==========
 
 Characterisation
@@ -184,9 +185,9 @@ Model
 ``model/alcentro_ota.va`` is a Verilog-A macromodel with the pins of ``alcentro_ota``, compiled
 by OpenVAF (``make model``) to build/model/alcentro_ota.osdi. It uses continuous-time constructs
 only. Its parameters are measured at each corner by the ``model`` bench, ``benches/model.py``, from
-block runs of the leaf cells through the corner's kit header and netlists, with the drawn first
-stage extracted. No parameter is carried from another run. The tt values below are those of the
-``model`` bench at tt in the extracted whole run at commit 6d86211 (its model.params).
+block runs of the leaf cells through the corner's kit header and netlists, with every block
+extracted. No parameter is carried from another run. The tt values below are those of the
+``model`` bench at tt in the extracted whole run at commit 8d9928b (its model.params).
 
 ================================ ================================================ ===================
 Element                          Measured from                                    tt value
@@ -196,12 +197,12 @@ input capacitance ``c_in``       differential input admittance, ``mid`` held    
 transcapacitance ``c_forward``   ``mid`` current per volt of differential input    230 fF
 ``r1``, ``c1``                   differential admittance of ``mid``               395 kOhm, 104 fF
 ``g_load``                       ``mid`` current against ``cm_control``           0.182 mS
-``r_z``, ``c_c``                 series branch of the Miller block's two-port     1.83 kOhm, 509 fF
+``r_z``, ``c_c``                 series branch of the Miller block's two-port     1.84 kOhm, 532 fF
 stage-2 sink current             cubic fit over ``mid`` +-30 mV and ``out`` 0.4    gm2 1.90 mS
                                  to 1.2 V
-``c_gs``, ``c_gd``, ``c_out``    stage-2 and Miller two-ports                      89, 7.6, 36 fF
+``c_gs``, ``c_gd``, ``c_out``    stage-2 and Miller two-ports                      92, 11, 82 fF
 ``v_low``, ``v_high``            open-output stage-2 transfer, 10% of peak gain   0.15 V, 1.66 V
-``g_sense``, ``c_sense``         CMFB admittance under differential drive         3.3 uS, 210 fF
+``g_sense``, ``c_sense``         CMFB admittance under differential drive         3.6 uS, 231 fF
 common-mode loop                 ``cm_control`` per volt of output common mode,   -0.86 V/V
                                  one zero and two poles fitted up to 100 MHz
 ``i_supply``, ``r_ibias``        block supply currents, reference diode           0.518 mA, 64 kOhm
@@ -216,9 +217,11 @@ excursion is saturated, and the outputs are clamped softly at ``v_low`` and ``v_
 The ``model`` bench then closes the model and the transistors in the same ``alcentro`` wiring,
 kit feedback network and 1 pF loads, compares their closed-loop -3 dB bandwidths and prints the
 error, and runs a 1 MHz record of the model of 16 periods, 64 points a period, at 1 Vpp
-differential output for its HD3. The bandwidths agree within 0.28% at every corner and within
-0.31% at the 13 crossings. ``make hd3`` runs the transistors over the model's 16-period record at
-tt: -90.72 dBc on the model and -92.23 dBc on the transistors, 1.5 dB apart (runs/hd3.md).
+differential output for its HD3. With every block extracted the bandwidths agree within 1.25% at
+every corner, the model about 1% low, and within 1.33% at the 13 crossings (runs/crossings.md). On the schematic
+they agree within 0.30%. ``make hd3`` ran the transistors over the model's 16-period record at tt
+at commit d392af9, with the first stage the only block extracted: -90.72 dBc on the model and
+-92.23 dBc on the transistors, 1.5 dB apart (runs/hd3.md).
 
 The model follows the differential response. Its common-mode loop is a linear fit of small-signal
 block runs, so it does not carry the large-signal common-mode excursion of a step: in the settling
@@ -363,30 +366,56 @@ spectrum from the model.
 Layout
 ------
 
-The drawn core is the first stage. The input pair is a common-centroid array, ABBA over BAAB,
-with a dummy at each row end, in its own n-well tied to the common source. The tail is in the
-``vdd`` well inside an N guard ring, and the loads are interdigitated with shared sources inside a
-P guard ring. The core passes DRC in KLayout and Magic and matches its schematic in netgen
-(``signoff run signoff/alcentro_stage1.toml``, SIGNOFF PASS). The picture is drawn by ``make
-picture``.
+Every block of the amplifier is drawn by its own gdstk script from placement strings, on one module
+of layers, rules and unit devices (``layout/units.py``), and ``make layout`` writes the six GDS
+files. Each block passes DRC in KLayout and Magic, matches its schematic in netgen, and meets a
+row of its own in its own configuration, ``signoff run signoff/alcentro_BLOCK.toml``, all at
+commit 8d9928b with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
+
+===================== ============================================================== =========== ================================ ====================
+Block                 Arrangement                                                    Area (um2)  Own row                          Worst, extracted
+===================== ============================================================== =========== ================================ ====================
+``alcentro_stage1``   input pair ABBA over BAAB with end dummies, in its own n-well   2720        gm1 at least 0.242 mS            0.339 mS (ss_hot)
+                      on the common source; tail in the ``vdd`` well; loads
+                      interdigitated with shared sources; N and P guard rings
+``alcentro_stage2``   common-source devices and PMOS loads each interdigitated,      704         gm2 at least 1.31 mS             1.59 mS (ss_hot)
+                      three fingers a side a row, with end dummies
+``alcentro_miller``   the two Cc side by side in one orientation, the two Rz side    1284        Cc at most 0.625 pF              0.596 pF (ss)
+                      by side between dummy resistors
+``alcentro_cmfb``     lvt error pair ABBA over BAAB with dummies; 16 like sense       6469        cm transconductance at least     0.139 mS (ss_hot)
+                      segments interdigitated between the sides; the feed-forward                 0.0726 mS
+                      capacitors side by side; the 68/4 sources interdigitated;
+                      diodes drawn as the first stage's load unit
+``alcentro_bias``     reference, sink and ``bias_n`` diode units interdigitated,      1581        mirror error at most 10%         8.5% (ss_cold)
+                      the PMOS diode and mirror units likewise, end dummies
+``alcentro_feedback`` R_in and R_f of both sides as one row of like 2/60 units, the   5136        side-to-side offset at most      under 1 nV
+                      sides on one centroid, dummies at the ends and the middle;                  0.3 mV
+                      the shunts as a pair between dummies
+===================== ============================================================== =========== ================================ ====================
+
+The blocks are not yet assembled, so the 17893 um2 in all leaves out the wiring between them, and
+the estimated wire loads on the nets between blocks stay in ``alcentro_ota`` and ``alcentro``. The
+picture shows the six blocks, stage 1, stage 2 and the Miller network in the upper row and the
+CMFB, the bias block and the feedback network in the lower row, drawn by ``make picture``.
 
 .. image:: layout.png
 
 Verification
 ------------
 
-CI (``bash .ci/run``) runs pytest, draws the GDS and compiles the model and the front-end logic
-from source, then ``signoff run`` on both configurations, which runs the sequencer's testbench in
+CI (``bash .ci/run``) runs pytest, draws the six GDS files and compiles the model and the
+front-end logic from source, then ``signoff run`` on each block's configuration and on the whole
+circuit's, which runs the sequencer's testbench in
 Icarus and the OpenROAD flow from the RTL. Five faults are planted in copies of the project, and
 each must turn a passing item into a failing one.
 
 =========================== ============================================ =========================
 Fault                       Planted in                                   Caught by
 =========================== ============================================ =========================
-``cmfb_inputs_swapped``     ``alcentro_cmfb``                            cmfb_recovery
-``miller_tenth``            ``alcentro_miller``                          phase_margin_diff
+``cmfb_inputs_swapped``     ``alcentro_cmfb``, schematic and layout      cmfb_recovery
+``miller_tenth``            ``alcentro_miller``, schematic and layout    phase_margin_diff
 ``miller_crossed``          ``alcentro_ota``, each Miller network on the model_agreement (41 to
-                            other side's stage-1 output                  66% error)
+                            other side's stage-1 output                  64% error)
 ``load_joint``              placement string of the layout script        LVS
 ``sequencer_no_break``      ``alcentro_sequencer``, the next position    logic_failures
                             closes in the cycle the last one opens
@@ -394,8 +423,8 @@ Fault                       Planted in                                   Caught 
 
 Not covered: slew, swing and noise are nominal only, the model is not run on the rows other than
 bandwidth, supply current and HD3, and no transient noise was run, because ngspice's devices are
-silent in transient. The multiplexer is simulated as its schematic with estimated wire loads, as
-every block but the first stage is. The isolation row cannot tell an lvt switch from the
+silent in transient. The multiplexer is simulated as its schematic with estimated wire loads, and the
+blocks of the amplifier are extracted one by one, with estimated loads on the nets between them. The isolation row cannot tell an lvt switch from the
 nfet_01v8 one, because the kit's leakage is far below the review's estimate (design notes), so the
 device is held by the sizing budget's test instead. The sampled noise of the front end is an
 estimate from ``.noise``, and its gain error and offset are nominal, without mismatch.

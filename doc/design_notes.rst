@@ -313,3 +313,128 @@ once, because the crossings' configuration judges every row at every crossing, a
 wrote the same build/flow/work. Twelve of the thirteen runs lost their files to another one. The
 flow bench now keeps its work in its own run folder, and ``make crossings`` leaves out the benches
 that run once with no corner (``flow`` and ``sequencer``) and says so in its record.
+
+The other five blocks drawn
+---------------------------
+
+Every block of the amplifier is now drawn by its own gdstk script under ``layout/``, on the shared
+module ``layout/units.py``, which holds the layers, the rules and a handful of unit devices: MOS
+finger rows with their buses (``Array``, and ``ShortGateArray`` for 0.5 um gates), tap rings and
+bars, labels, a row of like res_high_po segments (``ResistorRow``) and a cap_mim_m3_1
+(``Mim``). Each script runs the placement checker on its strings first. Each block passes DRC in
+KLayout and Magic, LVS, and its own row in ``signoff run signoff/alcentro_BLOCK.toml``, and
+``signoff/alcentro.toml`` gives all six their layout through one ``[vars]`` entry, ``drawn``, so
+that ``-D drawn=`` gives the schematic column of the tables. The wire loads on the nets between
+blocks stay in ``alcentro_ota`` and ``alcentro`` until the blocks are assembled. No block had
+wire loads of its own to remove.
+
+Short gates on the shared head contact
+--------------------------------------
+
+The second stage's first drawing on the shared MOS array gave 94 met1 spacing errors in Magic, 9
+in KLayout, and licon.1 and licon.8 errors. The head contact and its met1 stub were sized for
+gates of 1 um and longer. On a 0.5 um gate the gate licon overhung the poly, and the stubs of the
+two rows came 40 nm apart at the 0.86 um finger pitch. ``ShortGateArray`` puts a poly pad round
+each gate licon, narrows the stubs to the via's enclosure, and moves the contacts a quarter pitch
+off the finger centre, so that the two rows' stubs alternate 170 nm apart. The first stage draws
+the same shapes as before, compared shape by shape.
+
+Lone drains at the second stage's row ends
+------------------------------------------
+
+Rows with sources at both ends (``AaBbAa`` over ``BbAaBb``) put the two sides' centroids at a
+third and two thirds of the height, and the placement checker refuses them. Rows of three fingers
+a side, ``X|aBbAaB|X`` over ``X|bAaBbA|X``, share one centroid but end on a drain, so each output
+carries 29.1 um2 of drain junction against the 17.6 um2 that the schematic's ``ad`` gives. The
+block's output capacitance with the outputs held reads 88 fF extracted against 44 fF on the
+schematic, a few percent of the 1.3 pF that each output drives. The outputs differ by 0.35% in
+wiring and 0.7% in total capacitance. The guard's expected ``mid`` level moved from 0.73 to
+0.74 V, because ss_cold's 0.774 V passed by only 6 mV.
+
+Resistor implant against its ring
+---------------------------------
+
+The first resistor row gave four psdm.1 errors in KLayout: the row's own implant stood 0.275 um
+from the guard ring's, where 0.38 um is required. One PSDM now covers the row and its ring.
+
+Head resistance of split segments
+---------------------------------
+
+Rz was first drawn as two 5 um segments a side, ``XABbaX``, for a common centroid. The extracted
+Rz read 2.063 kOhm against 1.829 kOhm on the schematic, 12.8% high, and LVS passed all the same
+because series resistors are merged by length. Each res_high_po instance carries its own head
+resistance, about 160 Ohm at 2 um width, so two segments add it twice. Each Rz is now one
+segment, ``XabX``, and reads 1.846 kOhm. For the same reason each shunt of the feedback network is
+one 2/52 segment, and R_in and every R_f unit one 2/60 segment, so that the gain is a ratio of
+like segments. The CMFB's sense resistors are four 0.35/37.5 segments each: the heads add about
+0.3% to each 300 kOhm, alike on both sides.
+
+MIM capacitance in the extraction
+---------------------------------
+
+Magic extracts each Miller capacitor with a further 21.7 fF from the top plate to the bottom
+plate, the met4 over the met3 outside the capm, so the block alone reads Cc 4% above the
+schematic (0.530 against 0.509 pF at tt, 0.596 against 0.574 pF at the high capacitance
+corners). The kit's own generated cap_mim_m3_1 cell extracts 22.7 fF the same way. The drawing was
+left as it is.
+
+The first stage's row assumes Cc of 0.5 pF: gm1 of 0.242 mS gives 77 MHz with it. The
+gain-bandwidth line of the budget would cap Cc at 0.50 pF, which the schematic already exceeds at
+the high capacitance corners, so the Miller block's own row is taken from the slew line instead
+(Cc at most 0.625 pF, for 40 V/us from half the 50 uA tail). The whole circuit's closed-loop
+bandwidth, the specification's row, is 13.0 MHz at its worst corner against 8 MHz.
+
+Mirror routing in the CMFB
+--------------------------
+
+The first CMFB drawing ran its met3 columns outside the rings, and ``cm_control`` carried 57.7 fF
+of wiring, mostly parallel met2 buses. In the whole circuit that cost about 2 degrees of
+common-mode margin (60.3 degrees at ff_hot, against the budget's 60). The mirror nets' columns
+now stand beside the pair and diode arrays, ``cm_control`` carries 38.9 fF and the block shrank
+from 6888 to 6469 um2. A trial with 17 um PMOS fingers for the 68/4 sources failed Magic's LU.3,
+p-diffusion more than 15 um from an n-tap, so the fingers stay at 8.5 um.
+
+With the CMFB drawn and the bias block still a schematic, the output common-mode error without
+mismatch rose by about 2.5 mV at ff (ff_hot 7.9 to 10.4 mV). Two extracted 4.28 um fingers carry
+0.9% more current than the schematic's 8.56 um unit with two fingers at the same gate voltage.
+With the bias block drawn too, the worst error over the 30 samples at ss_cold and ss_hot is
+11.4 mV, against 12.2 mV on the schematic.
+
+A shared centroid for single-unit resistors
+-------------------------------------------
+
+R_in of each side is one 2/60 unit, and two single units cannot share a centroid. The network
+row is therefore arranged so that the p side (R_in and the four R_f units of ``sig_p`` and
+``out_n``) and the n side share a centroid, which ten units in a row allow only with a dummy in
+the middle: ``XFGijgXfFGgfX``. The layout script checks the two sides' centroids besides the
+placement checker's findings. A linear gradient then moves the two sides' ratios by 1.25 unit
+pitches against each other, about 3 um.
+
+Planted faults on drawn blocks
+------------------------------
+
+With the Miller network and the CMFB simulated from their layout, a patch of their schematics no
+longer reaches the benches. ``miller_tenth`` and ``cmfb_inputs_swapped`` now change the layout
+script and the schematic alike, as a designer's slip would, and each fault's build draws the GDS
+again. Both are still caught by their rows.
+
+Every block extracted
+---------------------
+
+At tt the whole circuit changes as below, from the whole ``signoff run signoff/alcentro.toml`` at
+commit 8d9928b, with every block extracted, and the same run with ``-D drawn=``.
+
+============================== ========== ===================
+Figure                         Schematic  Every block drawn
+============================== ========== ===================
+Settling to 0.1%               47.5 ns    65.3 ns
+Closed-loop bandwidth          18.54 MHz  18.18 MHz
+Phase margin, differential     71.2 deg   70.0 deg
+Phase margin, common mode      67.6 deg   66.3 deg
+============================== ========== ===================
+
+The bandwidth moves by 2% and the margins by about a degree. Settling moves as it did with the
+first stage alone, which gave 62.5 ns: the overshoot after the slew crosses the 1.6 mV band, as the
+note on the settling tail traces. At its worst corner, ss_hot, the extracted amplifier settles in
+73.2 ns. The model's bandwidth error rose from 0.30% to 1.25% (ff_hot), with the model about 1%
+low at every corner. The cause was not isolated.

@@ -96,8 +96,9 @@ def header(title, command, rows=True):
     commit = git("rev-parse", "--short", "HEAD").strip()
     changed = [line[3:] for line in git("status", "--porcelain").splitlines() if line.strip()]
     source = source_note()
-    if rows:
-        source += ". signoff's status column reads 'on the schematic' for such a mix all the same"
+    if rows and any(drawn_blocks().values()):
+        source += (". signoff's status column reads 'on the schematic' for every row whose bench holds a block "
+                   "simulated from its schematic")
     lines = [
         f"# {title}",
         "",

@@ -54,63 +54,64 @@ to `in_n`. `out_p - out_n` is 4 (`sig_p - sig_n`), less the small loss in the 10
 
 ## Results
 
-Every row is held with the first stage drawn and extracted, and every other block, the
-multiplexer included, as its schematic.
+Every row is held with every block of the amplifier drawn and extracted, and the multiplexer as
+its schematic.
 
 ### Amplifier
 
-The extracted column comes from the whole `signoff run signoff/alcentro.toml` at commit 6d86211,
-and the schematic column from `signoff run signoff/alcentro.toml -D core=` at the same commit,
-which gives the first stage no layout. Both ended in SIGNOFF PASS, and so does `signoff run
-signoff/alcentro_stage1.toml`. No netlist of the amplifier has changed since, and the whole run at
-commit 8a2e56b gives the same extracted figures. Each figure is the worst over the five corners (tt at
-1.8 V and 27 C; ss at 1.62 V, -20 and 105 C; ff at 1.98 V, -20 and 105 C), and over 30
-fixed-seed mismatch samples where the row names them. The datasheet (`doc/datasheet.rst`) gives
-the same run corner by corner, with the model's figures and the characterisation.
+The extracted column comes from the whole `signoff run signoff/alcentro.toml` at commit 8d9928b,
+which simulates the six blocks of the amplifier from their extracted layouts, and the schematic
+column from `signoff run signoff/alcentro.toml -D drawn=` at the same commit, which gives no block
+a layout. Both ended in SIGNOFF PASS, and so does `signoff run` of each block's own configuration.
+Each figure is the worst over the five corners (tt at 1.8 V and 27 C; ss at 1.62 V, -20 and 105
+C; ff at 1.98 V, -20 and 105 C), and over 30 fixed-seed mismatch samples where the row names
+them. The datasheet (`doc/datasheet.rst`) gives the same run corner by corner, with the model's
+figures and the characterisation.
 
-| Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
+| Row | Limit | Schematic | Every block extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|
 | Open-loop differential DC gain | at least 60 dB | 71.0 dB | 71.0 dB | ff_hot | met |
-| Closed-loop -3 dB bandwidth | at least 8 MHz | 13.2 MHz | 13.4 MHz | ss_hot | met |
-| Phase margin, differential loop | at least 55 deg | 68.7 deg | 67.6 deg | ff_cold | met |
-| Phase margin, common-mode loop | at least 50 deg | 64.0 deg | 62.6 deg | ff_hot | met |
-| Common-mode recovery from either rail | at most 1000 ns | 124 ns | 125 ns | ss_hot | met |
-| Settling to 0.1%, typical | at most 200 ns | 47.5 ns | 62.5 ns | tt | met |
-| Settling to 0.1% | at most 200 ns | 77.4 ns | 72.0 ns | ss_hot | met |
-| Untrimmed offset, sigma | at most 2.5 mV | 1.21 mV | 1.02 mV | ss_cold, 30 samples | met |
-| Untrimmed offset, sigma (stretch) | at most 1.5 mV | 1.21 mV | 1.02 mV | ss_cold, 30 samples | met |
+| Closed-loop -3 dB bandwidth | at least 8 MHz | 13.2 MHz | 13.0 MHz | ss_hot | met |
+| Phase margin, differential loop | at least 55 deg | 68.7 deg | 67.5 deg | ff_cold | met |
+| Phase margin, common-mode loop | at least 50 deg | 64.0 deg | 62.7 deg | ff_hot | met |
+| Common-mode recovery from either rail | at most 1000 ns | 124 ns | 153 ns | ss_hot | met |
+| Settling to 0.1%, typical | at most 200 ns | 47.5 ns | 65.3 ns | tt | met |
+| Settling to 0.1% | at most 200 ns | 77.4 ns | 73.2 ns | ss_hot | met |
+| Untrimmed offset, sigma | at most 2.5 mV | 1.21 mV | 1.00 mV | ss_cold, 30 samples | met |
+| Untrimmed offset, sigma (stretch) | at most 1.5 mV | 1.21 mV | 1.00 mV | ss_cold, 30 samples | met |
 | Open-loop gain, every mismatch sample | at least 55 dB | 72.0 dB | 72.0 dB | ss_hot | met |
-| Output common mode off target, every sample | at most 30 mV | 12.2 mV | 10.3 mV | ss_cold | met |
+| Output common mode off target, every sample | at most 30 mV | 12.2 mV | 11.4 mV | ss_cold | met |
 | Supply current | at most 1.2 mA | 0.518 mA | 0.518 mA | tt | met |
-| Model against transistors, closed-loop bandwidth | at most 10% | 0.30% | 0.28% | ss_hot | met |
-| HD3 at 1 Vpp and 1 MHz, on the model (stretch) | at most -60 dBc | -85.4 dBc | -84.9 dBc | ss_hot | met |
+| Model against transistors, closed-loop bandwidth | at most 10% | 0.30% | 1.25% | ff_hot | met |
+| HD3 at 1 Vpp and 1 MHz, on the model (stretch) | at most -60 dBc | -85.4 dBc | -84.7 dBc | ss_hot | met |
 
 The supply current includes the 10 uA bench current. Over 300 samples at ss_cold the offset sigma
-is 1.08 mV with the extracted core (`make sweeps`, recorded in `runs/sweeps.md` with the other
-300-sample figures and the settling time over supply and temperature). The mismatch samples are
-drawn in the order of the devices in the netlist, so the extracted core, which lists the pair
-finger by finger, draws other samples than the schematic, and a sigma taken from 30 samples
-moves by about 13% from one draw to the next. `make crossings` runs every bench at the corner
-crossings of the specification's ranges, and every row holds there (`runs/crossings.md`).
+is 0.998 mV with every block extracted (`make sweeps`, recorded in `runs/sweeps.md` with the
+other 300-sample figures and the settling time over supply and temperature). The mismatch samples
+are drawn in the order of the devices in the netlist, so the extracted blocks, which list their
+devices finger by finger, draw other samples than the schematic, and a sigma taken from 30
+samples moves by about 13% from one draw to the next. `make crossings` runs every bench at the corner
+crossings of the specification's ranges, and with every block extracted every row holds there, the
+slowest settling being 70.1 ns (`runs/crossings.md`, at commit 8d9928b).
 `signoff/pending` lists what is not met or not built yet, and CI prints it. It is empty.
 
 ### Front end and logic
 
-These rows come from the whole `signoff run signoff/alcentro.toml` at commit 8a2e56b, which ended in
-SIGNOFF PASS. The front-end rows are the project's own and hold at the five corners; the logic rows
+These rows come from the whole `signoff run signoff/alcentro.toml` at commit 8d9928b, which ended in
+SIGNOFF PASS, with every block of the amplifier extracted and the multiplexer as its schematic. The front-end rows are the project's own and hold at the five corners; the logic rows
 are the specification's and run once, in Icarus and in the OpenROAD flow. The transient rows run
 `alcentro_frontend` with the sequencer inside ngspice through Icarus, and each output loaded by
 the ADC's switched 1 pF.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Sample error at a strobe, scan mode | at most 1.6 mV | 0.027 mV | tt | met |
-| Sample error at a strobe, fixed mode | at most 1.6 mV | 0.027 mV | tt | met |
-| Track settling to 0.1%, scan mode | at most 200 ns | 62.7 ns | ss_cold | met |
-| Track settling to 0.1% after the ADC's kick, fixed mode | at most 200 ns | 62.7 ns | ss_cold | met |
+| Sample error at a strobe, scan mode | at most 1.6 mV | 0.022 mV | tt | met |
+| Sample error at a strobe, fixed mode | at most 1.6 mV | 0.021 mV | tt | met |
+| Track settling to 0.1%, scan mode | at most 200 ns | 64.7 ns | ss_cold | met |
+| Track settling to 0.1% after the ADC's kick, fixed mode | at most 200 ns | 64.7 ns | ss_cold | met |
 | Strobe width, both modes | at least 19 ns | 20 ns | every corner | met |
 | Isolation from the other channels at the rails | at most 0.78 mV | 0.00037 mV | ss_hot | met |
-| Isolation, every mismatch sample | at most 0.78 mV | 0.00038 mV | ss_hot, 30 samples | met |
+| Isolation, every mismatch sample | at most 0.78 mV | 0.00039 mV | ss_hot, 30 samples | met |
 | Switch on-resistance, worst leg | at most 100 Ohm | 80.0 Ohm | ss_hot | met |
 | Failed checks of the sequencer's testbench | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
@@ -118,8 +119,8 @@ the ADC's switched 1 pF.
 | Setup slack, slow and fast corners | at least 0 | 4.47 ns and 4.74 ns | OpenROAD flow | met |
 | Hold slack, slow and fast corners | at least 0 | 0.63 ns and 0.16 ns | OpenROAD flow | met |
 
-`make front-end` gives the same figures corner by corner in `runs/front_end.md`, with the gain
-error at full scale (-1.58% to -1.84%) and the sampled noise estimate (8.76 to 8.99 effective bits
+`make front-end` recorded the front end corner by corner in `runs/front_end.md` at commit d392af9,
+when the first stage was the only block extracted, with the gain error at full scale (-1.58% to -1.84%) and the sampled noise estimate (8.76 to 8.99 effective bits
 for one sample, up to 9.59 for the mean of four in fixed mode). The loop margins of the front end
 are recorded by `make front-loop` in `runs/front_loop_gain.md`: at least 67.6 degrees differential
 with `zero` selected, and 43.1 degrees with every switch open, a state that the sequencer holds
@@ -134,35 +135,46 @@ and in the fault run of the same whole run the testbench counts 1174 failed chec
 parameters come from block runs of the leaf cells at each corner, made by the `model` bench
 (`benches/model.py` and the decks in `benches/model/`). The bench closes the model and the
 transistors in the same loop and load, prints the error of the model's closed-loop bandwidth,
-and reads the model's HD3 at 1 MHz and 1 Vpp from a 16-period record. `make hd3` runs the
-transistors over the same 16-period record at tt, with the core extracted (`runs/hd3.md`): -90.72
-dBc on the model against -92.23 dBc on the transistors, 1.5 dB apart. The model follows the
+and reads the model's HD3 at 1 MHz and 1 Vpp from a 16-period record. With every block extracted
+the model's bandwidth is about 1% below the transistors' at every corner (1.25% at worst, ff_hot),
+against 0.30% on the schematic. `make hd3` ran the transistors over the same 16-period record at
+tt at commit d392af9, with the first stage the only block extracted (`runs/hd3.md`): -90.72 dBc on
+the model against -92.23 dBc on the transistors, 1.5 dB apart. The model follows the
 differential response only. In the settling step its output common mode moves by 4.7 mV where the
 transistors' moves by 28.9 mV at tt (`make overshoot`, `runs/overshoot.md`). The planted fault
 `miller_crossed` returns each Miller network to the other side's first-stage output, which no
 block run sees, and in the fault run of the same whole `signoff run` the model's bandwidth error
-rises to between 41% and 66%.
+rises to between 41% and 64%.
 
-## Drawn core
+## Drawn blocks
 
-The first stage, `alcentro_stage1`, is drawn by `layout/alcentro_stage1.py` from placement
-strings, which the placement checker (`alcentro/placement.py`) reads first for centroids and
-diffusion joints. The input pair is a common-centroid array, ABBA over BAAB, with a dummy at each
-row end, in its own n-well on the common source. The tail sits in the `vdd` well inside an N guard
-ring, and the loads are interdigitated with shared sources inside a P guard ring. The core
-measures 2720 um2, the bounding box of the GDS that `make layout` draws (`make characterise`,
-`runs/characterisation.md`).
+Each block of the amplifier is drawn by its own gdstk script, `layout/alcentro_BLOCK.py`, from
+placement strings, which the placement checker (`alcentro/placement.py`) reads first for
+centroids and diffusion joints of MOS rows, and for the centroids and series order of resistor
+segments. The scripts share one module of layers, rules and unit devices, `layout/units.py`: MOS
+finger rows with their buses, tap rings, labels, a row of like res_high_po segments and a
+cap_mim_m3_1. `make layout` draws the six GDS files under `build/gds/`, and `make picture` draws
+them side by side in `doc/layout.png`.
 
-![alcentro_stage1, drawn by make layout and pictured by make picture](doc/layout.png)
+| Block | Arrangement | Area (um2) | Own row | Worst, extracted |
+|---|---|---|---|---|
+| `alcentro_stage1` | input pair ABBA over BAAB with end dummies in its own n-well on the common source; tail in the `vdd` well in an N guard ring; loads interdigitated with shared sources in a P guard ring | 2720 | gm1, at least 0.242 mS | 0.339 mS (ss_hot) |
+| `alcentro_stage2` | common-source devices interdigitated, three fingers a side in each of two rows, and the PMOS loads the same way, with end dummies, so that `out_p` and `out_n` carry the same wiring | 704 | gm2, at least 1.31 mS | 1.59 mS (ss_hot) |
+| `alcentro_miller` | the two Cc side by side in one orientation, the two Rz side by side between dummies | 1284 | Cc, at most 0.625 pF | 0.596 pF (ss_cold, ss_hot) |
+| `alcentro_cmfb` | lvt error pair ABBA over BAAB with dummies; the four sense resistors as one row of 16 like segments, interdigitated, with end dummies; the two feed-forward capacitors side by side; the three 68/4 sources interdigitated; the `cm_control` and replica diodes drawn as the first stage's load unit | 6469 | common-mode transconductance, at least 0.0726 mS | 0.139 mS (ss_hot) |
+| `alcentro_bias` | reference, sink and `bias_n` diode units interdigitated in two rows, and the PMOS diode and mirror units likewise, with end dummies | 1581 | largest mirror error, at most 10% | 8.5% (ss_cold) |
+| `alcentro_feedback` | R_in and the four R_f units of both sides as one row of like 2/60 units with the p and n sides on one centroid, dummies at both ends and in the middle; the two shunts as a pair between dummies | 5136 | side-to-side offset at the input, at most 0.3 mV | under 1 nV |
 
-`signoff/alcentro_stage1.toml` holds the drawn stage to DRC in KLayout and Magic, to LVS against
-`design/alcentro_stage1.spice`, and to one row of its own: the short-circuit differential
-transconductance from `in` to `mid` at 1 MHz, at least 0.242 mS, which gives the worst-corner
-gain-bandwidth of 77 MHz with the 0.5 pF Miller capacitor (`benches/stage1.sp`). The extracted
-stage gives 0.34 mS at ss_hot, its worst corner, and 0.40 mS at tt, in `signoff run
-signoff/alcentro_stage1.toml`. Its planted fault
-`load_joint` types one load unit the wrong way round, so that `mid_p` shares a diffusion with
-`vss`, and LVS catches it.
+Each block has its own configuration, `signoff/alcentro_BLOCK.toml`, of kind analog around its
+locked corners, with a testbench of the block alone (`benches/BLOCK.sp`) that sets its own
+operating point. Each passes DRC in KLayout and Magic, LVS against `design/alcentro_BLOCK.spice`
+and its row at the five corners, in `signoff run` at commit 8d9928b. Each row's limit comes from
+the architecture's budget and is derived in the configuration. The areas are the bounding boxes
+that signoff reports, 17893 um2 in all, without the wiring between the blocks, which are not yet
+assembled. The first stage's planted fault `load_joint` types one load unit the wrong way round,
+so that `mid_p` shares a diffusion with `vss`, and LVS catches it.
+
+![the six drawn blocks, from the left: stage 1, stage 2 and the Miller network above, the CMFB, the bias block and the feedback network below, drawn by make layout and pictured by make picture](doc/layout.png)
 
 ## Pins
 
@@ -206,11 +218,11 @@ python3 -m pip install -r requirements.txt && make
 bash .ci/run
 ```
 
-The first draws the first stage and runs the main job, the settling bench at typical with the core
-extracted, and prints the settling time. The second is what CI runs: it installs the Debian and
-PyPI packages that the project uses, then runs `make test`, which is pytest, the first stage's GDS
+The first draws the six blocks of the amplifier and runs the main job, the settling bench at
+typical with every block extracted, and prints the settling time. The second is what CI runs: it installs the Debian and
+PyPI packages that the project uses, then runs `make test`, which is pytest, the six blocks' GDS
 drawn from source, the model and the front-end logic compiled from source, and `signoff run` on
-`signoff/alcentro_stage1.toml` and `signoff/alcentro.toml`. The latter runs the stock OpenROAD
+each block's configuration and on `signoff/alcentro.toml`. The latter runs the stock OpenROAD
 flow on the sequencer from its RTL.
 
 The project needs these tools, which the machine provides: ngspice 45 with its Icarus
@@ -225,12 +237,12 @@ pending list.
 | Target | Does |
 |---|---|
 | `make` | the GDS, then the settling bench at tt |
-| `make test` | pytest, the GDS, the model and the logic, then `signoff run` on both configurations |
-| `make layout` | `build/gds/alcentro_stage1.gds`, drawn from the placement strings |
+| `make test` | pytest, the GDS, the model and the logic, then `signoff run` on every configuration |
+| `make layout` | `build/gds/alcentro_BLOCK.gds` of the six blocks, drawn from their placement strings |
 | `make model` | `build/model/alcentro_ota.osdi`, compiled by OpenVAF |
 | `make rtl` | `build/rtl/front_logic.vvp`, the sequencer and the ADC's conversion timer for the front-end decks, compiled by Icarus |
 | `make flow` | the stock OpenROAD flow on the sequencer under `build/flow/`, and its violations and slack |
-| `make picture` | `doc/layout.png` from that GDS, through KLayout |
+| `make picture` | `doc/layout.png`, the six blocks side by side, through KLayout |
 | `make plots` | the datasheet's curves in `doc/plots/`, from signoff runs kept under `build/plots/` |
 | `make hd3` | the model's HD3 against the transistors over the same 16-period record at tt, recorded in `runs/hd3.md` |
 | `make front-end` | sampling, gain error, isolation, on-resistance and the sampled noise estimate of the front end at the five corners, recorded in `runs/front_end.md` |
@@ -253,9 +265,9 @@ pending list.
 | `benches/` | ngspice decks, one a figure group, their shared fixtures, the model bench with its block-run decks, the sequencer's testbench, and the front end's co-simulated logic |
 | `model/` | the Verilog-A model |
 | `alcentro/` | Python measurements (settling time, loop gain, operating-point guard, transconductance, model parameters, spectra, characterisation, strobed samples, isolation, the logic and flow reports), plots, gm/ID lookup and the placement checker |
-| `layout/` | the gdstk script of the drawn first stage and the script of its picture |
+| `layout/` | the gdstk script of each drawn block, their shared unit devices, and the script of the picture |
 | `sizing/` | table generator, tables, budget and sizing script |
-| `signoff/` | the two configurations, the locked limits and the pending list |
+| `signoff/` | the configuration of the whole circuit and one a drawn block, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs (`cases/`) and the planted faults (`faults/`) |
 | `doc/` | datasheet, its plots, design review and design notes |
 | `runs/` | records of runs made outside CI |

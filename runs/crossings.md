@@ -1,8 +1,7 @@
 # Corner crossings
 
-Made by `make crossings` at commit 1bbac38 on 2026-12-25 14:24 UTC.
-The tree had uncommitted changes: `README.md`, `doc/datasheet.rst`.
-Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
+Made by `make crossings` at commit 8d9928b on 2026-12-25 15:57 UTC.
+Note that signoff/alcentro.toml gives every block of the amplifier its layout under build/gds, so all six are simulated as extracted and the multiplexer as its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
 
 Every bench of `signoff/alcentro.toml` ran once at each crossing below, at typical samples (no mismatch), through `signoff run build/crossings/crossings.toml`, which ended in SIGNOFF PASS. runs/crossings.py writes that configuration from `signoff/alcentro.toml` and its locked limits, with the same benches, rows and limits and these corners in place of the locked ones.
 
@@ -48,45 +47,45 @@ The table is signoff's own `spec/table.md` of the run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Scan mode: largest difference between the output at a strobe and the position's settled output | at most 1.6 | 0.031579 | mV | ss_rc_low_cold | 0.015465 | 0.031579 | met on the schematic |
-| Fixed mode: largest difference between the output at a strobe and the position's settled output | at most 1.6 | 0.031544 | mV | ss_rc_low_cold | 0.015433 | 0.031544 | met on the schematic |
-| Scan mode: settling to 0.1% of full scale from the later of the enable edge and the end of the conversion | at most 200 | 59.564 | ns | ff_rc_high_hot | 46.521 | 59.564 | met on the schematic |
-| Fixed mode: settling to 0.1% of full scale after the ADC's capacitor returns at the opposite full scale | at most 200 | 61.953 | ns | ss_1v98_cold | 47.624 | 61.953 | met on the schematic |
+| Scan mode: largest difference between the output at a strobe and the position's settled output | at most 1.6 | 0.023935 | mV | ss_rc_low_cold | 0.012566 | 0.023935 | met on the schematic |
+| Fixed mode: largest difference between the output at a strobe and the position's settled output | at most 1.6 | 0.023726 | mV | ss_rc_low_cold | 0.01223 | 0.023726 | met on the schematic |
+| Scan mode: settling to 0.1% of full scale from the later of the enable edge and the end of the conversion | at most 200 | 61.501 | ns | ss_1v98_cold | 48.324 | 61.501 | met on the schematic |
+| Fixed mode: settling to 0.1% of full scale after the ADC's capacitor returns at the opposite full scale | at most 200 | 63.452 | ns | ss_1v98_cold | 49.272 | 63.452 | met on the schematic |
 | Scan mode: narrowest strobe | at least 19 | 20 | ns | ss_1v98_cold | 20 | 20 | met on the schematic |
 | Fixed mode: narrowest strobe | at least 19 | 20 | ns | ss_1v98_cold | 20 | 20 | met on the schematic |
-| Change of the differential output with the other channels' legs at the rails | at most 0.78 | 0.00075066 | mV | sf_1v62_hot | 1e-08 | 0.00075066 | met on the schematic |
-| Change of the differential output with the other channels' legs at the rails, every mismatch sample | at most 0.78 | 0.00075066 | mV | sf_1v62_hot | 1e-08 | 0.00075066 | met on the schematic |
+| Change of the differential output with the other channels' legs at the rails | at most 0.78 | 0.00075067 | mV | sf_1v62_hot | 1e-08 | 0.00075067 | met on the schematic |
+| Change of the differential output with the other channels' legs at the rails, every mismatch sample | at most 0.78 | 0.00075067 | mV | sf_1v62_hot | 1e-08 | 0.00075067 | met on the schematic |
 | Switch on-resistance, worst leg over 0.3 to 0.5 V | at most 100 | 79.974 | Ohm | ss_rc_low_hot | 19.119 | 79.974 | met on the schematic |
-| Open-loop differential DC gain | at least 60 | 70.444 | dB | ff_1v62_hot | 70.444 | 77.068 | met on the schematic |
-| Closed-loop -3 dB bandwidth, gain of 4 | at least 8 | 13.847 | MHz | ff_rc_high_hot | 13.847 | 24.825 | met on the schematic |
-| Phase margin of the differential loop | at least 55 | 67.592 | deg | ss_rc_low_cold | 67.592 | 72.868 | met on the schematic |
-| Phase margin of the common-mode loop | at least 50 | 60.305 | deg | ss_rc_low_hot | 60.305 | 72.656 | met on the schematic |
-| Output common mode back within 30 mV of target, outputs starting at either rail | at most 1000 | 166.45 | ns | ff_rc_high_hot | 33.64 | 166.45 | met on the schematic |
-| Settling to 0.1% of a 0.4 V differential input step, typical | at most 200 | 68.551 | ns | ff_rc_high_hot | 53.364 | 68.551 | met on the schematic |
-| Settling to 0.1% of a 0.4 V differential input step | at most 200 | 68.551 | ns | ff_rc_high_hot | 53.364 | 68.551 | met on the schematic |
-| Open-loop gain, every mismatch sample | at least 55 | 70.444 | dB | ff_1v62_hot | 70.444 | 77.068 | met on the schematic |
-| Output common mode off its target, every mismatch sample | at most 30 | 9.1057 | mV | ss_1v98_hot | 0.17037 | 9.1057 | met on the schematic |
-| Supply current | at most 1.2 | 0.57763 | mA | ff_rc_high_hot | 0.45273 | 0.57763 | met on the schematic |
-| Verilog-A model against the transistors, closed-loop -3 dB bandwidth | at most 10 | 0.3124 | % | ss_1v98_hot | 0.0529 | 0.3124 | met on the schematic |
-| HD3 at 1 Vpp differential output and 1 MHz, on the model (stretch) | at most -60 | -84.22 | dBc | fs_1v62_hot | -95.13 | -84.22 | met on the schematic (stretch) |
+| Open-loop differential DC gain | at least 60 | 70.459 | dB | ff_1v62_hot | 70.459 | 77.075 | met |
+| Closed-loop -3 dB bandwidth, gain of 4 | at least 8 | 13.418 | MHz | ff_rc_high_hot | 13.418 | 23.826 | met |
+| Phase margin of the differential loop | at least 55 | 67.427 | deg | ss_rc_low_cold | 67.427 | 72.604 | met |
+| Phase margin of the common-mode loop | at least 50 | 60.677 | deg | ss_rc_low_hot | 60.677 | 72.182 | met |
+| Output common mode back within 30 mV of target, outputs starting at either rail | at most 1000 | 197.96 | ns | ff_rc_high_hot | 35.38 | 197.96 | met |
+| Settling to 0.1% of a 0.4 V differential input step, typical | at most 200 | 70.12 | ns | ff_rc_high_hot | 55.784 | 70.12 | met |
+| Settling to 0.1% of a 0.4 V differential input step | at most 200 | 70.12 | ns | ff_rc_high_hot | 55.784 | 70.12 | met |
+| Open-loop gain, every mismatch sample | at least 55 | 70.459 | dB | ff_1v62_hot | 70.459 | 77.075 | met |
+| Output common mode off its target, every mismatch sample | at most 30 | 9.4481 | mV | ff_rc_high_hot | 0.014869 | 9.4481 | met |
+| Supply current | at most 1.2 | 0.57795 | mA | ff_rc_high_hot | 0.45191 | 0.57795 | met |
+| Verilog-A model against the transistors, closed-loop -3 dB bandwidth | at most 10 | 1.328 | % | ss_rc_low_hot | 0.8574 | 1.328 | met |
+| HD3 at 1 Vpp differential output and 1 MHz, on the model (stretch) | at most -60 | -83.94 | dBc | fs_1v62_hot | -95.2 | -83.94 | met (stretch) |
 
 ## Systematic offset
 
 | Corner | Offset (mV) |
 |---|---|
-| ss_1v98_cold | 3.66e-10 |
-| ss_1v98_hot | 2.02e-10 |
-| ff_1v62_cold | 1.84e-10 |
-| ff_1v62_hot | 1.52e-10 |
-| sf_1v62_cold | 1.08e-10 |
-| sf_1v62_hot | 1.86e-10 |
-| fs_1v62_cold | 1.83e-10 |
-| fs_1v62_hot | 2.25e-10 |
-| ss_rc_low_cold | 1.57e-10 |
-| ss_rc_low_hot | 2.2e-10 |
-| ff_rc_high_cold | 1.8e-10 |
-| ff_rc_high_hot | 2.02e-10 |
-| tt_1v62_hot | 2.18e-10 |
+| ss_1v98_cold | 6.62e-11 |
+| ss_1v98_hot | 2.92e-10 |
+| ff_1v62_cold | 3.48e-10 |
+| ff_1v62_hot | 2.89e-10 |
+| sf_1v62_cold | -3.35e-11 |
+| sf_1v62_hot | 2.1e-10 |
+| fs_1v62_cold | 1.55e-10 |
+| fs_1v62_hot | 2.18e-10 |
+| ss_rc_low_cold | 5.16e-11 |
+| ss_rc_low_hot | 1.89e-10 |
+| ff_rc_high_cold | 1.77e-10 |
+| ff_rc_high_hot | 2.4e-10 |
+| tt_1v62_hot | 1.12e-10 |
 
 ## Misses
 

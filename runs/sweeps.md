@@ -1,7 +1,8 @@
 # Long sweeps
 
-Made by `make sweeps` at commit 6aedd0a on 2026-12-25 12:03 UTC.
-Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
+Made by `make sweeps` at commit 8d9928b on 2026-12-25 15:59 UTC.
+The tree had uncommitted changes: `README.md`, `doc/datasheet.rst`, `doc/design_notes.rst`, `runs/crossings.md`.
+Note that signoff/alcentro.toml gives every block of the amplifier its layout under build/gds, so all six are simulated as extracted and the multiplexer as its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
 
 Each figure comes from `signoff sim signoff/alcentro.toml` on one bench, with the options given in its table. Mismatch samples are signoff's fixed-seed draws, so a rerun of the same netlist draws the same samples. The runs' own tables and values are kept under `build/sweeps/` until the next `make clean`.
 
@@ -11,8 +12,8 @@ The sigma is signoff's figure of the row `offset_sigma` (at most 2.5 mV, stretch
 
 | Corner | Samples | Options | Sigma (mV) | Least (mV) | Greatest (mV) |
 |---|---|---|---|---|---|
-| ss_cold | 30 | the row's samples | 1.017 | -2.148 | 2.322 |
-| ss_cold | 300 | `--samples 300` | 1.075 | -3.131 | 3.381 |
+| ss_cold | 30 | the row's samples | 1.004 | -1.5 | 2.69 |
+| ss_cold | 300 | `--samples 300` | 0.9982 | -2.816 | 2.69 |
 
 ## Gain, common mode and bandwidth over mismatch
 
@@ -20,12 +21,12 @@ Options `--corner CORNER --samples 300`. Gain and common-mode error are read fro
 
 | Figure | Corner | Samples | Mean | Sigma | Least | Greatest | Worst | Limit |
 |---|---|---|---|---|---|---|---|---|
-| `gain_mismatch` (dB) | ss_cold | 300 | 76.57 | 0.05382 | 76.36 | 76.73 | 76.36 (ss_cold sample 1) | at least 55 dB |
-| `gain_mismatch` (dB) | ss_hot | 300 | 72.03 | 0.01837 | 71.96 | 72.07 | 71.96 (ss_hot sample 1) | at least 55 dB |
-| `cm_mismatch` (mV) | ss_cold | 300 | 4.168 | 2.456 | 0.03964 | 10.81 | 10.81 (ss_cold sample 39) | at most 30 mV |
-| `closed_loop.bw_mhz` (MHz) | ss_cold | 300 | | 0.373 | 17.98 | 20 | 17.98 | at least 8 MHz |
-| `cm_mismatch` (mV) | ss_hot | 300 | 2.214 | 1.621 | 0.006047 | 7.704 | 7.704 (ss_hot sample 296) | at most 30 mV |
-| `closed_loop.bw_mhz` (MHz) | ss_hot | 300 | | 0.212 | 12.85 | 14 | 12.85 | at least 8 MHz |
+| `gain_mismatch` (dB) | ss_cold | 300 | 76.58 | 0.04881 | 76.44 | 76.73 | 76.44 (ss_cold sample 250) | at least 55 dB |
+| `gain_mismatch` (dB) | ss_hot | 300 | 72.03 | 0.01727 | 71.99 | 72.08 | 71.99 (ss_hot sample 10) | at least 55 dB |
+| `cm_mismatch` (mV) | ss_cold | 300 | 4.297 | 2.813 | 0.03483 | 13.31 | 13.31 (ss_cold sample 172) | at most 30 mV |
+| `closed_loop.bw_mhz` (MHz) | ss_cold | 300 | | 0.358 | 17.26 | 19.46 | 17.26 | at least 8 MHz |
+| `cm_mismatch` (mV) | ss_hot | 300 | 2.513 | 1.875 | 0.04889 | 9.699 | 9.699 (ss_hot sample 181) | at most 30 mV |
+| `closed_loop.bw_mhz` (MHz) | ss_hot | 300 | | 0.204 | 12.35 | 13.6 | 12.35 | at least 8 MHz |
 
 ## Settling over supply and temperature
 
@@ -33,11 +34,11 @@ Options `--corner tt --at vdd=1.62,1.8,1.98 --at temp=-20,27,105`, against the r
 
 | Temperature (C) | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|
-| -20 | 60.97 | 59.72 | 58.66 |
-| 27 | 62.28 | 62.49 | 62.26 |
-| 105 | 63.5 | 61.02 | 58.95 |
+| -20 | 63.38 | 62.05 | 60.94 |
+| 27 | 65.24 | 65.27 | 64.95 |
+| 105 | 65.44 | 62.86 | 60.71 |
 
-The slowest point is tt temp=105.0 vdd=1.62 at 63.5 ns.
+The slowest point is tt temp=105.0 vdd=1.62 at 65.44 ns.
 
 ## Misses
 
