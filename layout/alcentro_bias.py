@@ -2,7 +2,7 @@
 
 import sys
 
-from alcentro.placement import Device, check
+from alcentro.placement import Device
 from layout import units
 from layout.units import (Array, COLUMN, Drawing, MET1, MET3, NSDM, NWELL, PSDM, RING, RING_GAP,
                           RING_MET, VIA2, VIA2_CUT, WELL_ENCLOSURE, ring)
@@ -82,16 +82,7 @@ def draw():
 
 
 def placement_problems():
-    """Checker findings for both arrays, prefixed with the array's name."""
-    problems = []
-    for name, rows, devices, matched in (("nmos", NMOS_ROWS, NMOS, (("R", "S", "D"),)),
-                                         ("pmos", PMOS_ROWS, PMOS, (("P", "Q"),))):
-        problems += [f"{name}: {problem}" for problem in check(rows, devices, matched)]
-    return problems
-
-
-def write(path):
-    units.write(draw, path)
+    return units.findings([("nmos", NMOS_ROWS, NMOS, (("R", "S", "D"),)), ("pmos", PMOS_ROWS, PMOS, (("P", "Q"),))])
 
 
 def main(argv=None):

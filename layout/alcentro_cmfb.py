@@ -3,7 +3,7 @@ placed from strings, written as GDS."""
 
 import sys
 
-from alcentro.placement import Device, Resistor, check
+from alcentro.placement import Device, Resistor
 from layout import units
 from layout.alcentro_stage1 import LOAD_L, LOAD_ROWS, LOAD_W
 from layout.units import (Array, BUS, COLUMN, Drawing, IMPLANT, MET1, MET2, MET3, MET4, Mim, MIM_SPACE, NSDM,
@@ -193,19 +193,11 @@ def draw():
 
 
 def placement_problems():
-    """Checker findings for every array and the sense row, prefixed with its name."""
-    problems = []
-    for name, rows, devices, matched in (("pair", PAIR_ROWS, PAIR, (("A", "B"),)),
-                                         ("sinks", SINK_ROWS, SINKS, ()),
-                                         ("diodes", DIODE_ROWS, DIODES, (("A", "B"),)),
-                                         ("sources", SOURCE_ROWS, SOURCES, (("S", "D", "R"),)),
-                                         ("sense", [SENSE_ROW], SENSE, (("A", "C"), ("B", "D")))):
-        problems += [f"{name}: {problem}" for problem in check(rows, devices, matched)]
-    return problems
-
-
-def write(path):
-    units.write(draw, path)
+    return units.findings([("pair", PAIR_ROWS, PAIR, (("A", "B"),)),
+                           ("sinks", SINK_ROWS, SINKS, ()),
+                           ("diodes", DIODE_ROWS, DIODES, (("A", "B"),)),
+                           ("sources", SOURCE_ROWS, SOURCES, (("S", "D", "R"),)),
+                           ("sense", [SENSE_ROW], SENSE, (("A", "C"), ("B", "D")))])
 
 
 def main(argv=None):

@@ -2,9 +2,9 @@
 
 import sys
 
-from alcentro.placement import Resistor, check
+from alcentro.placement import Resistor
 from layout import units
-from layout.units import BUS, COLUMN, Drawing, MET1, MET2, MET3, RING, RING_MET, VIA2, VIA2_CUT, ResistorRow
+from layout.units import BUS, COLUMN, Drawing, MET1, MET2, MET3, RING_MET, VIA2, VIA2_CUT, ResistorRow
 
 CELL = "alcentro_feedback"
 
@@ -76,13 +76,8 @@ def draw():
 
 
 def placement_problems():
-    """Checker findings for both rows, prefixed with the row's name."""
-    problems = []
-    for name, row, devices, matched in (("network", NETWORK_ROW, NETWORK, ()),
-                                        ("shunts", SHUNT_ROW, SHUNTS, ())):
-        problems += [f"{name}: {problem}" for problem in check([row], devices, matched)]
-    problems += [f"network: {problem}" for problem in side_centroids()]
-    return problems
+    problems = units.findings([("network", [NETWORK_ROW], NETWORK, ()), ("shunts", [SHUNT_ROW], SHUNTS, ())])
+    return problems + [f"network: {problem}" for problem in side_centroids()]
 
 
 def side_centroids():
@@ -94,10 +89,6 @@ def side_centroids():
     if abs(centres["p"] - centres["n"]) > 1e-9:
         return [f"centroids of the p side ({centres['p']:.6g}) and the n side ({centres['n']:.6g}) do not coincide"]
     return []
-
-
-def write(path):
-    units.write(draw, path)
 
 
 def main(argv=None):

@@ -2,7 +2,7 @@
 
 import sys
 
-from alcentro.placement import Resistor, check
+from alcentro.placement import Resistor
 from layout import units
 from layout.units import (BUS, MET1, MET2, MET3, MET4, MIM_SPACE, RING_MET, VIA3, VIA3_CUT, Drawing, Mim,
                           ResistorRow, via_stack)
@@ -70,12 +70,8 @@ def draw():
 
 
 def placement_problems():
-    """Checker findings for the resistor row; Rz of one segment a side has no common centroid."""
-    return [f"rz: {problem}" for problem in check([ZERO_ROW], ZEROS, ())]
-
-
-def write(path):
-    units.write(draw, path)
+    """Rz of one segment a side has no common centroid, so no group is matched."""
+    return units.findings([("rz", [ZERO_ROW], ZEROS, ())])
 
 
 def main(argv=None):

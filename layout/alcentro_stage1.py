@@ -2,7 +2,7 @@
 
 import sys
 
-from alcentro.placement import Device, check
+from alcentro.placement import Device
 from layout import units
 from layout.units import (Array, BUS, COLUMN, Drawing, IMPLANT, MET1, MET2, MET3, NSDM, NWELL, PSDM, RING,
                           RING_GAP, RING_MET, VIA2, VIA2_CUT, WELL_ENCLOSURE, WELL_SPACE, ring, tap_bar,
@@ -133,12 +133,8 @@ def draw():
 
 
 def placement_problems():
-    """Checker findings for every array, prefixed with the array's name."""
-    problems = []
-    for name, rows, devices, matched in (("pair", PAIR_ROWS, PAIR, (("A", "B"),)), ("tail", TAIL_ROWS, TAIL, ()),
-                                         ("loads", LOAD_ROWS, LOADS, (("A", "B"),))):
-        problems += [f"{name}: {problem}" for problem in check(rows, devices, matched)]
-    return problems
+    return units.findings([("pair", PAIR_ROWS, PAIR, (("A", "B"),)), ("tail", TAIL_ROWS, TAIL, ()),
+                           ("loads", LOAD_ROWS, LOADS, (("A", "B"),))])
 
 
 def write(path):

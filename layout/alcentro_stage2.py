@@ -2,7 +2,7 @@
 
 import sys
 
-from alcentro.placement import Device, check
+from alcentro.placement import Device
 from layout import units
 from layout.units import (BUS, COLUMN, Drawing, MET1, MET2, MET3, NSDM, NWELL, PSDM, RING, ring, RING_GAP,
                           RING_MET, ShortGateArray, VIA2, VIA2_CUT, WELL_ENCLOSURE)
@@ -101,15 +101,7 @@ def draw():
 
 
 def placement_problems():
-    """Checker findings for both arrays, prefixed with the array's name."""
-    problems = []
-    for name, rows, devices in (("drive", DRIVE_ROWS, DRIVE), ("loads", LOAD_ROWS, LOADS)):
-        problems += [f"{name}: {problem}" for problem in check(rows, devices, (("A", "B"),))]
-    return problems
-
-
-def write(path):
-    units.write(draw, path)
+    return units.findings([("drive", DRIVE_ROWS, DRIVE, (("A", "B"),)), ("loads", LOAD_ROWS, LOADS, (("A", "B"),))])
 
 
 def main(argv=None):

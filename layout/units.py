@@ -7,7 +7,7 @@ import sys
 
 import gdstk
 
-from alcentro.placement import parse
+from alcentro.placement import check, parse
 
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -484,6 +484,12 @@ def via_stack(drawing, x, y, down_to_met1=True):
     drawing.square(MET2, x, y, 480)
     if down_to_met1:
         drawing.square(VIA, x, y, VIA_CUT)
+
+
+def findings(arrays):
+    """Checker findings of every (name, rows, devices, matched) array, each prefixed with its name."""
+    return [f"{name}: {problem}" for name, rows, devices, matched in arrays
+            for problem in check(rows, devices, matched)]
 
 
 def run(cell, draw, placement_problems, argv=None):
