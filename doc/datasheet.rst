@@ -142,9 +142,14 @@ Characterisation
 ----------------
 
 These figures are not rows of the specification and are held to no limit. They come from the
-transistors with the extracted core, through ``make characterise`` at commit 6d86211, which
-runs the benches slew, swing, noise, rejection and supply with ``signoff sim`` at the five corners
-and records them in runs/characterisation.md with their methods.
+transistors with the first stage the only block extracted, through ``make characterise`` at commit
+6d86211, which runs the benches slew, swing, noise, rejection and supply with ``signoff sim`` at the
+five corners and records them in runs/characterisation.md with their methods. They were not taken
+again with every block extracted, because the noise bench and its post find R_in and group the
+contributors by the schematic's instance names, which the extracted netlists number afresh. With
+every block extracted the noise bench stops, as ngspice finds no device
+``r.xdut.xfeedback.xinp.rhead`` (``signoff sim signoff/alcentro.toml noise --corner tt``), and so
+does ``make characterise``.
 
 ============================================== ======== ======== ======== ======== ========
 Figure                                         tt       ss_cold  ss_hot   ff_cold  ff_hot
@@ -176,8 +181,6 @@ of ``vdd`` ripple or of input common mode. A symmetric circuit gives none, so th
 30 mismatch samples. The CMRR of 48 dB is set by the mismatch of the feedback network, whose
 resistor ratios turn input common mode into a differential error. The CMFB holds the output
 common mode to -31.6 dB of ``vdd`` ripple at tt.
-
-The drawn first stage measures 35.6 um by 76.4 um, 2720 um2.
 
 Model
 -----
@@ -264,8 +267,8 @@ Parameter                    Value            Meaning
 .. image:: plots/front_timing.png
 
 The timing diagram comes from the ``front_scan`` and ``front_fixed`` runs at tt, on the
-transistors with the first stage extracted and the multiplexer as its schematic, drawn by ``make
-plots``.
+transistors with every block of the amplifier extracted and the multiplexer as its schematic, drawn
+by ``make plots`` at commit PLOTS_COMMIT.
 
 Characteristics of the front end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -349,8 +352,8 @@ lvs`` fails as installed and is not used, and the routed GDS is not run through 
 Curves
 ------
 
-Every curve is drawn by ``make plots`` from signoff's run folders at commit 6d86211. The
-settling, Bode and offset curves come from the transistors with the extracted core, and the
+Every curve is drawn by ``make plots`` from signoff's run folders at commit PLOTS_COMMIT. The
+settling, Bode and offset curves come from the transistors with every block extracted, and the
 spectrum from the model.
 
 .. image:: plots/settling.png
@@ -424,7 +427,9 @@ Fault                       Planted in                                   Caught 
 Not covered: slew, swing and noise are nominal only, the model is not run on the rows other than
 bandwidth, supply current and HD3, and no transient noise was run, because ngspice's devices are
 silent in transient. The multiplexer is simulated as its schematic with estimated wire loads, and the
-blocks of the amplifier are extracted one by one, with estimated loads on the nets between them. The isolation row cannot tell an lvt switch from the
-nfet_01v8 one, because the kit's leakage is far below the review's estimate (design notes), so the
+blocks of the amplifier are extracted one by one, with estimated loads on the nets between them.
+The characterisation, the front end's records and the HD3 comparison were made with the first
+stage the only block extracted, and the noise bench does not run with every block extracted. The
+isolation row cannot tell an lvt switch from the nfet_01v8 one, because the kit's leakage is far below the review's estimate (design notes), so the
 device is held by the sizing budget's test instead. The sampled noise of the front end is an
 estimate from ``.noise``, and its gain error and offset are nominal, without mismatch.

@@ -120,9 +120,10 @@ the ADC's switched 1 pF.
 | Hold slack, slow and fast corners | at least 0 | 0.63 ns and 0.16 ns | OpenROAD flow | met |
 
 `make front-end` recorded the front end corner by corner in `runs/front_end.md` at commit d392af9,
-when the first stage was the only block extracted, with the gain error at full scale (-1.58% to -1.84%) and the sampled noise estimate (8.76 to 8.99 effective bits
-for one sample, up to 9.59 for the mean of four in fixed mode). The loop margins of the front end
-are recorded by `make front-loop` in `runs/front_loop_gain.md`: at least 67.6 degrees differential
+when the first stage was the only block extracted, with the gain error at full scale (-1.58% to
+-1.84%) and the sampled noise estimate (8.76 to 8.99 effective bits for one sample, up to 9.59 for
+the mean of four in fixed mode). The loop margins of the front end were recorded by `make
+front-loop` in `runs/front_loop_gain.md` at the same commit: at least 67.6 degrees differential
 with `zero` selected, and 43.1 degrees with every switch open, a state that the sequencer holds
 only for the one-cycle break and in reset. One corner of `front_scan` takes 17 to 20 s and one of
 `front_fixed` 14 to 19 s on one core (`runs/front_end.md`). The planted fault
@@ -248,7 +249,7 @@ pending list.
 | `make front-end` | sampling, gain error, isolation, on-resistance and the sampled noise estimate of the front end at the five corners, recorded in `runs/front_end.md` |
 | `make front-loop` | both loop margins of the front end with `zero` selected and with every switch open, recorded in `runs/front_loop_gain.md` |
 | `make overshoot` | the settling tail traced on the model one parameter at a time, and Rz tried on the transistors, recorded in `runs/overshoot.md` |
-| `make characterise` | slew, swing, noise, rejection, power and area at the five corners, recorded in `runs/characterisation.md` |
+| `make characterise` | slew, swing, noise, rejection, power and area at the five corners, recorded in `runs/characterisation.md`; its noise bench finds R_in by the schematic's instance name, so it does not run with every block extracted |
 | `make tables` | the gm/ID tables under `sizing/tables/`, from ngspice sweeps of the kit's devices |
 | `make sizes` | the device sizes of `sizing/budget.toml`, from the tables |
 | `make crossings` | every bench once at the corner crossings of the specification's ranges, recorded in `runs/crossings.md` |
