@@ -268,7 +268,7 @@ Parameter                    Value            Meaning
 
 The timing diagram comes from the ``front_scan`` and ``front_fixed`` runs at tt, on the
 transistors with every block of the amplifier extracted and the multiplexer as its schematic, drawn
-by ``make plots`` at commit PLOTS_COMMIT.
+by ``make plots`` at commit b8aa427.
 
 Characteristics of the front end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -352,7 +352,7 @@ lvs`` fails as installed and is not used, and the routed GDS is not run through 
 Curves
 ------
 
-Every curve is drawn by ``make plots`` from signoff's run folders at commit PLOTS_COMMIT. The
+Every curve is drawn by ``make plots`` from signoff's run folders at commit b8aa427. The
 settling, Bode and offset curves come from the transistors with every block extracted, and the
 spectrum from the model.
 
