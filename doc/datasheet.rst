@@ -92,7 +92,7 @@ The five corners of every figure below are tt (1.8 V, 27 C), ss_cold and ss_hot 
 Specification
 -------------
 
-Every row comes from the whole ``signoff run signoff/alcentro.toml`` at commit 8d9928b, which
+Every row comes from the whole ``signoff run signoff/alcentro.toml`` at commit c8b7a7a, which
 ended in SIGNOFF PASS. The extracted column has every block of the amplifier as its Magic
 extraction. The schematic column is ``signoff run signoff/alcentro.toml -D drawn=`` at the same
 commit, which gives no block a layout and also ended in SIGNOFF PASS. Each figure is the worst over
@@ -121,7 +121,7 @@ HD3 at 1 Vpp and 1 MHz, on the model (stretch)      at most -60     -85.4 dBc   
 The supply current includes the 10 uA bench current. The model's supply current is the sum of
 the block runs' currents. Over 300 samples at ss_cold the extracted offset sigma is 0.998 mV
 (``make sweeps``, runs/sweeps.md). Every row also holds at the 13 corner crossings of the
-specification's ranges with every block extracted (``make crossings`` at commit 8d9928b,
+specification's ranges with every block extracted (``make crossings`` at commit c8b7a7a,
 runs/crossings.md), where the slowest settling is 70.1 ns.
 
 The extracted figures at each corner are given below.
@@ -190,7 +190,7 @@ by OpenVAF (``make model``) to build/model/alcentro_ota.osdi. It uses continuous
 only. Its parameters are measured at each corner by the ``model`` bench, ``benches/model.py``, from
 block runs of the leaf cells through the corner's kit header and netlists, with every block
 extracted. No parameter is carried from another run. The tt values below are those of the
-``model`` bench at tt in the extracted whole run at commit 8d9928b (its model.params).
+``model`` bench at tt in the extracted whole run at commit c8b7a7a (its model.params).
 
 ================================ ================================================ ===================
 Element                          Measured from                                    tt value
@@ -373,7 +373,7 @@ Every block of the amplifier is drawn by its own gdstk script from placement str
 of layers, rules and unit devices (``layout/units.py``), and ``make layout`` writes the six GDS
 files. Each block passes DRC in KLayout and Magic, matches its schematic in netgen, and meets a
 row of its own in its own configuration, ``signoff run signoff/alcentro_BLOCK.toml``, all at
-commit 8d9928b with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
+commit c8b7a7a with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
 
 ===================== ============================================================== =========== ================================ ====================
 Block                 Arrangement                                                    Area (um2)  Own row                          Worst, extracted

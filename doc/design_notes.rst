@@ -422,7 +422,7 @@ Every block extracted
 ---------------------
 
 At tt the whole circuit changes as below, from the whole ``signoff run signoff/alcentro.toml`` at
-commit 8d9928b, with every block extracted, and the same run with ``-D drawn=``.
+commit c8b7a7a, with every block extracted, and the same run with ``-D drawn=``.
 
 ============================== ========== ===================
 Figure                         Schematic  Every block drawn

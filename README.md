@@ -59,7 +59,7 @@ its schematic.
 
 ### Amplifier
 
-The extracted column comes from the whole `signoff run signoff/alcentro.toml` at commit 8d9928b,
+The extracted column comes from the whole `signoff run signoff/alcentro.toml` at commit c8b7a7a,
 which simulates the six blocks of the amplifier from their extracted layouts, and the schematic
 column from `signoff run signoff/alcentro.toml -D drawn=` at the same commit, which gives no block
 a layout. Both ended in SIGNOFF PASS, and so does `signoff run` of each block's own configuration.
@@ -92,12 +92,12 @@ are drawn in the order of the devices in the netlist, so the extracted blocks, w
 devices finger by finger, draw other samples than the schematic, and a sigma taken from 30
 samples moves by about 13% from one draw to the next. `make crossings` runs every bench at the corner
 crossings of the specification's ranges, and with every block extracted every row holds there, the
-slowest settling being 70.1 ns (`runs/crossings.md`, at commit 8d9928b).
+slowest settling being 70.1 ns (`runs/crossings.md`, at commit c8b7a7a).
 `signoff/pending` lists what is not met or not built yet, and CI prints it. It is empty.
 
 ### Front end and logic
 
-These rows come from the whole `signoff run signoff/alcentro.toml` at commit 8d9928b, which ended in
+These rows come from the whole `signoff run signoff/alcentro.toml` at commit c8b7a7a, which ended in
 SIGNOFF PASS, with every block of the amplifier extracted and the multiplexer as its schematic. The front-end rows are the project's own and hold at the five corners; the logic rows
 are the specification's and run once, in Icarus and in the OpenROAD flow. The transient rows run
 `alcentro_frontend` with the sequencer inside ngspice through Icarus, and each output loaded by
@@ -169,7 +169,7 @@ them side by side in `doc/layout.png`.
 Each block has its own configuration, `signoff/alcentro_BLOCK.toml`, of kind analog around its
 locked corners, with a testbench of the block alone (`benches/BLOCK.sp`) that sets its own
 operating point. Each passes DRC in KLayout and Magic, LVS against `design/alcentro_BLOCK.spice`
-and its row at the five corners, in `signoff run` at commit 8d9928b. Each row's limit comes from
+and its row at the five corners, in `signoff run` at commit c8b7a7a. Each row's limit comes from
 the architecture's budget and is derived in the configuration. The areas are the bounding boxes
 that signoff reports, 17893 um2 in all, without the wiring between the blocks, which are not yet
 assembled. The first stage's planted fault `load_joint` types one load unit the wrong way round,

@@ -1,7 +1,7 @@
 # Corner crossings
 
-Made by `make crossings` at commit 8d9928b on 2026-12-25 15:57 UTC.
-Note that signoff/alcentro.toml gives every block of the amplifier its layout under build/gds, so all six are simulated as extracted and the multiplexer as its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
+Made by `make crossings` at commit c8b7a7a on 2026-12-25 16:22 UTC.
+Note that signoff/alcentro.toml gives every block of the amplifier its layout under build/gds, so all six are simulated as extracted and the multiplexer as its schematic. signoff's status column reads 'on the schematic' for every row whose bench holds a block simulated from its schematic.
 
 Every bench of `signoff/alcentro.toml` ran once at each crossing below, at typical samples (no mismatch), through `signoff run build/crossings/crossings.toml`, which ended in SIGNOFF PASS. runs/crossings.py writes that configuration from `signoff/alcentro.toml` and its locked limits, with the same benches, rows and limits and these corners in place of the locked ones.
 

@@ -1,8 +1,8 @@
 # Long sweeps
 
-Made by `make sweeps` at commit 8d9928b on 2026-12-25 15:59 UTC.
-The tree had uncommitted changes: `README.md`, `doc/datasheet.rst`, `doc/design_notes.rst`, `runs/crossings.md`.
-Note that signoff/alcentro.toml gives every block of the amplifier its layout under build/gds, so all six are simulated as extracted and the multiplexer as its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
+Made by `make sweeps` at commit c8b7a7a on 2026-12-25 16:24 UTC.
+The tree had uncommitted changes: `runs/crossings.md`.
+Note that signoff/alcentro.toml gives every block of the amplifier its layout under build/gds, so all six are simulated as extracted and the multiplexer as its schematic. signoff's status column reads 'on the schematic' for every row whose bench holds a block simulated from its schematic.
 
 Each figure comes from `signoff sim signoff/alcentro.toml` on one bench, with the options given in its table. Mismatch samples are signoff's fixed-seed draws, so a rerun of the same netlist draws the same samples. The runs' own tables and values are kept under `build/sweeps/` until the next `make clean`.
 
