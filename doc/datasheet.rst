@@ -229,8 +229,8 @@ at commit d392af9, with the first stage the only block extracted: -90.72 dBc on 
 The model follows the differential response. Its common-mode loop is a linear fit of small-signal
 block runs, so it does not carry the large-signal common-mode excursion of a step: in the settling
 row's step at tt the model's output common mode moves by 4.7 mV and the transistors' by 28.9 mV
-(``make overshoot``, runs/overshoot.md). The same record traces the extracted core's settling
-tail, 3.3 mV of overshoot that decays in about 10 ns, to the pair's input capacitance, which
+(``make overshoot``, runs/overshoot.md, at commit 18d6c9d with the first stage the only block
+extracted). The same record traces that circuit's settling tail, 3.3 mV of overshoot that decays in about 10 ns, to the pair's input capacitance, which
 the drawn gate wiring raises from 708 to 743 fF.
 
 Front end
