@@ -5,7 +5,7 @@ import math
 import sys
 
 from alcentro import opcheck, waveform
-from alcentro.transconductance import operating_point, point
+from alcentro.transconductance import point
 
 SIDES = ("p", "n")
 
@@ -98,25 +98,6 @@ def figures(folder, low_file, high_file, low_frequency, high_frequency):
             f"rz_difference_pct = {difference(*resistances):.6g}"]
 
 
-def level_failures(folder, op_file, log_file, expect, tolerance):
-    """Operating-point checks of a block with no MOS device: node levels and a clean log."""
-    failures = []
-    names = list(expect)
-    values = operating_point(folder / op_file, names)
-    for name, value in zip(names, values):
-        if abs(value - expect[name]) > tolerance:
-            failures.append(f"{name} = {value:.4f} V, expected {expect[name]:.4f} +- {tolerance:.4f} V")
-    try:
-        log = (folder / log_file).read_text(errors="replace")
-    except OSError as error:
-        raise MillerError(f"{log_file}: cannot be read ({error})") from None
-    if not log.strip():
-        raise MillerError(f"{log_file}: empty log")
-    failures += [f"{log_file}: holds '{mark}'" for mark in opcheck.LOG_MARKS if mark in log]
-    failures += [f"{log_file}: holds '{line.strip()}'" for line in log.splitlines() if line.startswith("Error")]
-    return failures
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m alcentro.miller", description=__doc__)
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
@@ -128,13 +109,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        expect = dict(args.expect)
-        if not expect or len(expect) != len(args.expect):
-            raise MillerError("every expected node level must be given once, and at least one")
         folder = waveform.run_folder(args.dir)
-        failures = level_failures(folder, args.op, args.log, expect, args.tolerance)
-        if failures:
-            raise MillerError(f"operating point rejected: {'; '.join(failures)}")
+        reason = opcheck.guard(args, folder, "miller", mos=False)
+        if reason:
+            raise MillerError(reason)
         lines = figures(folder, args.low, args.high, args.low_frequency, args.high_frequency)
     except ValueError as error:
         sys.exit(f"miller: {error}")

@@ -124,11 +124,12 @@ def saturation(table, dummies=0):
     return [(True, text)]
 
 
-def checks(op_path, log_path, expect, tolerance=TOLERANCE_V, switches=()):
+def checks(op_path, log_path, expect, tolerance=TOLERANCE_V, switches=(), mos=True):
     """Every check as (passed, text); expect maps node names to volts.
 
     Devices whose names start with one of switches (a mux's switches and gate buffers) sit in triode
     or off by design, so they are left out of the saturation check; each prefix must match a device.
+    A block with no MOS device (mos false) has no device table, so only its levels and log are checked.
     """
     results = []
     if not expect:
@@ -165,6 +166,8 @@ def checks(op_path, log_path, expect, tolerance=TOLERANCE_V, switches=()):
     errors = [line for line in log.splitlines() if line.startswith("Error")]
     results.append((not found, f"{log_path}: " + (f"holds '{found[0]}'" if found else "no transient operating point")))
     results.append((not errors, f"{log_path}: " + (f"holds '{errors[0].strip()}'" if errors else "no Error line")))
+    if not mos:
+        return results
 
     try:
         judged, dummies = _partition(_table(log, log_path))
@@ -179,8 +182,8 @@ def checks(op_path, log_path, expect, tolerance=TOLERANCE_V, switches=()):
     return results
 
 
-def failures(op_path, log_path, expect, tolerance=TOLERANCE_V, switches=()):
-    return [text for passed, text in checks(op_path, log_path, expect, tolerance, switches) if not passed]
+def failures(op_path, log_path, expect, tolerance=TOLERANCE_V, switches=(), mos=True):
+    return [text for passed, text in checks(op_path, log_path, expect, tolerance, switches, mos) if not passed]
 
 
 def _expectation(text):
@@ -202,12 +205,12 @@ def add_options(parser, required):
                         help="devices left out of the saturation check, such as m.xmux.")
 
 
-def guard(args, folder, name):
+def guard(args, folder, name, mos=True):
     """Print every check on stderr; return a one-line reason if any failed, else None."""
     expect = dict(args.expect)
     if len(expect) != len(args.expect):
         return "a node is expected twice"
-    results = checks(folder / args.op, folder / args.log, expect, args.tolerance, args.switches)
+    results = checks(folder / args.op, folder / args.log, expect, args.tolerance, args.switches, mos)
     for passed, text in results:
         print(f"{name}: {'ok' if passed else 'FAIL'} {text}", file=sys.stderr)
     failed = [text for passed, text in results if not passed]

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from alcentro import miller
+from alcentro import miller, opcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -125,18 +125,25 @@ def test_bad_ac_file_fails(low, high):
 EXPECT = {"mid_p": 0.73, "mid_n": 0.73, "zero_p": 0.73, "zero_n": 0.73, "out_p": 0.8, "out_n": 0.8}
 
 
+def levels(op_file, log_file):
+    return opcheck.failures(CASES / op_file, CASES / log_file, EXPECT, 0.001, mos=False)
+
+
 def test_levels_of_the_probe_pass():
-    assert miller.level_failures(CASES, "miller_op.dat", "miller_probe.log", EXPECT, 0.001) == []
+    assert levels("miller_op.dat", "miller_probe.log") == []
 
 
 def test_open_branch_fails_the_levels():
-    failures = miller.level_failures(CASES, "miller_op_open.dat", "miller_probe.log", EXPECT, 0.001)
-    assert failures == ["zero_p = 0.0000 V, expected 0.7300 +- 0.0010 V"]
+    assert levels("miller_op_open.dat", "miller_probe.log") == ["zero_p = 0.0000 V, expected 0.7300 +- 0.0010 V"]
 
 
 def test_transient_operating_point_fails():
-    failures = miller.level_failures(CASES, "miller_op.dat", "op_transient.log", EXPECT, 0.001)
-    assert any("Transient op" in failure for failure in failures)
+    assert any("Transient op" in failure for failure in levels("miller_op.dat", "op_transient.log"))
+
+
+def test_a_block_with_mos_devices_still_needs_its_table():
+    failures = opcheck.failures(CASES / "miller_op.dat", CASES / "miller_probe.log", EXPECT, 0.001)
+    assert any("'opcheck: devices' lines" in failure for failure in failures)
 
 
 # command line
