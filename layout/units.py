@@ -109,6 +109,18 @@ def cuts(start, stop, size, pitch, margin):
     return [first + index * pitch for index in range(count)]
 
 
+def widen(ends, key, x):
+    """Stretch the span of bus key in ends to take in x."""
+    span = ends.setdefault(key, [x, x])
+    span[0], span[1] = min(span[0], x), max(span[1], x)
+
+
+def met2_bus(drawing, y, span, reach=()):
+    """met2 track at y over the vias of span, stretched to reach every x given."""
+    x0, x1 = min([span[0], *reach]), max([span[1], *reach])
+    drawing.box(MET2, x0 - VIA2_CUT // 2 - 85, y - BUS // 2, x1 + VIA2_CUT // 2 + 85, y + BUS // 2)
+
+
 def column(drawing, x, y0, y1):
     """Licon, li and mcon column over a diffusion from y0 to y1, centred on x."""
     licons = cuts(y0, y1, CUT, LICON_PITCH, 100)
@@ -216,8 +228,7 @@ class Array:
                 drawing.box(MET1, licon_x - self.stub // 2, licon_y + away * (CUT // 2 + 60),
                             licon_x + self.stub // 2, bus - away * (VIA_CUT // 2 + 85))
                 drawing.square(VIA, licon_x, bus, VIA_CUT)
-                ends = bus_ends.setdefault(("gate", finger.gate), [licon_x, licon_x])
-                ends[0], ends[1] = min(ends[0], licon_x), max(ends[1], licon_x)
+                widen(bus_ends, ("gate", finger.gate), licon_x)
             first, last = x0 + gates[0][0], x0 + gates[-1][1]
             drawing.box(NPC, first - 100, edge - away * HEAD, last + 100, edge - away * 150)
 
@@ -231,8 +242,7 @@ class Array:
                 else:
                     target = self.bus_y(side, net) + away * (VIA_CUT // 2 + 85)
                     drawing.square(VIA, x, self.bus_y(side, net), VIA_CUT)
-                    ends = bus_ends.setdefault((side, net), [x, x])
-                    ends[0], ends[1] = min(ends[0], x), max(ends[1], x)
+                    widen(bus_ends, (side, net), x)
                 if heads_down:
                     drawing.box(MET1, x - STRIP // 2, metal_bottom, x + STRIP // 2, target)
                 else:
@@ -245,9 +255,7 @@ class Array:
     def bus(self, drawing, side, net, reach=()):
         """met2 bus over its vias, stretched to reach every x given."""
         y = self.gate_bus_y(net) if side == "gate" else self.bus_y(side, net)
-        x0, x1 = self.bus_ends[(side, net)]
-        x0, x1 = min([x0, *reach]), max([x1, *reach])
-        drawing.box(MET2, x0 - VIA2_CUT // 2 - 85, y - BUS // 2, x1 + VIA2_CUT // 2 + 85, y + BUS // 2)
+        met2_bus(drawing, y, self.bus_ends[(side, net)], reach)
         return y
 
 
@@ -368,9 +376,7 @@ class ResistorRow:
 
         for side, buses in (("top", self.top_buses), ("bottom", self.bottom_buses)):
             for net in buses:
-                left, right = self.bus_ends[(side, net)]
-                y = self.bus_y(side, net)
-                drawing.box(MET2, left - VIA2_CUT // 2 - 85, y - BUS // 2, right + VIA2_CUT // 2 + 85, y + BUS // 2)
+                self.bus(drawing, side, net)
         ring(drawing, *self.ring_box, PSDM)
 
     def _head(self, drawing, left, right, edge, away, side, net):
@@ -399,16 +405,13 @@ class ResistorRow:
             y = self.bus_y(side, net)
             drawing.square(VIA, centre, y, VIA_CUT)
             target = y + away * (VIA_CUT // 2 + 85)
-            ends = self.bus_ends.setdefault((side, net), [centre, centre])
-            ends[0], ends[1] = min(ends[0], centre), max(ends[1], centre)
+            widen(self.bus_ends, (side, net), centre)
         drawing.box(MET1, centre - STUB // 2, start, centre + STUB // 2, target)
 
     def bus(self, drawing, side, net, reach=()):
         """Centre y of a net's met2 track, stretched in met2 to reach every x given."""
         y = self.bus_y(side, net)
-        x0, x1 = self.bus_ends[(side, net)]
-        x0, x1 = min([x0, *reach]), max([x1, *reach])
-        drawing.box(MET2, x0 - VIA2_CUT // 2 - 85, y - BUS // 2, x1 + VIA2_CUT // 2 + 85, y + BUS // 2)
+        met2_bus(drawing, y, self.bus_ends[(side, net)], reach)
         return y
 
 
