@@ -4,13 +4,17 @@
 .include design/alcentro_frontend.spice
 
 xdut ch0_p ch0_n ch1_p ch1_n ch2_p ch2_n ch3_p ch3_n ch4_p ch4_n ch5_p ch5_n ch6_p ch6_n ch7_p ch7_n
-+ on0 on1 on2 on3 on4 on5 on6 on7 on8 out_p out_n cm_target ibias vdd 0 alcentro_frontend
++ zero_ref on0 on1 on2 on3 on4 on5 on6 on7 on8 out_p out_n cm_target ibias vdd 0 alcentro_frontend
 
 * supply, bias current and target pin
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 vtarget target 0 0.8
 rtarget target cm_target 1k
+
+* zero reference at the sense points' common mode, behind 100 Ohm like a sense point
+vzero zero_src 0 0.4
+rzero zero_src zero_ref 100
 
 * sense points behind 100 Ohm a leg; each deck drives src0_p to src7_n, the enables and the output loads
 rsrc0_p src0_p ch0_p 100

@@ -41,9 +41,9 @@ vsrc7_n src7_n 0 {rest_n}
 xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* on-resistance probe: a mux of its own with channel 0 on and every channel pin on the swept leg;
-* equal currents out of sig_p and sig_n leave the open zero switch with no voltage across it
-xprobe leg leg leg leg leg leg leg leg leg leg leg leg leg leg leg leg
+* on-resistance probe: a mux of its own with channel 0 on and every channel pin and zero_ref on the
+* swept leg, so each open switch stands across the leg it measures
+xprobe leg leg leg leg leg leg leg leg leg leg leg leg leg leg leg leg leg
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 probe_p probe_n vdd 0 alcentro_mux
 vleg leg 0 0.4
 iforce_p 0 probe_p 10u

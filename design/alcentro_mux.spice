@@ -1,6 +1,6 @@
 * alcentro_mux
 .subckt alcentro_mux ch0_p ch0_n ch1_p ch1_n ch2_p ch2_n ch3_p ch3_n ch4_p ch4_n ch5_p ch5_n ch6_p ch6_n
-+ ch7_p ch7_n on0 on1 on2 on3 on4 on5 on6 on7 on8 sig_p sig_n vdd vss
++ ch7_p ch7_n zero_ref on0 on1 on2 on3 on4 on5 on6 on7 on8 sig_p sig_n vdd vss
 
 * channel switches, 30/0.15 for 80 Ohm a leg at ss_hot and 0.5 V against 100 Ohm; not lvt, whose
 * leakage into a dead sensor at ff_hot is over a hundred times larger; drains on sig, which carries nine
@@ -21,8 +21,10 @@ xswitch6_n sig_n gate6 ch6_n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.3
 xswitch7_p sig_p gate7 ch7_p vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 xswitch7_n sig_n gate7 ch7_n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 
-* zero, 10/0.15: it carries no signal current, and 150 Ohm at ss_hot is small against both r_in
-xzero sig_p gate8 sig_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* zero, one switch a leg to zero_ref; 10/0.15 is near a sense point's 100 Ohm plus its switch, so
+* the noise gain seen with zero selected is the one seen with a sense point at zero differential
+xzero_p sig_p gate8 zero_ref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzero_n sig_n gate8 zero_ref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * enable buffers, first inverter 0.5/1 at minimum length, a quarter of the second
 xinvert0_n off0 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

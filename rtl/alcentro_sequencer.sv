@@ -16,6 +16,7 @@ module alcentro_sequencer #(
 );
 
     localparam logic [3:0] ZERO = 4'd8;
+    localparam logic [8:0] ZERO_ON = 9'(1) << ZERO;
 
     // the adc is not reset with the sequencer and finishes a conversion that a reset interrupts,
     // so no strobe comes until a whole conversion and track window have passed since release
@@ -30,6 +31,8 @@ module alcentro_sequencer #(
 
     logic rst_meta_n;
     logic rst_sync_n;
+    logic held;
+    logic switch_clear_n;
 
     phase_t phase, phase_next;
     logic [WIDTH-1:0] count, count_next;
@@ -127,11 +130,12 @@ module alcentro_sequencer #(
         end
     end
 
-    // state and strobe, cleared by the synchronised reset
+    // state and strobe, cleared by the synchronised reset; zero is on or about to close, so its
+    // track window runs from here
     always_ff @(posedge clk) begin
         if (!rst_sync_n) begin
-            phase <= BREAK;
-            count <= WIDTH'(BREAK_CYCLES - 1);
+            phase <= TRACK;
+            count <= WIDTH'(SETTLE_CYCLES - 1);
             guard <= WIDTH'(GUARD_CYCLES);
             position <= ZERO;
             requested <= 1'b0;
@@ -149,14 +153,35 @@ module alcentro_sequencer #(
         end
     end
 
-    // switches, opened at once by rst_n
+    // sense points, opened at once by rst_n
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            switch_on <= '0;
+            switch_on[7:0] <= '0;
         else if (!rst_sync_n || phase_next == BREAK)
-            switch_on <= '0;
+            switch_on[7:0] <= '0;
         else
-            switch_on <= 9'(1) << position_next;
+            switch_on[7:0] <= 8'((9'(1) << position_next) & ~ZERO_ON);
+    end
+
+    // rst_n held across a rising edge
+    always_ff @(posedge clk or posedge rst_n) begin
+        if (rst_n)
+            held <= 1'b0;
+        else
+            held <= 1'b1;
+    end
+
+    // zero opens at once with the others, and a held reset closes it at the next edge, a whole
+    // cycle later; after release it stays as it is until the synchronised reset ends
+    assign switch_clear_n = rst_n | held;
+
+    always_ff @(posedge clk or negedge switch_clear_n) begin
+        if (!switch_clear_n)
+            switch_on[8] <= 1'b0;
+        else if (held || !rst_n)
+            switch_on[8] <= 1'b1;
+        else if (rst_sync_n)
+            switch_on[8] <= phase_next != BREAK && position_next == ZERO;
     end
 
 endmodule

@@ -8,7 +8,7 @@ xmiller mid_p mid_n drive_p drive_n 0 alcentro_miller
 xcmfb out_p out_n cm_target cm_control bias_n vdd 0 alcentro_cmfb
 xfeedback sig_p sig_n in_p in_n out_p out_n 0 alcentro_feedback
 xmux ch0_p ch0_n ch1_p ch1_n ch2_p ch2_n ch3_p ch3_n ch4_p ch4_n ch5_p ch5_n ch6_p ch6_n ch7_p ch7_n
-+ on0 on1 on2 on3 on4 on5 on6 on7 on8 sig_p sig_n vdd 0 alcentro_mux
++ zero_ref on0 on1 on2 on3 on4 on5 on6 on7 on8 sig_p sig_n vdd 0 alcentro_mux
 
 * wire loads of alcentro_ota and alcentro
 cwire_mid_p mid_p 0 10f
@@ -35,7 +35,7 @@ rtarget target cm_target 1k
 xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* every sense point at mid-scale behind 100 Ohm a leg
+* every sense point and zero_ref at mid-scale behind 100 Ohm a leg
 rsrc0_p src ch0_p 100
 rsrc0_n src ch0_n 100
 rsrc1_p src ch1_p 100
@@ -52,6 +52,7 @@ rsrc6_p src ch6_p 100
 rsrc6_n src ch6_n 100
 rsrc7_p src ch7_p 100
 rsrc7_n src ch7_n 100
+rzero src zero_ref 100
 vsrc src 0 0.4
 
 .control
