@@ -6,7 +6,7 @@ CONFIGS := $(BLOCKS:%=signoff/alcentro_%.toml) signoff/alcentro.toml
 GDS := $(BLOCKS:%=build/gds/alcentro_%.gds)
 FRONT_LOGIC := build/rtl/front_logic.vvp
 
-.PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-end front-loop overshoot clean
+.PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-end front-loop positions overshoot clean
 
 all: settling
 
@@ -79,6 +79,9 @@ front-end: layout rtl
 
 front-loop: layout
 	$(PYTHON) runs/front_loop.py
+
+positions: layout
+	$(PYTHON) runs/positions.py
 
 overshoot: layout model
 	$(PYTHON) runs/overshoot.py

@@ -138,6 +138,12 @@ def main(argv=None):
     print(f"zero_output_mv = {abs(result.zero_output) * 1e3:.6g}")
     print(f"calibration_residual_mv = {abs(result.calibration_residual) * 1e3:.6g}")
 
+    # signed, for the offset's spread over mismatch samples and the datasheet's table
+    print(f"output_offset_mv = {result.zero_output * 1e3:.6g}")
+    print(f"sense_offset_mv = {result.zero_output / (GAIN * result.mean_gain) * 1e3:.6g}")
+    for position, gain in result.gains.items():
+        print(f"gain_error_{position}_pct = {(gain - 1) * 100:.6g}")
+
 
 if __name__ == "__main__":
     main()

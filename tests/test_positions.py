@@ -134,6 +134,9 @@ def test_cli_on_a_run(tmp_path):
     assert float(figures["zero_output_mv"]) < 1e-6
     assert float(figures["calibration_residual_mv"]) < 1e-6
     assert "position 5: sense -150.000 mV" in done.stderr
+    assert float(figures["gain_error_3_pct"]) == pytest.approx(-1.65281, rel=1e-4)
+    assert float(figures["gain_error_2_pct"]) == pytest.approx(-1.5587, rel=1e-3)
+    assert abs(float(figures["output_offset_mv"])) < 1e-6
 
 
 @pytest.mark.parametrize("name, message", [
@@ -150,3 +153,22 @@ def test_cli_bad_input_fails(name, message, tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert message in done.stderr
+
+
+def test_cli_offsets_keep_sign_and_scale(tmp_path):
+    outputs, commons, senses, enables = sweep(zero=-2e-3, calibration=-2.1e-3)
+    names = ["select", "output", "common", *(f"sense{index}" for index in range(8)),
+             *(f"enable{index}" for index in range(9))]
+    columns = [list(range(10)), outputs, commons, *senses, *enables]
+    folder = tmp_path / "run"
+    folder.mkdir()
+    rows = [" ".join(names)] + [" ".join(f"{column[row]:.10e}" for column in columns) for row in range(10)]
+    (folder / "positions.dat").write_text("\n".join(rows) + "\n")
+    done = subprocess.run([sys.executable, "-m", "alcentro.positions", "--dir", str(folder), "--file", "positions.dat"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["output_offset_mv"]) == pytest.approx(-2.0, rel=1e-6)
+    assert float(figures["sense_offset_mv"]) == pytest.approx(-2.0 / (4 * 0.98), rel=1e-6)
+    assert float(figures["zero_output_mv"]) == pytest.approx(2.0, rel=1e-6)
+    assert float(figures["calibration_residual_mv"]) == pytest.approx(0.1, rel=1e-6)
