@@ -22,6 +22,10 @@ REQUIRED_CASES = (
     "reset_in_strobe",
     "short_reset_in_strobe",
     "reset_during_conversion",
+    "reset_held",
+    "reset_released_in_break",
+    "short_reset",
+    "reset_while_zero_on",
     "random",
 )
 COUNTS = ("checks", "failures", "unknown_outputs")

@@ -14,7 +14,7 @@ BENCH = ROOT / "benches" / "sequencer"
 SOURCES = ("front_end_model.sv", "sequencer_rules.sv", "sequencer_tb.sv")
 RTL = "alcentro_sequencer.sv"
 
-# the testbench runs about 26,000 cycles; a hang stops at this count without its end line
+# the testbench runs about 30,000 cycles; a hang stops at this count without its end line
 CYCLE_LIMIT = 40000
 
 

@@ -17,9 +17,10 @@ set_load 0.02 [all_outputs]
 set_output_delay -clock clk -max 6 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
-# rst_n is asynchronous and released through the two-flop synchroniser, so its
-# paths keep only a bound on their spread and no hold or removal check. The zero
-# input delay gives the bound its start.
+# rst_n is asynchronous and reaches only clear pins. The state leaves reset through
+# the two-flop synchroniser, and the switch flops hold their values until it does,
+# so its paths keep only a bound on their spread and no hold or removal check. The
+# zero input delay gives the bound its start.
 set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 5 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -172,13 +172,15 @@ module alcentro_sequencer #(
     end
 
     // zero opens at once with the others, and a held reset closes it at the next edge, a whole
-    // cycle later; after release it stays as it is until the synchronised reset ends
+    // cycle later; after release it stays as it is until the synchronised reset ends. rst_n
+    // itself stays off the data input, where a release just before an edge could close zero
+    // after a break shorter than a cycle, so at power-up zero is known from the second edge
     assign switch_clear_n = rst_n | held;
 
     always_ff @(posedge clk or negedge switch_clear_n) begin
         if (!switch_clear_n)
             switch_on[8] <= 1'b0;
-        else if (held || !rst_n)
+        else if (held)
             switch_on[8] <= 1'b1;
         else if (rst_sync_n)
             switch_on[8] <= phase_next != BREAK && position_next == ZERO;

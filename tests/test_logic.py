@@ -25,7 +25,7 @@ def run_bench(tmp_path, *arguments, env=None):
 
 def test_good_log_counts():
     summary = logic.read_log(good_text())
-    assert (summary.checks, summary.failures, summary.unknown_outputs) == (153330, 3, 3)
+    assert (summary.checks, summary.failures, summary.unknown_outputs) == (168121, 3, 3)
     assert summary.cases["reset_in_strobe"] == (3252, 2, 0)
     assert summary.cases["short_reset_in_strobe"] == (3272, 0, 3)
     assert [rule for _, rule in summary.failed_rules] == ["track_window", "sample_value", "break"]
@@ -36,7 +36,7 @@ def test_case_order_does_not_matter():
     cases = [line for line in lines if line.startswith("case ")]
     others = [line for line in lines if not line.startswith("case ")]
     reordered = logic.read_log("\n".join(cases[::-1] + others))
-    assert (reordered.checks, reordered.failures, reordered.unknown_outputs) == (153330, 3, 3)
+    assert (reordered.checks, reordered.failures, reordered.unknown_outputs) == (168121, 3, 3)
 
 
 def test_main_prints_both_figures(capsys):
@@ -59,7 +59,7 @@ def test_bad_logs_fail(name, message):
     ("failures = 3\n", "failures = 2\n", "add up to 3 failures, the total says 2"),
     ("FAIL 160420.000 ns break: position 3 closed 0 cycles after position 2 opened\n", "",
      "2 FAIL lines for failures = 3"),
-    ("case reset_during_settle: 1789", "case reset_during_settle: 1788", "add up to 153329 checks"),
+    ("case reset_during_settle: 1789", "case reset_during_settle: 1788", "add up to 168120 checks"),
     ("case short_reset_in_strobe: 3272 checks, 0 failures, 3", "case short_reset_in_strobe: 3272 checks, 0 failures, 1",
      "add up to 1 unknown_outputs"),
     ("case reset_during_break: 407 checks, 0 failures, 0 unknown outputs\n", "", "cases reset_during_break did not"),
@@ -88,6 +88,8 @@ def test_bench_on_the_rtl(tmp_path):
     summary = logic.read_log((tmp_path / "run" / "sequencer.log").read_text())
     assert summary.checks > 100000
     assert set(logic.REQUIRED_CASES) <= set(summary.cases)
+    for name in ("reset_held", "reset_released_in_break", "short_reset", "reset_while_zero_on"):
+        assert summary.cases[name][0] > 1000
 
 
 def test_bench_counts_the_planted_fault(tmp_path):

@@ -19,14 +19,14 @@ module sequencer_rules #(
 
     import front_end::*;
 
-    // zero closes on the third edge after release: two synchroniser edges, then the break
+    // the synchronised release comes at the second edge after rst_n rises, and the state starts in
+    // zero's track window
     localparam int SYNC_CYCLES = 2;
-    localparam int ZERO_AGE = SYNC_CYCLES + BREAK_CYCLES;
-    localparam int DECISION_AGE = ZERO_AGE + SETTLE_CYCLES;
+    localparam int DECISION_AGE = SYNC_CYCLES + SETTLE_CYCLES;
 
-    // the adc may still be converting a strobe that came just before the reset, so the first strobe
-    // may wait out one conversion beyond the latest that an unrequested zero allows
-    localparam int FIRST_STROBE_AGE = DECISION_AGE + BREAK_CYCLES + SETTLE_CYCLES + CONVERT_CYCLES;
+    // the adc may still be converting a strobe taken at the last edge before the reset, so the first
+    // strobe waits a whole conversion and track window from the synchronised release
+    localparam int FIRST_STROBE_AGE = SYNC_CYCLES + CONVERT_CYCLES + SETTLE_CYCLES;
 
     typedef enum {
         AFTER_RESET,
@@ -42,11 +42,14 @@ module sequencer_rules #(
     real worst_error = 0.0;
 
     bit powered = 0;
+    bit power_up = 0;
     bit released = 0;
     bit reset_seen = 0;
 
-    // clock edges since rst_n was last low
+    // clock edges since rst_n was last low, and edges with rst_n low since it fell
     int age = 0;
+    int low_edges = 0;
+    bit zero_closed = 0;
     int cycle = 0;
     realtime last_edge = 0;
 
@@ -62,7 +65,6 @@ module sequencer_rules #(
     int step_start;
     int step_break;
     int step_strobe;
-    int deadline;
 
     function automatic void fail(string name, string message);
         failures++;
@@ -126,11 +128,30 @@ module sequencer_rules #(
         end
     endfunction
 
+    function automatic void expect_cleared(string situation);
+        rule(sample === 1'b0 && sample_channel === 4'd0, "reset_sequence",
+             $sformatf("%s: sample and sample_channel cleared expected, sample = %b, sample_channel = %b",
+                       situation, sample, sample_channel));
+    endfunction
+
     // reset, the zero window after it and the first strobe
     function automatic void check_reset_sequence();
-        if (age < ZERO_AGE) begin
-            expect_switches(-1, "reset_sequence", $sformatf("%0d edges after release", age));
-            expect_no_strobe("reset_sequence", "during reset");
+        if (rst_n !== 1'b1) begin
+            if (low_edges >= 2) begin
+                expect_switches(ZERO, "reset_sequence", $sformatf("reset held for %0d edges", low_edges));
+                zero_closed = 1'b1;
+            end else if (power_up) begin
+                // zero's flop and its clear have no known state before the second edge
+                rule(switch_on[7:0] === 8'd0, "reset_sequence",
+                     $sformatf("first edge after power-up: sense points off expected, switch_on = %b", switch_on));
+            end else begin
+                expect_switches(-1, "reset_sequence", "break at the first edge in reset");
+            end
+            expect_cleared($sformatf("edge %0d in reset", low_edges));
+        end else if (age <= SYNC_CYCLES) begin
+            expect_switches(zero_closed ? ZERO : -1, "reset_sequence",
+                            $sformatf("synchroniser, %0d edges after release", age));
+            expect_cleared($sformatf("synchroniser, %0d edges after release", age));
         end else if (age < DECISION_AGE) begin
             expect_switches(ZERO, "reset_sequence", $sformatf("zero's window after reset, %0d edges after release", age));
             expect_no_strobe("reset_sequence", "before zero has tracked its window");
@@ -143,7 +164,7 @@ module sequencer_rules #(
                 step_break = BREAK_CYCLES;
             end
             step_start = cycle;
-            deadline = cycle + FIRST_STROBE_AGE - age;
+            step_strobe = cycle + FIRST_STROBE_AGE - age;
             mode = FIRST_STEP;
             check_first_step();
         end
@@ -153,18 +174,16 @@ module sequencer_rules #(
         if (cycle < step_start + step_break) begin
             expect_switches(-1, "reset_sequence", "break after zero's window");
             expect_no_strobe("reset_sequence", "break after zero's window");
-        end else begin
+        end else if (cycle < step_strobe) begin
             expect_switches(step_position, "reset_sequence", "first requested position");
-            if (sample === 1'b1) begin
-                rule(sample_channel == step_position, "reset_sequence",
-                     $sformatf("first strobe names %0d, position %0d expected", sample_channel, step_position));
-                follow_strobe();
-            end else begin
-                rule(cycle < deadline, "reset_sequence",
-                     $sformatf("no strobe %0d edges after release", FIRST_STROBE_AGE));
-                if (cycle >= deadline)
-                    mode = RESYNC;
-            end
+            expect_no_strobe("reset_sequence", $sformatf("%0d edges after release", FIRST_STROBE_AGE - (step_strobe - cycle)));
+        end else begin
+            rule(position_on(switch_on) == step_position && sample === 1'b1 && sample_channel == step_position,
+                 "reset_sequence",
+                 $sformatf("first strobe of position %0d expected %0d edges after release: switch_on = %b, sample = %b, sample_channel = %0d",
+                           step_position, FIRST_STROBE_AGE, switch_on, sample, sample_channel));
+            mode = RESYNC;
+            follow_strobe();
         end
     endfunction
 
@@ -203,13 +222,19 @@ module sequencer_rules #(
 
     function automatic void check_cycle();
         int position = position_on(switch_on);
+        bit clearing;
         real error;
 
         if (age == 0 || reset_seen)
             mode = AFTER_RESET;
         reset_seen = 1'b0;
 
-        rule(position != -2, "one_switch", $sformatf("switch_on = %b", switch_on));
+        // rst_n low at the edge, or the synchroniser not yet through
+        clearing = (mode == AFTER_RESET) && (age <= SYNC_CYCLES);
+
+        // zero unknown only at the first edge after power-up, with every sense point off
+        rule(position != -2 || (power_up && rst_n === 1'b0 && low_edges == 1 && switch_on[7:0] === 8'd0),
+             "one_switch", $sformatf("switch_on = %b", switch_on));
 
         if (position >= 0) begin
             rule(last_on < 0 || position == last_on || off_run >= BREAK_CYCLES, "break",
@@ -217,7 +242,7 @@ module sequencer_rules #(
             last_on = position;
             off_run = 0;
         end else if (position == -1) begin
-            rule(age < ZERO_AGE || off_run < BREAK_CYCLES, "zero_default",
+            rule(clearing || off_run < BREAK_CYCLES, "zero_default",
                  $sformatf("every switch off for %0d cycles outside reset", off_run + 1));
             off_run++;
         end
@@ -239,8 +264,8 @@ module sequencer_rules #(
                      $sformatf("position %0d sampled %0.4f V, settled output %0.4f V",
                                sample_channel, held, settled_output(sample_channel)));
             end
-        end else begin
-            rule(sample_channel === previous_channel || (age <= 1 && sample_channel === 4'd0), "channel_held",
+        end else if (!clearing) begin
+            rule(sample_channel === previous_channel, "channel_held",
                  $sformatf("sample_channel moved from %0d to %0d without a strobe", previous_channel, sample_channel));
         end
 
@@ -276,39 +301,49 @@ module sequencer_rules #(
             released = released || powered;
         end else begin
             age = 0;
+            low_edges++;
         end
         #1;
         if (powered)
             check_cycle();
     end
 
+    // every switch opens at once, zero too; at power-up zero is known only from the second edge
     always @(negedge rst_n) begin
+        power_up = !powered;
         powered = 1'b1;
         reset_seen = 1'b1;
         age = 0;
+        low_edges = 0;
+        zero_closed = 1'b0;
         #0.5;
-        checks++;
-        unknown_outputs += unknown_bits(14'(switch_on), 9);
-        rule(switch_on === 9'd0, "reset_sequence", $sformatf("switch_on = %b 0.5 ns after rst_n fell", switch_on));
+        if (power_up)
+            rule(switch_on[7:0] === 8'd0, "reset_open", $sformatf("switch_on = %b 0.5 ns after power-up", switch_on));
+        else
+            rule(switch_on === 9'd0, "reset_open", $sformatf("switch_on = %b 0.5 ns after rst_n fell", switch_on));
     end
 
-    // outputs known in the middle of every cycle
+    // outputs known in the middle of every cycle; before the first release these are rules of the reset
     always @(negedge clk) begin
         if (released) begin
             checks++;
             unknown_outputs += unknown_bits({switch_on, sample, sample_channel}, 14);
-        end else if (powered && rst_n === 1'b0) begin
-            checks++;
-            unknown_outputs += unknown_bits(14'(switch_on), 9);
+        end else if (powered) begin
+            rule(low_edges == 0 ? !$isunknown(switch_on[7:0])
+                 : (low_edges == 1 && power_up) ? !$isunknown({switch_on[7:0], sample, sample_channel})
+                 : !$isunknown({switch_on, sample, sample_channel}),
+                 "reset_known", $sformatf("%0d edges in reset: switch_on = %b, sample = %b, sample_channel = %b",
+                                          low_edges, switch_on, sample, sample_channel));
         end
     end
 
-    // outputs move only on an edge, except the switches opening at reset
+    // outputs move only on an edge, except the switches opening when rst_n falls
     always @(switch_on) begin
         if (powered) begin
             rule($countones(switch_on) <= 1, "one_switch", $sformatf("switch_on = %b between edges", switch_on));
-            rule($realtime == last_edge || (switch_on === 9'd0 && rst_n === 1'b0), "edge_aligned",
-                 $sformatf("switch_on = %b between edges", switch_on));
+            rule($realtime == last_edge
+                 || (rst_n === 1'b0 && (switch_on === 9'd0 || (power_up && low_edges <= 1 && switch_on[7:0] === 8'd0))),
+                 "edge_aligned", $sformatf("switch_on = %b between edges", switch_on));
         end
     end
 

@@ -134,10 +134,11 @@ module sequencer_tb;
             rules.fail("case_setup", $sformatf("no new position within %0d cycles", WAIT_LIMIT));
     endtask
 
+    // rst_n low from time 0; the delay of zero lets every process reach its first event control
     task automatic power_up();
         begin_case("power_up");
         set_inputs(1'b1, 9'h1ff, 4'd0);
-        #1 rst_n = 1'b0;
+        #0 rst_n = 1'b0;
         repeat (3) @(posedge clk);
         #7 rst_n = 1'b1;
         @(posedge clk);
@@ -291,6 +292,95 @@ module sequencer_tb;
         end_case();
     endtask
 
+    // zero closes at the second edge and stays closed however long the reset is held
+    task automatic reset_held();
+        int lengths [0:4] = '{2, 3, 5, 12, 40};
+        begin_case("reset_held");
+        for (int index = 0; index < 5; index++) begin
+            set_inputs(1'b1, 9'h0ff, 4'd0);
+            wait_new_position();
+            run(index + 2);
+            reset_pulse(6.0, lengths[index], 9.0);
+            run(2 * STEP_CYCLES);
+        end
+        set_inputs(1'b0, 9'h1ff, 4'd6);
+        wait_strobe();
+        run(3);
+        reset_pulse(11.0, 20, 4.0);
+        run(2 * STEP_CYCLES);
+        end_case();
+    endtask
+
+    // rst_n rises after the first edge in reset, before zero has closed
+    task automatic reset_released_in_break();
+        real releases [0:2] = '{3.0, 10.0, 17.0};
+        begin_case("reset_released_in_break");
+        for (int index = 0; index < 3; index++) begin
+            set_inputs(1'b1, 9'h0f0, 4'd0);
+            wait_new_position();
+            run(4);
+            reset_pulse(5.0, 1, releases[index]);
+            run(2 * STEP_CYCLES);
+            set_inputs(1'b1, 9'h1f0, 4'd0);
+            wait_strobe();
+            reset_pulse(8.0, 1, releases[index]);
+            run(2 * STEP_CYCLES);
+        end
+        end_case();
+    endtask
+
+    // rst_n low for less than a cycle, at different points of the cycle and of the step
+    task automatic short_reset();
+        real asserts [0:3] = '{3.0, 4.0, 9.0, 15.0};
+        real releases [0:3] = '{5.0, 17.0, 14.0, 17.5};
+        begin_case("short_reset");
+        for (int index = 0; index < 4; index++) begin
+            set_inputs(1'b1, 9'h00f, 4'd0);
+            wait_new_position();
+            run(2 * index + 1);
+            reset_pulse(asserts[index], 0, releases[index]);
+            run(2 * STEP_CYCLES);
+        end
+        for (int index = 0; index < 4; index++) begin
+            set_inputs(1'b0, 9'h000, 4'd3);
+            wait_strobe();
+            run(3 * index + 2);
+            reset_pulse(asserts[index], 0, releases[index]);
+            run(2 * STEP_CYCLES);
+        end
+        end_case();
+    endtask
+
+    // zero on in its track window, in its conversion, and in its window after a reset
+    task automatic reset_while_zero_on();
+        int lengths [0:3] = '{0, 1, 2, 6};
+        begin_case("reset_while_zero_on");
+        for (int index = 0; index < 4; index++) begin
+            set_inputs(1'b0, 9'h1ff, 4'd8);
+            wait_strobe();
+            run(CONVERT_CYCLES + 3 + index);
+            reset_pulse(7.0, lengths[index], lengths[index] == 0 ? 15.0 : 8.0);
+            run(2 * STEP_CYCLES);
+            wait_strobe();
+            run(2 + 3 * index);
+            reset_pulse(4.0, lengths[index], lengths[index] == 0 ? 6.0 : 12.0);
+            run(2 * STEP_CYCLES);
+        end
+        set_inputs(1'b1, 9'h103, 4'd0);
+        for (int index = 0; index < 4; index++) begin
+            reset_pulse(6.0, 4, 9.0);
+            if (index > 0)
+                run(3 * index);
+            reset_pulse(5.0, lengths[index], lengths[index] == 0 ? 12.0 : 10.0);
+            run(2 * STEP_CYCLES);
+        end
+        set_inputs(1'b0, 9'h000, 4'd14);
+        run(STEP_CYCLES);
+        reset_pulse(3.0, 2, 3.0);
+        run(2 * STEP_CYCLES);
+        end_case();
+    endtask
+
     // input changes and resets at random cycles, from a fixed seed
     task automatic random_sequence();
         int choice;
@@ -347,6 +437,10 @@ module sequencer_tb;
         reset_in_strobe("reset_in_strobe", 2);
         reset_in_strobe("short_reset_in_strobe", 0);
         reset_during_conversion();
+        reset_held();
+        reset_released_in_break();
+        short_reset();
+        reset_while_zero_on();
         random_sequence();
 
         $display("largest sample error = %0.4f mV", rules.worst_error * 1e3);
