@@ -6,9 +6,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from alcentro.characterise import ADC_BITS, FULL_SCALE_V
+from alcentro.sampling import BEFORE, OWN
+from alcentro.settling import BAND_FRACTION
 
 GAIN = 4
-STROBE_LINE = re.compile(r"strobe at (?P<rise>\S+) ns: position (?P<position>\d+), settled (?P<settled>\S+) mV, "
+STROBE_LINE = re.compile(rf"strobe at (?P<rise>\S+) ns: position (?P<position>\d+), settled (?P<settled>\S+) mV "
+                         rf"(?P<reference>{OWN}|{BEFORE}), held (?P<held>\S+) mV at (?P<read>\S+) ns, "
                          r"error (?P<error>\S+) mV, track settling (?P<track>\S+) ns, width (?P<width>\S+) ns")
 MADE_BY = re.compile(r"^Made by `(?P<command>[^`]+)` at commit (?P<commit>\w+) on (?P<date>[^.]+ UTC)\.$",
                      re.MULTILINE)
@@ -23,6 +26,9 @@ class StrobeLine:
     rise_ns: float
     position: int
     settled_mv: float
+    reference: str
+    held_mv: float
+    read_ns: float
     error_mv: float
     track_settle_ns: float
     width_ns: float
@@ -57,21 +63,28 @@ def read_strobes(path):
         match = STROBE_LINE.fullmatch(line.strip())
         if not match:
             raise FrontEndError(f"{source} is not a whole strobe line: {line.strip()!r}")
-        values = [_number(match[name], source) for name in ("rise", "settled", "error", "track", "width")]
-        found.append(StrobeLine(values[0], int(match["position"]), *values[1:]))
+        rise, settled, held, read, error, track, width = (
+            _number(match[name], source) for name in ("rise", "settled", "held", "read", "error", "track", "width"))
+        found.append(StrobeLine(rise, int(match["position"]), settled, match["reference"], held, read, error, track,
+                                width))
     if not found:
         raise FrontEndError(f"{path}: no strobe line")
     return found
 
 
-def settled_outputs(strobes, positions):
-    """{position: settled output in V} for positions that are each strobed exactly once."""
+def settled_outputs(strobes, positions, band=BAND_FRACTION * FULL_SCALE_V):
+    """{position: settled output in V}, the mean over the position's strobes that settled over their own
+    conversion; every position needs one, and a position strobed again must settle within the band."""
     outputs = {}
     for position in positions:
-        taken = [strobe for strobe in strobes if strobe.position == position]
-        if len(taken) != 1:
-            raise FrontEndError(f"position {position} is strobed {len(taken)} times, once expected")
-        outputs[position] = taken[0].settled_mv * 1e-3
+        taken = [strobe.settled_mv * 1e-3 for strobe in strobes if strobe.position == position and
+                 strobe.reference == OWN]
+        if not taken:
+            raise FrontEndError(f"position {position} has no strobe that settled over its own conversion")
+        if max(taken) - min(taken) > band:
+            raise FrontEndError(f"position {position} settles {(max(taken) - min(taken)) * 1e3:.3f} mV apart over "
+                                f"its strobes, more than the {band * 1e3:.3f} mV band")
+        outputs[position] = sum(taken) / len(taken)
     return outputs
 
 

@@ -328,29 +328,36 @@ def _position_name(position):
 
 
 def _front_record(record):
-    """A record (time, vdiff, clock, strobe, converting, enables) as checked float arrays, and the logic threshold."""
-    time, output, clock, strobe, converting, enables = record
+    """A record (time, vdiff, held, clock, strobe, converting, busy, switches, enables, cut) as checked float
+    arrays, and the logic threshold; switches maps each sampling switch to its gate, cut counts the strobes
+    that a reset cuts."""
+    time, output, held, clock, strobe, converting, busy, switches, enables, cut = record
     if len(enables) < 2:
         raise PlotError("at least two enables are needed")
-    named = {"output": output, "clock": clock, "strobe": strobe, "converting": converting}
+    named = {"output": output, "held": held, "clock": clock, "strobe": strobe, "converting": converting,
+             "busy": busy}
+    named.update({f"switch {name}": signal for name, signal in switches.items()})
     named.update({_position_name(position): signal for position, signal in enumerate(enables)})
     arrays = {name: waveform.series(time, signal, PlotError, ("time", name))[1].astype(float)
               for name, signal in named.items()}
     level = np.max(arrays["clock"]) / 2
     if not level > 0:
         raise PlotError("the clock never rises")
-    checked = [np.asarray(time, dtype=float), *(arrays[name] for name in ("output", "clock", "strobe", "converting")),
-               [arrays[_position_name(position)] for position in range(len(enables))]]
+    checked = [np.asarray(time, dtype=float),
+               *(arrays[name] for name in ("output", "held", "clock", "strobe", "converting", "busy")),
+               {name: arrays[f"switch {name}"] for name in switches},
+               [arrays[_position_name(position)] for position in range(len(enables))], cut]
     return checked, level
 
 
 def _front_strobes(record):
     record, level = _front_record(record)
-    time, output, clock, strobe, converting, enables = record
+    time, output, held, clock, strobe, converting, busy, switches, enables, cut = record
     rises = sampling.crossings(time, strobe, level, True)
     if rises.size == 0:
         raise PlotError("the record holds no strobe")
-    return record, level, sampling.strobes(time, output, clock, strobe, converting, enables, rises.size)
+    return record, level, sampling.strobes(time, output, held, clock, strobe, converting, busy, switches, enables,
+                                           rises.size, cut)
 
 
 def _conversion_end(time, converting, level, strobe):
@@ -363,7 +370,7 @@ def _conversion_end(time, converting, level, strobe):
 
 def scan_step(record):
     """The first strobe whose position differs from the last strobe's; start is where the break begins."""
-    (time, _, _, _, converting, enables), level, found = _front_strobes(record)
+    (time, _, _, _, _, converting, _, _, enables, _), level, found = _front_strobes(record)
     for last, strobe in zip(found, found[1:]):
         if strobe.position == last.position:
             continue
@@ -378,7 +385,7 @@ def scan_step(record):
 
 def fixed_strobe(record):
     """The first strobe that repeats the last strobe's position; start is where the ADC's capacitor returns."""
-    (time, _, _, _, converting, enables), level, found = _front_strobes(record)
+    (time, _, _, _, _, converting, _, _, enables, _), level, found = _front_strobes(record)
     for last, strobe in zip(found, found[1:]):
         if strobe.position != last.position:
             continue
@@ -400,7 +407,8 @@ def _shade(axis, age, where, color):
 
 
 def timing_figure(scan, fixed, corner, source, footer, path):
-    """scan and fixed are records (time, vdiff, clock, strobe, converting, enables) of the two front-end decks."""
+    """scan and fixed are records (time, vdiff, held, clock, strobe, converting, busy, switches, enables, cut)
+    of the two front-end decks."""
     windows = [scan_step(scan), fixed_strobe(fixed)]
     left = min(window.start - window.strobe.rise for window in windows) - TIMING_MARGIN_S
     right = max(window.end - window.strobe.rise for window in windows) + TIMING_MARGIN_S
@@ -415,9 +423,8 @@ def timing_figure(scan, fixed, corner, source, footer, path):
 
     for column, (record, window, title) in enumerate(zip((scan, fixed), windows, titles)):
         logic, output, error = axes[:, column]
-        (time, vdiff, _, strobe, converting, enables), level = _front_record(record)
+        (time, vdiff, _, _, strobe, converting, _, _, enables, _), level = _front_record(record)
         strobe_at = window.strobe.rise
-        sampled = np.interp(window.strobe.instant, time, vdiff)
         age = (time - strobe_at) * 1e9
         inside = (age >= left * 1e9) & (age <= right * 1e9)
         age, vdiff, strobe, converting = age[inside], vdiff[inside], strobe[inside], converting[inside]
@@ -443,7 +450,7 @@ def timing_figure(scan, fixed, corner, source, footer, path):
             axis.grid(alpha=0.3, axis="x" if axis is logic else "both")
 
         output.plot(age, vdiff, linewidth=1.2, color="C0")
-        output.plot((window.strobe.instant - strobe_at) * 1e9, sampled, "o", color="C1", markersize=4)
+        output.plot((window.strobe.read - strobe_at) * 1e9, window.strobe.held, "o", color="C1", markersize=4)
         error.plot(age, (vdiff - window.strobe.settled) * 1e3, linewidth=1.2, color="C0")
         error.axhspan(-band, band, color="0.8", zorder=0)
         settle_at = (window.strobe.track_start + window.strobe.track_settle - strobe_at) * 1e9

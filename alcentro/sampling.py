@@ -1,4 +1,4 @@
-"""Strobed samples of the front end: error against the settled output, track settling and strobe width."""
+"""Samples that the ADC's capacitors hold: error against the settled output, track settling and strobe width."""
 
 import argparse
 import sys
@@ -12,6 +12,13 @@ from alcentro.settling import BAND_FRACTION, DRIFT_V, GAP_S, WINDOW_S, window_me
 
 EDGE_TOLERANCE_S = 1e-9
 FOOT_FRACTION = 1e-3
+# a switch counts as open below this fraction of the logic high, and as closed above its complement
+OPEN_FRACTION = 0.1
+# three quarters of the strobe cycle, before the conversion uses the capacitors from the next edge
+READ_DELAY_S = 15e-9
+
+OWN = "over its own conversion"
+BEFORE = "before the strobe"
 
 
 class SamplingError(ValueError):
@@ -21,11 +28,14 @@ class SamplingError(ValueError):
 @dataclass
 class Strobe:
     rise: float
-    instant: float
+    foot: float
+    read: float
     width: float
     position: int
     track_start: float
+    reference: str
     settled: float
+    held: float
     error: float
     track_settle: float
 
@@ -54,18 +64,49 @@ def last_exit(time, signal, centre, band, start, stop):
     return max(time[last] + fraction * (time[last + 1] - time[last]) - start, 0.0)
 
 
-def strobes(time, output, clock, sample, convert, enables, expected, full_scale=FULL_SCALE_V,
-            band_fraction=BAND_FRACTION, window=WINDOW_S, drift=DRIFT_V):
-    """One Strobe for each rising edge of sample; the logic signals swing from 0 to the clock's high level."""
+def stays_high(time, signal, level, start, stop):
+    """True if signal is above level at start, at stop and at every point between."""
+    inside = (time > start) & (time < stop)
+    values = np.concatenate(([np.interp(start, time, signal), np.interp(stop, time, signal)], signal[inside]))
+    return bool(np.all(values > level))
+
+
+def check_switches(time, switches, high, foot, read, rise):
+    """Every sampling switch closed at the strobe's foot and open from its own edge through the read."""
+    for name, signal in switches.items():
+        if np.interp(foot, time, signal) < (1 - OPEN_FRACTION) * high:
+            raise SamplingError(f"switch {name} is not closed at the strobe at {rise * 1e9:.2f} ns")
+        if np.interp(read, time, signal) > OPEN_FRACTION * high:
+            raise SamplingError(f"switch {name} is still closed at the read at {read * 1e9:.2f} ns")
+        reclosed = crossings(time, signal, high / 2, True)
+        if np.any((reclosed > foot) & (reclosed <= read)):
+            raise SamplingError(f"switch {name} closes again between the strobe at {rise * 1e9:.2f} ns "
+                                f"and the read at {read * 1e9:.2f} ns")
+
+
+def strobes(time, output, held, clock, sample, convert, busy, switches, enables, expected, expected_cut=0,
+            read_delay=READ_DELAY_S, full_scale=FULL_SCALE_V, band_fraction=BAND_FRACTION, window=WINDOW_S,
+            drift=DRIFT_V):
+    """One Strobe for each rising edge of sample.
+
+    output is the amplifier's differential output and held the differential sample on the ADC's capacitors.
+    The logic signals swing from 0 to the clock's high level: convert is high while the capacitors are off
+    the output, busy while the conversion uses them, each of switches (a {name: signal} mapping) while its
+    switch conducts, and each of enables while its position is on."""
     time, output = waveform.series(time, output, SamplingError, ("time", "output"))
-    logic = {"clock": clock, "sample": sample, "convert": convert}
+    logic = {"held sample": held, "clock": clock, "sample": sample, "convert": convert, "busy": busy}
+    logic.update({f"switch {name}": signal for name, signal in switches.items()})
     logic.update({f"enable {position}": signal for position, signal in enumerate(enables)})
     for name, signal in logic.items():
         waveform.series(time, signal, SamplingError, ("time", name))
+    if not switches:
+        raise SamplingError("at least one sampling switch is needed")
     if len(enables) < 2:
         raise SamplingError("at least two enables are needed")
-    if expected < 1:
-        raise SamplingError("at least one strobe must be expected")
+    if expected < 1 or not 0 <= expected_cut <= expected:
+        raise SamplingError(f"{expected} strobes with {expected_cut} cut by a reset cannot be expected")
+    if not read_delay > 0:
+        raise SamplingError("the read delay must be positive")
     high = np.max(clock)
     if not high > 0:
         raise SamplingError("the clock never rises")
@@ -75,8 +116,9 @@ def strobes(time, output, clock, sample, convert, enables, expected, full_scale=
     rises = crossings(time, sample, level, True)
     feet = crossings(time, sample, FOOT_FRACTION * high, True)
     falls = crossings(time, sample, level, False)
-    convert_rises = crossings(time, convert, level, True)
-    convert_falls = crossings(time, convert, level, False)
+    takes = crossings(time, convert, level, True)
+    returns = crossings(time, convert, level, False)
+    uses = crossings(time, busy, level, True)
     if rises.size != expected:
         raise SamplingError(f"{rises.size} strobes where {expected} are expected")
 
@@ -88,42 +130,66 @@ def strobes(time, output, clock, sample, convert, enables, expected, full_scale=
         if after.size == 0:
             raise SamplingError(f"the strobe at {rise * 1e9:.2f} ns never ends")
         width = after[0] - rise
+        foot = feet[feet <= rise]
+        foot = foot[-1] if foot.size else rise
 
         on = [position for position, signal in enumerate(enables) if np.interp(rise, time, signal) > level]
         if len(on) != 1:
             raise SamplingError(f"{len(on)} enables are high at the strobe at {rise * 1e9:.2f} ns")
         position = on[0]
+
+        # the sample is taken as convert rises, and the capacitors return as it falls
+        if takes.size == 0 or np.min(np.abs(takes - rise)) > EDGE_TOLERANCE_S:
+            raise SamplingError(f"no sample is taken at the strobe at {rise * 1e9:.2f} ns")
+        back = returns[returns > rise]
+        if back.size == 0:
+            raise SamplingError(f"the conversion of the strobe at {rise * 1e9:.2f} ns does not end in the record")
+        back = back[0]
+
+        read = rise + read_delay
+        if read >= back:
+            raise SamplingError(f"the capacitors return at {back * 1e9:.2f} ns, before the read at "
+                                f"{read * 1e9:.2f} ns")
+        check_switches(time, switches, high, foot, read, rise)
+        if np.any((uses > rise) & (uses <= read)) or np.interp(read, time, busy) > level:
+            raise SamplingError(f"the conversion uses the capacitors before the read at {read * 1e9:.2f} ns")
+
+        # a position that stays on through its conversion has settled at its end; a reset that
+        # opens it leaves the output settled before the strobe as the only reference
+        stop = back - GAP_S
+        if stop - window <= rise:
+            raise SamplingError(f"the conversion of the strobe at {rise * 1e9:.2f} ns is shorter than the window")
+        if stays_high(time, enables[position], level, rise, stop):
+            reference = OWN
+        else:
+            reference = BEFORE
+            stop = rise - GAP_S
+        settled, spread = window_mean(time, output, stop - window, stop)
+        if spread > drift:
+            raise SamplingError(f"the output still moves {spread * 1e3:.3f} mV in the window that ends at "
+                                f"{stop * 1e9:.1f} ns (at most {drift * 1e3:.3f} mV)")
+        sampled = np.interp(read, time, held)
+
         enable_rises = crossings(time, enables[position], level, True)
         enable_rises = enable_rises[enable_rises < rise]
         start = enable_rises[-1] if enable_rises.size else time[0]
-        returned = convert_falls[convert_falls < rise]
+        returned = returns[returns < rise]
         if returned.size:
             start = max(start, returned[-1])
 
-        # the position stays on through its own conversion, so its end is the settled output
-        ends = convert_falls[convert_falls > rise]
-        begins = convert_rises[(convert_rises > rise - EDGE_TOLERANCE_S)]
-        if begins.size == 0 or begins[0] - rise > EDGE_TOLERANCE_S:
-            raise SamplingError(f"no conversion starts at the strobe at {rise * 1e9:.2f} ns")
-        if ends.size == 0:
-            raise SamplingError(f"the conversion of the strobe at {rise * 1e9:.2f} ns does not end in the record")
-        stop = ends[0] - GAP_S
-        if stop - window <= rise:
-            raise SamplingError(f"the conversion of the strobe at {rise * 1e9:.2f} ns is shorter than the window")
-        settled, spread = window_mean(time, output, stop - window, stop)
-        if spread > drift:
-            raise SamplingError(f"the output still moves {spread * 1e3:.3f} mV before the end of the conversion "
-                                f"at {ends[0] * 1e9:.1f} ns (at most {drift * 1e3:.3f} mV)")
-
-        # the output is read at the foot of the strobe's edge: the switch's charge kicks it as the edge goes on
-        foot = feet[feet <= rise]
-        instant = foot[-1] if foot.size else rise
-        error = abs(np.interp(instant, time, output) - settled)
-
-        # the adc's own switching after the strobe is not tracking, unless the strobe missed the band
+        # a strobe taken outside the band is tracked up to the end of the settled window
         band = band_fraction * full_scale
-        track = last_exit(time, output, settled, band, start, instant if error <= band else stop - window)
-        found.append(Strobe(rise, instant, width, position, start, settled, error, track))
+        end = foot
+        if abs(np.interp(foot, time, output) - settled) > band and reference == OWN:
+            end = stop - window
+        track_settle = last_exit(time, output, settled, band, start, end)
+        found.append(Strobe(rise, foot, read, width, position, start, reference, settled, sampled,
+                            abs(sampled - settled), track_settle))
+
+    cut = sum(strobe.reference == BEFORE for strobe in found)
+    if cut != expected_cut:
+        raise SamplingError(f"{cut} strobes lose their position before the end of their conversion where "
+                            f"{expected_cut} are expected")
     return found
 
 
@@ -132,28 +198,39 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--file", required=True, help="wrdata file of the transient")
     parser.add_argument("--output", required=True, help="differential output vector")
+    parser.add_argument("--held", required=True, help="differential sample on the capacitors, top minus lower plate")
     parser.add_argument("--clock", required=True)
     parser.add_argument("--sample", required=True)
-    parser.add_argument("--convert", required=True, help="high while the ADC's capacitor is off the output")
+    parser.add_argument("--convert", required=True, help="high while the ADC's capacitors are off the output")
+    parser.add_argument("--busy", required=True, help="high while the conversion uses the capacitors")
+    parser.add_argument("--switches", required=True,
+                        help="comma-separated vectors, each high while one sampling switch conducts")
     parser.add_argument("--enables", required=True, help="comma-separated enable vectors, position order")
     parser.add_argument("--strobes", type=int, required=True, help="strobes the run must hold")
+    parser.add_argument("--cut", type=int, default=0, help="strobes whose position a reset opens")
+    parser.add_argument("--read-ns", type=float, default=READ_DELAY_S * 1e9,
+                        help="read of the held sample after the strobe's rise")
     args = parser.parse_args(argv)
 
     try:
         path = waveform.run_folder(args.dir) / args.file
         _, time, vectors = waveform.read(path)
-        names = args.enables.split(",")
         found = strobes(time, waveform.vector(vectors, args.output, path),
+                        waveform.vector(vectors, args.held, path),
                         waveform.vector(vectors, args.clock, path),
                         waveform.vector(vectors, args.sample, path),
                         waveform.vector(vectors, args.convert, path),
-                        [waveform.vector(vectors, name, path) for name in names], args.strobes)
+                        waveform.vector(vectors, args.busy, path),
+                        {name: waveform.vector(vectors, name, path) for name in args.switches.split(",")},
+                        [waveform.vector(vectors, name, path) for name in args.enables.split(",")],
+                        args.strobes, args.cut, read_delay=args.read_ns * 1e-9)
     except ValueError as error:
         sys.exit(f"sampling: {error}")
 
     for strobe in found:
         print(f"strobe at {strobe.rise * 1e9:.2f} ns: position {strobe.position}, "
-              f"settled {strobe.settled * 1e3:.3f} mV, error {strobe.error * 1e3:.4f} mV, "
+              f"settled {strobe.settled * 1e3:.3f} mV {strobe.reference}, "
+              f"held {strobe.held * 1e3:.3f} mV at {strobe.read * 1e9:.2f} ns, error {strobe.error * 1e3:.4f} mV, "
               f"track settling {strobe.track_settle * 1e9:.2f} ns, width {strobe.width * 1e9:.3f} ns")
     print(f"sample_error_mv = {max(strobe.error for strobe in found) * 1e3:.6g}")
     print(f"track_settle_ns = {max(strobe.track_settle for strobe in found) * 1e9:.6g}")

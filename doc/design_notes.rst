@@ -438,3 +438,36 @@ first stage alone, which gave 62.5 ns: the overshoot after the slew crosses the 
 note on the settling tail traces. At its worst corner, ss_hot, the extracted amplifier settles in
 73.2 ns. The model's bandwidth error rose from 0.30% to 1.25% (ff_hot), with the model about 1%
 low at every corner. The cause was not isolated.
+
+Zero read another offset than a sense point
+-------------------------------------------
+
+The first ``zero`` shorted ``sig_p`` to ``sig_n`` through one 10/0.15 switch. The shorted pair
+floats at the amplifier's input level, about 0.14 V, so R_in carries none of the 15 uA that a sense
+point drives through it, and the network's ratio mismatch, which that current turns into output
+offset, was missing from the zero reading. The positions bench, run on a copy of commit 05d7ac0
+whose zero was put back to the short, read the zero output against channel 0 at zero differential
+on one mismatch draw: over 30 samples the difference reached 6.37 mV at ss_cold and 6.19 mV at
+ss_hot, four LSB.
+
+``zero`` now ties each of ``sig_p`` and ``sig_n`` through its own 10/0.15 nfet_01v8 to the
+``zero_ref`` pin, driven like a sense point at 0.4 V behind 100 Ohm. The amplifier, the network
+and its currents then stand as with a sense point at zero differential. The switch is a third of a
+channel switch, so that its resistance is near a channel's 100 Ohm source plus its switch and the
+noise gain seen from either is the same. The largest difference over the same 30 samples fell to
+0.254 mV at ss_cold and 0.280 mV at ss_hot (``signoff sim signoff/alcentro.toml positions`` at
+commits 05d7ac0 and d36f555), against 0.78 mV. The output offset itself has a sigma of 8.07 mV at ss_hot, 2.05 mV
+at the sense point.
+
+Zero's enable in a held reset
+-----------------------------
+
+A held reset opened every switch, the state with the least differential margin. ``zero`` now
+closes at the second rising edge after ``rst_n`` falls and stays closed through the reset. Its
+flop is cleared by ``rst_n`` or'ed with a flop that records a rising edge in reset, and loads 1
+from that flop. The first cut also loaded 1 whenever ``rst_n`` was low at an edge, so that the
+enable was known from the first edge after power-up. The flow's timing reports showed that path
+from ``rst_n`` to the flop's data input, bounded only by the 5 ns spread of the reset input, and a
+reset shorter than a cycle released within about 2 ns before an edge could then close ``zero``
+after a break shorter than a cycle. The term was taken out. At power-up ``zero`` is known from the
+second rising edge in reset, so ``rst_n`` must be held low across two rising edges at power-up.

@@ -123,7 +123,8 @@ across the front end and the amplifier together.
    * - With every switch open sig floats, the feedback factor rises from 0.104 to 0.178 at low
        frequency, and the differential margin falls to about 46 to 49 degrees.
      - minor
-     - A ninth position, zero, shorts sig_p to sig_n and is selected whenever no sense point is.
+     - A ninth position, zero, is selected whenever no sense point is. It first shorted sig_p to
+       sig_n, and now ties each of them to zero_ref (the landed front end's fourth row below).
      - ``make front-loop`` (runs/front_loop_gain.md), with zero selected and with every switch
        open.
    * - The network and the amplifier give about 0.56 to 0.89 mV rms at the output, above the
@@ -145,3 +146,56 @@ across the front end and the amplifier together.
        the synchronised reset.
      - The sequencer bench's reset-in-strobe cases and its strobe-width rule, and the
        strobe_width rows of both front-end decks.
+
+Landed front end
+----------------
+
+The front end as built was read against its plan by one reviewer, and the failing cases were run
+outside the project's benches: a scan of all nine positions at seven corners, the ADC holding its
+last sample and reset to vss, a reset in a strobe cycle, the sample held on the ADC's capacitors,
+and zero's output against a sense point at zero differential over 30 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - No row compares an output with its sense point, and positions 3 to 7 and zero are never
+       sampled, so a wrong enable or crossed legs in those channels pass every row.
+     - serious
+     - A DC bench closes each of the nine positions in turn, each channel at its own sense level
+       (each sign, full and part scale, common modes 0.35 to 0.45 V), and reads every output
+       against the corner's mean gain line.
+     - position_error and zero_output at every corner (positions bench), and the
+       mux_legs_crossed fault, which crosses the legs of channel 5.
+   * - The sample error reads the amplifier's output at the foot of the strobe, not what the ADC
+       holds, while the top-plate sampler adds 8 mV of its own charge at full scale.
+     - serious
+     - The ADC's network samples on the bottom plate, and the sample error is the held
+       differential charge, read before the capacitors leave for the conversion, against the
+       position's settled output.
+     - scan_sample_error and fixed_sample_error at every corner.
+   * - The ADC's capacitor returns preset to the opposite of the last output, which in a scan is
+       the new target, so a scan is never kicked, and never in common mode.
+     - minor
+     - In front_scan the ADC returns holding its last sample and the scan wraps to its first
+       position; in front_fixed it resets both capacitors to vss while converting.
+     - scan_track_settle and fixed_track_settle at every corner.
+   * - With zero the two sig nodes are shorted but float, so R_in carries no current and the
+       network's ratio mismatch is missing from the zero reading, which differs from a sense point
+       at zero differential by about 2.3 mV sigma.
+     - serious
+     - zero ties sig_p and sig_n each through an nfet_01v8 to a zero_ref pin at 0.4 V, so the
+       network's currents are those of a sense point at zero differential.
+     - calibration_residual over 30 samples at ss_cold and ss_hot (positions bench), with both
+       readings on one mismatch draw.
+   * - A held reset leaves every switch open, where the differential margin is 43 degrees at
+       ff_cold.
+     - minor
+     - rst_n still opens every switch at once, and zero closes at the second edge after it and
+       stays closed through the reset, so only the breaks leave every switch open.
+     - The sequencer bench's reset rules and cases, and ``make front-loop``
+       (runs/front_loop_gain.md) with zero selected.

@@ -121,11 +121,14 @@ def main():
     lines += [
         "## Sampling",
         "",
-        "`front_scan` scans -full scale, +full scale and mid-scale (positions 0, 1 and 2), and `front_fixed` "
-        "takes three strobes of position 1 at +full scale, with the ADC's capacitor returning at -full scale "
-        "after every conversion. The sample error is the largest difference between the output at a strobe and "
-        "that position's settled output. Track settling is the time to 0.1% of full scale from the later of the "
-        "enable edge and the end of the conversion, and the strobe width is the narrowest strobe.",
+        "`front_scan` scans -full scale, +full scale and mid-scale (positions 0, 1 and 2) and wraps to "
+        "position 0 for a fourth strobe, and the ADC returns from each conversion holding its last sample. "
+        "`front_fixed` takes strobes of position 1 at +full scale while the ADC clears both capacitors to `vss` "
+        "as it converts, and a reset arrives in the second strobe cycle and is held for three cycles. The sample "
+        "error is the largest difference between the differential sample held on the ADC's capacitors, read "
+        "15 ns after the strobe, and that position's settled output, or for the strobe that the reset cuts the "
+        "output settled before it. Track settling is the time to 0.1% of full scale from the later of the "
+        "enable edge and the return of the capacitors, and the strobe width is the narrowest strobe.",
         "",
     ]
     lines += table(["Corner", "Scan sample error (mV)", "Fixed sample error (mV)", "Scan track settling (ns)",

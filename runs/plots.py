@@ -25,7 +25,10 @@ SIMULATIONS = {
 }
 FIGURES = list(SIMULATIONS)
 PICTURE_NAMES = {"timing": "front_timing"}
-FRONT_VECTORS = ["vdiff", "clock", "strobe", "converting"]
+FRONT_VECTORS = ["vdiff", "held", "clock", "strobe", "converting", "busy"]
+FRONT_SWITCHES = ["bottom_gate", "top_gate_n", "top_gate_p"]
+# strobes that the reset of each deck cuts
+FRONT_CUTS = {"front_scan": 0, "front_fixed": 1}
 FRONT_ENABLES = [f"on{position}" for position in range(9)]
 
 
@@ -106,19 +109,22 @@ def offset(stamp, out):
     return lambda: plots.offset_figure(offsets, OFFSET_CORNER, source, footer, out / "offset.png")
 
 
-def read_front(path):
-    """(time, vdiff, clock, strobe, converting, enables) of a front-end deck's front.dat."""
+def read_front(path, cut):
+    """(time, vdiff, held, clock, strobe, converting, busy, switches, enables, cut) of a front-end deck's
+    front.dat."""
     scale_name, time, vectors = waveform.read(path)
     if scale_name != "time":
         raise plots.PlotError(f"{path}: the scale is {scale_name}, not time")
     signals = [waveform.vector(vectors, name, path) for name in FRONT_VECTORS]
-    return (time, *signals, [waveform.vector(vectors, name, path) for name in FRONT_ENABLES])
+    switches = {name: waveform.vector(vectors, name, path) for name in FRONT_SWITCHES}
+    return (time, *signals, switches, [waveform.vector(vectors, name, path) for name in FRONT_ENABLES], cut)
 
 
 def timing(stamp, out):
     bench_folders, footer = simulate("timing", stamp)
     folders = [run_folders(folder, ["tt"])["tt"] for folder in bench_folders]
-    scan, fixed = (read_front(folder / "front.dat") for folder in folders)
+    benches = SIMULATIONS["timing"][0]
+    scan, fixed = (read_front(folder / "front.dat", FRONT_CUTS[bench]) for folder, bench in zip(folders, benches))
     source = plots.common_source(folders)
     return lambda: plots.timing_figure(scan, fixed, "tt", source, footer, out / f"{PICTURE_NAMES['timing']}.png")
 

@@ -6,52 +6,81 @@ import pytest
 from alcentro import frontend
 
 CASES = Path(__file__).parent / "cases"
-SCAN = CASES / "frontend_scan_post.log"
+SCAN = CASES / "sampling_scan_post.log"
+FIXED = CASES / "sampling_fixed_post.log"
 RECORD = CASES / "frontend_noise_record.md"
 LSB = 1.6 / 1024
 QUANTISATION = LSB / math.sqrt(12)
-LINE = ("strobe at 530.43 ns: position 0, settled -787.102 mV, error 0.0274 mV, track settling 55.77 ns, "
-        "width 20.000 ns")
+LINE = ("strobe at 530.43 ns: position 0, settled -787.103 mV over its own conversion, held -787.157 mV at "
+        "545.43 ns, error 0.0537 mV, track settling 61.87 ns, width 20.000 ns")
 
 
 # strobe lines
 
 def test_read_strobes():
     strobes = frontend.read_strobes(SCAN)
-    assert [strobe.position for strobe in strobes] == [0, 1, 2]
+    assert [strobe.position for strobe in strobes] == [0, 1, 2, 0]
     assert strobes[1].rise_ns == pytest.approx(1030.43)
-    assert strobes[1].settled_mv == pytest.approx(787.102)
-    assert strobes[0].track_settle_ns == pytest.approx(55.77)
-    assert strobes[2].width_ns == pytest.approx(20.0)
+    assert strobes[1].settled_mv == pytest.approx(787.103)
+    assert strobes[1].held_mv == pytest.approx(787.157)
+    assert strobes[1].read_ns == pytest.approx(1045.43)
+    assert strobes[0].error_mv == pytest.approx(0.0537)
+    assert strobes[0].track_settle_ns == pytest.approx(61.87)
+    assert strobes[3].width_ns == pytest.approx(20.01)
+    assert {strobe.reference for strobe in strobes} == {frontend.OWN}
+
+
+def test_read_strobes_of_a_cut_strobe():
+    strobes = frontend.read_strobes(FIXED)
+    assert [strobe.reference for strobe in strobes] == [frontend.OWN, frontend.BEFORE, frontend.OWN]
+    assert strobes[1].error_mv == pytest.approx(0.0555)
 
 
 def test_settled_outputs():
     outputs = frontend.settled_outputs(frontend.read_strobes(SCAN), [0, 1, 2])
-    assert outputs == pytest.approx({0: -0.787102, 1: 0.787102, 2: 0.0})
+    assert outputs == pytest.approx({0: -0.787103, 1: 0.787103, 2: 0.0})
 
 
-@pytest.mark.parametrize("name", ["frontend_scan_cut.log", "frontend_noise_record.md", "absent.log"])
+def test_settled_outputs_average_a_position_strobed_again(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text(f"{LINE}\n{LINE.replace('-787.103', '-786.103').replace('530.43', '2030.42')}\n")
+    assert frontend.settled_outputs(frontend.read_strobes(path), [0]) == pytest.approx({0: -0.786603})
+    path.write_text(f"{LINE}\n{LINE.replace('-787.103', '-785.403').replace('530.43', '2030.42')}\n")
+    with pytest.raises(frontend.FrontEndError, match="apart"):
+        frontend.settled_outputs(frontend.read_strobes(path), [0])
+
+
+def test_settled_outputs_leave_out_a_cut_strobe():
+    strobes = frontend.read_strobes(FIXED)
+    assert frontend.settled_outputs(strobes, [1]) == pytest.approx({1: 0.787103})
+    with pytest.raises(frontend.FrontEndError, match="no strobe that settled over its own conversion"):
+        frontend.settled_outputs([strobes[1]], [1])
+
+
+@pytest.mark.parametrize("name", ["sampling_scan_cut.log", "frontend_noise_record.md", "absent.log"])
 def test_read_strobes_rejects(name):
     with pytest.raises(frontend.FrontEndError):
         frontend.read_strobes(CASES / name)
 
 
 @pytest.mark.parametrize("line", [
-    LINE.replace("-787.102", "nan"),
+    LINE.replace("-787.103", "nan"),
     LINE.replace("position 0", "position x"),
-    LINE.replace(" mV, error", ", error"),
+    LINE.replace(" mV over", " over"),
+    LINE.replace("over its own conversion", "over the strobe"),
+    LINE.replace(", held -787.157 mV at 545.43 ns", ""),
     LINE + " extra",
     "strobe at 530.43 ns",
 ])
 def test_garbled_strobe_line(tmp_path, line):
     path = tmp_path / "post.log"
-    path.write_text(f"{LINE}\n{line}\nsample_error_mv = 0.0274\n")
+    path.write_text(f"{LINE}\n{line}\nsample_error_mv = 0.0537\n")
     with pytest.raises(frontend.FrontEndError):
         frontend.read_strobes(path)
 
 
-@pytest.mark.parametrize("positions", [[0, 1, 3], [0, 0, 1]])
-def test_settled_outputs_missing_or_repeated(positions):
+@pytest.mark.parametrize("positions", [[0, 1, 3], [1, 1, 2]])
+def test_settled_outputs_missing(positions):
     strobes = frontend.read_strobes(SCAN)
     chosen = [strobe for position in positions for strobe in strobes if strobe.position == position]
     with pytest.raises(frontend.FrontEndError):

@@ -286,14 +286,17 @@ def pulses(time, starts, stops):
     return LOGIC_HIGH * signal
 
 
-def front_record(spans, strobes, levels, kick=0.0, cycles=80):
+def front_record(spans, strobes, levels, kick=0.0, cycles=80, cut=0):
     """spans is [(position, on, off)] in cycles; the output settles to each position's level from its enable
-    edge and is kicked by kick at the end of every conversion."""
+    edge and is kicked by kick at the end of every conversion. The held sample follows the output while the
+    capacitors track and keeps its value through each conversion."""
     time = np.arange(0, cycles * CYCLE, 0.05e-9)
     ticks = np.arange(cycles)
     clock = pulses(time, ticks, ticks + 0.5)
     strobe = pulses(time, strobes, np.array(strobes) + 1)
     converting = pulses(time, strobes, np.array(strobes) + 14)
+    busy = pulses(time, np.array(strobes) + 1, np.array(strobes) + 13)
+    switches = {"gate": LOGIC_HIGH - converting}
     enables = [np.zeros_like(time) for _ in range(9)]
     output = np.zeros_like(time)
     for position, on, off in spans:
@@ -304,7 +307,11 @@ def front_record(spans, strobes, levels, kick=0.0, cycles=80):
     for end in np.array(strobes) + 14:
         after = time >= end * CYCLE
         output[after] += kick * np.exp(-(time[after] - end * CYCLE) / TAU)
-    return time, output, clock, strobe, converting, enables
+    held = output.copy()
+    for start in np.array(strobes) * CYCLE:
+        inside = (time >= start) & (time < start + 14 * CYCLE)
+        held[inside] = np.interp(start, time, output)
+    return time, output, held, clock, strobe, converting, busy, switches, enables, cut
 
 
 def scan_record(levels=(-0.8, 0.8)):
@@ -361,12 +368,13 @@ def test_timing_figure(tmp_path):
 
 
 def shortened(record):
-    time, *signals, enables = record
-    return (time[:-1], *signals, enables)
+    time, *signals, switches, enables, cut = record
+    return (time[:-1], *signals, switches, enables, cut)
 
 
 def emptied(record):
-    return (np.array([]), *(np.array([]) for _ in range(4)), [np.array([]) for _ in range(9)])
+    return (np.array([]), *(np.array([]) for _ in range(6)), {"gate": np.array([])}, [np.array([]) for _ in range(9)],
+            0)
 
 
 def garbled(record):
@@ -377,16 +385,21 @@ def garbled(record):
 
 
 def one_enable(record):
-    *signals, enables = record
-    return (*signals, enables[:1])
+    *signals, enables, cut = record
+    return (*signals, enables[:1], cut)
 
 
 def no_strobe(record):
-    time, output, clock, strobe, *rest = record
-    return (time, output, clock, np.zeros_like(strobe), *rest)
+    time, output, held, clock, strobe, *rest = record
+    return (time, output, held, clock, np.zeros_like(strobe), *rest)
 
 
-@pytest.mark.parametrize("change", [shortened, emptied, garbled, one_enable, no_strobe])
+def switch_shut(record):
+    *signals, switches, enables, cut = record
+    return (*signals, {"gate": np.full_like(switches["gate"], LOGIC_HIGH)}, enables, cut)
+
+
+@pytest.mark.parametrize("change", [shortened, emptied, garbled, one_enable, no_strobe, switch_shut])
 @pytest.mark.parametrize("which", ["scan", "fixed"])
 def test_timing_figure_rejects(tmp_path, change, which):
     records = {"scan": scan_record(), "fixed": fixed_record()}

@@ -5,7 +5,7 @@ module front_logic #(
     parameter int CONVERT_CYCLES = 14
 ) (
     input  logic [15:0] in,
-    output logic [17:0] out
+    output logic [15:0] out
 );
 
     logic clk, rst_n, scan, sample;
@@ -13,7 +13,7 @@ module front_logic #(
     logic [3:0] channel, sample_channel;
     // the ADC is not reset by the sequencer's reset
     logic [3:0] remaining = '0;
-    logic converting, preset;
+    logic converting, busy;
 
     assign {clk, rst_n, scan, mask, channel} = in;
 
@@ -22,7 +22,7 @@ module front_logic #(
         .switch_on, .sample, .sample_channel
     );
 
-    // the ADC samples at the strobe's rising edge and keeps its capacitor off the output
+    // the ADC samples at the strobe's rising edge and keeps its capacitors off the output
     // for CONVERT_CYCLES cycles from it
     always_ff @(posedge clk)
         if (sample)
@@ -30,12 +30,13 @@ module front_logic #(
         else if (remaining != 0)
             remaining <= remaining - 4'd1;
 
-    // an unknown strobe before the first clock edge starts no conversion
+    // an unknown strobe before the first clock edge takes no sample
     assign converting = (sample === 1'b1) || (remaining != 0);
-    // the capacitor is preset from the second to the last but one cycle of the conversion, so that
-    // its preset switch never overlaps the track switch
-    assign preset = remaining > 4'd1;
 
-    assign out = {switch_on, sample, sample_channel, converting, !converting, preset, !preset};
+    // the conversion uses the capacitors from the second to the last but one cycle, so the held
+    // sample stands alone for the rest of the strobe cycle and no reset switch meets a sampling switch
+    assign busy = remaining > 4'd1;
+
+    assign out = {switch_on, sample, sample_channel, converting, busy};
 
 endmodule
