@@ -29,8 +29,8 @@ def main():
 
     lines += [
         f"`{' '.join(command)}` runs the loop_gain bench's Tian probes on the amplifier behind "
-        "`alcentro_mux`, with every sense point at mid-scale behind 100 Ohm a leg, once with `zero` "
-        "selected and once with every switch open. The operating point is checked as in the loop_gain "
+        "`alcentro_mux`, with every sense point and `zero_ref` at mid-scale behind 100 Ohm a leg, once with "
+        "`zero` selected and once with every switch open. The operating point is checked as in the loop_gain "
         "bench, with the mux's switches and buffers left out of the saturation check.",
         "",
         "| Corner | State | Differential margin (deg) | Crossover (MHz) | Common-mode margin (deg) | Crossover (MHz) |",
@@ -45,7 +45,9 @@ def main():
     lines += [
         "",
         f"The least differential margin is {worst['front_loop_zero']:.1f} degrees with `zero` selected and "
-        f"{worst['front_loop_open']:.1f} degrees with every switch open, against the specification's 55 degrees.",
+        f"{worst['front_loop_open']:.1f} degrees with every switch open, against the specification's 55 degrees. "
+        "The sequencer leaves every switch open only for the one-cycle break between two positions, and for "
+        "one cycle after a reset arrives.",
     ]
     (ROOT / RECORD).write_text("\n".join(lines) + "\n")
     print(f"wrote {RECORD}")
