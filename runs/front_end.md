@@ -1,29 +1,30 @@
 # Front end
 
-Made by `make front-end` at commit d392af9 on 2026-12-25 14:12 UTC.
-Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic. signoff's status column reads 'on the schematic' for such a mix all the same.
+Made by `make front-end` at commit 874388d on 2026-12-25 17:37 UTC.
+The tree had uncommitted changes: `runs/front_loop_gain.md`, `runs/positions.md`.
+Note that signoff/alcentro.toml gives every block of the amplifier its layout under build/gds, so all six are simulated as extracted and the multiplexer as its schematic. signoff's status column reads 'on the schematic' for every row whose bench holds a block simulated from its schematic.
 
-`signoff sim signoff/alcentro.toml front_scan front_fixed isolation --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8 --out build/front_end` ran the three front-end benches at the five corners in 3.4 minutes on 8 cores. Their run folders are kept under `build/front_end/` until the next `make clean`. Most of that time is the isolation bench's 30 mismatch samples at each corner. A corner of each bench, without samples, took the time below, from the netlist that signoff writes into its run folder to the post log that ends the run.
+`signoff sim signoff/alcentro.toml front_scan front_fixed isolation --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8 --out build/front_end` ran the three front-end benches at the five corners in 3.3 minutes on 8 cores. Their run folders are kept under `build/front_end/` until the next `make clean`. Most of that time is the isolation bench's 30 mismatch samples at each corner. A corner of each bench, without samples, took the time below, from the netlist that signoff writes into its run folder to the post log that ends the run.
 
 | Corner | `front_scan` (s) | `front_fixed` (s) | `isolation` (s) |
 |---|---|---|---|
-| tt | 18 | 15 | 8 |
-| ss_cold | 18 | 16 | 8 |
-| ss_hot | 17 | 19 | 9 |
-| ff_cold | 20 | 16 | 14 |
-| ff_hot | 20 | 14 | 8 |
+| tt | 27 | 18 | 7 |
+| ss_cold | 23 | 19 | 7 |
+| ss_hot | 29 | 21 | 10 |
+| ff_cold | 25 | 17 | 11 |
+| ff_hot | 25 | 18 | 9 |
 
 ## Sampling
 
-`front_scan` scans -full scale, +full scale and mid-scale (positions 0, 1 and 2), and `front_fixed` takes three strobes of position 1 at +full scale, with the ADC's capacitor returning at -full scale after every conversion. The sample error is the largest difference between the output at a strobe and that position's settled output. Track settling is the time to 0.1% of full scale from the later of the enable edge and the end of the conversion, and the strobe width is the narrowest strobe.
+`front_scan` scans -full scale, +full scale and mid-scale (positions 0, 1 and 2) and wraps to position 0 for a fourth strobe, and the ADC returns from each conversion holding its last sample. `front_fixed` takes strobes of position 1 at +full scale while the ADC clears both capacitors to `vss` as it converts, and a reset arrives in the second strobe cycle and is held for three cycles. The sample error is the largest difference between the differential sample held on the ADC's capacitors, read 15 ns after the strobe, and that position's settled output, or for the strobe that the reset cuts the output settled before it. Track settling is the time to 0.1% of full scale from the later of the enable edge and the return of the capacitors, and the strobe width is the narrowest strobe.
 
 | Corner | Scan sample error (mV) | Fixed sample error (mV) | Scan track settling (ns) | Fixed track settling (ns) | Scan strobe (ns) | Fixed strobe (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0.02746 | 0.02743 | 55.77 | 55.76 | 20 | 20 |
-| ss_cold | 0.02493 | 0.02489 | 62.66 | 62.66 | 20 | 20 |
-| ss_hot | 0.0217 | 0.02165 | 61.72 | 61.6 | 20 | 20 |
-| ff_cold | 0.02675 | 0.02674 | 45.86 | 46.23 | 20 | 20 |
-| ff_hot | 0.01936 | 0.01932 | 45.54 | 45.54 | 20 | 20 |
+| tt | 0.05373 | 0.05545 | 61.87 | 61.87 | 19.99 | 20 |
+| ss_cold | 0.03427 | 0.03452 | 66.64 | 74.91 | 19.99 | 20 |
+| ss_hot | 0.05024 | 0.05069 | 71.02 | 68.95 | 19.99 | 20 |
+| ff_cold | 0.05278 | 0.05281 | 48.8 | 55.34 | 19.99 | 20 |
+| ff_hot | 0.07091 | 0.07123 | 44.71 | 50.39 | 19.99 | 20 |
 
 ## Gain error and offset
 
@@ -31,11 +32,11 @@ The settled outputs are those that `front_scan` prints for each strobe. Position
 
 | Corner | -Full scale (mV) | -Full-scale gain error (%) | +Full scale (mV) | +Full-scale gain error (%) | Mid-scale (mV) |
 |---|---|---|---|---|---|
-| tt | -787.102 | -1.612 | 787.102 | -1.612 | 0.000 |
-| ss_cold | -786.507 | -1.687 | 786.507 | -1.687 | 0.000 |
-| ss_hot | -785.491 | -1.814 | 785.491 | -1.814 | 0.000 |
-| ff_cold | -787.332 | -1.584 | 787.332 | -1.584 | 0.000 |
-| ff_hot | -785.310 | -1.836 | 785.310 | -1.836 | 0.000 |
+| tt | -787.103 | -1.612 | 787.103 | -1.612 | 0.000 |
+| ss_cold | -786.508 | -1.686 | 786.508 | -1.686 | 0.000 |
+| ss_hot | -785.492 | -1.814 | 785.492 | -1.814 | 0.000 |
+| ff_cold | -787.334 | -1.583 | 787.334 | -1.583 | 0.000 |
+| ff_hot | -785.314 | -1.836 | 785.314 | -1.836 | 0.000 |
 
 ## Isolation and on-resistance
 
@@ -44,9 +45,9 @@ The `isolation` bench holds channel 0 at +full scale and at -full scale and move
 | Corner | Isolation (mV) | On-resistance (Ohm) |
 |---|---|---|
 | tt | 1.8e-06 | 41.1 |
-| ss_cold | 3e-08 | 65.85 |
+| ss_cold | 4e-08 | 65.85 |
 | ss_hot | 0.000368 | 79.97 |
-| ff_cold | 2e-08 | 19.12 |
+| ff_cold | 1e-08 | 19.12 |
 | ff_hot | 0.000179 | 39.01 |
 
 ## Sampled noise
@@ -81,14 +82,14 @@ signoff's verdicts on the rows that these benches feed, as it printed them:
 
 | Row | Verdict | Figure |
 |---|---|---|
-| scan_sample_error | met on the schematic | 0.0274579 mV (at most 1.6) at tt; 5 values from 0.019362 to 0.027458 |
-| fixed_sample_error | met on the schematic | 0.0274308 mV (at most 1.6) at tt; 5 values from 0.019322 to 0.027431 |
-| scan_track_settle | met on the schematic | 62.6639 ns (at most 200) at ss_cold; 5 values from 45.542 to 62.664 |
-| fixed_track_settle | met on the schematic | 62.6612 ns (at most 200) at ss_cold; 5 values from 45.544 to 62.661 |
-| scan_strobe_width | met on the schematic | 20 ns (at least 19) at tt; 5 values from 20 to 20 |
+| scan_sample_error | met on the schematic | 0.0709085 mV (at most 1.6) at ff_hot; 5 values from 0.034267 to 0.070908 |
+| fixed_sample_error | met on the schematic | 0.0712289 mV (at most 1.6) at ff_hot; 5 values from 0.034524 to 0.071229 |
+| scan_track_settle | met on the schematic | 71.0151 ns (at most 200) at ss_hot; 5 values from 44.712 to 71.015 |
+| fixed_track_settle | met on the schematic | 74.9086 ns (at most 200) at ss_cold; 5 values from 50.389 to 74.909 |
+| scan_strobe_width | met on the schematic | 19.99 ns (at least 19) at tt; 5 values from 19.99 to 19.99 |
 | fixed_strobe_width | met on the schematic | 20 ns (at least 19) at tt; 5 values from 20 to 20 |
-| isolation | met on the schematic | 0.00036758 mV (at most 0.78) at ss_hot; 5 values from 2e-08 to 0.00036758 |
-| isolation_mismatch | met on the schematic | 0.00038495 mV (at most 0.78) at ss_hot sample 6; 150 values from 1e-08 to 0.00038495 |
+| isolation | met on the schematic | 0.00036758 mV (at most 0.78) at ss_hot; 5 values from 1e-08 to 0.00036758 |
+| isolation_mismatch | met on the schematic | 0.00038418 mV (at most 0.78) at ss_hot sample 6; 150 values from 1e-08 to 0.00038418 |
 | on_resistance | met on the schematic | 79.9739 Ohm (at most 100) at ss_hot; 5 values from 19.119 to 79.974 |
 
 Every row was found met.
