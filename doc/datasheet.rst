@@ -238,11 +238,24 @@ Front end
 
 ``alcentro_frontend`` puts the multiplexer ``alcentro_mux`` ahead of ``alcentro``. Each sense
 point reaches ``sig_p`` and ``sig_n`` through one nfet_01v8 switch a leg, 30/0.15 in four fingers,
-with its body on ``vss``. A ninth switch, 10/0.15, shorts ``sig_p`` to ``sig_n`` as the position
-``zero``, which holds the amplifier's input at zero differential whenever no sense point is on. Each
-enable drives its switch gates through two inverters, 0.5/1 and 2/4, sized for a gate edge well
-under 1 ns. The multiplexer loads each of ``sig_p`` and ``sig_n`` with nine drains and an estimated
-20 fF of wiring.
+with its body on ``vss``. The ninth position, ``zero``, ties each of ``sig_p`` and ``sig_n``
+through a 10/0.15 switch to the ``zero_ref`` pin, which is held at the sense points' common mode.
+The amplifier, the feedback network and its currents then stand as with a sense point at zero
+differential, so the output with ``zero`` selected is the offset that a sense point sees, and an
+offset calibrated on it is the one to subtract. Each enable drives its switch gates through two
+inverters, 0.5/1 and 2/4, sized for a gate edge well under 1 ns. The multiplexer loads each of
+``sig_p`` and ``sig_n`` with nine drains and an estimated 20 fF of wiring.
+
+========================= ========= ==========================================================
+Pin                       Direction Function
+========================= ========= ==========================================================
+``ch0_p`` to ``ch7_n``    input     sense points, 0.3 to 0.5 V a leg, 0.4 V common mode
+``zero_ref``              input     0.4 V, the sense points' common mode, behind at most 100 Ohm
+``on0`` to ``on8``        input     switch enables from the sequencer, ``on8`` for ``zero``
+``out_p``, ``out_n``      output    to the ADC's sampling capacitors
+========================= ========= ==========================================================
+
+The amplifier's own pins (``cm_target``, ``ibias``, ``vdd``, ``vss``) are as above.
 
 The sequencer ``alcentro_sequencer`` (rtl/alcentro_sequencer.sv) runs on the 50 MHz telemetry
 clock. A step of a new position opens every switch for one cycle, closes the position's switch
@@ -250,57 +263,103 @@ for a track window of ten cycles, and raises ``sample`` for one cycle. The ADC t
 that edge and converts for 14 cycles, the strobe's included, while the position stays on. A scan
 step therefore takes 25 cycles (500 ns), so the nine positions are visited at 222 kS/s each. In
 fixed mode the strobe repeats every 24 cycles (480 ns, about 2.1 MS/s), because every strobe
-follows a full track window after the ADC's capacitor returns. A change of ``scan``, ``mask`` or
-``channel`` takes effect at the next step. ``rst_n`` opens every switch at once. After its release
-through two flops, the sequencer breaks, selects ``zero`` for one track window, and holds the
-first strobe until 23 cycles after release, because the ADC is not reset with it and may still be
-converting.
+follows a full track window after the ADC's capacitors return. A change of ``scan``, ``mask`` or
+``channel`` takes effect at the next step.
+
+``rst_n`` opens every switch at once. While it is held, ``zero`` closes at the second rising edge,
+a whole cycle later, and stays closed, so the amplifier never rests with ``sig`` floating. After
+its release through two flops, ``zero`` tracks for one window, the sequencer breaks to the first
+requested position, and the first strobe comes at the 26th rising edge after release (500 to
+520 ns), in either mode, because the ADC is not reset with the sequencer and may still be
+converting. If ``zero`` is requested, that strobe is of ``zero``. At power-up ``rst_n`` must be held
+low across two rising edges, because ``zero``'s enable is known only from the second.
 
 ============================ ================ ============================================================
 Parameter                    Value            Meaning
 ============================ ================ ============================================================
 ``BREAK_CYCLES``             1                cycles with every switch open between two positions
 ``SETTLE_CYCLES``            10               track window before every strobe
-``CONVERT_CYCLES``           14               cycles for which the ADC's capacitor is off the output
+``CONVERT_CYCLES``           14               cycles for which the ADC's capacitors are off the output
 ============================ ================ ============================================================
 
 .. image:: plots/front_timing.png
 
 The timing diagram comes from the ``front_scan`` and ``front_fixed`` runs at tt, on the
 transistors with every block of the amplifier extracted and the multiplexer as its schematic, drawn
-by ``make plots`` at commit b8aa427.
+by ``make plots`` at commit 44e4c1a. In fixed mode it shows the strobe in whose cycle the reset
+arrives: the sample stays whole, position 1 opens at once, and ``zero`` closes two edges later.
 
 Characteristics of the front end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``make front-end`` (runs/front_end.md): ``signoff sim`` of the
-``front_scan``, ``front_fixed`` and ``isolation`` benches at the five corners, on the transistors
-with the first stage extracted and every other block, the multiplexer included, as its schematic.
-In both transient benches the sequencer runs inside ngspice as Icarus code, its outputs reach the
+The figures below come from ``make front-end`` (runs/front_end.md) and ``make positions``
+(runs/positions.md), both at commit 874388d: ``signoff sim`` of the ``front_scan``,
+``front_fixed``, ``isolation`` and ``positions`` benches at the five corners, on the transistors
+with every block of the amplifier extracted and the multiplexer as its schematic. In both
+transient benches the sequencer runs inside ngspice as Icarus code, its outputs reach the
 multiplexer's buffers through bridges with 0.1 ns edges, and each output is loaded by the ADC's
-sampling network: a 1 pF cap_mim_m3_1 behind a transmission gate that opens for the conversion,
-while the capacitor is preset to the opposite full scale.
+sampling network, 1 pF sampled on its lower plate: the lower-plate switch opens first and the
+top-plate gate 1 to 3.3 ns later, so that the gate's charge does not reach the held sample. In
+``front_scan`` the ADC returns from each conversion holding its last sample, and the scan wraps to
+its first position. In ``front_fixed`` the ADC clears both capacitors to ``vss`` while it converts,
+and a reset arrives in one strobe cycle.
 
 ================================================ ======== ======== ======== ======== ========
 Figure                                           tt       ss_cold  ss_hot   ff_cold  ff_hot
 ================================================ ======== ======== ======== ======== ========
-Sample error, scan (mV)                          0.027    0.025    0.022    0.027    0.019
-Sample error, fixed (mV)                         0.027    0.025    0.022    0.027    0.019
-Track settling to 0.1%, scan (ns)                55.8     62.7     61.7     45.9     45.5
-Track settling to 0.1%, fixed (ns)               55.8     62.7     61.6     46.2     45.5
+Held-sample error, scan (mV)                     0.054    0.034    0.050    0.053    0.071
+Held-sample error, fixed (mV)                    0.055    0.035    0.051    0.053    0.071
+Track settling to 0.1%, scan (ns)                61.9     66.6     71.0     48.8     44.7
+Track settling to 0.1%, fixed (ns)               61.9     74.9     69.0     55.3     50.4
 Strobe width (ns)                                20       20       20       20       20
+Position error (mV)                              0.191    0.586    0.498    0.059    0.096
+Output with ``zero`` selected (mV)               0.000    0.000    0.000    0.000    0.000
 Switch on-resistance, worst leg (Ohm)            41.1     65.9     80.0     19.1     39.0
-Gain error at full scale (%)                     -1.61    -1.69    -1.81    -1.58    -1.84
-Isolation (uV)                                   0.0018   0.00003  0.37     0.00002  0.18
+Isolation (uV)                                   0.0018   0.00004  0.37     0.00001  0.18
 ================================================ ======== ======== ======== ======== ========
 
-The project's own rows hold the sample error to 1.6 mV, the track settling to 200 ns, the strobe
-width to at least 19 ns, the isolation to 0.78 mV (half an LSB), also over 30 mismatch samples at
-ss_hot, and the on-resistance to 100 Ohm. The gain error is that of the settled output against four
-times the sense point's voltage, and comes mostly from the 100 Ohm source and the switch in series
-with R_in. It is the same at both full scales, and moves by 0.25% over the corners. The output
-offset at mid-scale is zero in these runs because they have no mismatch. Over 30 mismatch samples
-at ss_hot the worst isolation is 0.38 uV.
+The project's own rows hold the held-sample error to 1.6 mV, the track settling to 200 ns, the
+strobe width to at least 19 ns, the position error and the output with ``zero`` selected to
+0.8 mV, the isolation to 0.78 mV (half an LSB), also over 30 mismatch samples at ss_hot, and the
+on-resistance to 100 Ohm. The held-sample error is the difference between the differential sample
+on the ADC's capacitors, read 15 ns after the strobe, and the position's settled output. With the
+same gate sampling on its top plate, the error is 6.06 mV at tt and 5.69 mV at ss_hot, from
+``signoff sim`` of both decks on a copy of commit 675d7f5 whose lower-plate switch has its gate on
+``vdd``.
+
+The gain error of each position is its output against four times its sense voltage. It comes
+mostly from the 100 Ohm source and the switch in series with R_in, and it moves with the sense
+point's common mode, most at ss_cold, where it is -1.53% at 0.35 V and -1.82% at 0.45 V. The
+position error is a position's distance from the corner's mean gain line.
+
+The table gives each position's sense voltage and common mode, and its gain error in percent.
+
+================ ======= ======= ======= ======= ======= ======= ======= =======
+Position         0       1       2       3       4       5       6       7
+================ ======= ======= ======= ======= ======= ======= ======= =======
+Sense (mV)       +200    -200    +100    -100    +50     -150    +150    -50
+Common mode (V)  0.40    0.40    0.35    0.45    0.45    0.38    0.42    0.35
+tt               -1.612  -1.612  -1.559  -1.653  -1.649  -1.586  -1.624  -1.556
+ss_cold          -1.687  -1.687  -1.531  -1.819  -1.802  -1.607  -1.725  -1.525
+ss_hot           -1.813  -1.813  -1.675  -1.924  -1.911  -1.744  -1.845  -1.669
+ff_cold          -1.583  -1.583  -1.565  -1.593  -1.592  -1.574  -1.586  -1.564
+ff_hot           -1.836  -1.836  -1.805  -1.850  -1.847  -1.820  -1.838  -1.803
+================ ======= ======= ======= ======= ======= ======= ======= =======
+
+The output offset is nil at the nominal corners, which have no mismatch. Over 30 mismatch samples
+it is as below, with ``zero`` selected. The calibration residual is the difference between that
+reading and channel 0's at zero differential, both taken in one DC sweep on one mismatch draw, so
+it is what remains of a sense point's offset after subtracting the ``zero`` reading. Its row holds
+it to 0.78 mV on every sample.
+
+================================================ ================= =================
+Over 30 mismatch samples                         ss_cold           ss_hot
+================================================ ================= =================
+Output offset, sigma (mV)                        7.97              8.07
+Output offset, least to greatest (mV)            -15.38 to 18.80   -15.62 to 19.18
+Offset at the sense point, sigma (mV)            2.03              2.05
+Calibration residual, largest (mV)               0.254             0.280
+================================================ ================= =================
 
 The sampled noise is an estimate, because ngspice has no periodic noise analysis. The amplifier's
 output noise from ``.noise`` (runs/characterisation.md) is taken for the noise of one sample and
@@ -317,12 +376,14 @@ Effective bits, mean of four in fixed mode       9.53     9.59     9.50     9.55
 ================================================ ======== ======== ======== ======== ========
 
 The mean of four takes the samples' noise as uncorrelated, which the flicker noise is not, so
-those figures are an upper bound.
+those figures are an upper bound. The amplifier's noise is that of the characterisation record at
+commit 6d86211, with the first stage the only block extracted.
 
 With ``zero`` selected the differential loop keeps at least 67.6 degrees of margin at the five
-corners, and with every switch open it falls to 43.1 degrees at ff_cold (``make front-loop``,
-runs/front_loop_gain.md), because ``sig`` floats and the feedback factor rises. The sequencer
-holds that state only for the one-cycle break and while ``rst_n`` is low.
+corners, and with every switch open it falls to 42.9 degrees at ff_cold (``make front-loop``,
+runs/front_loop_gain.md, at commit 874388d), because ``sig`` floats and the feedback factor rises.
+The sequencer leaves every switch open only for the one-cycle break between two positions and for
+one cycle after a reset arrives.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
@@ -331,22 +392,22 @@ The sequencer goes through the kit's stock OpenROAD flow on sky130hd by one scri
 flow/run.sh (``make flow``), with a 20 ns clock, a 5% timing derate, and the flow's slow and fast
 corners (sky130_fd_sc_hd ss at 100 C and 1.60 V, ff at -40 C and 1.95 V), on a 100 um square die.
 The inputs are constrained as a register bank of the same clock domain, and ``rst_n`` to a 5 ns
-bound into its synchroniser. The ``flow`` bench of the whole run at commit 8a2e56b reads the routed
+bound on its paths to the clears. The ``flow`` bench of the whole run at commit 675d7f5 reads the routed
 block, and times it at each corner in its own OpenROAD run with that corner's library alone
 and the routed parasitics.
 
 ================================================ ==================
 Figure                                           Value
 ================================================ ==================
-Cells                                            275, 34 of them flops, and 77 tap cells
-Cell area                                        2542 um2, 41% of the 6277 um2 core
+Cells                                            275, 35 of them flops, and 77 tap cells
+Cell area                                        2602 um2, 41% of the 6277 um2 core
 Violations left after routing, antenna included  0
-Setup slack, slow / fast                         4.47 ns / 4.74 ns
+Setup slack, slow / fast                         4.24 ns / 4.68 ns
 Hold slack, slow / fast                          0.63 ns / 0.16 ns
 ================================================ ==================
 
 The setup figure is that of the 5 ns bound on ``rst_n``. The paths from the register inputs keep
-7.68 ns at the slow corner, in the same run's slow-corner slack report. The flow's own ``make
+8.51 ns at the slow corner, in the same run's slow-corner slack report. The flow's own ``make
 lvs`` fails as installed and is not used, and the routed GDS is not run through DRC or LVS here.
 
 Curves
@@ -409,7 +470,7 @@ Verification
 CI (``bash .ci/run``) runs pytest, draws the six GDS files and compiles the model and the
 front-end logic from source, then ``signoff run`` on each block's configuration and on the whole
 circuit's, which runs the sequencer's testbench in
-Icarus and the OpenROAD flow from the RTL. Five faults are planted in copies of the project, and
+Icarus and the OpenROAD flow from the RTL. Six faults are planted in copies of the project, and
 each must turn a passing item into a failing one.
 
 =========================== ============================================ =========================
@@ -422,14 +483,16 @@ Fault                       Planted in                                   Caught 
 ``load_joint``              placement string of the layout script        LVS
 ``sequencer_no_break``      ``alcentro_sequencer``, the next position    logic_failures
                             closes in the cycle the last one opens
+``mux_legs_crossed``        ``alcentro_mux``, the legs of channel 5      position_error (1033 mV)
 =========================== ============================================ =========================
 
 Not covered: slew, swing and noise are nominal only, the model is not run on the rows other than
 bandwidth, supply current and HD3, and no transient noise was run, because ngspice's devices are
 silent in transient. The multiplexer is simulated as its schematic with estimated wire loads, and the
 blocks of the amplifier are extracted one by one, with estimated loads on the nets between them.
-The characterisation, the front end's records and the HD3 comparison were made with the first
-stage the only block extracted, and the noise bench does not run with every block extracted. The
+The characterisation and the HD3 comparison were made with the first stage the only block
+extracted, and the noise bench does not run with every block extracted. The
 isolation row cannot tell an lvt switch from the nfet_01v8 one, because the kit's leakage is far below the review's estimate (design notes), so the
 device is held by the sizing budget's test instead. The sampled noise of the front end is an
-estimate from ``.noise``, and its gain error and offset are nominal, without mismatch.
+estimate from ``.noise``. The ADC's sampling network in the front-end benches is a model of the
+converter's input made of kit devices, not a drawn or specified circuit.

@@ -470,4 +470,37 @@ enable was known from the first edge after power-up. The flow's timing reports s
 from ``rst_n`` to the flop's data input, bounded only by the 5 ns spread of the reset input, and a
 reset shorter than a cycle released within about 2 ns before an edge could then close ``zero``
 after a break shorter than a cycle. The term was taken out. At power-up ``zero`` is known from the
-second rising edge in reset, so ``rst_n`` must be held low across two rising edges at power-up.
+second rising edge in reset, so ``rst_n`` must be held low across two rising edges at power-up,
+and the front-end decks release it after the second edge.
+
+The ADC's sampling network on its lower plate
+---------------------------------------------
+
+The sample error had read the amplifier's output at the foot of the strobe, where it differs from
+the settled output only when the track settling does, while the top-plate transmission gate put
+6.06 mV (tt) of its own charge on the held sample at full scale. Each capacitor is now sampled on
+its lower plate: a 0.5/0.15 switch from the lower plate to ``vss`` opens first, and the top-plate
+gate follows through a long-channel inverter into a 50 fF capacitor. The post reads the held
+charge, top minus lower plate on each side, 15 ns after the strobe. Three failures were met on
+the way, each in a ``signoff sim`` of front_scan and front_fixed.
+
+* The first delay stage, L = 1 um into 100 fF, delayed the top-plate gate by 5.3 ns at tt. With
+  L = 0.5 um into 50 fF it is 1.6 ns at tt, 3.3 ns at ss_cold and 1.0 ns at ff, well inside the
+  15 ns before the read.
+* A standard-threshold gate of 4/8 does not conduct near mid-rail at 1.62 V: it measures 21 kOhm at
+  0.8 V and 98 kOhm at 0.9 V at ss_cold, so the mid-scale capacitor was still charging with a time
+  constant of about 22 ns and held 0.29 mV of error. The gate is now nfet_01v8_lvt 4/0.15 with
+  pfet_01v8_lvt 8/0.35, at most 2.6 kOhm at ss_cold.
+* The lvt gate's charge then landed on the floating top plate and stepped it by up to -300 mV at
+  ff_hot. The lower plate followed it below ``vss``, its switch leaked, and the held sample drifted
+  by about 0.25 mV before the read, 0.51 mV of error. Half-size dummy switches helped at tt but not
+  at ff_hot, because the gate's two halves open one inverter apart. A 100 fF capacitor from each
+  top plate to ``vss`` keeps the step within about 40 mV, and the error is 0.034 to 0.071 mV over
+  the five corners.
+
+In front_scan the capacitors float through the conversion and return with the last sample, and
+the scan wraps to its first position for a fourth strobe. In front_fixed both plates are cleared to
+``vss`` from the second to the last but one cycle of the conversion, so a whole cycle separates the
+clearing switches from the sampling switches. The records are 2.36 us and 1.92 us long and take
+about 25 s and 20 s a corner. The note on the ADC's switch above describes the top-plate sampler
+that this network replaced.

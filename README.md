@@ -1,8 +1,8 @@
 # Alcentro
 
 Alcentro is the analog front end of an accelerator's on-die supply-droop and thermal telemetry.
-A transistor multiplexer connects one of eight differential sense points, or a short across the
-inputs (`zero`), to a fully differential two-stage Miller OTA with continuous-time common-mode
+A transistor multiplexer connects one of eight differential sense points, or a reference at their
+common mode (`zero`, for offset calibration), to a fully differential two-stage Miller OTA with continuous-time common-mode
 feedback, closed in a gain-of-4 resistive loop. The amplifier drives the 1 pF sampling capacitors
 of the 10-bit ADC and settles to 0.1% of a 0.4 V differential input step within 200 ns. A
 synchronous SystemVerilog sequencer chooses the position with a break before every change, lets
@@ -15,8 +15,9 @@ devices and sky130hd cells, runs from 1.62 to 1.98 V and covers junction tempera
            +---------------------------------------------------+
  ch0_p/n --|-+ alcentro_mux         sig_p +----------+  out_p  |     +-----------------+
  ch1_p/n --|-+ nfet_01v8 30/0.15 ---------| alcentro |---------|---->| ADC: 1 pF       |
-   ...     | | a leg; zero shorts --------| (below)  |---------|---->| behind a switch |
- ch7_p/n --|-+ sig_p to sig_n       sig_n +----------+  out_n  |     +-----------------+
+   ...     | | a leg; zero ties ----------| (below)  |---------|---->| lower-plate     |
+ ch7_p/n --|-+ both to zero_ref     sig_n +----------+  out_n  |     | sampled         |
+zero_ref --|-+                                                 |     +-----------------+
            |   ^ on0..on8                                      |              ^
            +---|-----------------------------------------------+              | sample
                | switch_on[8:0]                                               |
@@ -97,38 +98,47 @@ slowest settling being 70.1 ns (`runs/crossings.md`, at commit c8b7a7a).
 
 ### Front end and logic
 
-These rows come from the whole `signoff run signoff/alcentro.toml` at commit c8b7a7a, which ended in
-SIGNOFF PASS, with every block of the amplifier extracted and the multiplexer as its schematic. The front-end rows are the project's own and hold at the five corners; the logic rows
-are the specification's and run once, in Icarus and in the OpenROAD flow. The transient rows run
-`alcentro_frontend` with the sequencer inside ngspice through Icarus, and each output loaded by
-the ADC's switched 1 pF.
+These rows come from the whole `signoff run signoff/alcentro.toml` at commit 675d7f5, which ended in
+SIGNOFF PASS (31 of 31 rows, 5 of 5 faults), with every block of the amplifier extracted and the
+multiplexer as its schematic. The front-end rows are the project's own and hold at the five
+corners; the logic rows are the specification's and run once, in Icarus and in the OpenROAD flow.
+The transient rows run `alcentro_frontend` with the sequencer inside ngspice through Icarus, and
+each output loaded by the ADC's 1 pF sampled on its lower plate. In `front_scan` the ADC returns
+holding its last sample and the scan wraps; in `front_fixed` it clears its capacitors to `vss`
+while converting, and a reset arrives in a strobe cycle.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Sample error at a strobe, scan mode | at most 1.6 mV | 0.022 mV | tt | met |
-| Sample error at a strobe, fixed mode | at most 1.6 mV | 0.021 mV | tt | met |
-| Track settling to 0.1%, scan mode | at most 200 ns | 64.7 ns | ss_cold | met |
-| Track settling to 0.1% after the ADC's kick, fixed mode | at most 200 ns | 64.7 ns | ss_cold | met |
-| Strobe width, both modes | at least 19 ns | 20 ns | every corner | met |
+| Held-sample error, scan mode | at most 1.6 mV | 0.071 mV | ff_hot | met |
+| Held-sample error, fixed mode, through a reset | at most 1.6 mV | 0.071 mV | ff_hot | met |
+| Track settling to 0.1%, scan mode | at most 200 ns | 71.0 ns | ss_hot | met |
+| Track settling to 0.1% after the ADC returns cleared, fixed mode | at most 200 ns | 74.9 ns | ss_cold | met |
+| Strobe width, both modes | at least 19 ns | 19.99 ns | every corner | met |
+| Position error against the mean gain line, nine positions | at most 0.8 mV | 0.586 mV | ss_cold | met |
+| Output with `zero` selected | at most 0.8 mV | under 1 nV | tt | met |
+| Calibration residual, `zero` against a sense point at zero, every sample | at most 0.78 mV | 0.280 mV | ss_hot, 30 samples | met |
 | Isolation from the other channels at the rails | at most 0.78 mV | 0.00037 mV | ss_hot | met |
-| Isolation, every mismatch sample | at most 0.78 mV | 0.00039 mV | ss_hot, 30 samples | met |
+| Isolation, every mismatch sample | at most 0.78 mV | 0.00038 mV | ss_hot, 30 samples | met |
 | Switch on-resistance, worst leg | at most 100 Ohm | 80.0 Ohm | ss_hot | met |
 | Failed checks of the sequencer's testbench | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
 | Violations left in the routed sequencer | 0 | 0 | OpenROAD flow | met |
-| Setup slack, slow and fast corners | at least 0 | 4.47 ns and 4.74 ns | OpenROAD flow | met |
+| Setup slack, slow and fast corners | at least 0 | 4.24 ns and 4.68 ns | OpenROAD flow | met |
 | Hold slack, slow and fast corners | at least 0 | 0.63 ns and 0.16 ns | OpenROAD flow | met |
 
-`make front-end` recorded the front end corner by corner in `runs/front_end.md` at commit d392af9,
-when the first stage was the only block extracted, with the gain error at full scale (-1.58% to
--1.84%) and the sampled noise estimate (8.76 to 8.99 effective bits for one sample, up to 9.59 for
-the mean of four in fixed mode). The loop margins of the front end were recorded by `make
-front-loop` in `runs/front_loop_gain.md` at the same commit: at least 67.6 degrees differential
-with `zero` selected, and 43.1 degrees with every switch open, a state that the sequencer holds
-only for the one-cycle break and in reset. One corner of `front_scan` takes 17 to 20 s and one of
-`front_fixed` 14 to 19 s on one core (`runs/front_end.md`). The planted fault
+`make positions` recorded the gain error of each position at each corner (-1.52% to -1.92%) and
+the offset over 30 mismatch samples in `runs/positions.md` at commit 874388d: 8.07 mV sigma at the
+output at ss_hot, 2.05 mV at the sense point, and at most 0.280 mV left after calibrating on `zero`.
+`make front-end` recorded the front end corner by corner in `runs/front_end.md` at the same commit,
+with the sampled noise estimate (8.76 to 8.99 effective bits for one sample, up to 9.59 for the mean
+of four in fixed mode), and `make front-loop` the loop margins in `runs/front_loop_gain.md`: at least
+67.6 degrees differential with `zero` selected, and 42.9 degrees with every switch open, a state
+that the sequencer holds only for the one-cycle break and for one cycle after a reset arrives. One
+corner of `front_scan` takes 23 to 29 s, of `front_fixed` 17 to 21 s and of `positions` about 7 s
+on one core (`runs/front_end.md`, and a `signoff sim` of `positions` at tt). The planted fault
 `sequencer_no_break` closes the next position's switch in the cycle in which the last one opens,
-and in the fault run of the same whole run the testbench counts 1174 failed checks.
+and in the fault run of the same whole run the testbench counts 1266 failed checks;
+`mux_legs_crossed` crosses the legs of channel 5 and moves its output 1033 mV off the gain line.
 
 ## Model
 
@@ -185,6 +195,7 @@ so that `mid_p` shares a diffusion with `vss`, and LVS catches it.
 |---|---|---|
 | `ch0_p`, `ch0_n` to `ch7_p`, `ch7_n` | input | sense points, each leg 0.3 to 0.5 V about 0.4 V, 100 Ohm a leg |
 | `on0` to `on7` | input | switch enables of the sense points, from `switch_on[7:0]` |
+| `zero_ref` | input | 0.4 V, the sense points' common mode, behind at most 100 Ohm; `zero` ties both legs to it |
 | `on8` | input | enable of `zero`, from `switch_on[8]` |
 
 The sequencer's ports:
@@ -192,7 +203,7 @@ The sequencer's ports:
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | `clk` | input | 1 | 50 MHz telemetry clock |
-| `rst_n` | input | 1 | clears `switch_on` at once, released through two flops, which also clear `sample` and `sample_channel` |
+| `rst_n` | input | 1 | clears `switch_on` at once and closes `zero` at the second rising edge, for as long as it is held; released through two flops, which also clear `sample` and `sample_channel`; held across two rising edges at power-up |
 | `scan` | input | 1 | 1: scan the positions set in `mask`, ascending and wrapping; 0: hold `channel` |
 | `mask` | input | 9 | positions of the scan, bit 8 being `zero` |
 | `channel` | input | 4 | position in fixed mode, 0 to 7, or 8 to 15 for `zero` |
@@ -248,6 +259,7 @@ pending list.
 | `make hd3` | the model's HD3 against the transistors over the same 16-period record at tt, recorded in `runs/hd3.md` |
 | `make front-end` | sampling, gain error, isolation, on-resistance and the sampled noise estimate of the front end at the five corners, recorded in `runs/front_end.md` |
 | `make front-loop` | both loop margins of the front end with `zero` selected and with every switch open, recorded in `runs/front_loop_gain.md` |
+| `make positions` | each position's gain error and position error at the five corners, and the offset and calibration residual over 30 mismatch samples, recorded in `runs/positions.md` |
 | `make overshoot` | the settling tail traced on the model one parameter at a time, and Rz tried on the transistors, recorded in `runs/overshoot.md` |
 | `make characterise` | slew, swing, noise, rejection, power and area at the five corners, recorded in `runs/characterisation.md`; its noise bench finds R_in by the schematic's instance name, so it does not run with every block extracted |
 | `make tables` | the gm/ID tables under `sizing/tables/`, from ngspice sweeps of the kit's devices |
