@@ -94,7 +94,7 @@ devices finger by finger, draw other samples than the schematic, and a sigma tak
 samples moves by about 13% from one draw to the next. `make crossings` runs every bench at the corner
 crossings of the specification's ranges, and with every block extracted every row holds there, the
 slowest settling being 70.1 ns (`runs/crossings.md`, at commit c8b7a7a).
-`signoff/pending` lists what is not met or not built yet, and CI prints it. It is empty.
+`signoff/pending` lists what is not met or not built yet, and CI prints it. Every row is met; it holds one part not built yet, the drawn multiplexer.
 
 ### Front end and logic
 
