@@ -5,6 +5,7 @@ import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from matplotlib.figure import Figure
@@ -327,37 +328,49 @@ def _position_name(position):
     return "zero" if position == ZERO_POSITION else f"position {position}"
 
 
+class FrontRecord(NamedTuple):
+    time: np.ndarray
+    output: np.ndarray
+    held: np.ndarray
+    clock: np.ndarray
+    strobe: np.ndarray
+    converting: np.ndarray
+    busy: np.ndarray
+    switches: dict
+    enables: list
+    cut: int
+
+
 def _front_record(record):
-    """A record (time, vdiff, held, clock, strobe, converting, busy, switches, enables, cut) as checked float
-    arrays, and the logic threshold; switches maps each sampling switch to its gate, cut counts the strobes
-    that a reset cuts."""
-    time, output, held, clock, strobe, converting, busy, switches, enables, cut = record
-    if len(enables) < 2:
+    """A record (time, vdiff, held, clock, strobe, converting, busy, switches, enables, cut) as a FrontRecord of
+    checked float arrays, and the logic threshold; switches maps each sampling switch to its gate, cut counts
+    the strobes that a reset cuts."""
+    record = FrontRecord(*record)
+    if len(record.enables) < 2:
         raise PlotError("at least two enables are needed")
-    named = {"output": output, "held": held, "clock": clock, "strobe": strobe, "converting": converting,
-             "busy": busy}
-    named.update({f"switch {name}": signal for name, signal in switches.items()})
-    named.update({_position_name(position): signal for position, signal in enumerate(enables)})
-    arrays = {name: waveform.series(time, signal, PlotError, ("time", name))[1].astype(float)
+    named = {name: getattr(record, name) for name in ("output", "held", "clock", "strobe", "converting", "busy")}
+    named.update({f"switch {name}": signal for name, signal in record.switches.items()})
+    named.update({_position_name(position): signal for position, signal in enumerate(record.enables)})
+    arrays = {name: waveform.series(record.time, signal, PlotError, ("time", name))[1].astype(float)
               for name, signal in named.items()}
     level = np.max(arrays["clock"]) / 2
     if not level > 0:
         raise PlotError("the clock never rises")
-    checked = [np.asarray(time, dtype=float),
-               *(arrays[name] for name in ("output", "held", "clock", "strobe", "converting", "busy")),
-               {name: arrays[f"switch {name}"] for name in switches},
-               [arrays[_position_name(position)] for position in range(len(enables))], cut]
+    checked = FrontRecord(np.asarray(record.time, dtype=float),
+                          *(arrays[name] for name in ("output", "held", "clock", "strobe", "converting", "busy")),
+                          {name: arrays[f"switch {name}"] for name in record.switches},
+                          [arrays[_position_name(position)] for position in range(len(record.enables))], record.cut)
     return checked, level
 
 
 def _front_strobes(record):
     record, level = _front_record(record)
-    time, output, held, clock, strobe, converting, busy, switches, enables, cut = record
-    rises = sampling.crossings(time, strobe, level, True)
+    rises = sampling.crossings(record.time, record.strobe, level, True)
     if rises.size == 0:
         raise PlotError("the record holds no strobe")
-    return record, level, sampling.strobes(time, output, held, clock, strobe, converting, busy, switches, enables,
-                                           rises.size, cut)
+    return record, level, sampling.strobes(record.time, record.output, record.held, record.clock, record.strobe,
+                                           record.converting, record.busy, record.switches, record.enables,
+                                           rises.size, record.cut)
 
 
 def _conversion_end(time, converting, level, strobe):
@@ -370,7 +383,8 @@ def _conversion_end(time, converting, level, strobe):
 
 def scan_step(record):
     """The first strobe whose position differs from the last strobe's; start is where the break begins."""
-    (time, _, _, _, _, converting, _, _, enables, _), level, found = _front_strobes(record)
+    record, level, found = _front_strobes(record)
+    time, converting, enables = record.time, record.converting, record.enables
     for last, strobe in zip(found, found[1:]):
         if strobe.position == last.position:
             continue
@@ -385,7 +399,8 @@ def scan_step(record):
 
 def fixed_strobe(record):
     """The first strobe that repeats the last strobe's position; start is where the ADC's capacitor returns."""
-    (time, _, _, _, _, converting, _, _, enables, _), level, found = _front_strobes(record)
+    record, level, found = _front_strobes(record)
+    time, converting, enables = record.time, record.converting, record.enables
     for last, strobe in zip(found, found[1:]):
         if strobe.position != last.position:
             continue
@@ -423,7 +438,9 @@ def timing_figure(scan, fixed, corner, source, footer, path):
 
     for column, (record, window, title) in enumerate(zip((scan, fixed), windows, titles)):
         logic, output, error = axes[:, column]
-        (time, vdiff, _, _, strobe, converting, _, _, enables, _), level = _front_record(record)
+        record, level = _front_record(record)
+        time, vdiff, strobe, converting, enables = (record.time, record.output, record.strobe, record.converting,
+                                                    record.enables)
         strobe_at = window.strobe.rise
         age = (time - strobe_at) * 1e9
         inside = (age >= left * 1e9) & (age <= right * 1e9)

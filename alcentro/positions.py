@@ -34,6 +34,7 @@ class Reading:
 
 @dataclass(frozen=True)
 class Judgement:
+    readings: dict
     gains: dict
     errors: dict
     mean_gain: float
@@ -99,13 +100,14 @@ def judge(found, gain=GAIN):
     if len(calibration) != 1:
         raise PositionsError(f"channel 0 at zero differential at {len(calibration)} points, exactly one expected")
 
-    gains = {position: reading.output / (gain * reading.sense) for position, reading in sorted(channel.items())}
+    channel = dict(sorted(channel.items()))
+    gains = {position: reading.output / (gain * reading.sense) for position, reading in channel.items()}
     mean_gain = float(np.mean(list(gains.values())))
     errors = {position: reading.output - mean_gain * gain * reading.sense
-              for position, reading in sorted(channel.items())}
+              for position, reading in channel.items()}
     worst_error = worst({position: abs(value) for position, value in errors.items()}, "max")
     worst_gain = worst({position: abs(value - 1) for position, value in gains.items()}, "max")
-    return Judgement(gains, errors, mean_gain,
+    return Judgement(channel, gains, errors, mean_gain,
                      (worst_error[0], errors[worst_error[0]]), (worst_gain[0], gains[worst_gain[0]] - 1),
                      zero[0].output, zero[0].output - calibration[0].output, calibration[0].output)
 
@@ -127,7 +129,7 @@ def main(argv=None):
         sys.exit(f"positions: {error}")
 
     for position, gain in result.gains.items():
-        reading = next(item for item in found if item.position == position and abs(item.sense) >= MIN_SENSE_V)
+        reading = result.readings[position]
         print(f"position {position}: sense {reading.sense * 1e3:.3f} mV, output {reading.output * 1e3:.4f} mV, "
               f"gain error {(gain - 1) * 100:.4f}%, off the mean gain line by {result.errors[position] * 1e3:.4f} mV",
               file=sys.stderr)
