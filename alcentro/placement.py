@@ -363,3 +363,40 @@ def check(rows, devices, matched=(("A", "B"),)):
                 problems.append(f"centroids of {group[0]} ({first[0]:.6g}, {first[1]:.6g}) and "
                                 f"{letter} ({other[0]:.6g}, {other[1]:.6g}) do not coincide")
     return problems
+
+
+def mirror_problems(rows, devices, swap):
+    """Problems of two rows meant as mirror images about the line between them.
+
+    At every slot the second row must hold a finger of the same orientation whose device has the
+    first's gate, and whose drain, source and body are the first's with each net in swap (a dict
+    from net to net, read both ways) exchanged.
+    """
+    parsed = parse(rows, devices)
+    if len(parsed) != 2:
+        raise PlacementError(f"a mirror takes two rows, not {len(parsed)}")
+    pairs = dict(swap)
+    pairs.update({net: other for other, net in swap.items()})
+
+    def mirrored(net):
+        return pairs.get(net, net)
+
+    first, second = ({finger.slot: finger for finger in row.fingers} for row in parsed)
+    found = {}
+    for slot in sorted(first.keys() | second.keys()):
+        upper, lower = first.get(slot), second.get(slot)
+        if upper is None or lower is None:
+            found.setdefault(f"only row {0 if lower is None else 1} holds a finger", slot)
+            continue
+        if upper.source_left != lower.source_left:
+            found.setdefault(f"{upper.letter} and {lower.letter} face opposite ways", slot)
+        top, bottom = devices[upper.letter], devices[lower.letter]
+        if top.gate != bottom.gate:
+            found.setdefault(f"gate {top.gate} of {upper.letter} faces gate {bottom.gate} of {lower.letter}", slot)
+        for terminal in ("drain", "source", "body"):
+            expected = mirrored(getattr(top, terminal))
+            if getattr(bottom, terminal) != expected:
+                found.setdefault(f"{terminal} of {lower.letter} is {getattr(bottom, terminal)}, "
+                                 f"the mirror of {upper.letter}'s is {expected}", slot)
+    # each problem once, at the first slot where it shows
+    return [f"slot {slot}: {text}" for text, slot in found.items()]

@@ -154,8 +154,25 @@ def row_geometry(row, length):
     return regions, gates, x
 
 
+def levels(entries):
+    """Bus levels from a list whose entries are nets or tuples of nets that share one level side by side."""
+    return [tuple(entry) if isinstance(entry, (tuple, list)) else (entry,) for entry in entries]
+
+
+def level_of(levels, net):
+    for index, level in enumerate(levels):
+        if net in level:
+            return index
+    raise ValueError(f"{net} has no bus level")
+
+
 class Array:
-    """Two rows of one device type, gate heads facing a channel between them."""
+    """Two rows of one device type, gate heads facing a channel between them.
+
+    gate_buses, top_buses and bottom_buses list the met2 levels from row 0 down in the channel and
+    outward from the rows beside it; an entry may be a tuple of nets that share one level side by
+    side, where their spans do not meet.
+    """
 
     pad = 0             # poly pad round each gate licon
     stub = STUB
@@ -163,16 +180,20 @@ class Array:
     def __init__(self, rows, devices, width, length, gate_buses, top_buses, bottom_buses, ring_net):
         self.parsed = parse(rows, devices)
         self.width, self.length = width, length
-        self.gate_buses, self.top_buses, self.bottom_buses = gate_buses, top_buses, bottom_buses
+        self.gate_levels, self.top_levels, self.bottom_levels = map(levels, (gate_buses, top_buses, bottom_buses))
+        self.gate_buses, self.top_buses, self.bottom_buses = (
+            [net for level in entries for net in level]
+            for entries in (self.gate_levels, self.top_levels, self.bottom_levels))
         self.ring_net = ring_net
         geometry = [row_geometry(row, length) for row in self.parsed]
         self.span = geometry[0][2]
         if any(total != self.span for _, _, total in geometry):
             raise ValueError("rows of one array must have the same drawn length")
         self.geometry = geometry
-        self.channel = 2 * HEAD + len(gate_buses) * BUS + (len(gate_buses) + 1) * 300
-        self.top_zone = BUS_GAP + len(top_buses) * (BUS + BUS_GAP)
-        self.bottom_zone = BUS_GAP + len(bottom_buses) * (BUS + BUS_GAP)
+        count = len(self.gate_levels)
+        self.channel = 2 * HEAD + count * BUS + (count + 1) * 300
+        self.top_zone = BUS_GAP + len(self.top_levels) * (BUS + BUS_GAP)
+        self.bottom_zone = BUS_GAP + len(self.bottom_levels) * (BUS + BUS_GAP)
         self.height = self.bottom_zone + 2 * width + self.channel + self.top_zone
 
     def head_offset(self):
@@ -182,17 +203,26 @@ class Array:
     def bus_y(self, side, net):
         """Centre of a met2 bus beside the rows."""
         if side == "top":
-            index = self.top_buses.index(net)
+            index = level_of(self.top_levels, net)
             return self.row0_top + BUS_GAP + index * (BUS + BUS_GAP) + BUS // 2
-        index = self.bottom_buses.index(net)
+        index = level_of(self.bottom_levels, net)
         return self.row1_bottom - BUS_GAP - index * (BUS + BUS_GAP) - BUS // 2
 
     def gate_bus_y(self, net):
-        index = self.gate_buses.index(net)
+        index = level_of(self.gate_levels, net)
         return self.row0_bottom - HEAD - 300 - index * (BUS + 300) - BUS // 2
+
+    def region_x(self, row, boundary):
+        """Centre x of the contacted region at a slot boundary of a row, once drawn."""
+        regions, _, _ = self.geometry[row]
+        for start, stop, region in regions:
+            if region.x == boundary:
+                return self.x0 + (start + stop) // 2
+        raise ValueError(f"row {row} has no region at boundary {boundary}")
 
     def draw(self, drawing, x0, y0, implant, ring_inner):
         """Draw with the lower zone's bottom at y0; ring_inner gives the ring's inner edges (bottom, top)."""
+        self.x0 = x0
         self.row1_bottom = y0 + self.bottom_zone
         self.row0_bottom = self.row1_bottom + self.width + self.channel
         self.row0_top = self.row0_bottom + self.width
@@ -202,33 +232,9 @@ class Array:
             top = bottom + self.width
             edge = bottom if heads_down else top
             away = 1 if heads_down else -1
-            offset = -self.head_offset() if heads_down else self.head_offset()
-
-            # gates with their heads
-            for gate_x0, gate_x1, finger in gates:
-                x0g, x1g = x0 + gate_x0, x0 + gate_x1
-                drawing.box(DIFF, x0g - SD, bottom, x1g + SD, top)
-                far = top + ENDCAP if heads_down else bottom - ENDCAP
-                drawing.box(POLY, x0g, edge - away * HEAD, x1g, far)
-                licon_y = edge - away * (HEAD_LICON + CUT // 2)
-                licon_x = (x0g + x1g) // 2 + offset
-                if self.pad:
-                    drawing.square(POLY, licon_x, licon_y, self.pad)
-                drawing.square(LICON, licon_x, licon_y, CUT)
-                drawing.square(LI, licon_x, licon_y, LI_WIDE)
-                if finger.dummy:
-                    # tie the dummy gate to its own diffusion on the head side
-                    region_x = x0g - SD // 2 if offset < 0 else x1g + SD // 2
-                    drawing.box(LI, region_x, licon_y - LI_WIDE // 2, licon_x, licon_y + LI_WIDE // 2)
-                    drawing.box(LI, region_x - LI_WIDE // 2, edge + away * 200, region_x + LI_WIDE // 2,
-                                licon_y - away * (LI_WIDE // 2))
-                    continue
-                drawing.square(MCON, licon_x, licon_y, CUT)
-                bus = self.gate_bus_y(finger.gate)
-                drawing.box(MET1, licon_x - self.stub // 2, licon_y + away * (CUT // 2 + 60),
-                            licon_x + self.stub // 2, bus - away * (VIA_CUT // 2 + 85))
-                drawing.square(VIA, licon_x, bus, VIA_CUT)
-                widen(bus_ends, ("gate", finger.gate), licon_x)
+            for gate_x0, gate_x1, _ in gates:
+                drawing.box(DIFF, x0 + gate_x0 - SD, bottom, x0 + gate_x1 + SD, top)
+            self.draw_gates(drawing, x0, regions, gates, (bottom, top), heads_down, bus_ends)
             first, last = x0 + gates[0][0], x0 + gates[-1][1]
             drawing.box(NPC, first - 100, edge - away * HEAD, last + 100, edge - away * 150)
 
@@ -252,6 +258,40 @@ class Array:
                     self.row0_top + IMPLANT)
         self.bus_ends = bus_ends
 
+    def draw_gates(self, drawing, x0, regions, gates, span, heads_down, bus_ends):
+        """Poly of every finger of a row, each with its own head contact and met1 stub to its gate bus."""
+        bottom, top = span
+        edge = bottom if heads_down else top
+        away = 1 if heads_down else -1
+        offset = -self.head_offset() if heads_down else self.head_offset()
+        for gate_x0, gate_x1, finger in gates:
+            x0g, x1g = x0 + gate_x0, x0 + gate_x1
+            far = top + ENDCAP if heads_down else bottom - ENDCAP
+            drawing.box(POLY, x0g, edge - away * HEAD, x1g, far)
+            licon_y = edge - away * (HEAD_LICON + CUT // 2)
+            licon_x = (x0g + x1g) // 2 + offset
+            if self.pad:
+                drawing.square(POLY, licon_x, licon_y, self.pad)
+            drawing.square(LICON, licon_x, licon_y, CUT)
+            drawing.square(LI, licon_x, licon_y, LI_WIDE)
+            if finger.dummy:
+                # tie the dummy gate to its own diffusion on the head side
+                region_x = x0g - SD // 2 if offset < 0 else x1g + SD // 2
+                drawing.box(LI, region_x, licon_y - LI_WIDE // 2, licon_x, licon_y + LI_WIDE // 2)
+                drawing.box(LI, region_x - LI_WIDE // 2, edge + away * 200, region_x + LI_WIDE // 2,
+                            licon_y - away * (LI_WIDE // 2))
+                continue
+            self.stub_to_bus(drawing, licon_x, licon_y, away, finger.gate, bus_ends)
+
+    def stub_to_bus(self, drawing, x, licon_y, away, net, bus_ends):
+        """mcon over a head's li, and a met1 stub from it to the net's gate bus."""
+        drawing.square(MCON, x, licon_y, CUT)
+        bus = self.gate_bus_y(net)
+        drawing.box(MET1, x - self.stub // 2, licon_y + away * (CUT // 2 + 60),
+                    x + self.stub // 2, bus - away * (VIA_CUT // 2 + 85))
+        drawing.square(VIA, x, bus, VIA_CUT)
+        widen(bus_ends, ("gate", net), x)
+
     def bus(self, drawing, side, net, reach=()):
         """met2 bus over its vias, stretched to reach every x given."""
         y = self.gate_bus_y(net) if side == "gate" else self.bus_y(side, net)
@@ -274,6 +314,72 @@ class ShortGateArray(Array):
     def head_offset(self):
         offset = (self.length + SD) // 4
         return offset - offset % 5
+
+
+class CombArray(Array):
+    """Array of minimum-length fingers whose heads join in one poly bar a unit.
+
+    At 0.15 um a finger cannot hold a licon, and the pads of neighbours would stand closer than
+    the poly spacing. The fingers of each run of one device are therefore joined by a poly bar on
+    the head side, contacted along its length under one li strip, and one met1 stub at the run's
+    centre goes to the gate bus. A run of dummies is tied in li to a region of its own net.
+    """
+
+    BAR_NEAR = 170      # bar edge off the diffusion, above the endcap
+
+    def draw_gates(self, drawing, x0, regions, gates, span, heads_down, bus_ends):
+        bottom, top = span
+        edge = bottom if heads_down else top
+        away = 1 if heads_down else -1
+        far = top + ENDCAP if heads_down else bottom - ENDCAP
+        licon_y = edge - away * (HEAD_LICON + CUT // 2)
+        for run in self.runs(gates):
+            left, right = x0 + run[0][0], x0 + run[-1][1]
+            for gate_x0, gate_x1, _ in run:
+                drawing.box(POLY, x0 + gate_x0, edge - away * self.BAR_NEAR, x0 + gate_x1, far)
+            # a lone finger's bar is widened to hold its licon
+            grow = max(0, CUT + 2 * 80 - (right - left)) // 2
+            grow += grow % 5
+            drawing.box(POLY, left - grow, edge - away * self.BAR_NEAR, right + grow, edge - away * HEAD)
+            licons = cuts(left, right, CUT, LICON_PITCH, 80)
+            for x in licons:
+                drawing.square(LICON, x, licon_y, CUT)
+            drawing.box(LI, licons[0] - CUT // 2 - 80, licon_y - LI_WIDE // 2, licons[-1] + CUT // 2 + 80,
+                        licon_y + LI_WIDE // 2)
+            finger = run[0][2]
+            centre = (left + right) // 2
+            centre -= centre % 5
+            if finger.dummy:
+                # li from the bar down to the nearest region of the dummy's own net
+                tie = min((x0 + (start + stop) // 2 for start, stop, region in regions
+                           if region.nets[0] == finger.gate and region.net == finger.gate),
+                          key=lambda x: abs(x - centre))
+                drawing.box(LI, min(tie - LI_WIDE // 2, licons[0]), licon_y - LI_WIDE // 2,
+                            max(tie + LI_WIDE // 2, licons[-1]), licon_y + LI_WIDE // 2)
+                drawing.box(LI, tie - LI_WIDE // 2, edge + away * 200, tie + LI_WIDE // 2, licon_y)
+                continue
+            self.stub_to_bus(drawing, centre, licon_y, away, finger.gate, bus_ends)
+
+    @staticmethod
+    def runs(gates):
+        """Gates in runs of neighbouring fingers of one device letter."""
+        found = []
+        for gate in gates:
+            finger = gate[2]
+            if found and found[-1][-1][2].letter == finger.letter and found[-1][-1][2].slot + 1 == finger.slot:
+                found[-1].append(gate)
+            else:
+                found.append([gate])
+        return found
+
+    def run_centre(self, row, letter_slot):
+        """Centre x of the run of fingers holding the finger at slot letter_slot of a row."""
+        _, gates, _ = self.geometry[row]
+        for run in self.runs(gates):
+            if any(finger.slot == letter_slot for _, _, finger in run):
+                centre = self.x0 + (run[0][0] + run[-1][1]) // 2
+                return centre - centre % 5
+        raise ValueError(f"row {row} has no finger at slot {letter_slot}")
 
 
 class ResistorRow:

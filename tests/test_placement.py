@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from alcentro.placement import Device, PlacementError, Resistor, check, centroids, joints, parse
+from alcentro.placement import Device, PlacementError, Resistor, check, centroids, joints, mirror_problems, parse
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -279,3 +279,39 @@ def test_resistor_row_tracks_must_name_the_head_nets():
     assert row.bottom_buses == ["A.1", "B.1"]
     with pytest.raises(ValueError, match="do not name exactly"):
         ResistorRow("XABbaX", ZEROS, 2000, 5000, "vss", top_buses=["mid_p", "zero_n", "zero_p"])
+
+
+LEGS = {
+    "A": Device("sig_p", "gate0", "ch0_p", "vss", fingers=2),
+    "B": Device("sig_p", "gate1", "ch1_p", "vss", fingers=2),
+    "J": Device("sig_n", "gate0", "ch0_n", "vss", fingers=2),
+    "K": Device("sig_n", "gate1", "ch1_n", "vss", fingers=2),
+    "C": Device("sig_n", "gate1", "ch1_p", "vss", fingers=2),
+}
+LEG_SWAP = {"sig_p": "sig_n", "ch0_p": "ch0_n", "ch1_p": "ch1_n"}
+
+
+def test_mirrored_legs_are_accepted():
+    assert mirror_problems(["ab", "jk"], LEGS, LEG_SWAP) == []
+    assert mirror_problems(["jk", "ab"], LEGS, LEG_SWAP) == []
+
+
+def test_crossed_legs_are_reported():
+    assert mirror_problems(["ab", "kj"], LEGS, LEG_SWAP) == [
+        "slot 0: gate gate0 of A faces gate gate1 of K",
+        "slot 0: source of K is ch1_n, the mirror of A's is ch0_n",
+        "slot 2: gate gate1 of B faces gate gate0 of J",
+        "slot 2: source of J is ch0_n, the mirror of B's is ch1_n"]
+
+
+def test_one_net_left_unmirrored_is_reported():
+    assert mirror_problems(["ab", "jc"], LEGS, LEG_SWAP) == ["slot 2: source of C is ch1_p, the mirror of B's is ch1_n"]
+
+
+def test_opposite_orientation_is_reported():
+    assert mirror_problems(["ab", "jK"], LEGS, LEG_SWAP) == ["slot 2: B and K face opposite ways"]
+
+
+def test_mirror_needs_two_rows():
+    with pytest.raises(PlacementError, match="two rows, not 3"):
+        mirror_problems(["ab", "jk", "ab"], LEGS, LEG_SWAP)
