@@ -118,7 +118,7 @@ def draw():
     # channel pins on their own bus pieces, and sig out to the right
     for side, leg in (("top", "p"), ("bottom", "n")):
         for position in POSITIONS[:4] + POSITIONS[5:]:
-            net = f"ch{position}_{leg}"
+            net = source(position, leg)
             y = switches.bus(drawing, side, net)
             left, right = switches.bus_ends[(side, net)]
             drawing.label(MET2, net, left - VIA2_CUT // 2 - 85, y - BUS // 2, right + VIA2_CUT // 2 + 85, y + BUS // 2)
