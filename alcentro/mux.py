@@ -1,0 +1,181 @@
+"""On-resistance, leg difference, gate edge and sig capacitance of the multiplexer alone, from the mux deck."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from alcentro import waveform
+from alcentro.isolation import LEG_RANGE_V, LEG_SLACK_V, log_failures, on_resistance
+from alcentro.sampling import crossings
+from alcentro.transconductance import capacitance, point
+from alcentro.worst import worst
+
+POSITIONS = 9
+ZERO = 8
+SIDES = ("p", "n")
+EDGE_LEVELS = (0.1, 0.9)
+# the deck's supply is a dc source, so anything beyond rounding means another vector was written
+SUPPLY_RIPPLE = 1e-9
+
+
+class MuxError(ValueError):
+    pass
+
+
+def position_name(position):
+    return "zero" if position == ZERO else f"channel {position}"
+
+
+def leg_name(position, side):
+    return f"resistance{position}_{side}"
+
+
+def read_resistances(path):
+    """Leg volts and {vector name: ohms} of both legs of every position."""
+    _, leg, vectors = waveform.read(path)
+    names = [leg_name(position, side) for position in range(POSITIONS) for side in SIDES]
+    return leg, {name: waveform.vector(vectors, name, path) for name in names}
+
+
+def leg_difference(leg, resistances, low=LEG_RANGE_V[0], high=LEG_RANGE_V[1]):
+    """(position, leg volts, ohms) of the largest |p - n| at one leg voltage over low to high."""
+    leg = np.asarray(leg, dtype=float)
+    inside = (leg >= low - LEG_SLACK_V) & (leg <= high + LEG_SLACK_V)
+    if not np.any(inside):
+        raise MuxError(f"no sweep point between {low:.4f} and {high:.4f} V")
+
+    peaks, where = {}, {}
+    for position in range(POSITIONS):
+        try:
+            legs = [np.asarray(resistances[leg_name(position, side)], dtype=float) for side in SIDES]
+        except KeyError as error:
+            raise MuxError(f"no leg {error.args[0]} for {position_name(position)}") from None
+        if any(values.shape != leg.shape for values in legs):
+            raise MuxError(f"the legs of {position_name(position)} do not hold one value a sweep point")
+        difference = np.abs(legs[0] - legs[1])[inside]
+        if not np.all(np.isfinite(difference)):
+            raise MuxError(f"the legs of {position_name(position)} are not finite over the sweep")
+        index = int(np.argmax(difference))
+        peaks[position], where[position] = difference[index], leg[inside][index]
+    position, ohms = worst(peaks, "max")
+    return position, where[position], float(ohms)
+
+
+def _one(times, what):
+    if times.size != 1:
+        raise MuxError(f"{what} {times.size} times, once expected")
+    return float(times[0])
+
+
+def gate_edges(time, gate, supply, levels=EDGE_LEVELS):
+    """{"falling": s, "rising": s}, the low to high fraction of the supply, of a gate that starts and ends high."""
+    time, gate = waveform.series(time, np.asarray(gate, dtype=float), MuxError, ("time", "gate"))
+    low, high = (fraction * supply for fraction in levels)
+    if not gate[0] > high:
+        raise MuxError(f"starts at {gate[0]:.4f} V, not above {levels[1]:.0%} of the {supply:.4f} V supply")
+
+    marks = {}
+    for fraction, level in zip(levels, (low, high)):
+        for rising in (False, True):
+            direction = "rises" if rising else "falls"
+            found = crossings(time, gate, level, rising)
+            marks[fraction, rising] = _one(found, f"{direction} through {fraction:.0%} of the supply")
+
+    falling = (marks[levels[1], False], marks[levels[0], False])
+    rising = (marks[levels[0], True], marks[levels[1], True])
+    if not falling[0] < falling[1] < rising[0] < rising[1]:
+        raise MuxError("the crossings are out of order, one falling edge and then one rising edge expected")
+    return {"falling": falling[1] - falling[0], "rising": rising[1] - rising[0]}
+
+
+def read_edges(path):
+    """Time, {gate name: volts} of every position's gate, and the supply in volts."""
+    _, time, vectors = waveform.read(path)
+    gates = {f"gate{position}": waveform.vector(vectors, f"gate{position}", path) for position in range(POSITIONS)}
+    supply = waveform.vector(vectors, "supply", path)
+    if not supply[0] > 0 or np.ptp(supply) > SUPPLY_RIPPLE * supply[0]:
+        raise MuxError(f"{path}: the supply is not one positive level ({np.min(supply):.4g} to {np.max(supply):.4g} V)")
+    return time, gates, float(supply[0])
+
+
+def slowest_edge(time, gates, supply, source="edges"):
+    """(gate name, "falling" or "rising", seconds) of the slowest edge over the gates."""
+    if not gates:
+        raise MuxError(f"{source}: no gate to judge")
+    found = {}
+    for name, gate in gates.items():
+        try:
+            for edge, seconds in gate_edges(time, gate, supply).items():
+                found[name, edge] = seconds
+        except MuxError as error:
+            raise MuxError(f"{source}: {name} {error}") from None
+    (name, edge), seconds = worst(found, "max")
+    return name, edge, seconds
+
+
+def sig_capacitance(path, frequency):
+    """{"p": farads, "n": farads} that each sig pin presents at frequency."""
+    sig_p, sig_n, hold_p, hold_n = point(path, ("sig_p", "sig_n", "hold_p", "hold_n"), frequency)
+    values = {}
+    for side, node, hold in (("p", sig_p, hold_p), ("n", sig_n, hold_n)):
+        try:
+            farads = capacitance(frequency, node, hold)
+        except ValueError as error:
+            raise MuxError(f"{path}: sig_{side}: {error}") from None
+        if not (math.isfinite(farads) and farads > 0):
+            raise MuxError(f"{path}: sig_{side} reads {farads:.4g} F, not a positive capacitance")
+        values[side] = farads
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m alcentro.mux", description=__doc__)
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--resistance", required=True, help="wrdata file of every leg's resistance against the leg")
+    parser.add_argument("--edges", required=True, help="wrdata file of every position's gate and the supply")
+    parser.add_argument("--capacitance", required=True, help="wrdata file of the ac sig voltages and hold currents")
+    parser.add_argument("--frequency", required=True, type=float, help="Hz at which the capacitance is read")
+    parser.add_argument("--log", required=True, help="ngspice log of the run")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = waveform.run_folder(args.dir)
+        log_path = folder / args.log
+        try:
+            text = log_path.read_text(errors="replace")
+        except OSError as error:
+            raise MuxError(f"{log_path}: cannot be read ({error})") from None
+        failed = log_failures(text, log_path)
+        if failed:
+            raise MuxError("operating point rejected, " + "; ".join(failed))
+
+        path = folder / args.resistance
+        leg, resistances = read_resistances(path)
+        try:
+            name, volts, ohms = on_resistance(leg, resistances)
+            position, difference_volts, difference = leg_difference(leg, resistances)
+        except ValueError as error:
+            raise MuxError(f"{path}: {error}") from None
+
+        path = folder / args.edges
+        gate, edge, seconds = slowest_edge(*read_edges(path), source=path)
+        farads = sig_capacitance(folder / args.capacitance, args.frequency)
+    except ValueError as error:
+        sys.exit(f"mux: {error}")
+
+    side, _ = worst(farads, "max")
+    print(f"mux: worst leg {name} at {volts:.3f} V, largest leg difference in {position_name(position)} "
+          f"at {difference_volts:.3f} V, slowest edge {edge} on {gate}, larger capacitance on sig_{side}",
+          file=sys.stderr)
+    print(f"on_resistance_ohm = {ohms:.6g}")
+    print(f"leg_difference_ohm = {difference:.6g}")
+    print(f"gate_edge_ns = {seconds * 1e9:.6g}")
+    print(f"sig_cap_ff = {farads[side] * 1e15:.6g}")
+    print(f"sig_cap_p_ff = {farads['p'] * 1e15:.6g}")
+    print(f"sig_cap_n_ff = {farads['n'] * 1e15:.6g}")
+
+
+if __name__ == "__main__":
+    main()
