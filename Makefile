@@ -41,7 +41,7 @@ flow:
 
 # the klayout module comes with the machine's EDA python, not from PyPI
 picture: layout
-	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/layout.png --per-row 4 --height 700
 
 # PLOTS names some of the figures, every one by default
 plots: picture model
