@@ -6,7 +6,7 @@ CONFIGS := $(BLOCKS:%=signoff/alcentro_%.toml) signoff/alcentro.toml
 GDS := $(BLOCKS:%=build/gds/alcentro_%.gds)
 FRONT_LOGIC := build/rtl/front_logic.vvp
 
-.PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-end front-loop positions overshoot clean
+.PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-end front-loop positions mux-record overshoot clean
 
 all: settling
 
@@ -82,6 +82,9 @@ front-loop: layout
 
 positions: layout
 	$(PYTHON) runs/positions.py
+
+mux-record: layout rtl
+	$(PYTHON) runs/mux_extracted.py
 
 overshoot: layout model
 	$(PYTHON) runs/overshoot.py

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 CONFIG = "signoff/alcentro.toml"
 DRAWN_CELLS = ("alcentro_stage1", "alcentro_stage2", "alcentro_miller", "alcentro_cmfb", "alcentro_bias",
                "alcentro_feedback")
+MUX = "alcentro_mux"
 LAYOUT_KEYS = ("layout", "extracted", "netlist")
 INPUTS = ("signoff", "design", "benches", "alcentro", "layout", "build/gds")
 
@@ -80,23 +81,38 @@ def drawn_blocks(config=CONFIG):
 
 
 def source_note(config=CONFIG):
-    """Which blocks the configuration simulates from layout, as a sentence."""
+    """Which blocks the configuration simulates from layout, the amplifier's and the multiplexer's, as a sentence."""
     layouts = drawn_blocks(config)
     extracted = [cell for cell, path in layouts.items() if path]
+    mux = layout_of(MUX, config)
     if len(extracted) == len(layouts):
+        if mux:
+            return (f"{config} gives every block of the amplifier and the multiplexer its layout under build/gds, "
+                    "so all seven are simulated as extracted")
         return (f"{config} gives every block of the amplifier its layout under build/gds, so all six are "
                 "simulated as extracted and the multiplexer as its schematic")
     if not extracted:
+        if mux:
+            return (f"{config} gives only the multiplexer a layout, so it is simulated as extracted and every "
+                    "block of the amplifier from its schematic")
         return f"{config} gives no block a layout, so every block is simulated from its schematic"
+    if mux:
+        extracted.append(MUX)
     return (f"{config} gives {', '.join(extracted)} a layout, so those are simulated as extracted and "
             "every other block as its schematic")
+
+
+def every_layout(config=CONFIG):
+    """Layout file of the amplifier's drawn blocks and of the multiplexer, or None for each left schematic."""
+    return {**drawn_blocks(config), MUX: layout_of(MUX, config)}
 
 
 def header(title, command, rows=True):
     commit = git("rev-parse", "--short", "HEAD").strip()
     changed = [line[3:] for line in git("status", "--porcelain").splitlines() if line.strip()]
     source = source_note()
-    if rows and any(drawn_blocks().values()):
+    layouts = every_layout()
+    if rows and any(layouts.values()) and not all(layouts.values()):
         source += (". signoff's status column reads 'on the schematic' for every row whose bench holds a block "
                    "simulated from its schematic")
     lines = [
