@@ -4,6 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
+from alcentro import sweeps
 from alcentro.worst import worst
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
@@ -66,13 +67,7 @@ def row_samples(config, row, root="."):
     """The samples that a [[spec]] row of a configuration or its includes asks for."""
     path = Path(root) / config
     try:
-        with open(path, "rb") as handle:
-            settings = tomllib.load(handle)
-        includes = settings.get("include", [])
-        rows = list(settings.get("spec", []))
-        for include in [includes] if isinstance(includes, str) else includes:
-            with open(Path(root) / include, "rb") as handle:
-                rows += tomllib.load(handle).get("spec", [])
+        rows = sweeps.spec_rows(config, root)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ComparisonError(f"{path}: cannot be read ({error})") from None
 

@@ -30,6 +30,19 @@ def log_failures(text, source="log"):
     return found
 
 
+def checked_log(folder, name, error=IsolationError):
+    """Text of a run's ngspice log, refused where its operating points are not to be trusted."""
+    path = folder / name
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as failure:
+        raise error(f"{path}: cannot be read ({failure})") from None
+    failed = log_failures(text, path)
+    if failed:
+        raise error("operating point rejected, " + "; ".join(failed))
+    return text
+
+
 def read_outputs(path):
     """The differential outputs of the six operating points, by name, from a one-row wrdata file."""
     _, scale, vectors = waveform.read(path)
@@ -85,14 +98,7 @@ def main(argv=None):
 
     try:
         folder = waveform.run_folder(args.dir)
-        log_path = folder / args.log
-        try:
-            text = log_path.read_text(errors="replace")
-        except OSError as error:
-            raise IsolationError(f"{log_path}: cannot be read ({error})") from None
-        failed = log_failures(text, log_path)
-        if failed:
-            raise IsolationError("operating point rejected, " + "; ".join(failed))
+        checked_log(folder, args.log)
 
         case, change = isolation(read_outputs(folder / args.outputs), args.full_scale)
         path = folder / args.sweep

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from alcentro import waveform
-from alcentro.isolation import LEG_RANGE_V, LEG_SLACK_V, log_failures, on_resistance
+from alcentro.isolation import LEG_RANGE_V, LEG_SLACK_V, checked_log, on_resistance
 from alcentro.sampling import crossings
 from alcentro.transconductance import capacitance, point
 from alcentro.worst import worst
@@ -245,14 +245,7 @@ def main(argv=None):
 
     try:
         folder = waveform.run_folder(args.dir)
-        log_path = folder / args.log
-        try:
-            text = log_path.read_text(errors="replace")
-        except OSError as error:
-            raise MuxError(f"{log_path}: cannot be read ({error})") from None
-        failed = log_failures(text, log_path)
-        if failed:
-            raise MuxError("operating point rejected, " + "; ".join(failed))
+        checked_log(folder, args.log, MuxError)
 
         path = folder / args.resistance
         leg, resistances = read_resistances(path)

@@ -97,8 +97,8 @@ def read_values(path):
     return values
 
 
-def read_limits(config, root="."):
-    """Bounds of every [[spec]] row of a configuration and the files that it includes, from the project root."""
+def spec_rows(config, root="."):
+    """Every [[spec]] row of a configuration and of the files that it includes, from the project root."""
     with open(Path(root) / config, "rb") as handle:
         settings = tomllib.load(handle)
     includes = settings.get("include", [])
@@ -106,9 +106,13 @@ def read_limits(config, root="."):
     for include in [includes] if isinstance(includes, str) else includes:
         with open(Path(root) / include, "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
+    return rows
 
+
+def read_limits(config, root="."):
+    """Bounds of every [[spec]] row of a configuration and the files that it includes, from the project root."""
     limits = {}
-    for row in rows:
+    for row in spec_rows(config, root):
         if "min" not in row and "max" not in row:
             raise SweepError(f"{config}: row {row.get('name')!r} has neither min nor max")
         limits[row["name"]] = Limit(row.get("min"), row.get("max"), row.get("unit", ""))
