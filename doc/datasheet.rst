@@ -55,6 +55,8 @@ Block                        File                             Contents
 ``alcentro_miller``          design/alcentro_miller.spice     Cc and Rz of each side (drawn)
 ``alcentro_cmfb``            design/alcentro_cmfb.spice       sense network and error amplifier (drawn)
 ``alcentro_feedback``        design/alcentro_feedback.spice   R_in, R_f and shunt of each side (drawn)
+``alcentro_frontend``        design/alcentro_frontend.spice   the multiplexer ahead of the amplifier
+``alcentro_mux``             design/alcentro_mux.spice        switches and their enable buffers (drawn)
 ============================ ================================ ===============================================
 
 Pins
@@ -239,12 +241,13 @@ Front end
 ``alcentro_frontend`` puts the multiplexer ``alcentro_mux`` ahead of ``alcentro``. Each sense
 point reaches ``sig_p`` and ``sig_n`` through one nfet_01v8 switch a leg, 30/0.15 in four fingers,
 with its body on ``vss``. The ninth position, ``zero``, ties each of ``sig_p`` and ``sig_n``
-through a 10/0.15 switch to the ``zero_ref`` pin, which is held at the sense points' common mode.
-The amplifier, the feedback network and its currents then stand as with a sense point at zero
-differential, so the output with ``zero`` selected is the offset that a sense point sees, and an
-offset calibrated on it is the one to subtract. Each enable drives its switch gates through two
-inverters, 0.5/1 and 2/4, sized for a gate edge well under 1 ns. The multiplexer loads each of
-``sig_p`` and ``sig_n`` with nine drains and an estimated 20 fF of wiring.
+through a switch of the same size to the ``zero_ref`` pin, which is held at the sense points'
+common mode. The amplifier, the feedback network and its currents then stand as with a sense point
+at zero differential, and zero's legs have a channel's resistance, junctions and gate charge, so
+the output with ``zero`` selected is the offset that a sense point sees, and an offset calibrated
+on it is the one to subtract. Each enable drives its switch gates through two inverters of
+2/0.15 and 4/0.15 in four fingers, sized for a gate edge well under 1 ns. The multiplexer is
+drawn, and every front-end bench runs its extracted netlist (see Layout).
 
 ========================= ========= ==========================================================
 Pin                       Direction Function
@@ -430,11 +433,12 @@ spectrum from the model.
 Layout
 ------
 
-Every block of the amplifier is drawn by its own gdstk script from placement strings, on one module
-of layers, rules and unit devices (``layout/units.py``), and ``make layout`` writes the six GDS
-files. Each block passes DRC in KLayout and Magic, matches its schematic in netgen, and meets a
-row of its own in its own configuration, ``signoff run signoff/alcentro_BLOCK.toml``, all at
-commit c8b7a7a with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
+Every block of the amplifier and the multiplexer is drawn by its own gdstk script from placement
+strings, on one module of layers, rules and unit devices (``layout/units.py``), and ``make layout``
+writes the seven GDS files. Each block passes DRC in KLayout and Magic, matches its schematic in
+netgen, and meets a row of its own in its own configuration, ``signoff run
+signoff/alcentro_BLOCK.toml``, the amplifier's blocks at commit c8b7a7a and the multiplexer at
+MUXCOMMIT, each with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
 
 ===================== ============================================================== =========== ================================ ====================
 Block                 Arrangement                                                    Area (um2)  Own row                          Worst, extracted
@@ -455,22 +459,64 @@ Block                 Arrangement                                               
 ``alcentro_feedback`` R_in and R_f of both sides as one row of like 2/60 units, the   5136        side-to-side offset at most      under 1 nV
                       sides on one centroid, dummies at the ends and the middle;                  0.3 mV
                       the shunts as a pair between dummies
+``alcentro_mux``      the p and n legs as two rows, mirror images about the line      995         on-resistance at most 100 Ohm    80.1 Ohm (ss_hot)
+                      between the sig rails, every switch sharing its outer drains
+                      on sig; the nine enables in met3 across both legs; the
+                      buffers in a row of their own behind N and P guard rings
 ===================== ============================================================== =========== ================================ ====================
 
-The blocks are not yet assembled, so the 17893 um2 in all leaves out the wiring between them, and
-the estimated wire loads on the nets between blocks stay in ``alcentro_ota`` and ``alcentro``. The
-picture shows the six blocks, stage 1, stage 2 and the Miller network in the upper row and the
-CMFB, the bias block and the feedback network in the lower row, drawn by ``make picture``.
+The blocks are not yet assembled, so the 18888 um2 in all leaves out the wiring between them, and
+the estimated wire loads on the nets between the amplifier's blocks stay in ``alcentro_ota`` and
+``alcentro``. The picture shows stage 1, stage 2, the Miller network and the CMFB in the upper row,
+and the bias block, the feedback network and the multiplexer in the lower row, drawn by ``make
+picture``.
 
 .. image:: layout.png
+
+In the multiplexer the p legs stand in the upper row of switches and the n legs in the lower, each
+position's two legs at one place along the rows, and the nine gate pads on the line between them.
+Each ``sig`` rail runs outside its row, with the channel pins beyond it, and leaves on the right.
+``zero`` is the middle position, and ``zero_ref`` enters there in met3. The enables rise in met3
+from the buffers below, through both rows to the top ring. The pins are on met2 (``ch0_p`` to
+``ch7_n``, ``sig_p``, ``sig_n``), met3 (``on0`` to ``on8`` at the lower edge, ``zero_ref``) and
+met1 (``vdd``, ``vss``). The n channel pins lie inside the block under the enable straps and are
+reached from above.
+
+The table compares the multiplexer as its schematic and as extracted, in the same front-end runs
+with the amplifier's six blocks extracted both times, from ``make mux-record`` at commit 68062ce
+(runs/mux_extracted.md). Each cell gives the schematic's figure, then the extracted one. The
+on-resistance, the capacitance on each ``sig`` pin, the gate edge and the enable's charge come
+from the multiplexer's own bench, and the rest from ``front_scan``, ``front_fixed``, ``positions``
+and ``isolation``. The calibration residual and the isolation are the worst of 30 mismatch samples.
+The extracted netlist holds no wire resistance, and its devices draw other mismatch samples than
+the schematic's.
+
+======================================= ================= ================= ================= ================= =================
+Figure                                  tt                ss_cold           ss_hot            ff_cold           ff_hot
+======================================= ================= ================= ================= ================= =================
+On-resistance, worst leg (Ohm)          41.07 / 41.07     65.65 / 65.96     79.75 / 80.06     19.12 / 19.09     39.00 / 38.92
+Capacitance on each sig pin (fF)        199 / 268         207 / 277         208 / 280         190 / 256         187 / 254
+Gate edge, 10 to 90% (ns)               0.220 / 0.256     0.287 / 0.343     0.259 / 0.307     0.201 / 0.231     0.190 / 0.217
+Enable charge, p less n (fC)            0 / 0.0065        0 / 0.0030        0 / 0.0031        0 / 0.0115        0 / 0.0098
+Gain error, worst position (%)          -1.653 / -1.653   -1.819 / -1.824   -1.924 / -1.927   -1.593 / -1.593   -1.850 / -1.849
+Track settling, scan (ns)               61.83 / 61.88     66.59 / 66.65     70.75 / 72.19     48.78 / 48.81     44.69 / 44.71
+Track settling, fixed (ns)              61.83 / 61.88     74.91 / 74.91     68.95 / 68.95     55.34 / 55.34     50.39 / 50.39
+Held-sample error, scan (mV)            0.054 / 0.054     0.034 / 0.034     0.050 / 0.050     0.053 / 0.053     0.071 / 0.071
+Held-sample error, fixed (mV)           0.056 / 0.055     0.035 / 0.035     0.050 / 0.051     0.053 / 0.053     0.071 / 0.071
+Calibration residual (mV)               0.073 / 0.088     0.109 / 0.100     0.111 / 0.101     0.083 / 0.091     0.079 / 0.095
+Isolation (uV)                          0.0019 / 0.0020   0.00004 / 0.00004 0.38 / 0.38       0.00002 / 0.00002 0.19 / 0.20
+======================================= ================= ================= ================= ================= =================
+
+The enable's common-mode charge on a leg is 25 to 47 fC, so the drawn legs differ by at most
+0.025% of it. The schematic's enable charge difference is under 1e-6 fC.
 
 Verification
 ------------
 
-CI (``bash .ci/run``) runs pytest, draws the six GDS files and compiles the model and the
+CI (``bash .ci/run``) runs pytest, draws the seven GDS files and compiles the model and the
 front-end logic from source, then ``signoff run`` on each block's configuration and on the whole
 circuit's, which runs the sequencer's testbench in
-Icarus and the OpenROAD flow from the RTL. Six faults are planted in copies of the project, and
+Icarus and the OpenROAD flow from the RTL. Seven faults are planted in copies of the project, and
 each must turn a passing item into a failing one.
 
 =========================== ============================================ =========================
@@ -483,13 +529,16 @@ Fault                       Planted in                                   Caught 
 ``load_joint``              placement string of the layout script        LVS
 ``sequencer_no_break``      ``alcentro_sequencer``, the next position    logic_failures
                             closes in the cycle the last one opens
-``mux_legs_crossed``        ``alcentro_mux``, the legs of channel 5      position_error (1033 mV)
+``mux_legs_crossed``        ``alcentro_mux``, the legs of channel 5,     position_error (1033 mV)
+                            schematic and layout
+``mux_strap_moved``         layout script of ``alcentro_mux``, enable 5  LVS
+                            landed on position 6's gate pad
 =========================== ============================================ =========================
 
 Not covered: slew, swing and noise are nominal only, the model is not run on the rows other than
 bandwidth, supply current and HD3, and no transient noise was run, because ngspice's devices are
-silent in transient. The multiplexer is simulated as its schematic with estimated wire loads, and the
-blocks of the amplifier are extracted one by one, with estimated loads on the nets between them.
+silent in transient. The blocks are extracted one by one, with capacitance only, and with
+estimated loads on the nets between the amplifier's blocks.
 The characterisation and the HD3 comparison were made with the first stage the only block
 extracted, and the noise bench does not run with every block extracted. The
 isolation row cannot tell an lvt switch from the nfet_01v8 one, because the kit's leakage is far below the review's estimate (design notes), so the

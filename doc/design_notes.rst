@@ -504,3 +504,68 @@ the scan wraps to its first position for a fourth strobe. In front_fixed both pl
 clearing switches from the sampling switches. The records are 2.36 us and 1.92 us long and take
 about 25 s and 20 s a corner. The note on the ADC's switch above describes the top-plate sampler
 that this network replaced.
+
+The multiplexer drawn
+---------------------
+
+``layout/alcentro_mux.py`` draws the multiplexer on the shared module from three pairs of
+placement strings. The switches stand in two rows of 36 fingers of 7.5/0.15, the p legs above and
+the n legs below, mirror images about the line between them that carries the nine gate pads. Each
+position's four fingers start and end on a drain, so neighbouring positions share their outer
+drains, and all 17 drain regions of a row are on its ``sig`` rail. Each row's ``sig`` rail runs
+outside it in met2, with the channel pins beyond it on one level, and both rails leave on the
+right at the same height from the centre line. The positions run from channel 0 to 3, ``zero``,
+then 4 to 7, so ``zero`` sits in the middle, and ``zero_ref`` joins its four source regions in a
+met3 strap beside zero's enable. The buffers stand below, the pmos in an N guard ring in their own
+well and the nmos in a P guard ring under them, at the switches' pitch, so that each enable's met3
+strap rises straight from its drivers across both legs to the switches' top ring. The nine straps
+have one length, and each crosses the p and n rows and rails alike. The placement checker reads
+the three pairs of strings for their joints, and a mirror rule added to it checks that every slot
+of the n row holds the mirror of the p row's device. A layout test compares every shape of the
+legs below met3 with its mirror image. DRC in KLayout and Magic and LVS passed at the first
+drawing.
+
+The drawing changed three sizes of the schematic. A position fills four finger slots between two
+shared drains, so the zero switches are now channel switches, 30/0.15 in four fingers instead of
+10/0.15 in one. A lone 10 um finger would have put zero's source against its neighbour's drain
+and needed a row width of its own. Zero's legs now have a channel's resistance, junctions and
+gate charge, and differ from a sense point only by its 100 Ohm. The first inverter of each
+enable, 0.5/1 before, is now the driver's size, 2/4 in four fingers, and the drivers are four
+fingers too, so that both fill a switch's pitch with no dummies. Fingers of 0.15 um cannot hold a
+licon, and pads at the 0.51 um pitch would stand closer than the poly spacing, so ``CombArray``
+joins each unit's fingers in one poly bar at the head, contacted under one li strip. The
+schematic lost its estimated 20 fF of wiring on each ``sig`` pin.
+
+Schematic against extracted, from ``make mux-record`` at commit 68062ce (runs/mux_extracted.md):
+the capacitance on each ``sig`` pin rises from 199 to 268 fF at tt, and to 280 fF at ss_hot,
+under the 0.3 pF of the budget. The schematic's junction areas follow the sizing script's
+convention of drains inside, while the drawing puts them outside, and the wiring adds the rest.
+The gate edge rises from 0.22 to 0.26 ns at tt and to 0.34 ns at ss_cold. Every front-end figure
+moves little: the on-resistance by 0.3 Ohm, the gain error
+by 0.005%, the track settling by 1.4 ns at most (scan, ss_hot) and the held-sample error by
+under 0.3 uV.
+
+Three problems were met in the multiplexer's own bench.
+
+* The project extracts capacitance only, so the DC leg difference reads the devices alone, about
+  1e-9 Ohm on the extracted netlist too, the print resolution, and cannot show how the drawing
+  treats the two legs. The bench now also holds each ``sig`` pin at 0.4 V and integrates the
+  charge that each enable edge puts on either leg. On the extracted netlist the largest p-to-n
+  difference is 0.003 to 0.012 fC against 26 to 47 fC of common-mode charge, 0.01 to 0.025%. A
+  0.18 fF strap over one rail, 1% of an edge's charge, reads 0.32 fC on the schematic, so the
+  figure would show it. A coupling into ``zero_ref`` is not seen this way, because ``zero_ref``
+  settles back and takes its charge back. It shows in the capacitance of each pin instead.
+* Nine more multiplexers for the charge tripled the time of the transient, because loading grows
+  with the device count. The nine that already run the gate edges now carry the charge too: the
+  channel pins sit behind their 100 Ohm, bypassed for the DC sweep, and the ``sig`` holds are
+  closed by ``alter`` before the transient.
+* The held currents ring from one step to the next at about 1e-3 of their peak under the
+  trapezoidal rule, even with an ideal source on ``sig``, so a settling check on the last sample
+  sat at its own limit. A window is now judged on its mean current over its last tenth.
+
+The extracted multiplexer makes a front-end corner slower: 36 to 43 s for ``front_scan`` against
+26 to 28 s on the schematic, 32 to 35 s for ``front_fixed`` against 21 to 23 s, and 15 to 31 s for
+``isolation`` against 8 to 11 s. The multiplexer's devices are listed finger by finger in the extracted netlist,
+so its mismatch samples are other draws than the schematic's, for the amplifier's devices as well,
+and the two passes' worst calibration residuals (0.111 and 0.101 mV at ss_hot) differ by the
+spread of the draws as much as by the drawing.

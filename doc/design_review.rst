@@ -199,3 +199,14 @@ and zero's output against a sense point at zero differential over 30 mismatch sa
        stays closed through the reset, so only the breaks leave every switch open.
      - The sequencer bench's reset rules and cases, and ``make front-loop``
        (runs/front_loop_gain.md) with zero selected.
+   * - A drawing that gives one leg of a position more drain, wire or enable overlap than the
+       other turns the enable's charge and the sig capacitance into a differential error, which no
+       row run on the schematic can see.
+     - minor
+     - The two legs of every position are drawn as mirror images about the centre line between
+       the sig rails, from placement strings; the nine enables cross both legs on one length, and
+       zero_ref enters on the centre line.
+     - The placement checker's mirror rule on the strings, a layout test that compares every
+       shape of the legs below met3 with its mirror image, LVS, and the mux bench's leg
+       difference, sig capacitance of each pin and enable charge on each leg, extracted at the
+       five corners (runs/mux_extracted.md).

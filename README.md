@@ -159,13 +159,14 @@ rises to between 41% and 64%.
 
 ## Drawn blocks
 
-Each block of the amplifier is drawn by its own gdstk script, `layout/alcentro_BLOCK.py`, from
-placement strings, which the placement checker (`alcentro/placement.py`) reads first for
-centroids and diffusion joints of MOS rows, and for the centroids and series order of resistor
-segments. The scripts share one module of layers, rules and unit devices, `layout/units.py`: MOS
-finger rows with their buses, tap rings, labels, a row of like res_high_po segments and a
-cap_mim_m3_1. `make layout` draws the six GDS files under `build/gds/`, and `make picture` draws
-them side by side in `doc/layout.png`.
+Each block of the amplifier and the multiplexer is drawn by its own gdstk script,
+`layout/alcentro_BLOCK.py`, from placement strings, which the placement checker
+(`alcentro/placement.py`) reads first for centroids and diffusion joints of MOS rows, for the
+mirror image of two rows, and for the centroids and series order of resistor segments. The
+scripts share one module of layers, rules and unit devices, `layout/units.py`: MOS finger rows
+with their buses (minimum-length fingers joined in one poly bar a unit), tap rings, labels, a row
+of like res_high_po segments and a cap_mim_m3_1. `make layout` draws the seven GDS files under
+`build/gds/`, and `make picture` draws them side by side in `doc/layout.png`.
 
 | Block | Arrangement | Area (um2) | Own row | Worst, extracted |
 |---|---|---|---|---|
@@ -175,17 +176,41 @@ them side by side in `doc/layout.png`.
 | `alcentro_cmfb` | lvt error pair ABBA over BAAB with dummies; the four sense resistors as one row of 16 like segments, interdigitated, with end dummies; the two feed-forward capacitors side by side; the three 68/4 sources interdigitated; the `cm_control` and replica diodes drawn as the first stage's load unit | 6469 | common-mode transconductance, at least 0.0726 mS | 0.139 mS (ss_hot) |
 | `alcentro_bias` | reference, sink and `bias_n` diode units interdigitated in two rows, and the PMOS diode and mirror units likewise, with end dummies | 1581 | largest mirror error, at most 10% | 8.5% (ss_cold) |
 | `alcentro_feedback` | R_in and the four R_f units of both sides as one row of like 2/60 units with the p and n sides on one centroid, dummies at both ends and in the middle; the two shunts as a pair between dummies | 5136 | side-to-side offset at the input, at most 0.3 mV | under 1 nV |
+| `alcentro_mux` | the p and n legs as two rows of 36 fingers, mirror images about the line between the `sig` rails, each switch sharing its outer drains on `sig`; `zero` in the middle, with `zero_ref` entering there; the nine enables in met3 on one length across both legs; the buffers at the switches' pitch behind N and P guard rings | 995 | on-resistance, at most 100 Ohm | 80.1 Ohm (ss_hot) |
 
 Each block has its own configuration, `signoff/alcentro_BLOCK.toml`, of kind analog around its
 locked corners, with a testbench of the block alone (`benches/BLOCK.sp`) that sets its own
 operating point. Each passes DRC in KLayout and Magic, LVS against `design/alcentro_BLOCK.spice`
-and its row at the five corners, in `signoff run` at commit c8b7a7a. Each row's limit comes from
-the architecture's budget and is derived in the configuration. The areas are the bounding boxes
-that signoff reports, 17893 um2 in all, without the wiring between the blocks, which are not yet
-assembled. The first stage's planted fault `load_joint` types one load unit the wrong way round,
-so that `mid_p` shares a diffusion with `vss`, and LVS catches it.
+and its row at the five corners, in `signoff run` at commit c8b7a7a for the amplifier's blocks and
+at MUXCOMMIT for the multiplexer. Each row's limit comes from the architecture's budget or, for
+the multiplexer, from the front end's on-resistance row, and is derived in the configuration. The
+areas are the bounding boxes that signoff reports, 18888 um2 in all, without the wiring between
+the blocks, which are not yet assembled. The first stage's planted fault `load_joint` types one
+load unit the wrong way round, so that `mid_p` shares a diffusion with `vss`, and LVS catches it.
+The multiplexer's `mux_strap_moved` lands enable 5's strap on the gate pad of position 6, and LVS
+catches it too.
 
-![the six drawn blocks, from the left: stage 1, stage 2 and the Miller network above, the CMFB, the bias block and the feedback network below, drawn by make layout and pictured by make picture](doc/layout.png)
+The multiplexer's bench holds it alone and prints, besides the on-resistance, the largest
+difference between the two legs of a position, the capacitance on each `sig` pin, the 10 to 90%
+edge at a switch gate and the charge that an enable edge puts on each leg. The table gives the
+worst over the five corners of `make mux-record` (`runs/mux_extracted.md`, at commit 68062ce),
+schematic against extracted, in the same front-end runs with the amplifier's six blocks extracted.
+The extracted netlist carries capacitance only, so the DC leg difference reads the devices alone,
+and the legs' matching shows in the enable's charge.
+
+| Figure | Schematic | Extracted | Where (extracted) |
+|---|---|---|---|
+| On-resistance, worst leg | 79.75 Ohm | 80.06 Ohm | ss_hot |
+| Capacitance on each `sig` pin | 208 fF | 280 fF | ss_hot |
+| Gate edge, 10 to 90% | 0.287 ns | 0.343 ns | ss_cold |
+| Enable charge on a leg, p less n | under 1e-6 fC | 0.0115 fC, of 47 fC | ff_cold |
+| Gain error, worst position | -1.924% | -1.927% | ss_hot |
+| Track settling, scan and fixed | 74.9 ns | 74.9 ns | ss_cold, fixed |
+| Held-sample error, scan and fixed | 0.071 mV | 0.071 mV | ff_hot |
+| Calibration residual, 30 samples | 0.111 mV | 0.101 mV | ss_hot |
+| Isolation, 30 samples | 0.38 uV | 0.38 uV | ss_hot |
+
+![the seven drawn blocks, from the left: stage 1, stage 2, the Miller network and the CMFB above, the bias block, the feedback network and the multiplexer below, drawn by make layout and pictured by make picture](doc/layout.png)
 
 ## Pins
 
@@ -230,10 +255,10 @@ python3 -m pip install -r requirements.txt && make
 bash .ci/run
 ```
 
-The first draws the six blocks of the amplifier and runs the main job, the settling bench at
-typical with every block extracted, and prints the settling time. The second is what CI runs: it installs the Debian and
-PyPI packages that the project uses, then runs `make test`, which is pytest, the six blocks' GDS
-drawn from source, the model and the front-end logic compiled from source, and `signoff run` on
+The first draws the six blocks of the amplifier and the multiplexer and runs the main job, the
+settling bench at typical with every block extracted, and prints the settling time. The second is
+what CI runs: it installs the Debian and PyPI packages that the project uses, then runs `make
+test`, which is pytest, the seven blocks' GDS drawn from source, the model and the front-end logic compiled from source, and `signoff run` on
 each block's configuration and on `signoff/alcentro.toml`. The latter runs the stock OpenROAD
 flow on the sequencer from its RTL.
 
@@ -250,15 +275,16 @@ pending list.
 |---|---|
 | `make` | the GDS, then the settling bench at tt |
 | `make test` | pytest, the GDS, the model and the logic, then `signoff run` on every configuration |
-| `make layout` | `build/gds/alcentro_BLOCK.gds` of the six blocks, drawn from their placement strings |
+| `make layout` | `build/gds/alcentro_BLOCK.gds` of the seven blocks, drawn from their placement strings |
 | `make model` | `build/model/alcentro_ota.osdi`, compiled by OpenVAF |
 | `make rtl` | `build/rtl/front_logic.vvp`, the sequencer and the ADC's conversion timer for the front-end decks, compiled by Icarus |
 | `make flow` | the stock OpenROAD flow on the sequencer under `build/flow/`, and its violations and slack |
-| `make picture` | `doc/layout.png`, the six blocks side by side, through KLayout |
+| `make picture` | `doc/layout.png`, the seven blocks side by side, through KLayout |
 | `make plots` | the datasheet's curves in `doc/plots/`, from signoff runs kept under `build/plots/` |
 | `make hd3` | the model's HD3 against the transistors over the same 16-period record at tt, recorded in `runs/hd3.md` |
 | `make front-end` | sampling, gain error, isolation, on-resistance and the sampled noise estimate of the front end at the five corners, recorded in `runs/front_end.md` |
 | `make front-loop` | both loop margins of the front end with `zero` selected and with every switch open, recorded in `runs/front_loop_gain.md` |
+| `make mux-record` | the front-end benches and the multiplexer's own bench at the five corners with the multiplexer as its schematic and as extracted, recorded in `runs/mux_extracted.md` |
 | `make positions` | each position's gain error and position error at the five corners, and the offset and calibration residual over 30 mismatch samples, recorded in `runs/positions.md` |
 | `make overshoot` | the settling tail traced on the model one parameter at a time, and Rz tried on the transistors, recorded in `runs/overshoot.md` |
 | `make characterise` | slew, swing, noise, rejection, power and area at the five corners, recorded in `runs/characterisation.md`; its noise bench finds R_in by the schematic's instance name, so it does not run with every block extracted |
