@@ -1,18 +1,17 @@
 # Front end
 
-Made by `make front-end` at commit 874388d on 2026-12-25 17:37 UTC.
-The tree had uncommitted changes: `runs/front_loop_gain.md`, `runs/positions.md`.
-Note that signoff/alcentro.toml gives every block of the amplifier its layout under build/gds, so all six are simulated as extracted and the multiplexer as its schematic. signoff's status column reads 'on the schematic' for every row whose bench holds a block simulated from its schematic.
+Made by `make front-end` at commit 0c0440c on 2026-12-25 20:53 UTC.
+Note that signoff/alcentro.toml gives every block of the amplifier and the multiplexer its layout under build/gds, so all seven are simulated as extracted.
 
-`signoff sim signoff/alcentro.toml front_scan front_fixed isolation --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8 --out build/front_end` ran the three front-end benches at the five corners in 3.3 minutes on 8 cores. Their run folders are kept under `build/front_end/` until the next `make clean`. Most of that time is the isolation bench's 30 mismatch samples at each corner. A corner of each bench, without samples, took the time below, from the netlist that signoff writes into its run folder to the post log that ends the run.
+`signoff sim signoff/alcentro.toml front_scan front_fixed isolation --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8 --out build/front_end` ran the three front-end benches at the five corners in 7.8 minutes on 8 cores. Their run folders are kept under `build/front_end/` until the next `make clean`. Most of that time is the isolation bench's 30 mismatch samples at each corner. A corner of each bench, without samples, took the time below, from the netlist that signoff writes into its run folder to the post log that ends the run.
 
 | Corner | `front_scan` (s) | `front_fixed` (s) | `isolation` (s) |
 |---|---|---|---|
-| tt | 27 | 18 | 7 |
-| ss_cold | 23 | 19 | 7 |
-| ss_hot | 29 | 21 | 10 |
-| ff_cold | 25 | 17 | 11 |
-| ff_hot | 25 | 18 | 9 |
+| tt | 46 | 36 | 21 |
+| ss_cold | 45 | 39 | 20 |
+| ss_hot | 43 | 39 | 22 |
+| ff_cold | 48 | 37 | 28 |
+| ff_hot | 49 | 36 | 14 |
 
 ## Sampling
 
@@ -20,10 +19,10 @@ Note that signoff/alcentro.toml gives every block of the amplifier its layout un
 
 | Corner | Scan sample error (mV) | Fixed sample error (mV) | Scan track settling (ns) | Fixed track settling (ns) | Scan strobe (ns) | Fixed strobe (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0.05373 | 0.05545 | 61.87 | 61.87 | 19.99 | 20 |
-| ss_cold | 0.03427 | 0.03452 | 66.64 | 74.91 | 19.99 | 20 |
-| ss_hot | 0.05024 | 0.05069 | 71.02 | 68.95 | 19.99 | 20 |
-| ff_cold | 0.05278 | 0.05281 | 48.8 | 55.34 | 19.99 | 20 |
+| tt | 0.05373 | 0.05528 | 61.88 | 61.88 | 19.99 | 20 |
+| ss_cold | 0.03426 | 0.03452 | 66.65 | 74.91 | 19.99 | 20 |
+| ss_hot | 0.05024 | 0.05068 | 72.19 | 68.95 | 19.99 | 20 |
+| ff_cold | 0.05278 | 0.05281 | 48.81 | 55.34 | 19.99 | 20 |
 | ff_hot | 0.07091 | 0.07123 | 44.71 | 50.39 | 19.99 | 20 |
 
 ## Gain error and offset
@@ -33,10 +32,10 @@ The settled outputs are those that `front_scan` prints for each strobe. Position
 | Corner | -Full scale (mV) | -Full-scale gain error (%) | +Full scale (mV) | +Full-scale gain error (%) | Mid-scale (mV) |
 |---|---|---|---|---|---|
 | tt | -787.103 | -1.612 | 787.103 | -1.612 | 0.000 |
-| ss_cold | -786.508 | -1.686 | 786.508 | -1.686 | 0.000 |
-| ss_hot | -785.492 | -1.814 | 785.492 | -1.814 | 0.000 |
-| ff_cold | -787.334 | -1.583 | 787.334 | -1.583 | 0.000 |
-| ff_hot | -785.314 | -1.836 | 785.314 | -1.836 | 0.000 |
+| ss_cold | -786.483 | -1.690 | 786.483 | -1.690 | 0.000 |
+| ss_hot | -785.469 | -1.816 | 785.469 | -1.816 | 0.000 |
+| ff_cold | -787.337 | -1.583 | 787.337 | -1.583 | 0.000 |
+| ff_hot | -785.321 | -1.835 | 785.321 | -1.835 | 0.000 |
 
 ## Isolation and on-resistance
 
@@ -45,10 +44,10 @@ The `isolation` bench holds channel 0 at +full scale and at -full scale and move
 | Corner | Isolation (mV) | On-resistance (Ohm) |
 |---|---|---|
 | tt | 1.8e-06 | 41.1 |
-| ss_cold | 4e-08 | 65.85 |
-| ss_hot | 0.000368 | 79.97 |
-| ff_cold | 1e-08 | 19.12 |
-| ff_hot | 0.000179 | 39.01 |
+| ss_cold | 3e-08 | 66.17 |
+| ss_hot | 0.000357 | 80.28 |
+| ff_cold | 2e-08 | 19.09 |
+| ff_hot | 0.000186 | 38.94 |
 
 ## Sampled noise
 
@@ -71,10 +70,10 @@ Each closed switch is a channel in triode with no drain-source voltage, whose th
 | Corner | On-resistance (Ohm) | Switch noise (uV rms) | Change of the total (%) | Effective bits, one sample |
 |---|---|---|---|---|
 | tt | 41.1 | 21.5 | 0.02 | 8.89 |
-| ss_cold | 65.85 | 27.2 | 0.04 | 8.99 |
-| ss_hot | 79.97 | 30 | 0.04 | 8.84 |
-| ff_cold | 19.12 | 14.7 | 0.01 | 8.92 |
-| ff_hot | 39.01 | 21 | 0.02 | 8.75 |
+| ss_cold | 66.17 | 27.3 | 0.05 | 8.99 |
+| ss_hot | 80.28 | 30.1 | 0.04 | 8.84 |
+| ff_cold | 19.09 | 14.7 | 0.01 | 8.92 |
+| ff_hot | 38.94 | 21 | 0.02 | 8.75 |
 
 ## Rows
 
@@ -82,14 +81,14 @@ signoff's verdicts on the rows that these benches feed, as it printed them:
 
 | Row | Verdict | Figure |
 |---|---|---|
-| scan_sample_error | met on the schematic | 0.0709085 mV (at most 1.6) at ff_hot; 5 values from 0.034267 to 0.070908 |
-| fixed_sample_error | met on the schematic | 0.0712289 mV (at most 1.6) at ff_hot; 5 values from 0.034524 to 0.071229 |
-| scan_track_settle | met on the schematic | 71.0151 ns (at most 200) at ss_hot; 5 values from 44.712 to 71.015 |
-| fixed_track_settle | met on the schematic | 74.9086 ns (at most 200) at ss_cold; 5 values from 50.389 to 74.909 |
-| scan_strobe_width | met on the schematic | 19.99 ns (at least 19) at tt; 5 values from 19.99 to 19.99 |
-| fixed_strobe_width | met on the schematic | 20 ns (at least 19) at tt; 5 values from 20 to 20 |
-| isolation | met on the schematic | 0.00036758 mV (at most 0.78) at ss_hot; 5 values from 1e-08 to 0.00036758 |
-| isolation_mismatch | met on the schematic | 0.00038418 mV (at most 0.78) at ss_hot sample 6; 150 values from 1e-08 to 0.00038418 |
-| on_resistance | met on the schematic | 79.9739 Ohm (at most 100) at ss_hot; 5 values from 19.119 to 79.974 |
+| scan_sample_error | met | 0.070907 mV (at most 1.6) at ff_hot; 5 values from 0.034265 to 0.070907 |
+| fixed_sample_error | met | 0.0712296 mV (at most 1.6) at ff_hot; 5 values from 0.034522 to 0.07123 |
+| scan_track_settle | met | 72.1908 ns (at most 200) at ss_hot; 5 values from 44.709 to 72.191 |
+| fixed_track_settle | met | 74.9087 ns (at most 200) at ss_cold; 5 values from 50.389 to 74.909 |
+| scan_strobe_width | met | 19.99 ns (at least 19) at tt; 5 values from 19.99 to 19.99 |
+| fixed_strobe_width | met | 20 ns (at least 19) at tt; 5 values from 20 to 20 |
+| isolation | met | 0.00035741 mV (at most 0.78) at ss_hot; 5 values from 2e-08 to 0.00035741 |
+| isolation_mismatch | met | 0.00038016 mV (at most 0.78) at ss_hot sample 29; 150 values from 1e-08 to 0.00038016 |
+| on_resistance | met | 80.2801 Ohm (at most 100) at ss_hot; 5 values from 19.089 to 80.28 |
 
 Every row was found met.
