@@ -288,17 +288,17 @@ Parameter                    Value            Meaning
 .. image:: plots/front_timing.png
 
 The timing diagram comes from the ``front_scan`` and ``front_fixed`` runs at tt, on the
-transistors with every block of the amplifier extracted and the multiplexer as its schematic, drawn
-by ``make plots`` at commit 44e4c1a. In fixed mode it shows the strobe in whose cycle the reset
+transistors with every block of the amplifier and the multiplexer extracted, drawn by
+``python3 runs/plots.py timing`` (the timing figure of ``make plots``) at commit 0c0440c. In fixed mode it shows the strobe in whose cycle the reset
 arrives: the sample stays whole, position 1 opens at once, and ``zero`` closes two edges later.
 
 Characteristics of the front end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from ``make front-end`` (runs/front_end.md) and ``make positions``
-(runs/positions.md), both at commit 874388d: ``signoff sim`` of the ``front_scan``,
+(runs/positions.md), both at commit 0c0440c: ``signoff sim`` of the ``front_scan``,
 ``front_fixed``, ``isolation`` and ``positions`` benches at the five corners, on the transistors
-with every block of the amplifier extracted and the multiplexer as its schematic. In both
+with every block of the amplifier and the multiplexer extracted. In both
 transient benches the sequencer runs inside ngspice as Icarus code, its outputs reach the
 multiplexer's buffers through bridges with 0.1 ns edges, and each output is loaded by the ADC's
 sampling network, 1 pF sampled on its lower plate: the lower-plate switch opens first and the
@@ -312,13 +312,13 @@ Figure                                           tt       ss_cold  ss_hot   ff_c
 ================================================ ======== ======== ======== ======== ========
 Held-sample error, scan (mV)                     0.054    0.034    0.050    0.053    0.071
 Held-sample error, fixed (mV)                    0.055    0.035    0.051    0.053    0.071
-Track settling to 0.1%, scan (ns)                61.9     66.6     71.0     48.8     44.7
+Track settling to 0.1%, scan (ns)                61.9     66.7     72.2     48.8     44.7
 Track settling to 0.1%, fixed (ns)               61.9     74.9     69.0     55.3     50.4
 Strobe width (ns)                                20       20       20       20       20
-Position error (mV)                              0.191    0.586    0.498    0.059    0.096
+Position error (mV)                              0.191    0.592    0.502    0.059    0.096
 Output with ``zero`` selected (mV)               0.000    0.000    0.000    0.000    0.000
-Switch on-resistance, worst leg (Ohm)            41.1     65.9     80.0     19.1     39.0
-Isolation (uV)                                   0.0018   0.00004  0.37     0.00001  0.18
+Switch on-resistance, worst leg (Ohm)            41.1     66.2     80.3     19.1     38.9
+Isolation (uV)                                   0.0018   0.00003  0.36     0.00002  0.19
 ================================================ ======== ======== ======== ======== ========
 
 The project's own rows hold the held-sample error to 1.6 mV, the track settling to 200 ns, the
@@ -343,10 +343,10 @@ Position         0       1       2       3       4       5       6       7
 Sense (mV)       +200    -200    +100    -100    +50     -150    +150    -50
 Common mode (V)  0.40    0.40    0.35    0.45    0.45    0.38    0.42    0.35
 tt               -1.612  -1.612  -1.559  -1.653  -1.649  -1.586  -1.624  -1.556
-ss_cold          -1.687  -1.687  -1.531  -1.819  -1.802  -1.607  -1.725  -1.525
-ss_hot           -1.813  -1.813  -1.675  -1.924  -1.911  -1.744  -1.845  -1.669
-ff_cold          -1.583  -1.583  -1.565  -1.593  -1.592  -1.574  -1.586  -1.564
-ff_hot           -1.836  -1.836  -1.805  -1.850  -1.847  -1.820  -1.838  -1.803
+ss_cold          -1.690  -1.690  -1.533  -1.824  -1.807  -1.609  -1.729  -1.527
+ss_hot           -1.816  -1.816  -1.677  -1.927  -1.915  -1.746  -1.848  -1.670
+ff_cold          -1.583  -1.583  -1.565  -1.593  -1.592  -1.574  -1.585  -1.564
+ff_hot           -1.835  -1.835  -1.805  -1.849  -1.846  -1.819  -1.837  -1.802
 ================ ======= ======= ======= ======= ======= ======= ======= =======
 
 The output offset is nil at the nominal corners, which have no mismatch. Over 30 mismatch samples
@@ -358,11 +358,18 @@ it to 0.78 mV on every sample.
 ================================================ ================= =================
 Over 30 mismatch samples                         ss_cold           ss_hot
 ================================================ ================= =================
-Output offset, sigma (mV)                        7.97              8.07
-Output offset, least to greatest (mV)            -15.38 to 18.80   -15.62 to 19.18
-Offset at the sense point, sigma (mV)            2.03              2.05
-Calibration residual, largest (mV)               0.254             0.280
+Output offset, sigma (mV)                        8.87              9.05
+Output offset, least to greatest (mV)            -11.09 to 19.74   -11.21 to 20.01
+Offset at the sense point, sigma (mV)            2.26              2.30
+Calibration residual, largest (mV)               0.100             0.101
 ================================================ ================= =================
+
+The residual was 0.280 mV at commit 874388d, with the multiplexer as its schematic and ``zero``'s
+legs 10/0.15 in one finger. The drawing made them channel switches, 30/0.15 in four fingers, so
+that ``zero`` now differs from a sense point by its 100 Ohm alone, and the schematic pass of
+``make mux-record`` at commit 68062ce, with those legs, reads 0.111 mV at ss_hot. The extracted multiplexer lists
+its devices finger by finger, so these 30 samples are other draws than the schematic's, for the
+amplifier's devices as well; the spread of the output offset moved with the draw.
 
 The sampled noise is an estimate, because ngspice has no periodic noise analysis. The amplifier's
 output noise from ``.noise`` (runs/characterisation.md) is taken for the noise of one sample and
@@ -383,8 +390,8 @@ those figures are an upper bound. The amplifier's noise is that of the character
 commit 6d86211, with the first stage the only block extracted.
 
 With ``zero`` selected the differential loop keeps at least 67.6 degrees of margin at the five
-corners, and with every switch open it falls to 42.9 degrees at ff_cold (``make front-loop``,
-runs/front_loop_gain.md, at commit 874388d), because ``sig`` floats and the feedback factor rises.
+corners, and with every switch open it falls to 42.8 degrees at ff_cold (``make front-loop``,
+runs/front_loop_gain.md, at commit 0c0440c), because ``sig`` floats and the feedback factor rises.
 The sequencer leaves every switch open only for the one-cycle break between two positions and for
 one cycle after a reset arrives.
 
@@ -438,7 +445,7 @@ strings, on one module of layers, rules and unit devices (``layout/units.py``), 
 writes the seven GDS files. Each block passes DRC in KLayout and Magic, matches its schematic in
 netgen, and meets a row of its own in its own configuration, ``signoff run
 signoff/alcentro_BLOCK.toml``, the amplifier's blocks at commit c8b7a7a and the multiplexer at
-MUXCOMMIT, each with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
+54cfab5, each with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
 
 ===================== ============================================================== =========== ================================ ====================
 Block                 Arrangement                                                    Area (um2)  Own row                          Worst, extracted

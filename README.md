@@ -55,8 +55,7 @@ to `in_n`. `out_p - out_n` is 4 (`sig_p - sig_n`), less the small loss in the 10
 
 ## Results
 
-Every row is held with every block of the amplifier drawn and extracted, and the multiplexer as
-its schematic.
+Every row is held with every block of the amplifier and the multiplexer drawn and extracted.
 
 ### Amplifier
 
@@ -94,13 +93,14 @@ devices finger by finger, draw other samples than the schematic, and a sigma tak
 samples moves by about 13% from one draw to the next. `make crossings` runs every bench at the corner
 crossings of the specification's ranges, and with every block extracted every row holds there, the
 slowest settling being 70.1 ns (`runs/crossings.md`, at commit c8b7a7a).
-`signoff/pending` lists what is not met or not built yet, and CI prints it. Every row is met; it holds one part not built yet, the drawn multiplexer.
+`signoff/pending` lists what is not met or not built yet, and CI prints it. Every row is met and
+every part of the specification is built, so the list is empty.
 
 ### Front end and logic
 
-These rows come from the whole `signoff run signoff/alcentro.toml` at commit 675d7f5, which ended in
-SIGNOFF PASS (31 of 31 rows, 5 of 5 faults), with every block of the amplifier extracted and the
-multiplexer as its schematic. The front-end rows are the project's own and hold at the five
+These rows come from the whole `signoff run signoff/alcentro.toml` at commit 54cfab5, which ended in
+SIGNOFF PASS (31 of 31 rows, 5 of 5 faults), with every block of the amplifier and the multiplexer
+extracted. The front-end rows are the project's own and hold at the five
 corners; the logic rows are the specification's and run once, in Icarus and in the OpenROAD flow.
 The transient rows run `alcentro_frontend` with the sequencer inside ngspice through Icarus, and
 each output loaded by the ADC's 1 pF sampled on its lower plate. In `front_scan` the ADC returns
@@ -111,31 +111,32 @@ while converting, and a reset arrives in a strobe cycle.
 |---|---|---|---|---|
 | Held-sample error, scan mode | at most 1.6 mV | 0.071 mV | ff_hot | met |
 | Held-sample error, fixed mode, through a reset | at most 1.6 mV | 0.071 mV | ff_hot | met |
-| Track settling to 0.1%, scan mode | at most 200 ns | 71.0 ns | ss_hot | met |
+| Track settling to 0.1%, scan mode | at most 200 ns | 72.2 ns | ss_hot | met |
 | Track settling to 0.1% after the ADC returns cleared, fixed mode | at most 200 ns | 74.9 ns | ss_cold | met |
 | Strobe width, both modes | at least 19 ns | 19.99 ns | every corner | met |
-| Position error against the mean gain line, nine positions | at most 0.8 mV | 0.586 mV | ss_cold | met |
-| Output with `zero` selected | at most 0.8 mV | under 1 nV | tt | met |
-| Calibration residual, `zero` against a sense point at zero, every sample | at most 0.78 mV | 0.280 mV | ss_hot, 30 samples | met |
-| Isolation from the other channels at the rails | at most 0.78 mV | 0.00037 mV | ss_hot | met |
+| Position error against the mean gain line, nine positions | at most 0.8 mV | 0.592 mV | ss_cold | met |
+| Output with `zero` selected | at most 0.8 mV | under 1 nV | ss_cold | met |
+| Calibration residual, `zero` against a sense point at zero, every sample | at most 0.78 mV | 0.101 mV | ss_hot, 30 samples | met |
+| Isolation from the other channels at the rails | at most 0.78 mV | 0.00036 mV | ss_hot | met |
 | Isolation, every mismatch sample | at most 0.78 mV | 0.00038 mV | ss_hot, 30 samples | met |
-| Switch on-resistance, worst leg | at most 100 Ohm | 80.0 Ohm | ss_hot | met |
+| Switch on-resistance, worst leg | at most 100 Ohm | 80.3 Ohm | ss_hot | met |
 | Failed checks of the sequencer's testbench | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
 | Violations left in the routed sequencer | 0 | 0 | OpenROAD flow | met |
 | Setup slack, slow and fast corners | at least 0 | 4.24 ns and 4.68 ns | OpenROAD flow | met |
 | Hold slack, slow and fast corners | at least 0 | 0.63 ns and 0.16 ns | OpenROAD flow | met |
 
-`make positions` recorded the gain error of each position at each corner (-1.52% to -1.92%) and
-the offset over 30 mismatch samples in `runs/positions.md` at commit 874388d: 8.07 mV sigma at the
-output at ss_hot, 2.05 mV at the sense point, and at most 0.280 mV left after calibrating on `zero`.
+`make positions` recorded the gain error of each position at each corner (-1.53% to -1.93%) and
+the offset over 30 mismatch samples in `runs/positions.md` at commit 0c0440c: 9.05 mV sigma at the
+output at ss_hot, 2.30 mV at the sense point, and at most 0.101 mV left after calibrating on `zero`.
 `make front-end` recorded the front end corner by corner in `runs/front_end.md` at the same commit,
 with the sampled noise estimate (8.76 to 8.99 effective bits for one sample, up to 9.59 for the mean
 of four in fixed mode), and `make front-loop` the loop margins in `runs/front_loop_gain.md`: at least
-67.6 degrees differential with `zero` selected, and 42.9 degrees with every switch open, a state
-that the sequencer holds only for the one-cycle break and for one cycle after a reset arrives. One
-corner of `front_scan` takes 23 to 29 s, of `front_fixed` 17 to 21 s and of `positions` about 7 s
-on one core (`runs/front_end.md`, and a `signoff sim` of `positions` at tt). The planted fault
+67.6 degrees differential with `zero` selected, and 42.8 degrees with every switch open, a state
+that the sequencer holds only for the one-cycle break and for one cycle after a reset arrives. All
+three ran with the multiplexer extracted. One corner of `front_scan` takes 43 to 49 s and of
+`front_fixed` 36 to 39 s, each ngspice run on one thread with eight running at once
+(`runs/front_end.md`), and of `positions` 4 to 6 s (`runs/mux_extracted.md`). The planted fault
 `sequencer_no_break` closes the next position's switch in the cycle in which the last one opens,
 and in the fault run of the same whole run the testbench counts 1266 failed checks;
 `mux_legs_crossed` crosses the legs of channel 5 and moves its output 1033 mV off the gain line.
@@ -182,7 +183,7 @@ Each block has its own configuration, `signoff/alcentro_BLOCK.toml`, of kind ana
 locked corners, with a testbench of the block alone (`benches/BLOCK.sp`) that sets its own
 operating point. Each passes DRC in KLayout and Magic, LVS against `design/alcentro_BLOCK.spice`
 and its row at the five corners, in `signoff run` at commit c8b7a7a for the amplifier's blocks and
-at MUXCOMMIT for the multiplexer. Each row's limit comes from the architecture's budget or, for
+at 54cfab5 for the multiplexer. Each row's limit comes from the architecture's budget or, for
 the multiplexer, from the front end's on-resistance row, and is derived in the configuration. The
 areas are the bounding boxes that signoff reports, 18888 um2 in all, without the wiring between
 the blocks, which are not yet assembled. The first stage's planted fault `load_joint` types one
