@@ -66,6 +66,22 @@ def isolation(outputs, full_scale=FULL_SCALE_V, tolerance=REFERENCE_TOLERANCE):
     return worst(changes, "max")
 
 
+def in_range(leg, low, high):
+    """Mask of the sweep points from low to high, with the sweep's slack at both ends."""
+    return (leg >= low - LEG_SLACK_V) & (leg <= high + LEG_SLACK_V)
+
+
+def largest(leg, inside, series):
+    """(key, leg volts, value) of the largest value that any series takes at a sweep point inside;
+    each series holds its values at those points only."""
+    peaks, where = {}, {}
+    for key, values in series.items():
+        index = int(np.argmax(values))
+        peaks[key], where[key] = values[index], leg[inside][index]
+    key, value = worst(peaks, "max")
+    return key, where[key], value
+
+
 def on_resistance(leg, resistances, low=LEG_RANGE_V[0], high=LEG_RANGE_V[1]):
     """(name, leg volts, ohms) of the largest resistance of any leg over low to high."""
     leg = np.asarray(leg, dtype=float)
@@ -74,17 +90,14 @@ def on_resistance(leg, resistances, low=LEG_RANGE_V[0], high=LEG_RANGE_V[1]):
         raise IsolationError(f"the sweep covers {span}, not {low:.4f} to {high:.4f} V")
     if not resistances:
         raise IsolationError("no leg resistance to judge")
-    inside = (leg >= low - LEG_SLACK_V) & (leg <= high + LEG_SLACK_V)
+    inside = in_range(leg, low, high)
 
-    peaks, where = {}, {}
+    series = {}
     for name, values in resistances.items():
-        values = np.asarray(values, dtype=float)[inside]
-        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        series[name] = np.asarray(values, dtype=float)[inside]
+        if not np.all(np.isfinite(series[name])) or np.any(series[name] <= 0):
             raise IsolationError(f"{name}: resistance not positive and finite over the sweep")
-        index = int(np.argmax(values))
-        peaks[name], where[name] = values[index], leg[inside][index]
-    name, ohms = worst(peaks, "max")
-    return name, where[name], ohms
+    return largest(leg, inside, series)
 
 
 def main(argv=None):

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from alcentro import waveform
-from alcentro.isolation import LEG_RANGE_V, LEG_SLACK_V, checked_log, on_resistance
+from alcentro.isolation import LEG_RANGE_V, checked_log, in_range, largest, on_resistance
 from alcentro.sampling import crossings
 from alcentro.transconductance import capacitance, point
 from alcentro.worst import worst
@@ -47,11 +47,11 @@ def read_resistances(path):
 def leg_difference(leg, resistances, low=LEG_RANGE_V[0], high=LEG_RANGE_V[1]):
     """(position, leg volts, ohms) of the largest |p - n| at one leg voltage over low to high."""
     leg = np.asarray(leg, dtype=float)
-    inside = (leg >= low - LEG_SLACK_V) & (leg <= high + LEG_SLACK_V)
+    inside = in_range(leg, low, high)
     if not np.any(inside):
         raise MuxError(f"no sweep point between {low:.4f} and {high:.4f} V")
 
-    peaks, where = {}, {}
+    differences = {}
     for position in range(POSITIONS):
         try:
             legs = [np.asarray(resistances[leg_name(position, side)], dtype=float) for side in SIDES]
@@ -59,13 +59,11 @@ def leg_difference(leg, resistances, low=LEG_RANGE_V[0], high=LEG_RANGE_V[1]):
             raise MuxError(f"no leg {error.args[0]} for {position_name(position)}") from None
         if any(values.shape != leg.shape for values in legs):
             raise MuxError(f"the legs of {position_name(position)} do not hold one value a sweep point")
-        difference = np.abs(legs[0] - legs[1])[inside]
-        if not np.all(np.isfinite(difference)):
+        differences[position] = np.abs(legs[0] - legs[1])[inside]
+        if not np.all(np.isfinite(differences[position])):
             raise MuxError(f"the legs of {position_name(position)} are not finite over the sweep")
-        index = int(np.argmax(difference))
-        peaks[position], where[position] = difference[index], leg[inside][index]
-    position, ohms = worst(peaks, "max")
-    return position, where[position], float(ohms)
+    position, volts, ohms = largest(leg, inside, differences)
+    return position, volts, float(ohms)
 
 
 def _one(times, what):

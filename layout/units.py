@@ -258,17 +258,24 @@ class Array:
                     self.row0_top + IMPLANT)
         self.bus_ends = bus_ends
 
-    def draw_gates(self, drawing, x0, regions, gates, span, heads_down, bus_ends):
-        """Poly of every finger of a row, each with its own head contact and met1 stub to its gate bus."""
+    @staticmethod
+    def head_side(span, heads_down):
+        """(edge, away, far, licon_y) of a row spanning (bottom, top): the diffusion edge that the heads
+        leave from, +1 or -1 for the direction from the heads into the row, the poly's far end past the
+        endcap, and the centre of the head contacts."""
         bottom, top = span
         edge = bottom if heads_down else top
         away = 1 if heads_down else -1
+        far = top + ENDCAP if heads_down else bottom - ENDCAP
+        return edge, away, far, edge - away * (HEAD_LICON + CUT // 2)
+
+    def draw_gates(self, drawing, x0, regions, gates, span, heads_down, bus_ends):
+        """Poly of every finger of a row, each with its own head contact and met1 stub to its gate bus."""
+        edge, away, far, licon_y = self.head_side(span, heads_down)
         offset = -self.head_offset() if heads_down else self.head_offset()
         for gate_x0, gate_x1, finger in gates:
             x0g, x1g = x0 + gate_x0, x0 + gate_x1
-            far = top + ENDCAP if heads_down else bottom - ENDCAP
             drawing.box(POLY, x0g, edge - away * HEAD, x1g, far)
-            licon_y = edge - away * (HEAD_LICON + CUT // 2)
             licon_x = (x0g + x1g) // 2 + offset
             if self.pad:
                 drawing.square(POLY, licon_x, licon_y, self.pad)
@@ -328,11 +335,7 @@ class CombArray(Array):
     BAR_NEAR = 170      # bar edge off the diffusion, above the endcap
 
     def draw_gates(self, drawing, x0, regions, gates, span, heads_down, bus_ends):
-        bottom, top = span
-        edge = bottom if heads_down else top
-        away = 1 if heads_down else -1
-        far = top + ENDCAP if heads_down else bottom - ENDCAP
-        licon_y = edge - away * (HEAD_LICON + CUT // 2)
+        edge, away, far, licon_y = self.head_side(span, heads_down)
         for run in self.runs(gates):
             left, right = x0 + run[0][0], x0 + run[-1][1]
             for gate_x0, gate_x1, _ in run:
@@ -347,8 +350,7 @@ class CombArray(Array):
             drawing.box(LI, licons[0] - CUT // 2 - 80, licon_y - LI_WIDE // 2, licons[-1] + CUT // 2 + 80,
                         licon_y + LI_WIDE // 2)
             finger = run[0][2]
-            centre = (left + right) // 2
-            centre -= centre % 5
+            centre = self.centre_of(x0, run)
             if finger.dummy:
                 # li from the bar down to the nearest region of the dummy's own net
                 tie = min((x0 + (start + stop) // 2 for start, stop, region in regions
@@ -372,13 +374,18 @@ class CombArray(Array):
                 found.append([gate])
         return found
 
+    @staticmethod
+    def centre_of(x0, run):
+        """Centre x of a run of fingers drawn from x0, on the 5 nm grid: its gate stub stands there."""
+        centre = x0 + (run[0][0] + run[-1][1]) // 2
+        return centre - centre % 5
+
     def run_centre(self, row, letter_slot):
         """Centre x of the run of fingers holding the finger at slot letter_slot of a row."""
         _, gates, _ = self.geometry[row]
         for run in self.runs(gates):
             if any(finger.slot == letter_slot for _, _, finger in run):
-                centre = self.x0 + (run[0][0] + run[-1][1]) // 2
-                return centre - centre % 5
+                return self.centre_of(self.x0, run)
         raise ValueError(f"row {row} has no finger at slot {letter_slot}")
 
 

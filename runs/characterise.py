@@ -6,7 +6,7 @@ import os
 import re
 import tomllib
 
-from record import CONFIG, ROOT, check_unchanged, drawn_blocks, fail, header, run, snapshot
+from record import CONFIG, ROOT, check_unchanged, drawn_blocks, fail, header, number, run, snapshot, table
 
 from alcentro import characterise, sweeps
 
@@ -69,15 +69,6 @@ def sample_figures(folder, bench, corner, output):
         if any(abs(a - b) > 1e-3 * max(1.0, abs(b)) for a, b in zip(found, (least, greatest))):
             fail(f"{bench} {corner} {name}: the sample logs give {found}, signoff printed {least}..{greatest}")
     return values
-
-
-def number(value, digits=4):
-    return f"{value:.{digits}g}"
-
-
-def table(head, rows):
-    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + \
-        ["| " + " | ".join(row) + " |" for row in rows] + [""]
 
 
 def main():

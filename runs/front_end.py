@@ -4,11 +4,10 @@
 import argparse
 import os
 import re
-import time
 
-from record import CONFIG, ROOT, check_unchanged, fail, header, run, snapshot
+from record import CONFIG, ROOT, check_unchanged, fail, header, number, snapshot, table, timed_run
 
-from alcentro import frontend, plots, sweeps
+from alcentro import comparison, frontend, plots, sweeps
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SAMPLING_BENCHES = ["front_scan", "front_fixed"]
@@ -29,29 +28,12 @@ SOURCE_OHMS = 100
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$", re.MULTILINE)
 
 
-def number(value, digits=4):
-    return f"{value:.{digits}g}"
-
-
-def table(head, rows):
-    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + \
-        ["| " + " | ".join(row) + " |" for row in rows] + [""]
-
-
 def row_verdicts(output):
     """(row, verdict, text) of every row line that signoff sim printed; none at all fails."""
     found = ROW_LINE.findall(output)
     if not found:
         fail(f"signoff sim printed no row verdict, see {OUT}.log")
     return found
-
-
-def corner_seconds(folder):
-    """Seconds from the netlist that signoff writes into a run folder to the post log that ends the run."""
-    try:
-        return (folder / "post.log").stat().st_mtime - (folder / "cells.spice").stat().st_mtime
-    except OSError as error:
-        fail(f"{folder} holds no run to time ({error})")
 
 
 def amplifier_noise():
@@ -79,12 +61,7 @@ def main():
     lines = header("Front end", "make front-end")
     jobs = str(len(os.sched_getaffinity(0)))
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", jobs, "--out", OUT]
-    started = time.monotonic()
-    code, output = run(command, f"{OUT}.log")
-    minutes = (time.monotonic() - started) / 60
-    # exit status 1 is a row that signoff did not find met, and the record lists it
-    if code not in (0, 1):
-        fail(f"{' '.join(command)} ended with exit status {code}, see {OUT}.log")
+    code, output, minutes = timed_run(command, f"{OUT}.log")
 
     try:
         sampling = {(bench, corner): sweeps.printed_values(output, bench, corner, SAMPLING_FIGURES)
@@ -98,7 +75,7 @@ def main():
             frontend.read_strobes(ROOT / OUT / "spec" / "front_scan" / corner / "post.log"), [*SOURCES, MID_SCALE])
             for corner in CORNERS}
         origin, noise, source_noise = amplifier_noise()
-        seconds = {(bench, corner): corner_seconds(ROOT / OUT / "spec" / bench / corner)
+        seconds = {(bench, corner): comparison.run_seconds(ROOT / OUT / "spec" / bench / corner)
                    for bench in BENCHES for corner in CORNERS}
     except ValueError as error:
         fail(f"{error}, see {OUT}.log")

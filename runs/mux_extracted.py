@@ -4,11 +4,11 @@
 import argparse
 import os
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from record import CONFIG, MUX, ROOT, check_unchanged, fail, header, layout_of, misses, run, snapshot
+from record import (CONFIG, MUX, ROOT, check_unchanged, fail, header, layout_of, misses, number, snapshot, table,
+                    timed_run)
 
 from alcentro import comparison, plots, sweeps
 
@@ -45,15 +45,14 @@ SAMPLED = [
 
 @dataclass(frozen=True)
 class Pass:
-    name: str
-    source: str
+    name: str               # also the netlist of the multiplexer that each of the pass's runs must hold
     front_arguments: tuple
     mux_arguments: tuple
 
 
 PASSES = [
-    Pass("schematic", "schematic", ("-D", "mux="), ("--schematic",)),
-    Pass("extracted", "extracted", (), ()),
+    Pass("schematic", ("-D", "mux="), ("--schematic",)),
+    Pass("extracted", (), ()),
 ]
 # the netlist column of signoff's values.csv, for a bench that holds any block as its schematic
 SCHEMATIC_LABEL = "schematic"
@@ -67,32 +66,16 @@ class Call:
     minutes: float
 
 
-def number(value, digits=4):
-    return f"{value:.{digits}g}"
-
-
 def change(before, after):
     return "0" if after == before else f"{after - before:+.3g}"
 
 
-def table(head, rows):
-    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + \
-        ["| " + " | ".join(row) + " |" for row in rows] + [""]
-
-
 def simulate(config, benches, corners, extra, out, jobs):
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), *extra, "-j", jobs, "--out", out]
-    log = f"{out}.log"
-    started = time.monotonic()
-    code, output = run(command, log)
-    minutes = (time.monotonic() - started) / 60
-    # exit status 1 is a row found unmet, which the record lists
-    if code not in (0, 1):
-        fail(f"{' '.join(command)} ended with exit status {code}, see {log}")
-    return Call(command, code, output, minutes)
+    return Call(command, *timed_run(command, f"{out}.log"))
 
 
-def call_misses(call, config, spec, source, place):
+def call_misses(call, config, limits, spec, source):
     """The values of one call beyond their rows' limits, named for the record; they must agree with the exit status."""
     values = sweeps.read_values(spec / "values.csv")
     labels = {value.netlist for value in values}
@@ -102,8 +85,8 @@ def call_misses(call, config, spec, source, place):
     if source != "schematic" and SCHEMATIC_LABEL in labels:
         fail(f"{spec}/values.csv labels values {SCHEMATIC_LABEL}, where no bench held a schematic")
     name = Path(config).stem
-    missed = [(f"{name}:spec:{row}", f"{place}, {where}", value, limit)
-              for row, where, value, limit in sweeps.misses(values, sweeps.read_limits(config, ROOT))]
+    missed = [(f"{name}:spec:{row}", f"{source}, {where}", value, limit)
+              for row, where, value, limit in sweeps.misses(values, limits)]
     if call.code and not missed:
         fail(f"{' '.join(call.command)} ended with exit status {call.code}, and every value holds its row's limit")
     if missed and not call.code:
@@ -128,14 +111,14 @@ def run_pass(spec_pass, corners, jobs, samples):
 
     front_folders = comparison.run_folders(front_spec, FRONT_BENCHES)
     mux_folders = comparison.run_folders(mux_spec, [MUX_BENCH])
-    check_netlists(front_folders, spec_pass.source, f"{spec_pass.name} pass's front-end runs")
-    check_netlists(mux_folders, spec_pass.source, f"{spec_pass.name} pass's {MUX_BENCH} runs")
+    check_netlists(front_folders, spec_pass.name, f"{spec_pass.name} pass's front-end runs")
+    check_netlists(mux_folders, spec_pass.name, f"{spec_pass.name} pass's {MUX_BENCH} runs")
     if plots.common_source(front_folders) != "extracted":
         fail(f"the {spec_pass.name} pass's front-end runs did not hold every block of the amplifier extracted")
 
-    values, missed = call_misses(front, CONFIG, front_spec, spec_pass.source, spec_pass.name)
-    _, mux_missed = call_misses(alone, MUX_CONFIG, mux_spec, spec_pass.source, spec_pass.name)
     limits = sweeps.read_limits(CONFIG, ROOT)
+    values, missed = call_misses(front, CONFIG, limits, front_spec, spec_pass.name)
+    _, mux_missed = call_misses(alone, MUX_CONFIG, sweeps.read_limits(MUX_CONFIG, ROOT), mux_spec, spec_pass.name)
 
     figures = {}
     for corner in corners:

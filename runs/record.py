@@ -4,6 +4,7 @@ import datetime
 import hashlib
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -30,6 +31,27 @@ def run(command, log):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     return result.returncode, result.stdout + result.stderr
+
+
+def timed_run(command, log):
+    """run, with the minutes that it took; fails unless signoff's exit status is 0, or 1 for a row found
+    unmet, which the record lists."""
+    started = time.monotonic()
+    code, output = run(command, log)
+    minutes = (time.monotonic() - started) / 60
+    if code not in (0, 1):
+        fail(f"{' '.join(command)} ended with exit status {code}, see {log}")
+    return code, output, minutes
+
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def table(head, rows):
+    """A markdown table, and the blank line after it."""
+    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + \
+        ["| " + " | ".join(row) + " |" for row in rows] + [""]
 
 
 def git(*arguments):
