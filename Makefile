@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/alcentro.toml
-BLOCKS := stage1 stage2 miller cmfb bias feedback mux
+BLOCKS := stage1 stage2 miller cmfb bias feedback mux swap
 CONFIGS := $(BLOCKS:%=signoff/alcentro_%.toml) signoff/alcentro.toml
 GDS := $(BLOCKS:%=build/gds/alcentro_%.gds)
 FRONT_LOGIC := build/rtl/front_logic.vvp

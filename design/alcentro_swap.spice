@@ -1,23 +1,24 @@
 * alcentro_swap
 .subckt alcentro_swap sig_p sig_n amp_p amp_n straight crossed vdd vss
 
-* straight and crossed paths, 180/0.15: position_error needs each leg's resistance nearly flat over
-* 0.3 to 0.5 V, so at most 15 Ohm at ss_hot and 0.5 V; not lvt, for the same leakage reason as the mux
-xstraight_p sig_p gate_straight amp_p vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24 ad=26.1 as=28.275 pd=186.96 ps=202.54
-xstraight_n sig_n gate_straight amp_n vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24 ad=26.1 as=28.275 pd=186.96 ps=202.54
-xcrossed_p sig_p gate_crossed amp_n vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24 ad=26.1 as=28.275 pd=186.96 ps=202.54
-xcrossed_n sig_n gate_crossed amp_p vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24 ad=26.1 as=28.275 pd=186.96 ps=202.54
+* straight and crossed paths, 162/0.15: 14.8 Ohm at ss_hot and a 0.5 V leg against 15 Ohm, and every um
+* more adds 3.7 fF to the leg's 0.6 pF; not lvt, for the same leakage reason as the mux; sig on the
+* outer drains, shared between a leg's two switches
+xstraight_p sig_p gate_straight amp_p vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=24 ad=31.59 as=29.16 pd=184.86 ps=170.64
+xstraight_n sig_n gate_straight amp_n vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=24 ad=31.59 as=29.16 pd=184.86 ps=170.64
+xcrossed_p sig_p gate_crossed amp_n vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=24 ad=31.59 as=29.16 pd=184.86 ps=170.64
+xcrossed_n sig_n gate_crossed amp_p vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=24 ad=31.59 as=29.16 pd=184.86 ps=170.64
 
 * enable buffers; the first inverter is a quarter of the driver
-xinvert_straight_n off_straight straight vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
-xinvert_straight_p off_straight straight vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xinvert_crossed_n off_crossed crossed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
-xinvert_crossed_p off_crossed crossed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xinvert_straight_n off_straight straight vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.36 as=0.72 pd=2.72 ps=5.44
+xinvert_straight_p off_straight straight vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.72 as=1.44 pd=4.72 ps=9.44
+xinvert_crossed_n off_crossed crossed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.36 as=0.72 pd=2.72 ps=5.44
+xinvert_crossed_p off_crossed crossed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.72 as=1.44 pd=4.72 ps=9.44
 
-* gate drivers, 8/16: two switch gates of about 0.3 pF each within a 1 ns edge
-xdrive_straight_n gate_straight off_straight vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.305 pd=12.64 ps=14.22
-xdrive_straight_p gate_straight off_straight vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
-xdrive_crossed_n gate_crossed off_crossed vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.305 pd=12.64 ps=14.22
-xdrive_crossed_p gate_crossed off_crossed vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.61 pd=20.64 ps=23.22
+* gate drivers, 8/16: two switch gates of about 0.25 pF each in under 0.4 ns at ss_cold, against 1 ns
+xdrive_straight_n gate_straight off_straight vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.44 as=1.8 pd=10.88 ps=13.6
+xdrive_straight_p gate_straight off_straight vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.88 as=3.6 pd=18.88 ps=23.6
+xdrive_crossed_n gate_crossed off_crossed vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.44 as=1.8 pd=10.88 ps=13.6
+xdrive_crossed_p gate_crossed off_crossed vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.88 as=3.6 pd=18.88 ps=23.6
 
 .ends alcentro_swap
