@@ -1,9 +1,9 @@
 * alcentro_swap
 .subckt alcentro_swap sig_p sig_n amp_p amp_n straight crossed vdd vss
 
-* straight and crossed paths, 162/0.15: 14.8 Ohm at ss_hot and a 0.5 V leg against 15 Ohm, and every um
-* more adds 3.7 fF to the leg's 0.6 pF; not lvt, for the same leakage reason as the mux; sig on the
-* outer drains, shared between a leg's two switches
+* straight and crossed paths, 162/0.15: 14.9 Ohm at ss_hot and a 0.5 V leg, the narrowest under 15 Ohm,
+* because every um adds about 4.8 fF to a leg as drawn; not lvt, for the same leakage reason as the mux;
+* sig on the outer drains, shared between a leg's two switches
 xstraight_p sig_p gate_straight amp_p vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=24 ad=31.59 as=29.16 pd=184.86 ps=170.64
 xstraight_n sig_n gate_straight amp_n vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=24 ad=31.59 as=29.16 pd=184.86 ps=170.64
 xcrossed_p sig_p gate_crossed amp_n vss sky130_fd_pr__nfet_01v8 w=162 l=0.15 nf=24 ad=31.59 as=29.16 pd=184.86 ps=170.64

@@ -2,7 +2,7 @@ import pytest
 
 from alcentro.placement import Device
 from layout import alcentro_swap as layout
-from layout.units import (DIFF, LABEL, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, PIN, POLY, TAP, VIA, VIA2,
+from layout.units import (DIFF, LABEL, LI, LICON, MCON, MET1, MET3, MET4, NPC, NSDM, PIN, POLY, SD, TAP, VIA, VIA2,
                           VIA3)
 
 PORTS = {"sig_p", "sig_n", "amp_p", "amp_n", "straight", "crossed", "vdd", "vss"}
@@ -35,7 +35,7 @@ def switch_span(cell):
     """x of the first and last switch finger's diffusion, dummies left out."""
     _, bottom, _ = legs_window(cell)
     gates = sorted({box[0] for box in boxes(cell, POLY) if box[1] > bottom and box[3] - box[1] > 5000})
-    return gates[1] - 360, gates[-2] + 150 + 360
+    return gates[1] - SD, gates[-2] + layout.SWITCH_L + SD
 
 
 def test_drawn_placements_are_accepted():
