@@ -17,6 +17,7 @@ OPEN_FRACTION = 0.1
 # three quarters of the strobe cycle, before the conversion uses the capacitors from the next edge
 READ_DELAY_S = 15e-9
 
+POLARITIES = ("straight", "crossed")
 OWN = "over its own conversion"
 BEFORE = "before the strobe"
 
@@ -32,6 +33,7 @@ class Strobe:
     read: float
     width: float
     position: int
+    polarity: str
     track_start: float
     reference: str
     settled: float
@@ -86,17 +88,26 @@ def check_switches(time, switches, high, foot, read, rise):
 
 def strobes(time, output, held, clock, sample, convert, busy, switches, enables, expected, expected_cut=0,
             read_delay=READ_DELAY_S, full_scale=FULL_SCALE_V, band_fraction=BAND_FRACTION, window=WINDOW_S,
-            drift=DRIFT_V):
+            drift=DRIFT_V, swaps=None, named=None):
     """One Strobe for each rising edge of sample.
 
     output is the amplifier's differential output and held the differential sample on the ADC's capacitors.
     The logic signals swing from 0 to the clock's high level: convert is high while the capacitors are off
     the output, busy while the conversion uses them, each of switches (a {name: signal} mapping) while its
-    switch conducts, and each of enables while its position is on."""
+    switch conducts, and each of enables while its position is on. swaps, if given, maps the polarities
+    straight and crossed to their enables: exactly one must be on at every strobe, and it counts with the
+    position's enable for the track window and the settled reference. named, if given, is the sequencer's
+    sample_crossed, which must be high through the strobe exactly when crossed is on."""
     time, output = waveform.series(time, output, SamplingError, ("time", "output"))
     logic = {"held sample": held, "clock": clock, "sample": sample, "convert": convert, "busy": busy}
     logic.update({f"switch {name}": signal for name, signal in switches.items()})
     logic.update({f"enable {position}": signal for position, signal in enumerate(enables)})
+    swaps = dict(swaps or {})
+    logic.update({f"swap {name}": signal for name, signal in swaps.items()})
+    if named is not None:
+        if set(swaps) != set(POLARITIES):
+            raise SamplingError("sample_crossed is judged against straight and crossed enables")
+        logic["sample_crossed"] = named
     for name, signal in logic.items():
         waveform.series(time, signal, SamplingError, ("time", name))
     if not switches:
@@ -123,6 +134,7 @@ def strobes(time, output, held, clock, sample, convert, busy, switches, enables,
         raise SamplingError(f"{rises.size} strobes where {expected} are expected")
 
     found = []
+    lost = []
     for rise in rises:
         if clock_edges.size == 0 or np.min(np.abs(clock_edges - rise)) > EDGE_TOLERANCE_S:
             raise SamplingError(f"the strobe at {rise * 1e9:.2f} ns is not on a rising clock edge")
@@ -137,6 +149,15 @@ def strobes(time, output, held, clock, sample, convert, busy, switches, enables,
         if len(on) != 1:
             raise SamplingError(f"{len(on)} enables are high at the strobe at {rise * 1e9:.2f} ns")
         position = on[0]
+        polarity = [name for name, signal in swaps.items() if np.interp(rise, time, signal) > level]
+        if swaps and len(polarity) != 1:
+            raise SamplingError(f"{len(polarity)} swap enables are high at the strobe at {rise * 1e9:.2f} ns")
+        polarity = polarity[0] if swaps else ""
+        paths = [enables[position]] + ([swaps[polarity]] if swaps else [])
+        if named is not None:
+            middle = rise + width / 2
+            if (np.interp(middle, time, named) > level) != (polarity == "crossed"):
+                raise SamplingError(f"sample_crossed does not name the {polarity} strobe at {rise * 1e9:.2f} ns")
 
         # the sample is taken as convert rises, and the capacitors return as it falls
         if takes.size == 0 or np.min(np.abs(takes - rise)) > EDGE_TOLERANCE_S:
@@ -159,7 +180,9 @@ def strobes(time, output, held, clock, sample, convert, busy, switches, enables,
         stop = back - GAP_S
         if stop - window <= rise:
             raise SamplingError(f"the conversion of the strobe at {rise * 1e9:.2f} ns is shorter than the window")
-        if stays_high(time, enables[position], level, rise, stop):
+        if not stays_high(time, enables[position], level, rise, stop):
+            lost.append(rise)
+        if all(stays_high(time, path, level, rise, stop) for path in paths):
             reference = OWN
         else:
             reference = BEFORE
@@ -170,9 +193,12 @@ def strobes(time, output, held, clock, sample, convert, busy, switches, enables,
                                 f"{stop * 1e9:.1f} ns (at most {drift * 1e3:.3f} mV)")
         sampled = np.interp(read, time, held)
 
-        enable_rises = crossings(time, enables[position], level, True)
-        enable_rises = enable_rises[enable_rises < rise]
-        start = enable_rises[-1] if enable_rises.size else time[0]
+        start = time[0]
+        for path in paths:
+            enable_rises = crossings(time, path, level, True)
+            enable_rises = enable_rises[enable_rises < rise]
+            if enable_rises.size:
+                start = max(start, enable_rises[-1])
         returned = returns[returns < rise]
         if returned.size:
             start = max(start, returned[-1])
@@ -183,10 +209,10 @@ def strobes(time, output, held, clock, sample, convert, busy, switches, enables,
         if abs(np.interp(foot, time, output) - settled) > band and reference == OWN:
             end = stop - window
         track_settle = last_exit(time, output, settled, band, start, end)
-        found.append(Strobe(rise, foot, read, width, position, start, reference, settled, sampled,
+        found.append(Strobe(rise, foot, read, width, position, polarity, start, reference, settled, sampled,
                             abs(sampled - settled), track_settle))
 
-    cut = sum(strobe.reference == BEFORE for strobe in found)
+    cut = len(lost)
     if cut != expected_cut:
         raise SamplingError(f"{cut} strobes lose their position before the end of their conversion where "
                             f"{expected_cut} are expected")
@@ -206,6 +232,8 @@ def main(argv=None):
     parser.add_argument("--switches", required=True,
                         help="comma-separated vectors, each high while one sampling switch conducts")
     parser.add_argument("--enables", required=True, help="comma-separated enable vectors, position order")
+    parser.add_argument("--swaps", help="comma-separated straight and crossed enable vectors")
+    parser.add_argument("--sample-crossed", help="the sequencer's polarity beside the strobe, with --swaps")
     parser.add_argument("--strobes", type=int, required=True, help="strobes the run must hold")
     parser.add_argument("--cut", type=int, default=0, help="strobes whose position a reset opens")
     parser.add_argument("--read-ns", type=float, default=READ_DELAY_S * 1e9,
@@ -215,6 +243,14 @@ def main(argv=None):
     try:
         path = waveform.run_folder(args.dir) / args.file
         _, time, vectors = waveform.read(path)
+        swaps = None
+        if args.swaps is not None:
+            names = args.swaps.split(",")
+            if len(names) != 2:
+                raise SamplingError(f"--swaps names {len(names)} vectors, straight and crossed expected")
+            swaps = {polarity: waveform.vector(vectors, name, path) for polarity, name in zip(POLARITIES, names)}
+        elif args.sample_crossed is not None:
+            raise SamplingError("--sample-crossed needs --swaps")
         found = strobes(time, waveform.vector(vectors, args.output, path),
                         waveform.vector(vectors, args.held, path),
                         waveform.vector(vectors, args.clock, path),
@@ -223,12 +259,14 @@ def main(argv=None):
                         waveform.vector(vectors, args.busy, path),
                         {name: waveform.vector(vectors, name, path) for name in args.switches.split(",")},
                         [waveform.vector(vectors, name, path) for name in args.enables.split(",")],
-                        args.strobes, args.cut, read_delay=args.read_ns * 1e-9)
+                        args.strobes, args.cut, read_delay=args.read_ns * 1e-9, swaps=swaps,
+                        named=None if args.sample_crossed is None else waveform.vector(vectors, args.sample_crossed, path))
     except ValueError as error:
         sys.exit(f"sampling: {error}")
 
     for strobe in found:
-        print(f"strobe at {strobe.rise * 1e9:.2f} ns: position {strobe.position}, "
+        print(f"strobe at {strobe.rise * 1e9:.2f} ns: position {strobe.position}{' ' if strobe.polarity else ''}"
+              f"{strobe.polarity}, "
               f"settled {strobe.settled * 1e3:.3f} mV {strobe.reference}, "
               f"held {strobe.held * 1e3:.3f} mV at {strobe.read * 1e9:.2f} ns, error {strobe.error * 1e3:.4f} mV, "
               f"track settling {strobe.track_settle * 1e9:.2f} ns, width {strobe.width * 1e9:.3f} ns")

@@ -4,7 +4,7 @@
 .include design/alcentro_frontend.spice
 
 xdut ch0_p ch0_n ch1_p ch1_n ch2_p ch2_n ch3_p ch3_n ch4_p ch4_n ch5_p ch5_n ch6_p ch6_n ch7_p ch7_n
-+ zero_ref on0 on1 on2 on3 on4 on5 on6 on7 on8 out_p out_n cm_target ibias vdd 0 alcentro_frontend
++ zero_ref on0 on1 on2 on3 on4 on5 on6 on7 on8 straight crossed out_p out_n cm_target ibias vdd 0 alcentro_frontend
 
 * supply, bias current and target pin
 vdd vdd 0 {vdd}
@@ -16,7 +16,8 @@ rtarget target cm_target 1k
 vzero zero_src 0 0.4
 rzero zero_src zero_ref 100
 
-* sense points behind 100 Ohm a leg; each deck drives src0_p to src7_n, the enables and the output loads
+* sense points behind 100 Ohm a leg; each deck drives src0_p to src7_n, the enables, straight, crossed
+* and the output loads
 rsrc0_p src0_p ch0_p 100
 rsrc0_n src0_n ch0_n 100
 rsrc1_p src1_p ch1_p 100

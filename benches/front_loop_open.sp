@@ -10,3 +10,5 @@ von5 on5 0 0
 von6 on6 0 0
 von7 on7 0 0
 von8 on8 0 0
+vstraight straight 0 0
+vcrossed crossed 0 0

@@ -10,3 +10,5 @@ von5 on5 0 0
 von6 on6 0 0
 von7 on7 0 0
 von8 on8 0 {vdd}
+vstraight straight 0 {vdd}
+vcrossed crossed 0 0

@@ -52,6 +52,7 @@ xadc_n out_n top_n bottom_n bottom_on top_on top_off 0 vdd 0 adc_sampler
 .control
 save v(out_p) v(out_n) v(top_p) v(bottom_p) v(top_n) v(bottom_n) v(clk) v(sample) v(convert) v(busy)
 + v(bottom_on) v(top_on) v(top_off) v(vdd) v(on0) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(on8)
++ v(straight) v(crossed)
 tran 0.1n 2.36u 0 0.2n
 let vdiff = v(out_p) - v(out_n)
 let held = (v(top_p) - v(bottom_p)) - (v(top_n) - v(bottom_n))
@@ -65,6 +66,6 @@ let top_gate_p = v(vdd) - v(top_off)
 set wr_singlescale
 set wr_vecnames
 wrdata front.dat vdiff held clock strobe converting busy bottom_gate top_gate_n top_gate_p
-+ on0 on1 on2 on3 on4 on5 on6 on7 on8
++ on0 on1 on2 on3 on4 on5 on6 on7 on8 straight crossed
 .endc
 .end

@@ -18,6 +18,8 @@ von5 on5 0 0
 von6 on6 0 0
 von7 on7 0 0
 von8 on8 0 0
+vstraight straight 0 {vdd}
+vcrossed crossed 0 0
 
 * sense points
 vsrc0_p src0_p 0 {0.4 + 0.1 * sign}

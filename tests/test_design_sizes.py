@@ -18,7 +18,7 @@ def rows():
 
 def test_every_design_device_has_a_budget_size(rows):
     netlists = sorted((ROOT / "design").glob("*.spice"))
-    assert len(netlists) == 10
+    assert len(netlists) == 11
     assert size.unsized(netlists, rows) == []
     assert sum(len(size.netlist_devices(path)) for path in netlists) > 60
 

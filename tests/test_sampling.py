@@ -305,3 +305,86 @@ def test_command_line_bad_file_fails(tmp_path, name):
         (tmp_path / "front.dat").write_text(source.read_text())
     with pytest.raises(SystemExit, match="sampling: "):
         sampling.main(["--dir", str(tmp_path), *ARGUMENTS, "--strobes", "1"])
+
+
+# swap pairs
+
+def pair(flip_cycle=17, strobe_cycles=(15, 39), crossed_stop=None):
+    """Position 0 read straight at the first strobe, then crossed from flip_cycle after a one-cycle break;
+    the output settles to +0.8 V and flips with the crossing."""
+    parts = record(list(strobe_cycles), level=0.8)
+    time = parts["time"]
+    flip = flip_cycle * PERIOD
+    parts["output"] = np.where(time < flip, parts["output"], settle(time, flip, np.interp(flip, time, parts["output"]),
+                                                                    -0.8))
+    rises = np.array(strobe_cycles) * PERIOD
+    for rise, back in zip(rises, rises + CONVERT * PERIOD):
+        inside = (time > rise + BOTTOM_DELAY) & (time < back)
+        parts["held"][inside] = np.interp(rise + BOTTOM_DELAY, time, parts["output"])
+    outside = ~np.any([(time > rise + BOTTOM_DELAY) & (time < rise + CONVERT * PERIOD) for rise in rises], axis=0)
+    parts["held"][outside] = parts["output"][outside]
+    end = time[-1] + 1
+    parts["swaps"] = {"straight": square(time, [5 * PERIOD], [flip - PERIOD]),
+                      "crossed": square(time, [flip], [crossed_stop * PERIOD if crossed_stop else end])}
+    return parts
+
+
+def test_pair_polarities_and_flip_inside_the_conversion():
+    first, second = measure(pair(), 2, swaps=pair()["swaps"])
+    assert (first.polarity, second.polarity) == ("straight", "crossed")
+    # the flip moves the output under the straight sample's conversion, so it counts as settled before
+    assert first.reference == sampling.BEFORE
+    assert first.settled == pytest.approx(0.8, abs=1e-4)
+    assert second.settled == pytest.approx(-0.8, abs=1e-6)
+    # the flip at cycle 17 ends before the capacitors return at cycle 29, which starts the window
+    assert second.track_start == pytest.approx(29 * PERIOD - EDGE / 2, abs=0.05e-9)
+    assert second.reference == sampling.OWN
+
+
+def test_a_flip_after_the_return_starts_the_window():
+    parts = pair(flip_cycle=31)
+    second = measure(parts, 2, swaps=parts["swaps"])[1]
+    assert second.track_start == pytest.approx(31 * PERIOD + EDGE / 2, abs=0.05e-9)
+    assert second.track_settle == pytest.approx(TAU * np.log(1.6 / BAND), abs=0.2e-9)
+
+
+def test_no_swap_enables_take_the_position_alone():
+    parts = pair()
+    assert [strobe.polarity for strobe in measure(parts, 2)] == ["", ""]
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda swaps: swaps.__setitem__("crossed", np.maximum(swaps["crossed"], swaps["straight"])), "2 swap enables"),
+    (lambda swaps: swaps.__setitem__("crossed", np.zeros_like(swaps["crossed"])), "0 swap enables"),
+])
+def test_swap_enables_at_a_strobe_must_be_one(spoil, message):
+    parts = pair()
+    spoil(parts["swaps"])
+    with pytest.raises(sampling.SamplingError, match=message):
+        measure(parts, 2, swaps=parts["swaps"])
+
+
+def test_a_reset_in_the_crossed_conversion_is_the_only_cut():
+    parts = pair(crossed_stop=45)
+    parts["enables"][0] = square(parts["time"], [5 * PERIOD], [45 * PERIOD])
+    strobes = measure(parts, 2, 1, swaps=parts["swaps"])
+    assert [strobe.reference for strobe in strobes] == [sampling.BEFORE, sampling.BEFORE]
+    with pytest.raises(sampling.SamplingError, match="1 strobes lose their position"):
+        measure(parts, 2, 0, swaps=parts["swaps"])
+
+
+def test_cli_swaps_need_two_names(tmp_path):
+    parts = pair()
+    write(tmp_path, parts)
+    with pytest.raises(SystemExit, match="straight and crossed expected"):
+        sampling.main(["--dir", str(tmp_path), *ARGUMENTS, "--strobes", "2", "--swaps", "en1"])
+
+
+def test_sample_crossed_must_name_each_polarity():
+    parts = pair()
+    named = square(parts["time"], [39 * PERIOD], [40 * PERIOD])
+    assert len(measure(parts, 2, swaps=parts["swaps"], named=named)) == 2
+    with pytest.raises(sampling.SamplingError, match="does not name the crossed strobe at 780"):
+        measure(parts, 2, swaps=parts["swaps"], named=np.zeros_like(named))
+    with pytest.raises(sampling.SamplingError, match="does not name the straight strobe at 300"):
+        measure(parts, 2, swaps=parts["swaps"], named=square(parts["time"], [15 * PERIOD], [40 * PERIOD]))

@@ -1,14 +1,15 @@
-* the front end's amplifier with the loop broken as in benches/loop_gain.sp, behind the mux
-* each deck sets the enables on0 to on8
+* the front end's amplifier with the loop broken as in benches/loop_gain.sp, behind the mux and the crossing
+* each deck sets the enables on0 to on8, straight and crossed
 
 xbias ibias bias_p bias_n vdd 0 alcentro_bias
 xstage1 in_p in_n mid_p mid_n bias_p cm_control vdd 0 alcentro_stage1
 xstage2 mid_p mid_n drive_p drive_n bias_p vdd 0 alcentro_stage2
 xmiller mid_p mid_n drive_p drive_n 0 alcentro_miller
 xcmfb out_p out_n cm_target cm_control bias_n vdd 0 alcentro_cmfb
-xfeedback sig_p sig_n in_p in_n out_p out_n 0 alcentro_feedback
+xfeedback amp_p amp_n in_p in_n out_p out_n 0 alcentro_feedback
 xmux ch0_p ch0_n ch1_p ch1_n ch2_p ch2_n ch3_p ch3_n ch4_p ch4_n ch5_p ch5_n ch6_p ch6_n ch7_p ch7_n
 + zero_ref on0 on1 on2 on3 on4 on5 on6 on7 on8 sig_p sig_n vdd 0 alcentro_mux
+xswap sig_p sig_n amp_p amp_n straight crossed vdd 0 alcentro_swap
 
 * wire loads of alcentro_ota and alcentro
 cwire_mid_p mid_p 0 10f
