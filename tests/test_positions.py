@@ -1,8 +1,8 @@
 """Positions measurement.
 
 positions_tt.dat is the select sweep of one run of benches/positions.sp at tt, made by signoff sim with
-the amplifier's blocks extracted and the multiplexer from its schematic. positions_no_zero.dat drops
-its last column (enable8) and positions_garbled.dat spoils one number of it.
+every block extracted, the crossing included. positions_no_zero.dat drops its enable8 column and
+positions_garbled.dat spoils one number of it.
 """
 
 import subprocess
@@ -209,13 +209,15 @@ def test_cli_on_a_run(tmp_path):
     done = run("positions_tt.dat", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(figures["position_error_mv"]) == pytest.approx(0.190948, rel=1e-4)
-    assert float(figures["gain_error_pct"]) == pytest.approx(-1.65281, rel=1e-4)
+    assert float(figures["position_error_mv"]) == pytest.approx(0.227096, rel=1e-4)
+    assert float(figures["swap_error_mv"]) == pytest.approx(0.227096, rel=1e-4)
+    assert float(figures["swap_residual_mv"]) < 1e-6
+    assert float(figures["gain_error_pct"]) == pytest.approx(-1.73981, rel=1e-4)
     assert float(figures["zero_output_mv"]) < 1e-6
     assert float(figures["calibration_residual_mv"]) < 1e-6
     assert "position 5: sense -150.000 mV" in done.stderr
-    assert float(figures["gain_error_3_pct"]) == pytest.approx(-1.65281, rel=1e-4)
-    assert float(figures["gain_error_2_pct"]) == pytest.approx(-1.5587, rel=1e-3)
+    assert float(figures["gain_error_3_pct"]) == pytest.approx(-1.73981, rel=1e-4)
+    assert float(figures["gain_error_2_pct"]) == pytest.approx(-1.6273, rel=1e-3)
     assert abs(float(figures["output_offset_mv"])) < 1e-6
 
 
