@@ -27,6 +27,17 @@ REQUIRED_CASES = (
     "short_reset",
     "reset_while_zero_on",
     "random",
+    "swap_every_bit",
+    "swap_one_bit",
+    "swap_empty_mask",
+    "swap_with_zero",
+    "swap_raised_during_settle",
+    "swap_lowered_during_settle",
+    "swap_raised_during_conversion",
+    "swap_lowered_during_conversion",
+    "swap_with_input_changes",
+    "reset_between_readings",
+    "random_swap",
 )
 COUNTS = ("checks", "failures", "unknown_outputs")
 END_LINE = "sequencer bench finished"
@@ -37,7 +48,7 @@ COUNT = re.compile(r"(\w+) = (\d+)")
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(1ps\)")
 # lines that carry no figure but may appear
 NOTES = (
-    re.compile(r"random: seed \d+, \d+ cycles, \d+ resets"),
+    re.compile(r"random(_swap)?: seed \d+, \d+ cycles, \d+ resets"),
     re.compile(r"largest sample error = \d+\.\d+ mV"),
     FINISH,
 )

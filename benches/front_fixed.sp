@@ -43,6 +43,9 @@ vchannel1 channel1 0 0
 vchannel2 channel2 0 0
 vchannel3 channel3 0 0
 
+* swap mode off, so straight stays on as before
+vswap swap 0 0
+
 * the adc clears both plates of its capacitors to vss while converting
 xadc_p out_p top_p bottom_p bottom_on top_on top_off clear_on vdd 0 adc_sampler
 xadc_n out_n top_n bottom_n bottom_on top_on top_off clear_on vdd 0 adc_sampler

@@ -14,8 +14,8 @@ BENCH = ROOT / "benches" / "sequencer"
 SOURCES = ("front_end_model.sv", "sequencer_rules.sv", "sequencer_tb.sv")
 RTL = "alcentro_sequencer.sv"
 
-# the testbench runs about 30,000 cycles; a hang stops at this count without its end line
-CYCLE_LIMIT = 40000
+# the testbench runs about 69,000 cycles; a hang stops at this count without its end line
+CYCLE_LIMIT = 90000
 
 
 class BenchError(RuntimeError):

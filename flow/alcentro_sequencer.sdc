@@ -8,7 +8,7 @@ set_timing_derate -late 1.05
 
 # register bank in the same clock domain
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
-set registers [get_ports {scan mask[*] channel[*]}]
+set registers [get_ports {swap scan mask[*] channel[*]}]
 set_input_delay -clock clk -max 6 $registers
 set_input_delay -clock clk -min 0.3 $registers
 

@@ -7,11 +7,14 @@ module alcentro_sequencer #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       swap,
     input  logic       scan,
     input  logic [8:0] mask,
     input  logic [3:0] channel,
     output logic [8:0] switch_on,
+    output logic [1:0] swap_on,
     output logic       sample,
+    output logic       sample_crossed,
     output logic [3:0] sample_channel
 );
 
@@ -22,6 +25,12 @@ module alcentro_sequencer #(
     // so no strobe comes until a whole conversion and track window have passed since release
     localparam int GUARD_CYCLES = CONVERT_CYCLES + SETTLE_CYCLES - 1;
     localparam int WIDTH = $clog2(GUARD_CYCLES + 1);
+    localparam int GAP_WIDTH = $clog2(BREAK_CYCLES + 1);
+
+    // the flip between the two readings of a pair must end inside the conversion that starts it
+    if (BREAK_CYCLES < 1 || BREAK_CYCLES >= CONVERT_CYCLES) begin : break_outside_conversion
+        $error("BREAK_CYCLES must lie from 1 to CONVERT_CYCLES - 1");
+    end
 
     typedef enum logic [1:0] {
         BREAK,
@@ -39,6 +48,9 @@ module alcentro_sequencer #(
     logic [WIDTH-1:0] guard, guard_next;
     logic [3:0] position, position_next;
     logic requested, requested_next;
+    logic pairing, pairing_next;
+    logic crossed, crossed_next;
+    logic [GAP_WIDTH-1:0] gap, gap_next;
     logic [3:0] chosen;
     logic [8:0] above;
     logic [8:0] pool;
@@ -81,6 +93,9 @@ module alcentro_sequencer #(
         guard_next = (guard != '0) ? guard - 1'b1 : guard;
         position_next = position;
         requested_next = requested;
+        pairing_next = pairing;
+        crossed_next = crossed;
+        gap_next = (gap != '0) ? gap - 1'b1 : gap;
         start_step = 1'b0;
         strobe = 1'b0;
 
@@ -92,9 +107,11 @@ module alcentro_sequencer #(
                 end
             end
             TRACK: begin
-                // only the zero selected after reset can be unrequested
+                // only the zero selected after reset can be unrequested, and its step reads swap here
                 if (count == '0) begin
                     if (requested || zero_requested) begin
+                        if (!requested)
+                            pairing_next = swap;
                         requested_next = 1'b1;
                         strobe = (guard == '0);
                     end else begin
@@ -103,8 +120,15 @@ module alcentro_sequencer #(
                 end
             end
             CONVERT: begin
-                if (count == '0)
-                    start_step = 1'b1;
+                // a pair's crossed reading stays on the same position
+                if (count == '0) begin
+                    if (crossed) begin
+                        phase_next = TRACK;
+                        count_next = WIDTH'(SETTLE_CYCLES - 1);
+                    end else begin
+                        start_step = 1'b1;
+                    end
+                end
             end
             default: begin
                 phase_next = BREAK;
@@ -117,9 +141,18 @@ module alcentro_sequencer #(
             count_next = WIDTH'(CONVERT_CYCLES - 1);
         end
 
+        // the flip waits for the edge after the strobe, so the swap switches never move while the
+        // sampler opens
+        if (sample && pairing) begin
+            crossed_next = !crossed;
+            gap_next = GAP_WIDTH'(BREAK_CYCLES);
+        end
+
+        // swap is read where a step starts, so a change of it never splits a pair
         if (start_step) begin
             position_next = chosen;
             requested_next = 1'b1;
+            pairing_next = swap;
             if (chosen != position) begin
                 phase_next = BREAK;
                 count_next = WIDTH'(BREAK_CYCLES - 1);
@@ -139,7 +172,11 @@ module alcentro_sequencer #(
             guard <= WIDTH'(GUARD_CYCLES);
             position <= ZERO;
             requested <= 1'b0;
+            pairing <= 1'b0;
+            crossed <= 1'b0;
+            gap <= '0;
             sample <= 1'b0;
+            sample_crossed <= 1'b0;
             sample_channel <= '0;
         end else begin
             phase <= phase_next;
@@ -147,9 +184,14 @@ module alcentro_sequencer #(
             guard <= guard_next;
             position <= position_next;
             requested <= requested_next;
+            pairing <= pairing_next;
+            crossed <= crossed_next;
+            gap <= gap_next;
             sample <= strobe;
-            if (strobe)
+            if (strobe) begin
                 sample_channel <= position;
+                sample_crossed <= crossed;
+            end
         end
     end
 
@@ -161,6 +203,14 @@ module alcentro_sequencer #(
             switch_on[7:0] <= '0;
         else
             switch_on[7:0] <= 8'((9'(1) << position_next) & ~ZERO_ON);
+    end
+
+    // crossed, likewise
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            swap_on[1] <= 1'b0;
+        else
+            swap_on[1] <= rst_sync_n && gap_next == '0 && crossed_next;
     end
 
     // rst_n held across a rising edge
@@ -184,6 +234,16 @@ module alcentro_sequencer #(
             switch_on[8] <= 1'b1;
         else if (rst_sync_n)
             switch_on[8] <= phase_next != BREAK && position_next == ZERO;
+    end
+
+    // straight closes with zero
+    always_ff @(posedge clk or negedge switch_clear_n) begin
+        if (!switch_clear_n)
+            swap_on[0] <= 1'b0;
+        else if (held)
+            swap_on[0] <= 1'b1;
+        else if (rst_sync_n)
+            swap_on[0] <= gap_next == '0 && !crossed_next;
     end
 
 endmodule

@@ -4,22 +4,23 @@
 module front_logic #(
     parameter int CONVERT_CYCLES = 14
 ) (
-    input  logic [15:0] in,
-    output logic [15:0] out
+    input  logic [16:0] in,
+    output logic [18:0] out
 );
 
-    logic clk, rst_n, scan, sample;
+    logic clk, rst_n, swap, scan, sample, sample_crossed;
     logic [8:0] mask, switch_on;
+    logic [1:0] swap_on;
     logic [3:0] channel, sample_channel;
     // the ADC is not reset by the sequencer's reset
     logic [3:0] remaining = '0;
     logic converting, busy;
 
-    assign {clk, rst_n, scan, mask, channel} = in;
+    assign {clk, rst_n, swap, scan, mask, channel} = in;
 
     alcentro_sequencer sequencer (
-        .clk, .rst_n, .scan, .mask, .channel,
-        .switch_on, .sample, .sample_channel
+        .clk, .rst_n, .swap, .scan, .mask, .channel,
+        .switch_on, .swap_on, .sample, .sample_crossed, .sample_channel
     );
 
     // the ADC samples at the strobe's rising edge and keeps its capacitors off the output
@@ -37,6 +38,6 @@ module front_logic #(
     // sample stands alone for the rest of the strobe cycle and no reset switch meets a sampling switch
     assign busy = remaining > 4'd1;
 
-    assign out = {switch_on, sample, sample_channel, converting, busy};
+    assign out = {switch_on, swap_on, sample, sample_crossed, sample_channel, converting, busy};
 
 endmodule

@@ -1,23 +1,24 @@
 * the sequencer and the adc's conversion timer inside ngspice, and the adc's sampling network
-* each deck drives rst_n, the register inputs scan, mask0 to mask8 and channel0 to channel3, and the
-* sense points, and places one sampler on each output
+* each deck drives rst_n, the register inputs swap, scan, mask0 to mask8 and channel0 to channel3, and
+* the sense points, and places one sampler on each output
 
 * 50 MHz telemetry clock with 0.1 ns edges
 vclock clk 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
 
 * inputs most significant bit first, as the cosimulation maps them
-areceive [clk rst_n scan mask8 mask7 mask6 mask5 mask4 mask3 mask2 mask1 mask0
+areceive [clk rst_n swap scan mask8 mask7 mask6 mask5 mask4 mask3 mask2 mask1 mask0
 + channel3 channel2 channel1 channel0]
-+ [d_clk d_rst_n d_scan d_mask8 d_mask7 d_mask6 d_mask5 d_mask4 d_mask3 d_mask2 d_mask1 d_mask0
++ [d_clk d_rst_n d_swap d_scan d_mask8 d_mask7 d_mask6 d_mask5 d_mask4 d_mask3 d_mask2 d_mask1 d_mask0
 + d_channel3 d_channel2 d_channel1 d_channel0] receiver
-alogic [d_clk d_rst_n d_scan d_mask8 d_mask7 d_mask6 d_mask5 d_mask4 d_mask3 d_mask2 d_mask1 d_mask0
+alogic [d_clk d_rst_n d_swap d_scan d_mask8 d_mask7 d_mask6 d_mask5 d_mask4 d_mask3 d_mask2 d_mask1 d_mask0
 + d_channel3 d_channel2 d_channel1 d_channel0]
-+ [d_on8 d_on7 d_on6 d_on5 d_on4 d_on3 d_on2 d_on1 d_on0 d_sample
++ [d_on8 d_on7 d_on6 d_on5 d_on4 d_on3 d_on2 d_on1 d_on0 d_crossed d_straight d_sample d_sample_crossed
 + d_position3 d_position2 d_position1 d_position0 d_convert d_busy] sequencer
 
 * the bridges stand for standard-cell outputs: 0.1 ns edges, a short delay
-adrive [d_on8 d_on7 d_on6 d_on5 d_on4 d_on3 d_on2 d_on1 d_on0 d_sample d_convert d_busy]
-+ [on8 on7 on6 on5 on4 on3 on2 on1 on0 sample convert busy] driver
+adrive [d_on8 d_on7 d_on6 d_on5 d_on4 d_on3 d_on2 d_on1 d_on0 d_crossed d_straight d_sample d_sample_crossed
++ d_convert d_busy]
++ [on8 on7 on6 on5 on4 on3 on2 on1 on0 crossed straight sample sample_crossed convert busy] driver
 
 .model receiver adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 * delay near a sky130hd flop's clock to output

@@ -24,8 +24,8 @@ package front_end;
         endcase
     endfunction
 
-    function automatic real settled_output(int position);
-        return GAIN * differential(position);
+    function automatic real settled_output(int position, bit crossed);
+        return (crossed ? -GAIN : GAIN) * differential(position);
     endfunction
 
     function automatic int next_position(logic scan, logic [8:0] mask, logic [3:0] channel, int current);
@@ -49,6 +49,7 @@ module front_end_model #(
 ) (
     input  logic       clk,
     input  logic [8:0] switch_on,
+    input  logic [1:0] swap_on,
     input  logic       sample,
     output logic       converting,
     output real        held
@@ -82,8 +83,8 @@ module front_end_model #(
     initial
         held = 0.0;
 
-    // mux
-    always @(switch_on) begin
+    // mux and crossing; both swap switches on short the legs
+    always @(switch_on or swap_on) begin
         total = 0.0;
         closed = 0;
         for (int position = 0; position <= ZERO; position++) begin
@@ -92,11 +93,17 @@ module front_end_model #(
                 closed++;
             end
         end
+        if (swap_on === 2'b10)
+            total = -total;
+        else if (swap_on === 2'b11)
+            total = 0.0;
+        else if (swap_on !== 2'b01)
+            closed = 0;
     end
 
     // amplifier
     always #(STEP_NS) begin
-        if (!$isunknown(switch_on)) begin
+        if (!$isunknown(switch_on) && !$isunknown(swap_on)) begin
             if (closed == 0)
                 amplifier_input -= amplifier_input * drift;
             else

@@ -9,26 +9,32 @@ module sequencer_tb;
     localparam int CONVERT_CYCLES = 14;
     localparam int STEP_CYCLES = BREAK_CYCLES + SETTLE_CYCLES + CONVERT_CYCLES;
 
+    localparam int PAIR_CYCLES = STEP_CYCLES + SETTLE_CYCLES + CONVERT_CYCLES;
+
     localparam int SEED = 1;
+    localparam int SWAP_SEED = 2;
     localparam int RANDOM_CYCLES = 20000;
 
     // a case that waits longer than this for an event has lost it
-    localparam int WAIT_LIMIT = 4 * STEP_CYCLES;
+    localparam int WAIT_LIMIT = 4 * PAIR_CYCLES;
 
     logic clk = 1'b0;
     logic rst_n;
+    logic swap = 1'b0;
     logic scan = 1'b1;
     logic [8:0] mask = 9'h1ff;
     logic [3:0] channel = 4'd0;
     logic [8:0] switch_on;
+    logic [1:0] swap_on;
     logic sample;
+    logic sample_crossed;
     logic [3:0] sample_channel;
     logic converting;
     real held;
 
     int cycle_limit;
     int cycles = 0;
-    integer seed = SEED;
+    integer seed;
 
     string case_name;
     int case_checks;
@@ -36,14 +42,14 @@ module sequencer_tb;
     int case_unknown;
 
     alcentro_sequencer dut (
-        .clk, .rst_n, .scan, .mask, .channel,
-        .switch_on, .sample, .sample_channel
+        .clk, .rst_n, .swap, .scan, .mask, .channel,
+        .switch_on, .swap_on, .sample, .sample_crossed, .sample_channel
     );
 
     front_end_model #(
         .CONVERT_CYCLES(CONVERT_CYCLES)
     ) model (
-        .clk, .switch_on, .sample, .converting, .held
+        .clk, .switch_on, .swap_on, .sample, .converting, .held
     );
 
     sequencer_rules #(
@@ -51,8 +57,8 @@ module sequencer_tb;
         .SETTLE_CYCLES(SETTLE_CYCLES),
         .CONVERT_CYCLES(CONVERT_CYCLES)
     ) rules (
-        .clk, .rst_n, .scan, .mask, .channel,
-        .switch_on, .sample, .sample_channel, .converting, .held
+        .clk, .rst_n, .swap, .scan, .mask, .channel,
+        .switch_on, .swap_on, .sample, .sample_crossed, .sample_channel, .converting, .held
     );
 
     always #10 clk = ~clk;
@@ -118,6 +124,16 @@ module sequencer_tb;
         end
         if (sample !== 1'b1)
             rules.fail("case_setup", $sformatf("no strobe within %0d cycles", WAIT_LIMIT));
+    endtask
+
+    task automatic wait_reading(bit crossed);
+        int waited = 0;
+        while ((sample !== 1'b1 || sample_crossed !== crossed) && waited < WAIT_LIMIT) begin
+            run(1);
+            waited++;
+        end
+        if (sample !== 1'b1 || sample_crossed !== crossed)
+            rules.fail("case_setup", $sformatf("no %s strobe within %0d cycles", rules.reading(crossed), WAIT_LIMIT));
     endtask
 
     // the first cycle of a position that was not on before
@@ -381,16 +397,186 @@ module sequencer_tb;
         end_case();
     endtask
 
-    // input changes and resets at random cycles, from a fixed seed
-    task automatic random_sequence();
+    // pairs over every position, then back to single readings: a flip without its break, a crossed
+    // strobe before its window or a wrong sample_crossed shows here
+    task automatic swap_every_bit();
+        begin_case("swap_every_bit");
+        set_inputs(1'b1, 9'h1ff, 4'd0);
+        swap = 1'b1;
+        run(10 * PAIR_CYCLES);
+        swap = 1'b0;
+        run(2 * PAIR_CYCLES);
+        end_case();
+    endtask
+
+    // one position, so each pair follows the last with no break of the mux, and a flip back to straight
+    // that comes late or not at all meets the next straight reading
+    task automatic swap_one_bit();
+        begin_case("swap_one_bit");
+        swap = 1'b1;
+        for (int position = 0; position <= ZERO; position++) begin
+            set_inputs(1'b1, 9'd1 << position, 4'd0);
+            run(3 * PAIR_CYCLES);
+        end
+        swap = 1'b0;
+        run(2 * PAIR_CYCLES);
+        end_case();
+    endtask
+
+    // zero alone, selected by an empty mask, read both ways
+    task automatic swap_empty_mask();
+        begin_case("swap_empty_mask");
+        swap = 1'b1;
+        set_inputs(1'b1, 9'h0aa, 4'd0);
+        run(2 * PAIR_CYCLES);
+        set_inputs(1'b1, 9'h000, 4'd0);
+        run(3 * PAIR_CYCLES);
+        swap = 1'b0;
+        run(2 * PAIR_CYCLES);
+        end_case();
+    endtask
+
+    // zero as a scan position, as the fixed channel and out of range
+    task automatic swap_with_zero();
+        begin_case("swap_with_zero");
+        swap = 1'b1;
+        set_inputs(1'b1, 9'h101, 4'd0);
+        run(4 * PAIR_CYCLES);
+        set_inputs(1'b0, 9'h1ff, 4'd8);
+        run(3 * PAIR_CYCLES);
+        set_inputs(1'b0, 9'h1ff, 4'd13);
+        run(2 * PAIR_CYCLES);
+        set_inputs(1'b0, 9'h1ff, 4'd3);
+        run(2 * PAIR_CYCLES);
+        swap = 1'b0;
+        run(2 * PAIR_CYCLES);
+        end_case();
+    endtask
+
+    // swap raised at each cycle of a single reading's track window, in scan and in fixed mode: a step
+    // turned into a pair halfway, or a track window cut short by the flip, shows here
+    task automatic swap_raised_during_settle();
+        begin_case("swap_raised_during_settle");
+        for (int offset = 0; offset < SETTLE_CYCLES + BREAK_CYCLES; offset++) begin
+            swap = 1'b0;
+            set_inputs(offset % 2 == 0, 9'h1ff, 4'd5);
+            run(PAIR_CYCLES);
+            wait_strobe();
+            run(CONVERT_CYCLES + offset);
+            swap = 1'b1;
+            run(2 * PAIR_CYCLES);
+        end
+        swap = 1'b0;
+        run(2 * PAIR_CYCLES);
+        end_case();
+    endtask
+
+    // swap lowered at each cycle of the straight and of the crossed track window: a pair left without its
+    // crossed reading, or left crossed, shows here
+    task automatic swap_lowered_during_settle();
+        begin_case("swap_lowered_during_settle");
+        for (int offset = 0; offset < 2 * SETTLE_CYCLES + BREAK_CYCLES; offset++) begin
+            swap = 1'b1;
+            set_inputs(offset % 2 == 0, 9'h1ff, 4'd6);
+            run(PAIR_CYCLES);
+            if (offset < SETTLE_CYCLES + BREAK_CYCLES) begin
+                wait_reading(1'b1);
+                run(CONVERT_CYCLES + offset);
+            end else begin
+                wait_reading(1'b0);
+                run(CONVERT_CYCLES + offset - SETTLE_CYCLES - BREAK_CYCLES);
+            end
+            swap = 1'b0;
+            run(2 * PAIR_CYCLES);
+        end
+        end_case();
+    endtask
+
+    // swap raised at each cycle of a conversion, so a flip starting without a straight strobe shows here
+    task automatic swap_raised_during_conversion();
+        begin_case("swap_raised_during_conversion");
+        for (int offset = 0; offset < CONVERT_CYCLES; offset++) begin
+            swap = 1'b0;
+            set_inputs(offset % 2 == 1, 9'h0f3, 4'd1);
+            run(PAIR_CYCLES);
+            wait_strobe();
+            run(offset);
+            swap = 1'b1;
+            run(2 * PAIR_CYCLES);
+        end
+        swap = 1'b0;
+        run(2 * PAIR_CYCLES);
+        end_case();
+    endtask
+
+    // swap lowered at each cycle of the straight reading's conversion, in which the flip runs, and of
+    // the crossed reading's
+    task automatic swap_lowered_during_conversion();
+        begin_case("swap_lowered_during_conversion");
+        for (int offset = 0; offset < 2 * CONVERT_CYCLES; offset++) begin
+            swap = 1'b1;
+            set_inputs(offset % 2 == 1, 9'h0f3, 4'd7);
+            run(PAIR_CYCLES);
+            wait_reading(offset >= CONVERT_CYCLES);
+            run(offset % CONVERT_CYCLES);
+            swap = 1'b0;
+            run(2 * PAIR_CYCLES);
+        end
+        end_case();
+    endtask
+
+    // a pair outlasts changes of scan, mask and channel, which take effect at the next step
+    task automatic swap_with_input_changes();
+        begin_case("swap_with_input_changes");
+        swap = 1'b1;
+        set_inputs(1'b1, 9'h1ff, 4'd2);
+        for (int offset = 1; offset < 2 * CONVERT_CYCLES + SETTLE_CYCLES; offset += 3) begin
+            wait_reading(1'b0);
+            run(offset);
+            case (offset % 4)
+                0: mask = ~mask;
+                1: channel = 4'(offset % 16);
+                2: scan = !scan;
+                default: mask = 9'd1 << (offset % 9);
+            endcase
+            run(1);
+        end
+        swap = 1'b0;
+        run(2 * PAIR_CYCLES);
+        end_case();
+    endtask
+
+    // a reset at each cycle from the straight strobe to the crossed strobe, short or held: both enables
+    // must open at once, straight close with zero, and the next step start with a straight reading
+    task automatic reset_between_readings();
+        int lengths [0:3] = '{0, 1, 2, 5};
+        begin_case("reset_between_readings");
+        swap = 1'b1;
+        for (int offset = 0; offset <= CONVERT_CYCLES + SETTLE_CYCLES; offset++) begin
+            set_inputs(offset % 3 != 2, 9'h0c6, 4'd4);
+            wait_reading(1'b0);
+            run(offset);
+            reset_pulse(offset % 2 == 0 ? 5.0 : 12.0, lengths[offset % 4], lengths[offset % 4] == 0 ? 16.0 : 7.0);
+            run(PAIR_CYCLES);
+        end
+        swap = 1'b0;
+        run(2 * PAIR_CYCLES);
+        end_case();
+    endtask
+
+    // input changes and resets at random cycles, from a fixed seed, with swap low or toggling
+    task automatic random_sequence(string name, int seed_value, bit toggle_swap);
         int choice;
         int resets = 0;
         real assert_ns;
         int low_edges;
-        begin_case("random");
+        begin_case(name);
+        seed = seed_value;
         for (int count = 0; count < RANDOM_CYCLES; count++) begin
             choice = draw(1000);
-            if (choice < 20) begin
+            if (toggle_swap && choice >= 990) begin
+                swap = !swap;
+            end else if (choice < 20) begin
                 case (draw(4))
                     0: mask = 9'd0;
                     1: mask = 9'd1 << draw(9);
@@ -412,7 +598,7 @@ module sequencer_tb;
             end
             run(1);
         end
-        $display("random: seed %0d, %0d cycles, %0d resets", SEED, RANDOM_CYCLES, resets);
+        $display("%s: seed %0d, %0d cycles, %0d resets", name, seed_value, RANDOM_CYCLES, resets);
         end_case();
     endtask
 
@@ -441,7 +627,18 @@ module sequencer_tb;
         reset_released_in_break();
         short_reset();
         reset_while_zero_on();
-        random_sequence();
+        random_sequence("random", SEED, 1'b0);
+        swap_every_bit();
+        swap_one_bit();
+        swap_empty_mask();
+        swap_with_zero();
+        swap_raised_during_settle();
+        swap_lowered_during_settle();
+        swap_raised_during_conversion();
+        swap_lowered_during_conversion();
+        swap_with_input_changes();
+        reset_between_readings();
+        random_sequence("random_swap", SWAP_SEED, 1'b1);
 
         $display("largest sample error = %0.4f mV", rules.worst_error * 1e3);
         $display("checks = %0d", rules.checks);
