@@ -22,8 +22,12 @@ AMPLIFIER = ("alcentro_stage1", "alcentro_stage2", "alcentro_miller", "alcentro_
              "alcentro_feedback")
 WIDTH = 7.5
 DPI = 100
+TIMING_WIDTH = 10.5
 TIMING_MARGIN_S = 40e-9
 ZERO_POSITION = 8
+FRONT_VECTORS = ["vdiff", "held", "clock", "strobe", "converting", "busy"]
+FRONT_SWITCHES = ["bottom_gate", "top_gate_n", "top_gate_p"]
+FRONT_ENABLES = [f"on{position}" for position in range(9)]
 
 
 class PlotError(ValueError):
@@ -339,18 +343,39 @@ class FrontRecord(NamedTuple):
     switches: dict
     enables: list
     cut: int
+    swaps: dict | None = None
+
+
+def read_front(path, cut):
+    """A front-end deck's front.dat as a FrontRecord; cut counts the strobes that the deck's reset cuts. The
+    swap enables are read when the file holds them."""
+    scale_name, time, vectors = waveform.read(path)
+    if scale_name != "time":
+        raise PlotError(f"{path}: the scale is {scale_name}, not time")
+    signals = [waveform.vector(vectors, name, path) for name in FRONT_VECTORS]
+    switches = {name: waveform.vector(vectors, name, path) for name in FRONT_SWITCHES}
+    enables = [waveform.vector(vectors, name, path) for name in FRONT_ENABLES]
+    present = [name for name in sampling.POLARITIES if name in vectors]
+    if present and len(present) != len(sampling.POLARITIES):
+        raise PlotError(f"{path}: {present[0]} is written without the other swap enable")
+    swaps = {name: waveform.vector(vectors, name, path) for name in present} or None
+    return FrontRecord(time, *signals, switches, enables, cut, swaps)
 
 
 def _front_record(record):
-    """A record (time, vdiff, held, clock, strobe, converting, busy, switches, enables, cut) as a FrontRecord of
-    checked float arrays, and the logic threshold; switches maps each sampling switch to its gate, cut counts
-    the strobes that a reset cuts."""
+    """A record as a FrontRecord of checked float arrays, and the logic threshold. switches maps each sampling
+    switch to its gate, swaps (or None) each polarity to its enable, and cut counts the strobes that a reset
+    cuts."""
     record = FrontRecord(*record)
     if len(record.enables) < 2:
         raise PlotError("at least two enables are needed")
+    swaps = record.swaps
+    if swaps is not None and set(swaps) != set(sampling.POLARITIES):
+        raise PlotError(f"the swap enables are {', '.join(sorted(swaps))}, not straight and crossed")
     named = {name: getattr(record, name) for name in ("output", "held", "clock", "strobe", "converting", "busy")}
     named.update({f"switch {name}": signal for name, signal in record.switches.items()})
     named.update({_position_name(position): signal for position, signal in enumerate(record.enables)})
+    named.update({name: signal for name, signal in (swaps or {}).items()})
     arrays = {name: waveform.series(record.time, signal, PlotError, ("time", name))[1].astype(float)
               for name, signal in named.items()}
     level = np.max(arrays["clock"]) / 2
@@ -359,7 +384,14 @@ def _front_record(record):
     checked = FrontRecord(np.asarray(record.time, dtype=float),
                           *(arrays[name] for name in ("output", "held", "clock", "strobe", "converting", "busy")),
                           {name: arrays[f"switch {name}"] for name in record.switches},
-                          [arrays[_position_name(position)] for position in range(len(record.enables))], record.cut)
+                          [arrays[_position_name(position)] for position in range(len(record.enables))], record.cut,
+                          None if swaps is None else {name: arrays[name] for name in sampling.POLARITIES})
+
+    # the two swap enables short the sense point's legs together
+    if swaps is not None:
+        both = np.nonzero((checked.swaps["straight"] > level) & (checked.swaps["crossed"] > level))[0]
+        if both.size:
+            raise PlotError(f"both swap enables are on at {checked.time[both[0]] * 1e9:.2f} ns")
     return checked, level
 
 
@@ -370,7 +402,7 @@ def _front_strobes(record):
         raise PlotError("the record holds no strobe")
     return record, level, sampling.strobes(record.time, record.output, record.held, record.clock, record.strobe,
                                            record.converting, record.busy, record.switches, record.enables,
-                                           rises.size, record.cut)
+                                           rises.size, record.cut, swaps=record.swaps)
 
 
 def _conversion_end(time, converting, level, strobe):
@@ -398,11 +430,12 @@ def scan_step(record):
 
 
 def fixed_strobe(record):
-    """The first strobe that repeats the last strobe's position; start is where the ADC's capacitor returns."""
+    """The first strobe that repeats the last strobe's position and polarity; start is where the ADC's capacitor
+    returns."""
     record, level, found = _front_strobes(record)
     time, converting, enables = record.time, record.converting, record.enables
     for last, strobe in zip(found, found[1:]):
-        if strobe.position != last.position:
+        if (strobe.position, strobe.polarity) != (last.position, last.polarity):
             continue
         turned = sampling.crossings(time, enables[strobe.position], level, False)
         if np.any((turned > last.rise) & (turned < strobe.rise)):
@@ -413,7 +446,26 @@ def fixed_strobe(record):
             raise PlotError(f"the ADC's capacitor returns {returns.size} times before the strobe at "
                             f"{strobe.rise * 1e9:.2f} ns, once expected")
         return TimingWindow(strobe, last.position, returns[0], _conversion_end(time, converting, level, strobe))
-    raise PlotError("no strobe repeats the last strobe's position with its switch held on")
+    raise PlotError("no strobe repeats the last strobe's position and polarity with its switch held on")
+
+
+def swap_pair(record):
+    """The first crossed strobe that follows a straight strobe of the same position; start is where the straight
+    enable opens for the flip."""
+    record, level, found = _front_strobes(record)
+    if record.swaps is None:
+        raise PlotError("the record holds no swap enables")
+    time, converting, straight = record.time, record.converting, record.swaps["straight"]
+    for last, strobe in zip(found, found[1:]):
+        if (last.polarity, strobe.polarity) != ("straight", "crossed") or last.position != strobe.position:
+            continue
+        falls = sampling.crossings(time, straight, level, False)
+        falls = falls[(falls > last.rise) & (falls < strobe.rise)]
+        if falls.size != 1:
+            raise PlotError(f"straight opens {falls.size} times between the strobes at {last.rise * 1e9:.2f} and "
+                            f"{strobe.rise * 1e9:.2f} ns, once expected")
+        return TimingWindow(strobe, last.position, falls[0], _conversion_end(time, converting, level, strobe))
+    raise PlotError("no crossed strobe follows a straight strobe of its position")
 
 
 def _shade(axis, age, where, color):
@@ -421,35 +473,44 @@ def _shade(axis, age, where, color):
                       linewidth=0)
 
 
-def timing_figure(scan, fixed, corner, source, footer, path):
-    """scan and fixed are records (time, vdiff, held, clock, strobe, converting, busy, switches, enables, cut)
-    of the two front-end decks."""
-    windows = [scan_step(scan), fixed_strobe(fixed)]
-    left = min(window.start - window.strobe.rise for window in windows) - TIMING_MARGIN_S
-    right = max(window.end - window.strobe.rise for window in windows) + TIMING_MARGIN_S
+def _switching(signal, level):
+    return bool(np.any(signal > level) and np.any(signal < level))
+
+
+def timing_figure(scan, fixed, swap, corner, source, footer, path):
+    """scan, fixed and swap are records of the three front-end decks, as read_front gives them."""
+    windows = [scan_step(scan), fixed_strobe(fixed), swap_pair(swap)]
+    spans = [(window.start - window.strobe.rise - TIMING_MARGIN_S, window.end - window.strobe.rise + TIMING_MARGIN_S)
+             for window in windows]
     band = sampling.BAND_FRACTION * sampling.FULL_SCALE_V * 1e3
 
-    figure = Figure(figsize=(WIDTH, 6.5), dpi=DPI)
-    axes = figure.subplots(3, 2, sharex=True, gridspec_kw={"height_ratios": [1.6, 1, 1]})
+    # columns as wide as their windows, so that every column has the same time scale
+    figure = Figure(figsize=(TIMING_WIDTH, 6.5), dpi=DPI)
+    axes = figure.subplots(3, 3, sharex="col", gridspec_kw={"height_ratios": [1.6, 1, 1],
+                                                            "width_ratios": [right - left for left, right in spans]})
     figure.suptitle(f"Front-end timing at {corner} ({source_text(source)})", fontsize=11)
     figure.text(0.01, 0.01, footer, fontsize=6.5, color="0.35", wrap=True)
     titles = [f"Scan step, {_position_name(windows[0].previous)} to {_position_name(windows[0].strobe.position)}",
-              f"Fixed mode, {_position_name(windows[1].strobe.position)}"]
+              f"Fixed mode, {_position_name(windows[1].strobe.position)}",
+              f"Swap pair, {_position_name(windows[2].strobe.position)} straight to crossed"]
 
-    for column, (record, window, title) in enumerate(zip((scan, fixed), windows, titles)):
+    for column, (record, window, (left, right), title) in enumerate(zip((scan, fixed, swap), windows, spans, titles)):
         logic, output, error = axes[:, column]
         record, level = _front_record(record)
-        time, vdiff, strobe, converting, enables = (record.time, record.output, record.strobe, record.converting,
-                                                    record.enables)
         strobe_at = window.strobe.rise
-        age = (time - strobe_at) * 1e9
+        age = (record.time - strobe_at) * 1e9
         inside = (age >= left * 1e9) & (age <= right * 1e9)
-        age, vdiff, strobe, converting = age[inside], vdiff[inside], strobe[inside], converting[inside]
-        enables = [signal[inside] for signal in enables]
+        age, vdiff, strobe, converting = (age[inside], record.output[inside], record.strobe[inside],
+                                          record.converting[inside])
+        enables = [signal[inside] for signal in record.enables]
+        swaps = {name: signal[inside] for name, signal in (record.swaps or {}).items()}
 
-        # lanes from the top: the enables that are on in the window, then the strobe and the conversion
+        # lanes from the top: the enables that are on in the window, the swap enables where they flip,
+        # then the strobe and the conversion
         lanes = [(_position_name(position), signal) for position, signal in enumerate(enables)
                  if np.any(signal > level)]
+        if any(_switching(signal, level) for signal in swaps.values()):
+            lanes += [(name, swaps[name]) for name in sampling.POLARITIES]
         lanes += [("strobe", strobe), ("converting", converting)]
         for lane, (name, signal) in enumerate(reversed(lanes)):
             logic.plot(age, lane + 0.7 * signal / (2 * level), linewidth=1.2, color="C0")
@@ -457,10 +518,12 @@ def timing_figure(scan, fixed, corner, source, footer, path):
         logic.set_ylim(-0.3, len(lanes) + 0.4)
         logic.set_title(title, fontsize=9)
 
-        every_off = np.all(np.array(enables) < level, axis=0)
+        breaks = np.all(np.array(enables) < level, axis=0)
+        if swaps:
+            breaks |= np.all(np.array(list(swaps.values())) < level, axis=0)
         tracking = (age >= (window.strobe.track_start - strobe_at) * 1e9) & (age <= 0)
         for axis in (logic, output, error):
-            _shade(axis, age, every_off, "C3")
+            _shade(axis, age, breaks, "C3")
             _shade(axis, age, tracking, "C2")
             _shade(axis, age, converting > level, "0.4")
             axis.axvline(0, color="C1", linestyle="--", linewidth=0.8)
@@ -475,12 +538,12 @@ def timing_figure(scan, fixed, corner, source, footer, path):
         error.text(0.55, 0.95, f"within 0.1% in {window.strobe.track_settle * 1e9:.1f} ns", transform=error.transAxes,
                    ha="center", va="top", fontsize=8)
         error.set_ylim(-4 * band, 4 * band)
+        error.set_xlim(left * 1e9, right * 1e9)
         error.set_xlabel("Time from the strobe (ns)")
 
     axes[1, 0].set_ylabel("vdiff (V)")
     axes[2, 0].set_ylabel("From settled (mV)")
-    axes[0, 0].set_xlim(left * 1e9, right * 1e9)
     shades = [Patch(color=color, alpha=0.3, label=label) for color, label in
               (("C3", "break"), ("C2", "track window"), ("0.4", "conversion"))]
-    axes[0, 1].legend(handles=shades, fontsize=7, loc="upper center", ncol=3, framealpha=0.9)
+    figure.legend(handles=shades, fontsize=7, loc="lower right", ncol=3, frameon=False)
     _save(figure, path)

@@ -5,7 +5,7 @@ import argparse
 
 from record import CONFIG, ROOT, fail, git, run
 
-from alcentro import loopgain, plots, waveform
+from alcentro import loopgain, plots
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 OFFSET_CORNER = "ss_cold"
@@ -21,15 +21,12 @@ SIMULATIONS = {
     "closed_loop": ("closed_loop", ["--corner", "tt", "--samples", "0"]),
     "loop_gain": ("loop_gain", ["--corner", "tt", "--samples", "0"]),
     "offset": ("offset", ["--corner", OFFSET_CORNER, "--samples", str(OFFSET_SAMPLES)]),
-    "timing": (("front_scan", "front_fixed"), ["--corner", "tt"]),
+    "timing": (("front_scan", "front_fixed", "front_swap"), ["--corner", "tt"]),
 }
 FIGURES = list(SIMULATIONS)
 PICTURE_NAMES = {"timing": "front_timing"}
-FRONT_VECTORS = ["vdiff", "held", "clock", "strobe", "converting", "busy"]
-FRONT_SWITCHES = ["bottom_gate", "top_gate_n", "top_gate_p"]
 # strobes that the reset of each deck cuts
-FRONT_CUTS = {"front_scan": 0, "front_fixed": 1}
-FRONT_ENABLES = [f"on{position}" for position in range(9)]
+FRONT_CUTS = {"front_scan": 0, "front_fixed": 1, "front_swap": 0}
 
 
 def commit():
@@ -109,24 +106,15 @@ def offset(stamp, out):
     return lambda: plots.offset_figure(offsets, OFFSET_CORNER, source, footer, out / "offset.png")
 
 
-def read_front(path, cut):
-    """(time, vdiff, held, clock, strobe, converting, busy, switches, enables, cut) of a front-end deck's
-    front.dat."""
-    scale_name, time, vectors = waveform.read(path)
-    if scale_name != "time":
-        raise plots.PlotError(f"{path}: the scale is {scale_name}, not time")
-    signals = [waveform.vector(vectors, name, path) for name in FRONT_VECTORS]
-    switches = {name: waveform.vector(vectors, name, path) for name in FRONT_SWITCHES}
-    return (time, *signals, switches, [waveform.vector(vectors, name, path) for name in FRONT_ENABLES], cut)
-
-
 def timing(stamp, out):
     bench_folders, footer = simulate("timing", stamp)
     folders = [run_folders(folder, ["tt"])["tt"] for folder in bench_folders]
     benches = SIMULATIONS["timing"][0]
-    scan, fixed = (read_front(folder / "front.dat", FRONT_CUTS[bench]) for folder, bench in zip(folders, benches))
+    scan, fixed, swap = (plots.read_front(folder / "front.dat", FRONT_CUTS[bench])
+                         for folder, bench in zip(folders, benches))
     source = plots.common_source(folders)
-    return lambda: plots.timing_figure(scan, fixed, "tt", source, footer, out / f"{PICTURE_NAMES['timing']}.png")
+    return lambda: plots.timing_figure(scan, fixed, swap, "tt", source, footer,
+                                       out / f"{PICTURE_NAMES['timing']}.png")
 
 
 def main():

@@ -286,10 +286,11 @@ def pulses(time, starts, stops):
     return LOGIC_HIGH * signal
 
 
-def front_record(spans, strobes, levels, kick=0.0, cycles=80, cut=0):
+def front_record(spans, strobes, levels, kick=0.0, cycles=80, cut=0, swaps=None):
     """spans is [(position, on, off)] in cycles; the output settles to each position's level from its enable
-    edge and is kicked by kick at the end of every conversion. The held sample follows the output while the
-    capacitors track and keeps its value through each conversion."""
+    edge and is kicked by kick at the end of every conversion. swaps, if given, is [(polarity, on, off)]: the
+    crossed enable turns the level over, and the output settles from each swap enable's edge as well. The
+    held sample follows the output while the capacitors track and keeps its value through each conversion."""
     time = np.arange(0, cycles * CYCLE, 0.05e-9)
     ticks = np.arange(cycles)
     clock = pulses(time, ticks, ticks + 0.5)
@@ -298,12 +299,29 @@ def front_record(spans, strobes, levels, kick=0.0, cycles=80, cut=0):
     busy = pulses(time, np.array(strobes) + 1, np.array(strobes) + 13)
     switches = {"gate": LOGIC_HIGH - converting}
     enables = [np.zeros_like(time) for _ in range(9)]
-    output = np.zeros_like(time)
+    edges = []
     for position, on, off in spans:
         enables[position] += pulses(time, [on], [off])
+        edges.append((on, position, None))
+    polarities = None
+    if swaps is not None:
+        polarities = {"straight": np.zeros_like(time), "crossed": np.zeros_like(time)}
+        for polarity, on, off in swaps:
+            polarities[polarity] += pulses(time, [on], [off])
+            edges.append((on, None, polarity))
+
+    # each edge restarts the settling towards the level of whatever is on after it
+    output = np.zeros_like(time)
+    position, polarity = None, "straight"
+    for on, turned, flipped in sorted(edges, key=lambda edge: edge[0]):
+        position = position if turned is None else turned
+        polarity = polarity if flipped is None else flipped
+        if position is None:
+            continue
+        target = levels[position] * (-1 if polarity == "crossed" else 1)
         after = time >= on * CYCLE
         start = np.interp(on * CYCLE, time, output)
-        output[after] = levels[position] + (start - levels[position]) * np.exp(-(time[after] - on * CYCLE) / TAU)
+        output[after] = target + (start - target) * np.exp(-(time[after] - on * CYCLE) / TAU)
     for end in np.array(strobes) + 14:
         after = time >= end * CYCLE
         output[after] += kick * np.exp(-(time[after] - end * CYCLE) / TAU)
@@ -311,15 +329,25 @@ def front_record(spans, strobes, levels, kick=0.0, cycles=80, cut=0):
     for start in np.array(strobes) * CYCLE:
         inside = (time >= start) & (time < start + 14 * CYCLE)
         held[inside] = np.interp(start, time, output)
-    return time, output, held, clock, strobe, converting, busy, switches, enables, cut
+    record = (time, output, held, clock, strobe, converting, busy, switches, enables, cut)
+    return record if swaps is None else (*record, polarities)
 
 
-def scan_record(levels=(-0.8, 0.8)):
-    return front_record([(0, 5, 29), (1, 30, 80)], [15, 40], dict(enumerate(levels)))
+STRAIGHT_HELD = [("straight", 0, 80)]
+# straight strobe at 15, flip at 16 with a one-cycle break, return at 29, crossed strobe at 39
+FLIP = [("straight", 5, 16), ("crossed", 17, 40), ("straight", 41, 80)]
 
 
-def fixed_record(kick=0.2):
-    return front_record([(1, 5, 80)], [15, 39, 63], {1: 0.8}, kick=kick)
+def scan_record(levels=(-0.8, 0.8), swaps=None):
+    return front_record([(0, 5, 29), (1, 30, 80)], [15, 40], dict(enumerate(levels)), swaps=swaps)
+
+
+def fixed_record(kick=0.2, swaps=None):
+    return front_record([(1, 5, 80)], [15, 39, 63], {1: 0.8}, kick=kick, swaps=swaps)
+
+
+def swap_record(kick=0.2, swaps=FLIP, strobes=(15, 39, 63), level=0.8):
+    return front_record([(1, 5, 80)], list(strobes), {1: level}, kick=kick, swaps=swaps)
 
 
 def test_scan_step():
@@ -362,49 +390,189 @@ def test_fixed_strobe_needs_a_repeat():
         plots.fixed_strobe(scan_record())
 
 
+def test_straight_held_leaves_the_windows():
+    for find, record in ((plots.scan_step, scan_record), (plots.fixed_strobe, fixed_record)):
+        plain, swapped = find(record()), find(record(swaps=STRAIGHT_HELD))
+        assert swapped.strobe.polarity == "straight"
+        assert (swapped.start, swapped.end) == (plain.start, plain.end)
+        assert swapped.strobe.track_settle == pytest.approx(plain.strobe.track_settle, abs=1e-12)
+
+
+def test_fixed_strobe_is_no_flip():
+    with pytest.raises(plots.PlotError, match="no strobe repeats"):
+        plots.fixed_strobe(swap_record())
+
+
+# swap pair
+
+@pytest.mark.parametrize("kick", [0.2, 0.05])
+def test_swap_pair(kick):
+    window = plots.swap_pair(swap_record(kick))
+    assert (window.previous, window.strobe.position, window.strobe.polarity) == (1, 1, "crossed")
+    assert window.strobe.rise == pytest.approx(39 * CYCLE + LOGIC_EDGE / 2, abs=1e-12)
+    assert window.start == pytest.approx(16 * CYCLE - LOGIC_EDGE / 2, abs=1e-12)
+    assert window.end == pytest.approx(53 * CYCLE - LOGIC_EDGE / 2, abs=1e-12)
+    assert window.strobe.settled == pytest.approx(-0.8, abs=1e-6)
+    # the crossed enable has closed long before the return, which starts the track window
+    assert window.strobe.track_start == pytest.approx(29 * CYCLE - LOGIC_EDGE / 2, abs=1e-12)
+    assert window.strobe.track_settle == pytest.approx(TAU * np.log(kick / BAND), abs=0.2e-9)
+
+
+def test_swap_pair_crossed_after_the_return():
+    late = [("straight", 5, 16), ("crossed", 30, 40), ("straight", 41, 80)]
+    window = plots.swap_pair(swap_record(swaps=late))
+    assert window.start == pytest.approx(16 * CYCLE - LOGIC_EDGE / 2, abs=1e-12)
+    assert window.strobe.track_start == pytest.approx(30 * CYCLE + LOGIC_EDGE / 2, abs=1e-12)
+    # the flip from +0.8 V, plus what is left of the kick, into the band
+    step = 1.6 + 0.2 * np.exp(-1 * CYCLE / TAU)
+    assert window.strobe.track_settle == pytest.approx(TAU * np.log(step / BAND), abs=0.2e-9)
+
+
+def test_swap_pair_negative_level():
+    window = plots.swap_pair(swap_record(level=-0.8))
+    assert window.strobe.settled == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("record", [
+    swap_record(strobes=(15, 63)),
+    swap_record(swaps=[("straight", 0, 80)]),
+    swap_record(swaps=[("crossed", 0, 80)]),
+    fixed_record(swaps=[("crossed", 0, 40), ("straight", 41, 80)]),
+], ids=["crossed strobe dropped", "never flipped", "crossed only", "crossed first"])
+def test_swap_pair_needs_a_crossed_strobe(record):
+    with pytest.raises(plots.PlotError, match="no crossed strobe follows"):
+        plots.swap_pair(record)
+
+
+@pytest.mark.parametrize("swaps", [
+    [("straight", 5, 80), ("crossed", 17, 40)],
+    [("straight", 5, 17.5), ("crossed", 17, 40), ("straight", 41, 80)],
+    [("straight", 5, 16), ("crossed", 17, 41.5), ("straight", 41, 80)],
+], ids=["through the strobe", "at the flip", "at the flip back"])
+def test_swap_pair_both_on(swaps):
+    with pytest.raises(plots.PlotError, match="both swap enables are on"):
+        plots.swap_pair(swap_record(swaps=swaps))
+
+
+def test_swap_pair_needs_the_swap_enables():
+    with pytest.raises(plots.PlotError, match="no swap enables"):
+        plots.swap_pair(fixed_record())
+
+
+def test_swap_pair_straight_reopened():
+    swaps = [("straight", 5, 16), ("straight", 16.3, 16.5), ("crossed", 17, 40), ("straight", 41, 80)]
+    with pytest.raises(plots.PlotError, match="straight opens 2 times"):
+        plots.swap_pair(swap_record(swaps=swaps))
+
+
+# front-end records
+
+def test_read_front():
+    record = plots.read_front(CASES / "plots_front.dat", 1)
+    assert record.time.tolist() == [0, 1e-9, 2e-9]
+    assert record.output[2] == pytest.approx(1.2)
+    assert record.held[0] == pytest.approx(2.0)
+    assert record.converting[1] == pytest.approx(5.1)
+    assert record.switches["top_gate_p"][0] == pytest.approx(9.0)
+    assert [enable[0] for enable in record.enables] == pytest.approx(list(range(10, 19)))
+    assert record.swaps["straight"][1] == pytest.approx(19.1)
+    assert record.swaps["crossed"][1] == pytest.approx(20.1)
+    assert record.cut == 1
+
+
+def test_read_front_unswapped():
+    record = plots.read_front(CASES / "plots_front_unswapped.dat", 0)
+    assert record.swaps is None
+    assert record.enables[8][2] == pytest.approx(18.2)
+
+
+@pytest.mark.parametrize("name", ["plots_front_straight.dat", "wave_tran.dat", "plots_closed_loop.dat",
+                                  "absent.dat"])
+def test_read_front_rejects(name):
+    with pytest.raises(ValueError):
+        plots.read_front(CASES / name, 0)
+
+
+# timing figure
+
 def test_timing_figure(tmp_path):
-    plots.timing_figure(scan_record(), fixed_record(), "tt", "extracted", "footer", tmp_path / "front_timing.png")
+    plots.timing_figure(scan_record(swaps=STRAIGHT_HELD), fixed_record(swaps=STRAIGHT_HELD), swap_record(), "tt",
+                        "extracted", "footer", tmp_path / "front_timing.png")
+    check_png(tmp_path / "front_timing.png")
+
+
+def test_timing_figure_without_swap_enables(tmp_path):
+    plots.timing_figure(scan_record(), fixed_record(), swap_record(), "tt", "extracted", "footer",
+                        tmp_path / "front_timing.png")
     check_png(tmp_path / "front_timing.png")
 
 
 def shortened(record):
-    time, *signals, switches, enables, cut = record
-    return (time[:-1], *signals, switches, enables, cut)
+    record = plots.FrontRecord(*record)
+    return record._replace(time=record.time[:-1])
 
 
 def emptied(record):
-    return (np.array([]), *(np.array([]) for _ in range(6)), {"gate": np.array([])}, [np.array([]) for _ in range(9)],
-            0)
+    record = plots.FrontRecord(*record)
+    signals = {name: np.array([]) for name in ("time", "output", "held", "clock", "strobe", "converting", "busy")}
+    return record._replace(**signals, switches={"gate": np.array([])}, enables=[np.array([]) for _ in range(9)])
 
 
 def garbled(record):
-    time, output, *rest = record
-    output = output.copy()
+    record = plots.FrontRecord(*record)
+    output = record.output.copy()
     output[100] = np.nan
-    return (time, output, *rest)
+    return record._replace(output=output)
 
 
 def one_enable(record):
-    *signals, enables, cut = record
-    return (*signals, enables[:1], cut)
+    record = plots.FrontRecord(*record)
+    return record._replace(enables=record.enables[:1])
 
 
 def no_strobe(record):
-    time, output, held, clock, strobe, *rest = record
-    return (time, output, held, clock, np.zeros_like(strobe), *rest)
+    record = plots.FrontRecord(*record)
+    return record._replace(strobe=np.zeros_like(record.strobe))
 
 
 def switch_shut(record):
-    *signals, switches, enables, cut = record
-    return (*signals, {"gate": np.full_like(switches["gate"], LOGIC_HIGH)}, enables, cut)
+    record = plots.FrontRecord(*record)
+    return record._replace(switches={"gate": np.full_like(record.switches["gate"], LOGIC_HIGH)})
 
 
-@pytest.mark.parametrize("change", [shortened, emptied, garbled, one_enable, no_strobe, switch_shut])
-@pytest.mark.parametrize("which", ["scan", "fixed"])
-def test_timing_figure_rejects(tmp_path, change, which):
-    records = {"scan": scan_record(), "fixed": fixed_record()}
+def unswapped(record):
+    return plots.FrontRecord(*record)._replace(swaps=None)
+
+
+def crossed_missing(record):
+    record = plots.FrontRecord(*record)
+    return record._replace(swaps={"straight": record.swaps["straight"]})
+
+
+def both_swapped(record):
+    record = plots.FrontRecord(*record)
+    return record._replace(swaps={name: np.full_like(record.time, LOGIC_HIGH) for name in ("straight", "crossed")})
+
+
+RECORDS = {"scan": lambda: scan_record(swaps=STRAIGHT_HELD), "fixed": lambda: fixed_record(swaps=STRAIGHT_HELD),
+           "swap": swap_record}
+
+
+def rejected(tmp_path, which, change):
+    records = {name: make() for name, make in RECORDS.items()}
     records[which] = change(records[which])
     with pytest.raises(ValueError):
-        plots.timing_figure(records["scan"], records["fixed"], "tt", "extracted", "footer",
+        plots.timing_figure(records["scan"], records["fixed"], records["swap"], "tt", "extracted", "footer",
                             tmp_path / "front_timing.png")
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("change", [shortened, emptied, garbled, one_enable, no_strobe, switch_shut, crossed_missing,
+                                    both_swapped])
+@pytest.mark.parametrize("which", ["scan", "fixed", "swap"])
+def test_timing_figure_rejects(tmp_path, change, which):
+    rejected(tmp_path, which, change)
+
+
+def test_timing_figure_needs_the_swap_enables(tmp_path):
+    rejected(tmp_path, "swap", unswapped)
