@@ -10,7 +10,8 @@ from record import CONFIG, ROOT, check_unchanged, fail, header, number, snapshot
 from alcentro import comparison, frontend, plots, sweeps
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-SAMPLING_BENCHES = ["front_scan", "front_fixed"]
+SAMPLING_BENCHES = ["front_scan", "front_fixed", "front_swap"]
+SAMPLING_NAMES = {"front_scan": "Scan", "front_fixed": "Fixed", "front_swap": "Swap"}
 SAMPLING_FIGURES = ["sample_error_mv", "track_settle_ns", "strobe_width_ns"]
 ISOLATION_FIGURES = ["isolation_mv", "on_resistance_ohm"]
 BENCHES = [*SAMPLING_BENCHES, "isolation"]
@@ -25,6 +26,8 @@ NOISE_COLUMN = "Output, 1 kHz to 1 GHz (uV rms)"
 CONTRIBUTORS = "### Contributors at tt"
 SOURCE_GROUP = "bench source resistors"
 SOURCE_OHMS = 100
+# the crossing's own row holds each of its switches to this at every corner
+SWAP_OHMS = 15
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$", re.MULTILINE)
 
 
@@ -86,7 +89,7 @@ def main():
     check_unchanged(inputs)
 
     lines += [
-        f"`{' '.join(command)}` ran the three front-end benches at the five corners in {minutes:.1f} minutes on "
+        f"`{' '.join(command)}` ran the four front-end benches at the five corners in {minutes:.1f} minutes on "
         f"{jobs} cores. Their run folders are kept under `{OUT}/` until the next `make clean`. Most of that "
         "time is the isolation bench's 30 mismatch samples at each corner. A corner of each bench, without "
         "samples, took the time below, from the netlist that signoff writes into its run folder to the post "
@@ -104,16 +107,19 @@ def main():
         "as it converts, and a reset arrives in the second strobe cycle and is held for three cycles. The sample "
         "error is the largest difference between the differential sample held on the ADC's capacitors, read "
         "15 ns after the strobe, and that position's settled output, or for the strobe that the reset cuts the "
-        "output settled before it. Track settling is the time to 0.1% of full scale from the later of the "
-        "enable edge and the return of the capacitors, and the strobe width is the narrowest strobe.",
+        "output settled before it. `front_swap` takes strobes of position 1 at +full scale in swap mode, so "
+        "that they come straight and crossed in turn and the output steps by the full 1.6 V under each "
+        "conversion, and the ADC returns holding the sample of the other sign. Track settling is the time to "
+        "0.1% of full scale from the later of the last enable edge (the position's or the crossing's) and the "
+        "return of the capacitors, and the strobe width is the narrowest strobe.",
         "",
     ]
-    lines += table(["Corner", "Scan sample error (mV)", "Fixed sample error (mV)", "Scan track settling (ns)",
-                    "Fixed track settling (ns)", "Scan strobe (ns)", "Fixed strobe (ns)"],
-                   [[corner, *(number(sampling[(bench, corner)][figure]) for figure in
-                               ("sample_error_mv", "track_settle_ns") for bench in SAMPLING_BENCHES),
-                     *(number(sampling[(bench, corner)]["strobe_width_ns"]) for bench in SAMPLING_BENCHES)]
-                    for corner in CORNERS])
+    headings = {"sample_error_mv": "sample error (mV)", "track_settle_ns": "track settling (ns)",
+                "strobe_width_ns": "strobe (ns)"}
+    lines += table(["Corner", *(f"{SAMPLING_NAMES[bench]} {headings[figure]}" for figure in SAMPLING_FIGURES
+                                for bench in SAMPLING_BENCHES)],
+                   [[corner, *(number(sampling[(bench, corner)][figure]) for figure in SAMPLING_FIGURES
+                               for bench in SAMPLING_BENCHES)] for corner in CORNERS])
 
     lines += [
         "## Gain error and offset",
@@ -152,8 +158,8 @@ def main():
         "",
         f"No noise analysis of the front end was run. The amplifier's output noise is taken from the "
         f"Characterisation record, section Noise (`{command_name}` at commit {commit}, {date}), where `.noise` "
-        "gives the rms of the differential output over 1 kHz to 1 GHz with the first stage extracted, behind "
-        "100 Ohm source resistors and without the multiplexer. ngspice has no periodic noise analysis, so that "
+        "gives the rms of the differential output over 1 kHz to 1 GHz, behind 100 Ohm source resistors and "
+        "without the multiplexer or the crossing. ngspice has no periodic noise analysis, so that "
         "continuous-time rms stands for the noise of one sample.",
         "",
         f"The 10-bit ADC over the 1.6 V differential full scale has an LSB of {frontend.FULL_SCALE_V / 1024 * 1e3:.4g} "
@@ -179,9 +185,10 @@ def main():
         "### Switch noise, an estimate",
         "",
         "Each closed switch is a channel in triode with no drain-source voltage, whose thermal noise is close "
-        "to that of a resistor of its on-resistance. It sits in series with the 100 Ohm source resistor of its "
-        f"leg, whose output noise at tt the same record gives ({source_noise * 1e6:.4g} uV rms for both legs). "
-        "The switch's share is that figure scaled by the square root of the on-resistance over 100 Ohm, at "
+        "to that of a resistor of its on-resistance. A leg passes one switch of the multiplexer and one of the "
+        f"crossing, taken at its row's limit of {SWAP_OHMS} Ohm, in series with the 100 Ohm source resistor of "
+        f"its leg, whose output noise at tt the same record gives ({source_noise * 1e6:.4g} uV rms for both "
+        "legs). The switches' share is that figure scaled by the square root of their resistance over 100 Ohm, at "
         "every corner, which leaves out the corners' own temperatures and bandwidths. This is a hand estimate, "
         "not a simulation.",
         "",
@@ -189,12 +196,12 @@ def main():
     rows = []
     for corner in CORNERS:
         ohms = isolation[corner]["on_resistance_ohm"]
-        switch = frontend.series_resistor_noise(source_noise, SOURCE_OHMS, ohms)
+        switch = frontend.series_resistor_noise(source_noise, SOURCE_OHMS, ohms + SWAP_OHMS)
         total = frontend.sampled_noise(noise[corner])[1]
         with_switch = frontend.sampled_noise((noise[corner] ** 2 + switch ** 2) ** 0.5)
         rows.append([corner, number(ohms), number(switch * 1e6, 3),
                      f"{100 * (with_switch[1] / total - 1):.2f}", f"{with_switch[2]:.2f}"])
-    lines += table(["Corner", "On-resistance (Ohm)", "Switch noise (uV rms)", "Change of the total (%)",
+    lines += table(["Corner", "Multiplexer on-resistance (Ohm)", "Switch noise (uV rms)", "Change of the total (%)",
                     "Effective bits, one sample"], rows)
 
     lines += ["## Rows", "", "signoff's verdicts on the rows that these benches feed, as it printed them:", ""]
