@@ -3,7 +3,9 @@ Design review
 
 Before design work began, the plan was read against the specification, by reading only, to find
 cases that break it. Each finding below is such a failing case, with its fix and the run that
-covers it. A second reading of the plan added the last row, whose case was also run once.
+covers it. A second reading of the plan added the row on drawing the multiplexer's legs, whose case
+was also run once. The last two rows come from a review of the front end with every block extracted.
+The positions bench prints the zero calibration's residual of the first of them beside swap mode's.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +212,24 @@ and zero's output against a sense point at zero differential over 30 mismatch sa
        shape of the legs below met3 with its mirror image, LVS, and the mux bench's leg
        difference, sig capacitance of each pin and enable charge on each leg, extracted at the
        five corners (runs/mux_extracted.md).
+   * - Calibrating on zero removes the offset only for a sense point at zero_ref's common mode.
+       The network's ratio mismatch turns the common mode into about 8.4 mV per volt sigma at the
+       output, so a sense point at zero differential reads up to 1.0 mV off the zero reading at
+       0.35 or 0.45 V and up to 2.1 mV at 0.30 or 0.50 V, against the half LSB of 0.78 mV.
+     - serious
+     - Swap mode reads each position straight and with its legs crossed in the crossing block
+       alcentro_swap, between the multiplexer and the amplifier, and the host takes half the
+       pair's difference, which cancels the offset and the common-mode conversion of everything
+       after the crossing.
+     - swap_residual over 30 samples at ss_cold and ss_hot at 0.30 to 0.50 V common mode and
+       swap_error at the five corners (positions bench), front_swap, the sequencer bench's swap
+       rules and cases, and the planted fault swap_crossed_landed, which swap_error catches.
+   * - Each leg carries (v_leg - 0.25 V) / R_in, so a swap switch whose resistance rises with the
+       leg voltage bends the gain line. A 50 Ohm swap switch adds 62% of the multiplexer's slope
+       and takes position_error to about 0.95 mV at ss_cold.
+     - serious
+     - The swap switch is sized from position_error, at most 15 Ohm a leg at every corner over
+       0.3 to 0.5 V (162/0.15 in 24 fingers), with gate buffers of 8/0.15 and 16/0.15 for an edge
+       under 1 ns.
+     - position_error with the crossing in series and swap_error (positions bench, five corners),
+       and the crossing's own on_resistance row (signoff/alcentro_swap.toml).
