@@ -238,16 +238,17 @@ the drawn gate wiring raises from 708 to 743 fF.
 Front end
 ---------
 
-``alcentro_frontend`` puts the multiplexer ``alcentro_mux`` ahead of ``alcentro``. Each sense
-point reaches ``sig_p`` and ``sig_n`` through one nfet_01v8 switch a leg, 30/0.15 in four fingers,
-with its body on ``vss``. The ninth position, ``zero``, ties each of ``sig_p`` and ``sig_n``
+``alcentro_frontend`` puts the multiplexer ``alcentro_mux`` and the crossing ``alcentro_swap``
+ahead of ``alcentro``. Each sense point reaches ``sig_p`` and ``sig_n`` through one nfet_01v8
+switch a leg, 30/0.15 in four fingers, with its body on ``vss``. The ninth position, ``zero``, ties each of ``sig_p`` and ``sig_n``
 through a switch of the same size to the ``zero_ref`` pin, which is held at the sense points'
 common mode. The amplifier, the feedback network and its currents then stand as with a sense point
 at zero differential, and zero's legs have a channel's resistance, junctions and gate charge, so
 the output with ``zero`` selected is the offset that a sense point sees, and an offset calibrated
 on it is the one to subtract. Each enable drives its switch gates through two inverters of
-2/0.15 and 4/0.15 in four fingers, sized for a gate edge well under 1 ns. The multiplexer is
-drawn, and every front-end bench runs its extracted netlist (see Layout).
+2/0.15 and 4/0.15 in four fingers, sized for a gate edge well under 1 ns. The crossing then
+passes ``sig_p`` and ``sig_n`` to the amplifier's inputs straight or crossed (see Swap mode). Both
+blocks are drawn, and every front-end bench runs their extracted netlists (see Layout).
 
 ========================= ========= ==========================================================
 Pin                       Direction Function
@@ -255,6 +256,8 @@ Pin                       Direction Function
 ``ch0_p`` to ``ch7_n``    input     sense points, 0.3 to 0.5 V a leg, 0.4 V common mode
 ``zero_ref``              input     0.4 V, the sense points' common mode, behind at most 100 Ohm
 ``on0`` to ``on8``        input     switch enables from the sequencer, ``on8`` for ``zero``
+``straight``              input     crossing enable, ``sig_p`` to the amplifier's ``sig_p``, from ``swap_on[0]``
+``crossed``               input     crossing enable, ``sig_p`` to the amplifier's ``sig_n``, from ``swap_on[1]``
 ``out_p``, ``out_n``      output    to the ADC's sampling capacitors
 ========================= ========= ==========================================================
 
@@ -285,12 +288,85 @@ Parameter                    Value            Meaning
 ``CONVERT_CYCLES``           14               cycles for which the ADC's capacitors are off the output
 ============================ ================ ============================================================
 
+Swap mode
+~~~~~~~~~
+
+Calibrating on ``zero`` removes the front end's offset only for a sense point whose common mode is
+that of ``zero_ref``. The feedback network's ratio mismatch turns the rest of the common mode into
+a differential output, so a sense point at zero differential and 0.30 V reads up to 1.7 mV off the
+``zero`` reading (table below). In swap mode every position is read twice, once straight and once
+with its legs crossed, and the host takes half the difference of the pair. The signal changes sign
+between the two readings, and everything after the crossing does not: the amplifier's offset, the
+network's ratio mismatch and its conversion of the common mode, and the flicker noise below the
+pair's rate.
+
+The crossing ``alcentro_swap`` is one block between the multiplexer and the amplifier, so its four
+switches serve every position. Each is an nfet_01v8 of 162/0.15 in 24 fingers, body on ``vss``.
+Each leg's current is (v_leg - 0.25 V) / R_in, so a switch whose resistance rises with the leg
+voltage bends the gain line, and the switch is sized to stay under 15 Ohm at every corner over
+0.3 to 0.5 V rather than from the gain error. Each enable drives its two switch gates through
+inverters of 2/0.15 and 4/0.15 and then 8/0.15 and 16/0.15, for a gate edge of 0.36 ns at worst
+(ss_cold, extracted).
+The sequencer never turns both enables on, which would short a sense point's legs through two
+switches.
+
+============================ ========= ===== ==================================================================
+Sequencer port               Direction Width Function
+============================ ========= ===== ==================================================================
+``swap``                     input     1     1: read every position straight, then crossed; taken where a step starts
+``swap_on``                  output    2     crossing enables, bit 0 ``straight`` and bit 1 ``crossed``, at most one set, registered
+``sample_crossed``           output    1     the polarity on at the strobe, registered with ``sample_channel``
+============================ ========= ===== ==================================================================
+
+With ``swap`` low only ``straight`` is ever on, and the front end behaves as without the crossing.
+With ``swap`` high each step is a pair. The straight reading tracks and is strobed as before. At
+the edge after its strobe ``straight`` opens, both crossing enables stay open for ``BREAK_CYCLES``
+while the position's own switch stays closed, and ``crossed`` closes, all inside the straight
+sample's conversion. The crossed reading then tracks for ``SETTLE_CYCLES`` after the ADC's
+capacitors return and is strobed 24 cycles after the straight one, and the flip back to
+``straight`` comes the same way under the crossed sample's conversion. A pair takes 49 cycles in
+scan mode and 48 in fixed mode, whose strobes keep their 24-cycle period. ``swap``, ``scan``,
+``mask`` and ``channel`` are taken where a step starts, so a pair is never split, and a change of
+``swap`` takes effect at the next step. A reset opens both crossing enables at once, closes
+``straight`` with ``zero`` at the second edge, and abandons a pair, so the first reading after
+release is straight.
+
+The host pairs the two samples of one ``sample_channel``, the straight one with ``sample_crossed``
+low and the crossed one that follows it, and takes half their difference,
+v = (v_straight - v_crossed) / 2, whose gain is that of one straight reading. The pair's two
+readings are 480 ns apart in either mode.
+
+The table compares what is left of a sense point's offset at zero differential after each
+calibration, the largest of 30 mismatch samples with every block extracted, from ``make
+positions`` at commit 7df34b9 (runs/positions.md). Both readings of a sample come from one DC
+sweep on one mismatch draw.
+
+========== ============ ======== ======== ======== ======== ========
+Corner     Calibration  0.30 V   0.35 V   0.40 V   0.45 V   0.50 V
+========== ============ ======== ======== ======== ======== ========
+ss_cold    ``zero``     1.745    0.878    0.091    0.843    1.687
+ss_cold    swap mode    0.020    0.033    0.053    0.087    0.145
+ss_hot     ``zero``     1.714    0.862    0.093    0.827    1.659
+ss_hot     swap mode    0.023    0.037    0.056    0.085    0.131
+========== ============ ======== ======== ======== ======== ========
+
+The figures are in mV at the output, where the ADC's half LSB is 0.78 mV. Swap mode holds the
+residual under its row's 0.39 mV on every sample. What is left of it comes from ahead of the
+crossing, the mismatch of the multiplexer's two legs, whose resistance difference carries the leg
+current, so it grows with the common mode. The pair does not straighten the bend of the gain
+line, which both readings share: the swap error is 0.702 mV at ss_cold without mismatch, as the
+position error is, and reaches 0.860 mV over the 30 samples at ss_cold, because the switches'
+mismatch moves each position's gain. Its row is taken without mismatch, as the position row is.
+
 .. image:: plots/front_timing.png
 
-The timing diagram comes from the ``front_scan`` and ``front_fixed`` runs at tt, on the
-transistors with every block of the amplifier and the multiplexer extracted, drawn by
-``python3 runs/plots.py timing`` (the timing figure of ``make plots``) at commit 0c0440c. In fixed mode it shows the strobe in whose cycle the reset
-arrives: the sample stays whole, position 1 opens at once, and ``zero`` closes two edges later.
+The timing diagram comes from the ``front_scan``, ``front_fixed`` and ``front_swap`` runs at tt,
+on the transistors with every block extracted, drawn by ``python3 runs/plots.py timing`` (the
+timing figure of ``make plots``) at commit COMMIT_TIMING. In fixed mode it shows the strobe in whose cycle
+the reset arrives: the sample stays whole, position 1 opens at once, and ``zero`` closes two edges
+later. The swap pair shows position 1 at +full scale read straight and then crossed: the output
+steps by 1.6 V under the straight sample's conversion, and the crossed sample settles from the
+return of the capacitors, which still hold the straight sample of the other sign.
 
 Characteristics of the front end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -442,10 +518,10 @@ Layout
 
 Every block of the amplifier and the multiplexer is drawn by its own gdstk script from placement
 strings, on one module of layers, rules and unit devices (``layout/units.py``), and ``make layout``
-writes the seven GDS files. Each block passes DRC in KLayout and Magic, matches its schematic in
+writes the eight GDS files. Each block passes DRC in KLayout and Magic, matches its schematic in
 netgen, and meets a row of its own in its own configuration, ``signoff run
-signoff/alcentro_BLOCK.toml``, the amplifier's blocks at commit c8b7a7a and the multiplexer at
-54cfab5, each with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
+signoff/alcentro_BLOCK.toml``, the amplifier's blocks at commit c8b7a7a, the multiplexer at
+54cfab5 and the crossing at COMMIT_SWAP, each with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
 
 ===================== ============================================================== =========== ================================ ====================
 Block                 Arrangement                                                    Area (um2)  Own row                          Worst, extracted
@@ -470,13 +546,17 @@ Block                 Arrangement                                               
                       between the sig rails, every switch sharing its outer drains
                       on sig; the nine enables in met3 across both legs; the
                       buffers in a row of their own behind N and P guard rings
+``alcentro_swap``     the p leg above and the n leg below as its mirror image; in     1325        on-resistance at most 15 Ohm     14.87 Ohm (ss_hot)
+                      each leg the straight and crossed switches share the ``sig``
+                      drain in the middle as left-right reflections; ``amp_p`` and
+                      ``amp_n`` cross once between the legs, in met3 and met4
 ===================== ============================================================== =========== ================================ ====================
 
-The blocks are not yet assembled, so the 18888 um2 in all leaves out the wiring between them, and
+The blocks are not yet assembled, so the 20213 um2 in all leaves out the wiring between them, and
 the estimated wire loads on the nets between the amplifier's blocks stay in ``alcentro_ota`` and
 ``alcentro``. The picture shows stage 1, stage 2, the Miller network and the CMFB in the upper row,
-and the bias block, the feedback network and the multiplexer in the lower row, drawn by ``make
-picture``.
+and the bias block, the feedback network, the multiplexer and the crossing in the lower row, drawn
+by ``make picture``.
 
 .. image:: layout.png
 
@@ -516,6 +596,30 @@ Isolation (uV)                          0.0019 / 0.0020   0.00004 / 0.00004 0.38
 
 The enable's common-mode charge on a leg is 25 to 47 fC, so the drawn legs differ by at most
 0.025% of it. The schematic's enable charge difference is under 1e-6 fC.
+
+The crossing's own bench gives each of its four paths over a DC sweep of the leg from 0.3 to 0.5 V,
+the difference between the straight and the crossed path of one leg, the gate edge and the
+capacitance on each pin, all on the extracted netlist from ``signoff run
+signoff/alcentro_swap.toml`` at commit COMMIT_SWAP. Each pin is driven at 10 MHz with the switch
+closed, so its figure is that of the whole leg, both sides of the closed switch included. The four
+paths agree to the print resolution at every corner, because the extraction holds no wire
+resistance.
+
+========================================= ======== ======== ======== ======== ========
+Figure (extracted)                        tt       ss_cold  ss_hot   ff_cold  ff_hot
+========================================= ======== ======== ======== ======== ========
+On-resistance, each path (Ohm)            7.62     12.28    14.87    3.57     7.26
+Gate edge, 10 to 90% (ns)                 0.279    0.364    0.337    0.245    0.252
+Capacitance on ``sig_p``, ``sig_n`` (fF)  741      768      777      702      709
+Capacitance on ``amp_p``, ``amp_n`` (fF)  718      736      735      691      687
+========================================= ======== ======== ======== ======== ========
+
+The architecture allows 0.6 pF on each of these pins, so that the pole with the 180 Ohm of
+source and switches stays above 1.4 GHz, and that target is missed (signoff/pending). The
+product of a switch's resistance and its capacitance is about 9.4 ps on the schematic and 11.5 ps
+as drawn at ss_hot, where both targets together need at most 9.0 ps. At 124.8/0.15 the drawn
+crossing reads 606 fF and 19.6 Ohm at ss_hot, and the schematic at 162/0.15 already holds 635 fF.
+The pole stays near 1.1 GHz, and every loop and settling row holds with the crossing in series.
 
 Verification
 ------------
