@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alcentro import opcheck, waveform
+from alcentro import comparison, opcheck, waveform
 from alcentro.settling import window_mean
 from alcentro.worst import worst
 
@@ -48,7 +48,7 @@ GROUPS = {
     "target": "bench target resistor",
 }
 
-# (block path, instance prefix, group); the first match wins
+# (block path, instance prefix, group) of the schematic; the first match wins
 NAMED_GROUPS = [
     (("xdut", "xfeedback"), "xin", "r_in"),
     (("xdut", "xfeedback"), "xfb", "r_f"),
@@ -65,7 +65,15 @@ NAMED_GROUPS = [
 STAGE1 = ("xdut", "xota", "xstage1")
 STAGE1_CELL = "alcentro_stage1"
 STAGE1_GATES = {"in_p": "input_pair", "in_n": "input_pair", "bias_p": "stage1_tail", "cm_control": "stage1_loads"}
-POLY_GROUPS = ("r_in", "r_f", "r_sh", "r_z", "cmfb_sense")
+
+# the poly resistors of these blocks must make noise; upper-level paths keep their names when a block is extracted
+FEEDBACK_CELL = "alcentro_feedback"
+FEEDBACK = ("xdut", "xfeedback")
+POLY_BLOCKS = {FEEDBACK_CELL: FEEDBACK, "alcentro_miller": ("xdut", "xota", "xmiller"),
+               "alcentro_cmfb": ("xdut", "xota", "xcmfb")}
+POLY_MODEL = "res_high_po"
+R_IN_LEGS = (("sig_p", "in_p"), ("sig_n", "in_n"))
+DENSITY_HZ = 1e3
 
 
 class CharacteriseError(ValueError):
@@ -190,15 +198,15 @@ def integrate_density(freq, density, start, stop):
     return math.sqrt(total)
 
 
-def read_totals(path, prefix="onoise_total"):
-    """{device: rms} and the total from the noise2 plot that 'print all' wrote; garbled lines fail."""
+def read_printed(path):
+    """{name: value} of the lines 'NAME = VALUE' that ngspice's 'print all' wrote; garbled lines fail."""
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise CharacteriseError(f"{path}: cannot be read ({error})") from None
 
-    total, devices = None, {}
+    values = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
@@ -208,49 +216,184 @@ def read_totals(path, prefix="onoise_total"):
             value = float(value)
         except ValueError:
             value = math.nan
-        if not equals or not math.isfinite(value) or value < 0 or " " in name:
+        if not equals or not math.isfinite(value) or value < 0 or not name or " " in name:
             raise CharacteriseError(f"{path} line {number}: {line.strip()!r} is not NAME = VOLTS")
-        if name == prefix:
-            total = value
-        elif name.startswith(prefix) and name[len(prefix)] in "._":
-            devices[name[len(prefix) + 1:]] = value
-    if total is None:
-        raise CharacteriseError(f"{path}: no {prefix} line")
+        if name in values:
+            raise CharacteriseError(f"{path} line {number}: {name} is printed twice")
+        values[name] = value
+    return values
+
+
+def device_noise(values, total_name, prefix, source):
+    """The total and {device: rms} of the vectors under prefix, without a device's own sources."""
+    if total_name not in values:
+        raise CharacteriseError(f"{source}: no {total_name} line")
+    devices = {name[len(prefix) + 1:]: value for name, value in values.items()
+               if name != total_name and name.startswith(prefix) and name[len(prefix):len(prefix) + 1] in (".", "_")}
     if not devices:
-        raise CharacteriseError(f"{path}: no device under {prefix}")
+        raise CharacteriseError(f"{source}: no device under {prefix}")
 
     # a device's own sources (.id, .1overf, _thermal) extend its name; keep the device totals only
     leaves = {name: value for name, value in devices.items()
               if not any(name[:cut] in devices for cut, letter in enumerate(name) if letter in "._")}
-    return total, leaves
+    return values[total_name], leaves
 
 
-def stage1_devices(netlist):
-    """{instance: (drain, gate, source)} of the MOS devices of alcentro_stage1 in a netlist text."""
-    devices, inside = {}, False
-    for line in netlist.splitlines():
+def read_totals(path, prefix="onoise_total"):
+    """The total and {device: rms} of the noise2 plot, integrated over the band."""
+    return device_noise(read_printed(path), prefix, prefix, path)
+
+
+def read_density(path, at=DENSITY_HZ):
+    """Output and input density, and {device: V/rtHz}, of the one-point noise plot at the frequency at."""
+    values = read_printed(path)
+    if not math.isclose(values.get("frequency", math.nan), at, rel_tol=1e-6):
+        raise CharacteriseError(f"{path}: the densities are not at {at:.4g} Hz")
+    if "inoise_spectrum" not in values:
+        raise CharacteriseError(f"{path}: no inoise_spectrum line")
+    output, devices = device_noise(values, "onoise_spectrum", "onoise", path)
+    return output, values["inoise_spectrum"], devices
+
+
+def netlist_cells(path):
+    """{cell: (source, ports, {instance: words})} of a run's cells.spice, with each cell's source, 'extracted' or
+    'schematic', read from the comment that signoff writes above it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"{path}: cannot be read ({error})") from None
+
+    # continuation lines join the line above
+    logical = []
+    for line in text.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+
+    cells, inside = {}, None
+    for line in logical:
         words = line.lower().split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == STAGE1_CELL
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1]
+            cells[inside] = (comparison.cell_source(path, inside), words[2:], {})
         elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith(("x", "m")) and len(words) >= 6 and "fet" in words[5]:
-            devices[words[0]] = tuple(words[1:4])
-    if not devices:
-        raise CharacteriseError(f"the netlist holds no MOS device in {STAGE1_CELL}")
-    return devices
+            inside = None
+        elif inside and not words[0].startswith("."):
+            cells[inside][2][words[0]] = words
+    if not cells:
+        raise CharacteriseError(f"{path}: holds no subcircuit")
+    return cells
 
 
-def group_of(device, stage1):
-    """Group id of one noise source, by its block and instance, or by its gate net in the first stage."""
+def sources_line(cells):
+    """The lines that name the netlist of each cell, extracted first."""
+    lines = []
+    for source in ("extracted", "schematic"):
+        names = sorted(name for name, (kind, _, _) in cells.items() if kind == source)
+        if names:
+            lines.append(f"netlist: {source} {', '.join(names)}")
+    return lines
+
+
+def model_of(words):
+    """The model or subcircuit of an instance line: its last word that is not a parameter."""
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[-1] if plain else ""
+
+
+def cell_of(cells, name):
+    if name not in cells:
+        raise CharacteriseError(f"the netlist holds no {name}")
+    return cells[name]
+
+
+def poly_resistors(cells, name):
+    """{instance: (end, end)} of the res_high_po resistors of a cell whose ends are on two nets."""
+    _, _, devices = cell_of(cells, name)
+    resistors = {instance: tuple(words[1:3]) for instance, words in devices.items()
+                 if POLY_MODEL in model_of(words) and len(words) >= 4 and words[1] != words[2]}
+    if not resistors:
+        raise CharacteriseError(f"{name} holds no {POLY_MODEL} resistor")
+    return resistors
+
+
+def leg_resistors(cells, start, end, name=FEEDBACK_CELL):
+    """Instances of the resistor chain from the port start to the port end, through inner nets only."""
+    _, ports, _ = cell_of(cells, name)
+    resistors = poly_resistors(cells, name)
+    chain, visited, frontier, reached = set(), {start}, [start], False
+    while frontier:
+        net = frontier.pop()
+        for instance, ends in resistors.items():
+            if net not in ends or instance in chain:
+                continue
+            chain.add(instance)
+            other = ends[1] if ends[0] == net else ends[0]
+            if other == end:
+                reached = True
+            elif other in ports:
+                raise CharacteriseError(f"the resistors from {start} in {name} reach {other}, not only {end}")
+            elif other not in visited:
+                visited.add(other)
+                frontier.append(other)
+    if not reached:
+        raise CharacteriseError(f"no resistor chain joins {start} to {end} in {name}")
+    return chain
+
+
+def instance_in(device, block):
+    """The instance of the block path that holds a noise device, or None; a kit cell may nest its devices."""
     parts = device.lower().split(".")
     if len(parts) > 1 and len(parts[0]) == 1:
         parts = parts[1:]
-    block, instance = (tuple(parts[:-2]), parts[-2]) if len(parts) >= 2 else ((), parts[0])
+    if len(parts) >= len(block) + 2 and tuple(parts[:len(block)]) == block:
+        return parts[len(block)]
+    return None
 
-    if block == STAGE1:
+
+def instance_noise(devices, block, instances):
+    """{instance: rms} of the given instances of a block, summed in power over their devices."""
+    power = {instance: 0.0 for instance in instances}
+    found = set()
+    for device, value in devices.items():
+        instance = instance_in(device, block)
+        if instance in power:
+            power[instance] += value ** 2
+            found.add(instance)
+    missing = sorted(set(instances) - found)
+    if missing:
+        raise CharacteriseError(f"no noise from {'.'.join(block)} {', '.join(missing)}")
+    return {instance: math.sqrt(value) for instance, value in power.items()}
+
+
+def silent_resistors(cells, devices):
+    """The poly resistors, by block and instance, that make no noise at the output."""
+    silent = []
+    for name, block in POLY_BLOCKS.items():
+        noise = instance_noise(devices, block, poly_resistors(cells, name))
+        silent += [f"{'.'.join(block)}.{instance}" for instance, value in sorted(noise.items()) if value <= 0]
+    return silent
+
+
+def stage1_devices(cells):
+    """{instance: (drain, gate, source)} of the MOS devices of alcentro_stage1."""
+    _, _, devices = cell_of(cells, STAGE1_CELL)
+    found = {instance: tuple(words[1:4]) for instance, words in devices.items()
+             if instance.startswith(("x", "m")) and len(words) >= 6 and "fet" in model_of(words)}
+    if not found:
+        raise CharacteriseError(f"the netlist holds no MOS device in {STAGE1_CELL}")
+    return found
+
+
+def group_of(device, stage1):
+    """Group id of one noise source of the schematic, by its block and instance, or by its gate net in the
+    first stage."""
+    instance = instance_in(device, STAGE1)
+    if instance is not None:
         if instance not in stage1:
             raise CharacteriseError(f"{device}: {instance} is not a device of {STAGE1_CELL}")
         drain, gate, source = stage1[instance]
@@ -259,8 +402,11 @@ def group_of(device, stage1):
         if gate not in STAGE1_GATES:
             raise CharacteriseError(f"{device}: gate net {gate} belongs to no group")
         return STAGE1_GATES[gate]
+
+    parts = device.lower().split(".")
     for path, prefix, group in NAMED_GROUPS:
-        if block == path and instance.startswith(prefix):
+        instance = instance_in(device, path) if path else (parts[0] if len(parts) == 1 else None)
+        if instance is not None and instance.startswith(prefix):
             return group
     raise CharacteriseError(f"{device}: no noise group")
 
@@ -414,27 +560,29 @@ def _noise(args, folder):
     total, devices = read_totals(folder / args.totals)
     if abs(rms - total) > TOTAL_TOLERANCE * total:
         raise CharacteriseError(f"the spectrum integrates to {rms:.4g} V and ngspice's total is {total:.4g} V")
-    try:
-        netlist = (folder / args.netlist).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{args.netlist}: cannot be read ({error})") from None
-    groups = noise_groups(total, devices, stage1_devices(netlist))
-    silent = [group for group in POLY_GROUPS if groups.get(group, 0.0) <= 0]
+    cells = netlist_cells(folder / args.netlist)
+    silent = silent_resistors(cells, devices)
     if silent:
         raise CharacteriseError(f"poly resistors make no noise: {', '.join(silent)}")
 
-    # r_in's thermal noise against 4kTR, at the lowest frequency, where the gain is flat
+    # r_in's thermal noise against 4kTR, found by its nets, since extraction renames it
+    density_out, density_in, densities = read_density(folder / args.density)
+    legs = set().union(*(leg_resistors(cells, start, end) for start, end in R_IN_LEGS))
+    measured = math.hypot(*instance_noise(densities, FEEDBACK, legs).values())
     _, _, op = waveform.read(folder / args.op)
-    resistance = waveform.vector(op, "rin_ohm", args.op)[0]
-    head = waveform.vector(vectors, args.rin_head, path)[0]
-    body = waveform.vector(vectors, args.rin_body, path)[0]
-    ratio = thermal_ratio(math.hypot(head, body), resistance, temperature, output[0] / inputs[0])
+    resistance = sum(waveform.vector(op, f"rin_{side}_ohm", args.op)[0] for side in ("p", "n"))
+    ratio = thermal_ratio(measured, resistance, temperature, density_out / density_in)
     if abs(ratio - 1) > THERMAL_TOLERANCE:
         raise CharacteriseError(f"R_in makes {ratio:.3f} times its 4kTR noise")
-
     figures += [f"out_rms_uv = {rms * 1e6:.6g}", f"lsb_ratio = {rms / LSB_V:.6g}", f"rin_noise_ratio = {ratio:.6g}"]
-    figures += [f"noise_{group}_uv = {groups.get(group, 0.0) * 1e6:.6g}" for group in GROUPS]
-    return figures
+
+    # extraction renames the devices, so the breakdown by device is taken on the schematic alone
+    if all(source == "schematic" for source, _, _ in cells.values()):
+        groups = noise_groups(total, devices, stage1_devices(cells))
+        figures += [f"noise_{group}_uv = {groups.get(group, 0.0) * 1e6:.6g}" for group in GROUPS]
+    else:
+        figures.append("contributors: read by device on the schematic alone (signoff sim --schematic)")
+    return sources_line(cells) + figures
 
 
 def _rejection(args, folder):
@@ -482,9 +630,8 @@ def main(argv=None):
     noise = commands.add_parser("noise", help="noise densities, integrated noise and contributors")
     noise.add_argument("--spectrum", required=True)
     noise.add_argument("--totals", required=True)
+    noise.add_argument("--density", required=True, help="every device's density at 1 kHz")
     noise.add_argument("--netlist", required=True)
-    noise.add_argument("--rin-head", required=True, help="spectrum vector of R_in's head resistor")
-    noise.add_argument("--rin-body", required=True, help="spectrum vector of R_in's body resistor")
     noise.add_argument("--temperature", type=float, help="C (default: $SIGNOFF_TEMP)")
 
     rejection = commands.add_parser("rejection", help="supply and common-mode rejection")

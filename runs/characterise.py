@@ -3,12 +3,12 @@
 
 import argparse
 import os
-import re
 import tomllib
+from pathlib import Path
 
 from record import CONFIG, ROOT, check_unchanged, drawn_blocks, fail, header, number, run, snapshot, table
 
-from alcentro import characterise, sweeps
+from alcentro import characterise, comparison, sweeps
 
 FIGURES = {
     "supply": ["idd_ma"],
@@ -22,7 +22,6 @@ CONTRIBUTORS_AT = "tt"
 SAMPLES = 30
 OUT = "build/characterise"
 RECORD = "runs/characterisation.md"
-SCHEMATIC_LINE = re.compile(r"^Not a sign-off\. Schematic of (.*?); runs in ", re.MULTILINE)
 
 
 def locked_corners(config):
@@ -39,19 +38,21 @@ def locked_corners(config):
     return [(corner["name"], corner["process"], corner["vdd"], corner["temp"]) for corner in corners]
 
 
-def simulate(config, benches, arguments, name):
-    """Runs signoff sim and returns its printed output; fails on any error or a drawn block left schematic."""
+def simulate(config, benches, arguments, name, source="extracted"):
+    """Runs signoff sim and returns its folder and printed output; fails on any error, or unless every run
+    holds each drawn block of the amplifier as its source netlist, 'extracted' or 'schematic'."""
     out = f"{OUT}/{name}"
     code, output = run(["signoff", "sim", config, *benches, *arguments, "--out", out], f"{OUT}/{name}.log")
     if code != 0:
         fail(f"signoff sim {' '.join(benches)} ended with exit status {code}, see {OUT}/{name}.log")
-    schematic = SCHEMATIC_LINE.findall(output)
-    if len(schematic) != 1:
-        fail(f"signoff sim {' '.join(benches)} does not say which blocks are schematics, see {OUT}/{name}.log")
-    left = [cell.strip() for cell in schematic[0].split(",") if cell.strip() in drawn_blocks(config)]
-    if left:
-        fail(f"signoff sim {' '.join(benches)} simulated {', '.join(left)} from the schematic")
-    return ROOT / out, output
+    folder = ROOT / out
+    folders = comparison.run_folders(folder / "spec", benches)
+    for cell in drawn_blocks(config):
+        wrong = comparison.wrong_sources(folders, cell, source)
+        if wrong:
+            fail(f"{len(wrong)} runs of {' '.join(benches)} did not hold {cell} as its {source} netlist, "
+                 f"among them {Path(wrong[0][0]).relative_to(ROOT)}")
+    return folder, output
 
 
 def sample_figures(folder, bench, corner, output):
@@ -94,8 +95,12 @@ def main():
         for bench, wanted in FIGURES.items():
             for corner in names:
                 figures[corner].update(sweeps.printed_values(output, bench, corner, wanted))
-        contributors = sweeps.printed_values(output, "noise", CONTRIBUTORS_AT,
+
+        _, schematic_output = simulate(arguments.config, ["noise"],
+                                       ["--corner", CONTRIBUTORS_AT, "--schematic"], "noise_schematic", "schematic")
+        contributors = sweeps.printed_values(schematic_output, "noise", CONTRIBUTORS_AT,
                                              [f"noise_{group}_uv" for group in characterise.GROUPS])
+        schematic_total = sweeps.printed_values(schematic_output, "noise", CONTRIBUTORS_AT, ["out_rms_uv"])
 
         sampled_folder, sampled_output = simulate(arguments.config, ["rejection"],
                                                   [*where, "--samples", str(SAMPLES)], "rejection_samples")
@@ -108,12 +113,17 @@ def main():
 
     corner_list = ",".join(names)
     lines += [
-        "Every figure comes from transistors, with the first stage as its extracted layout and the other blocks "
-        "as their schematics, in the surroundings that every bench shares: 100 Ohm source resistors, the 1 pF "
-        "MIM loads, the 10 uA bench current and the 0.8 V target through 1 kOhm. The runs were:",
+        "Every figure comes from transistors, with every block of the amplifier as its extracted layout, "
+        "except the noise contributors, which come from the schematics. The surroundings are those that every "
+        "bench shares: 100 Ohm source resistors, the 1 pF MIM loads, the 10 uA bench current and the 0.8 V "
+        "target through 1 kOhm. The runs were:",
         "",
         f"- `signoff sim {arguments.config} {' '.join(FIGURES)} --corner {corner_list} -j {jobs}`",
         f"- `signoff sim {arguments.config} rejection --corner {corner_list} -j {jobs} --samples {SAMPLES}`",
+        f"- `signoff sim {arguments.config} noise --corner {CONTRIBUTORS_AT} --schematic`",
+        "",
+        "Each run's netlist was checked to hold every block extracted, or every block as its schematic for the "
+        "last run.",
         "",
         f"Their run folders and logs are kept under `{OUT}/` until the next `make clean`. None of these figures "
         "is a row of the specification, so none is held to a limit.",
@@ -165,10 +175,12 @@ def main():
               "and the ratio to it is an estimate on that basis. The ADC samples the output, and ngspice has no "
               "periodic noise analysis, so the sampled noise is estimated by the continuous-time rms of "
               "`.noise`, into which sampling folds the whole band.", "",
-              "Each run also checks that the kit's res_high_po resistors make noise in `.noise`. The output "
-              "density of R_in (its head and body resistors) at 1 kHz must be within 10% of 4kTR times the "
-              "gain, with R taken from the operating point, and every poly resistor group must make noise. "
-              "The last column gives the measured over expected ratio.", ""]
+              "Each run also checks that the kit's res_high_po resistors make noise in `.noise`. Every poly "
+              "resistor of the feedback network, the Miller network and the CMFB must make noise at the output. "
+              "R_in is found by its nets, as the resistors from `sig_p` to `in_p` and from `sig_n` to `in_n`, "
+              "because extraction renames them, and its resistance is its drop over the source resistor's "
+              "current at the operating point. Its output density at 1 kHz must be within 10% of 4kTR times "
+              "the gain. The last column gives the measured over expected ratio.", ""]
     lines += table(["Corner", "Input at 10 kHz (nV/rtHz)", "Input at 1 MHz (nV/rtHz)",
                     "Output, 1 kHz to 1 GHz (uV rms)", "Ratio to 1 LSB", "R_in noise over 4kTR"],
                    [[name, number(figures[name]["in_10k_nv"]), number(figures[name]["in_1m_nv"]),
@@ -178,9 +190,11 @@ def main():
     total = sum(value ** 2 for value in contributors.values())
     ranked = sorted(contributors.items(), key=lambda item: -item[1])
     lines += [f"### Contributors at {CONTRIBUTORS_AT}", "",
-              "ngspice's integrated noise of each device, over the same band, is summed in power over the "
-              "groups below. Devices of the extracted first stage are grouped by their gate nets, because "
-              "extraction renames them. A share is of the output noise power.", ""]
+              "Extraction renames the devices of every block, so the breakdown by device is taken on the "
+              "schematics, by the last run above. ngspice's integrated noise of each device, over the same "
+              "band, is summed in power over the groups below, and a share is of that run's output noise "
+              f"power. The schematics give {number(schematic_total['out_rms_uv'])} uV rms at {CONTRIBUTORS_AT}, "
+              f"against {number(figures[CONTRIBUTORS_AT]['out_rms_uv'])} uV rms extracted.", ""]
     lines += table(["Group", "Output (uV rms)", "Share (%)"],
                    [[characterise.GROUPS[name.removeprefix("noise_").removesuffix("_uv")], number(value),
                      f"{100 * value ** 2 / total:.1f}"] for name, value in ranked])

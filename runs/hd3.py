@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """The model's HD3 against a transistor transient of the same record at tt, recorded in runs/hd3.md."""
 
-from record import ROOT, check_unchanged, fail, header, run, snapshot
+from record import ROOT, check_unchanged, drawn_blocks, fail, header, run, snapshot
 
-from alcentro import sweeps
+from alcentro import comparison, sweeps
 
 CONFIG = "signoff/alcentro.toml"
 OUT = "build/hd3"
@@ -22,8 +22,13 @@ def main():
         fail(f"{' '.join(command)} ended with exit status {code}, see {OUT}.log")
     try:
         figure = sweeps.printed_values(output, "hd3", "tt", FIGURES)
-    except sweeps.SweepError as problem:
+        folders = comparison.run_folders(ROOT / OUT / "spec", ["hd3"])
+        wrong = [cell for cell, path in drawn_blocks(CONFIG).items()
+                 if comparison.wrong_sources(folders, cell, "extracted" if path else "schematic")]
+    except ValueError as problem:
         fail(f"{problem}, see {OUT}.log")
+    if wrong:
+        fail(f"the hd3 run does not hold {', '.join(wrong)} as {CONFIG} gives them, see {OUT}")
     check_unchanged(inputs)
 
     difference = figure["hd3_difference_db"]

@@ -184,8 +184,15 @@ def test_bad_totals_fail(name):
         characterise.read_totals(CASES / name)
 
 
+def test_a_line_printed_twice_fails(tmp_path):
+    path = tmp_path / "totals.txt"
+    path.write_text("onoise_total = 1e-3\nonoise_total_rsrc_p = 1e-5\nonoise_total_rsrc_p = 2e-5\n")
+    with pytest.raises(CharacteriseError, match="twice"):
+        characterise.read_totals(path)
+
+
 def test_groups_from_gate_nets_and_names():
-    stage1 = characterise.stage1_devices((CASES / "characterise_cells.spice").read_text())
+    stage1 = characterise.stage1_devices(characterise.netlist_cells(CASES / "characterise_cells_extracted.spice"))
     assert stage1["x13"] == ("mid_p", "cm_control", "vss")
     total, devices = characterise.read_totals(CASES / "characterise_totals.txt")
     groups = characterise.noise_groups(total, devices, stage1)
@@ -193,8 +200,8 @@ def test_groups_from_gate_nets_and_names():
                                     "stage1_dummies": 0.0, "r_in": math.sqrt(5) * 1e-4, "source": 2e-5})
 
 
-def test_unknown_devices_and_short_totals_fail():
-    stage1 = characterise.stage1_devices((CASES / "characterise_cells.spice").read_text())
+def test_unknown_devices_and_short_totals_fail(tmp_path):
+    stage1 = characterise.stage1_devices(characterise.netlist_cells(CASES / "characterise_cells_extracted.spice"))
     assert characterise.group_of("m.xdut.xota.xstage1.x1.msky130_fd_pr__pfet_01v8", stage1) == "stage1_tail"
     assert characterise.group_of("m.xdut.xota.xstage1.x12.msky130_fd_pr__pfet_01v8", stage1) == "stage1_dummies"
     assert characterise.group_of("m.xdut.xota.xstage2.xdriven.msky130_fd_pr__nfet_01v8", stage1) == "stage2_drivers"
@@ -204,8 +211,87 @@ def test_unknown_devices_and_short_totals_fail():
         characterise.group_of("r.xdut.xota.xstray.rbody", stage1)
     with pytest.raises(CharacteriseError, match="add up"):
         characterise.noise_groups(1e-3, {"rsrc_p": 2e-5}, stage1)
+    (tmp_path / "cells.spice").write_text("* alcentro_stage1\n.subckt alcentro_stage1 a b\nc0 a b 1f\n.ends\n")
     with pytest.raises(CharacteriseError, match="no MOS device"):
-        characterise.stage1_devices(".subckt alcentro_stage2 a b\n.ends\n")
+        characterise.stage1_devices(characterise.netlist_cells(tmp_path / "cells.spice"))
+
+
+def test_sources_come_from_signoffs_comments(tmp_path):
+    extracted = characterise.netlist_cells(CASES / "characterise_cells_extracted.spice")
+    schematic = characterise.netlist_cells(CASES / "characterise_cells_schematic.spice")
+    assert {source for source, _, _ in extracted.values()} == {"extracted"}
+    assert {source for source, _, _ in schematic.values()} == {"schematic"}
+    assert characterise.sources_line(extracted) == [
+        "netlist: extracted alcentro_cmfb, alcentro_feedback, alcentro_miller, alcentro_stage1"]
+
+    mixed = (CASES / "characterise_cells_schematic.spice").read_text().replace(
+        "* alcentro_miller\n", "* alcentro_miller, extracted by Magic\n")
+    (tmp_path / "mixed.spice").write_text(mixed)
+    assert characterise.sources_line(characterise.netlist_cells(tmp_path / "mixed.spice")) == [
+        "netlist: extracted alcentro_miller",
+        "netlist: schematic alcentro_cmfb, alcentro_feedback, alcentro_stage1"]
+
+    (tmp_path / "bare.spice").write_text(mixed.replace("* alcentro_cmfb\n", ""))
+    with pytest.raises(ValueError, match="names neither"):
+        characterise.netlist_cells(tmp_path / "bare.spice")
+    with pytest.raises(CharacteriseError, match="cannot be read"):
+        characterise.netlist_cells(tmp_path / "absent.spice")
+
+
+def test_r_in_is_found_by_its_nets_in_either_netlist(tmp_path):
+    extracted = characterise.netlist_cells(CASES / "characterise_cells_extracted.spice")
+    schematic = characterise.netlist_cells(CASES / "characterise_cells_schematic.spice")
+    assert characterise.leg_resistors(extracted, "sig_p", "in_p") == {"x0", "x1"}
+    assert characterise.leg_resistors(extracted, "sig_n", "in_n") == {"x2"}
+    assert characterise.leg_resistors(schematic, "sig_p", "in_p") == {"xinp"}
+    assert characterise.leg_resistors(schematic, "sig_n", "in_n") == {"xinn"}
+
+    text = (CASES / "characterise_cells_extracted.spice").read_text()
+    (tmp_path / "wrapped.spice").write_text(text.replace("X2 sig_n in_n vss sky130", "X2 sig_n in_n vss\n+ sky130"))
+    wrapped = characterise.netlist_cells(tmp_path / "wrapped.spice")
+    assert characterise.leg_resistors(wrapped, "sig_n", "in_n") == {"x2"}
+
+
+def test_a_leg_that_leaks_to_another_port_or_is_missing_fails(tmp_path):
+    text = (CASES / "characterise_cells_extracted.spice").read_text()
+    leak = "X9 net_2_5 vss vss sky130_fd_pr__res_high_po w=2 l=30\n.ends\n* alcentro_miller,"
+    (tmp_path / "leak.spice").write_text(text.replace(".ends\n* alcentro_miller,", leak))
+    with pytest.raises(CharacteriseError, match="reach vss"):
+        characterise.leg_resistors(characterise.netlist_cells(tmp_path / "leak.spice"), "sig_p", "in_p")
+    with pytest.raises(CharacteriseError, match="reach in_p"):
+        characterise.leg_resistors(characterise.netlist_cells(CASES / "characterise_cells_extracted.spice"),
+                                   "sig_p", "in_n")
+    (tmp_path / "open.spice").write_text(text.replace("X2 sig_n in_n vss sky130_fd_pr__res_high_po w=2 l=60\n", ""))
+    with pytest.raises(CharacteriseError, match="no resistor chain joins sig_n to in_n"):
+        characterise.leg_resistors(characterise.netlist_cells(tmp_path / "open.spice"), "sig_n", "in_n")
+
+
+def test_a_kit_cell_may_nest_its_devices():
+    block = ("xdut", "xota", "xcmfb")
+    assert characterise.instance_in("r.xdut.xota.xcmfb.x0.x0.rbody", block) == "x0"
+    assert characterise.instance_in("r.xdut.xota.xcmfb.x7.rbody", block) == "x7"
+    assert characterise.instance_in("r.xdut.xota.xcmfb.x7", block) is None
+    assert characterise.instance_in("r.xdut.xota.xmiller.x7.rbody", block) is None
+    noise = characterise.instance_noise({"r.xdut.xota.xcmfb.x0.x0.rbody": 3e-6, "r.xdut.xota.xcmfb.x0.x0.rhead": 4e-6,
+                                         "r.xdut.xota.xcmfb.x1.rbody": 1e-6}, block, {"x0", "x1"})
+    assert noise == pytest.approx({"x0": 5e-6, "x1": 1e-6})
+    with pytest.raises(CharacteriseError, match="no noise from xdut.xota.xcmfb x2"):
+        characterise.instance_noise({"r.xdut.xota.xcmfb.x1.rbody": 1e-6}, block, {"x1", "x2"})
+
+
+def test_densities_at_one_kilohertz(tmp_path):
+    path = tmp_path / "density.txt"
+    path.write_text("frequency = 1.000000e+03\ninoise_spectrum = 1e-8\nonoise.m.xdut.x1.mfet = 3e-8\n"
+                    "onoise.m.xdut.x1.mfet.id = 3e-8\nonoise_r.xdut.x2.rbody = 4e-8\nonoise_spectrum = 5e-8\n")
+    output, inputs, devices = characterise.read_density(path)
+    assert (output, inputs) == (5e-8, 1e-8)
+    assert devices == {"m.xdut.x1.mfet": 3e-8, "r.xdut.x2.rbody": 4e-8}
+    path.write_text(path.read_text().replace("1.000000e+03", "1.000000e+04"))
+    with pytest.raises(CharacteriseError, match="not at 1000 Hz"):
+        characterise.read_density(path)
+    path.write_text("frequency = 1.000000e+03\nonoise_spectrum = 5e-8\nonoise_rsrc_p = 1e-9\n")
+    with pytest.raises(CharacteriseError, match="no inoise_spectrum"):
+        characterise.read_density(path)
 
 
 def test_thermal_ratio_of_a_known_resistor():
@@ -215,61 +301,122 @@ def test_thermal_ratio_of_a_known_resistor():
     assert characterise.thermal_ratio(density, 10e3, 27.0, 2.0) == pytest.approx(2.0, rel=1e-9)
 
 
-def noise_folder(folder, rin_scale=1.0, silent_poly=False):
+# power shares of the output noise, and the R_in devices with their shares of R_in's density
+NOISE_DEVICES = {
+    "extracted": ({"r.xdut.xfeedback.x0.rbody": 0.05, "r.xdut.xfeedback.x1.rhead": 0.03,
+                   "r.xdut.xfeedback.x2.rbody": 0.07, "r.xdut.xfeedback.x4.rbody": 0.05,
+                   "r.xdut.xfeedback.x5.rbody": 0.05, "r.xdut.xfeedback.x6.rbody": 0.05,
+                   "r.xdut.xfeedback.x7.rbody": 0.05, "r.xdut.xota.xmiller.x0.rbody": 0.05,
+                   "r.xdut.xota.xmiller.x1.rbody": 0.05, "r.xdut.xota.xcmfb.x0.x0.rbody": 0.05,
+                   "r.xdut.xota.xcmfb.x1.x0.rbody": 0.05,
+                   "m.xdut.xota.xstage1.x4.msky130_fd_pr__pfet_01v8": 0.4,
+                   "m.xdut.xota.xstage1.x13.msky130_fd_pr__nfet_01v8": 0.05},
+                  {"r.xdut.xfeedback.x0.rbody": 0.3, "r.xdut.xfeedback.x1.rhead": 0.2,
+                   "r.xdut.xfeedback.x2.rbody": 0.5}),
+    "schematic": ({"r.xdut.xfeedback.xinp.rbody": 0.08, "r.xdut.xfeedback.xinn.rbody": 0.07,
+                   "r.xdut.xfeedback.xfbp1.rbody": 0.05, "r.xdut.xfeedback.xfbn1.rbody": 0.05,
+                   "r.xdut.xfeedback.xshp.rbody": 0.05, "r.xdut.xfeedback.xshn.rbody": 0.05,
+                   "r.xdut.xota.xmiller.xrzp.rbody": 0.05, "r.xdut.xota.xmiller.xrzn.rbody": 0.05,
+                   "r.xdut.xota.xcmfb.xsensep.x0.rbody": 0.05, "r.xdut.xota.xcmfb.xsensen.x0.rbody": 0.05,
+                   "m.xdut.xota.xstage1.xpaira1.msky130_fd_pr__pfet_01v8": 0.4,
+                   "m.xdut.xota.xstage1.xloada1.msky130_fd_pr__nfet_01v8": 0.05},
+                  {"r.xdut.xfeedback.xinp.rbody": 0.5, "r.xdut.xfeedback.xinn.rbody": 0.5}),
+}
+RIN_OHM = {"p": 10.2e3, "n": 9.8e3}
+
+
+def noise_folder(folder, source="extracted", rin_scale=1.0, silent=None):
     """A run folder of a white 40 nV/rtHz output at a gain of 4, with R_in's noise rin_scale times 4kTR."""
-    white, gain, resistance = 40e-9, 4.0, 10e3
-    rin = rin_scale * math.sqrt(4 * KT_27 * resistance) * gain
+    white, gain = 40e-9, 4.0
+    shares, legs = NOISE_DEVICES[source]
     ones = np.ones(FREQ.size)
-    write_columns(folder / "spectrum.dat", ["frequency", "onoise_spectrum", "inoise_spectrum", "head", "body"],
-                  [FREQ, white * ones, white / gain * ones, 0.6 * rin * ones, 0.8 * rin * ones])
+    write_columns(folder / "spectrum.dat", ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                  [FREQ, white * ones, white / gain * ones])
 
     total = white * math.sqrt(FREQ[-1] - FREQ[0])
-    share = {"r.xdut.xfeedback.xinp.rbody": 0.1, "r.xdut.xfeedback.xfbp1.rbody": 0.1,
-             "r.xdut.xfeedback.xshp.rbody": 0.1, "r.xdut.xota.xmiller.xrzp.rbody": 0.1,
-             "r.xdut.xota.xcmfb.xsensep1.rbody": 0.0 if silent_poly else 0.1,
-             "m.xdut.xota.xstage1.x4.msky130_fd_pr__pfet_01v8": 0.5 if silent_poly else 0.4,
-             "m.xdut.xota.xstage1.x13.msky130_fd_pr__nfet_01v8": 0.1}
     lines = [f"onoise_total = {total:.10e}"]
-    lines += [f"onoise_total{'_' if name.startswith('r.') else '.'}{name} = {math.sqrt(part) * total:.10e}"
-              for name, part in share.items()]
+    for name, share in shares.items():
+        value = 0.0 if name == silent else math.sqrt(share) * total
+        lines += [f"onoise_total{'_' if name.startswith('r.') else '.'}{name} = {value:.10e}",
+                  f"onoise_total{'_' if name.startswith('r.') else '.'}{name}{'_thermal' if name.startswith('r.') else '.id'}"
+                  f" = {value:.10e}"]
     (folder / "totals.txt").write_text("\n".join(lines) + "\n")
-    shutil.copy(CASES / "characterise_cells.spice", folder / "cells.spice")
+
+    rin = rin_scale * math.sqrt(4 * KT_27 * sum(RIN_OHM.values())) * gain
+    lines = ["frequency = 1.000000e+03", f"inoise_spectrum = {white / gain:.10e}", f"onoise_spectrum = {white:.10e}",
+             "onoise.m.xdut.xota.xstage1.x4.msky130_fd_pr__pfet_01v8 = 2.0000000000e-08"]
+    lines += [f"onoise_{name} = {math.sqrt(share) * rin:.10e}" for name, share in legs.items()]
+    (folder / "density.txt").write_text("\n".join(lines) + "\n")
+
+    shutil.copy(CASES / f"characterise_cells_{source}.spice", folder / "cells.spice")
     shutil.copy(CASES / "op_show_saturated.log", folder / "run.log")
-    write_columns(folder / "op.dat", ["vdd", "out_p", "out_n", "rin_ohm"], [[1.8], [0.8], [0.8], [resistance]])
+    write_columns(folder / "op.dat", ["vdd", "out_p", "out_n", "rin_p_ohm", "rin_n_ohm"],
+                  [[1.8], [0.8], [0.8], [RIN_OHM["p"]], [RIN_OHM["n"]]])
     return total
 
 
 def run_noise(folder):
     characterise.main(["noise", "--dir", str(folder), "--spectrum", "spectrum.dat", "--totals", "totals.txt",
-                       "--netlist", "cells.spice", "--rin-head", "head", "--rin-body", "body", "--temperature", "27",
+                       "--density", "density.txt", "--netlist", "cells.spice", "--temperature", "27",
                        "--op", "op.dat", "--expect", "out_p=0.8", "--expect", "out_n=0.8", "--log", "run.log"])
 
 
-def test_noise_post_of_a_known_run(tmp_path, capsys):
-    total = noise_folder(tmp_path)
+@pytest.mark.parametrize("rin_scale", [1.0, 0.95])
+def test_noise_post_of_a_known_extracted_run(tmp_path, capsys, rin_scale):
+    total = noise_folder(tmp_path, rin_scale=rin_scale)
     run_noise(tmp_path)
-    names = ["in_10k_nv", "in_1m_nv", "out_rms_uv", "lsb_ratio", "rin_noise_ratio", "noise_input_pair_uv",
-             "noise_cmfb_sense_uv"]
-    figures = characterise.read_figures(capsys.readouterr().out, names)
+    printed = capsys.readouterr().out
+    figures = characterise.read_figures(printed, ["in_10k_nv", "in_1m_nv", "out_rms_uv", "lsb_ratio",
+                                                  "rin_noise_ratio"])
     assert figures["in_10k_nv"] == pytest.approx(10.0, rel=1e-6)
     assert figures["in_1m_nv"] == pytest.approx(10.0, rel=1e-6)
     assert figures["out_rms_uv"] == pytest.approx(total * 1e6, rel=1e-6)
     assert figures["lsb_ratio"] == pytest.approx(total / (1.6 / 1024), rel=1e-5)
+    assert figures["rin_noise_ratio"] == pytest.approx(rin_scale, rel=1e-5)
+    assert "netlist: extracted alcentro_cmfb, alcentro_feedback, alcentro_miller, alcentro_stage1" in printed
+    assert "noise_input_pair_uv" not in printed
+    assert "contributors: read by device on the schematic alone" in printed
+
+
+def test_noise_post_of_a_known_schematic_run(tmp_path, capsys):
+    total = noise_folder(tmp_path, "schematic")
+    run_noise(tmp_path)
+    printed = capsys.readouterr().out
+    figures = characterise.read_figures(printed, ["rin_noise_ratio", "noise_input_pair_uv", "noise_r_in_uv",
+                                                  "noise_cmfb_sense_uv", "noise_stage1_tail_uv"])
     assert figures["rin_noise_ratio"] == pytest.approx(1.0, rel=1e-5)
     assert figures["noise_input_pair_uv"] == pytest.approx(math.sqrt(0.4) * total * 1e6, rel=1e-5)
+    assert figures["noise_r_in_uv"] == pytest.approx(math.sqrt(0.15) * total * 1e6, rel=1e-5)
+    assert figures["noise_cmfb_sense_uv"] == pytest.approx(math.sqrt(0.1) * total * 1e6, rel=1e-5)
+    assert figures["noise_stage1_tail_uv"] == 0
+    assert "netlist: schematic alcentro_cmfb, alcentro_feedback, alcentro_miller, alcentro_stage1" in printed
 
 
-@pytest.mark.parametrize("case, message", [({"rin_scale": 0.5}, "4kTR"), ({"silent_poly": True}, "no noise")])
-def test_noise_post_fails_on_quiet_resistors(tmp_path, case, message):
-    noise_folder(tmp_path, **case)
+@pytest.mark.parametrize("source, case, message", [
+    ("extracted", {"rin_scale": 0.5}, "4kTR"),
+    ("schematic", {"rin_scale": 1.2}, "4kTR"),
+    ("extracted", {"silent": "r.xdut.xota.xcmfb.x1.x0.rbody"}, "no noise: xdut.xota.xcmfb.x1"),
+    ("schematic", {"silent": "r.xdut.xfeedback.xshn.rbody"}, "no noise: xdut.xfeedback.xshn"),
+])
+def test_noise_post_fails_on_quiet_resistors(tmp_path, source, case, message):
+    noise_folder(tmp_path, source, **case)
     with pytest.raises(SystemExit, match=message):
         run_noise(tmp_path)
 
 
-def test_noise_post_fails_without_its_totals(tmp_path):
+def test_noise_post_fails_on_a_resistor_missing_from_the_totals(tmp_path):
     noise_folder(tmp_path)
-    (tmp_path / "totals.txt").unlink()
-    with pytest.raises(SystemExit, match="totals.txt"):
+    lines = (tmp_path / "totals.txt").read_text().splitlines()
+    (tmp_path / "totals.txt").write_text("\n".join(line for line in lines if ".xmiller.x1." not in line) + "\n")
+    with pytest.raises(SystemExit, match="no noise from xdut.xota.xmiller x1"):
+        run_noise(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["totals.txt", "density.txt", "cells.spice", "op.dat"])
+def test_noise_post_fails_without_an_input(tmp_path, name):
+    noise_folder(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(SystemExit, match=name.replace(".", r"\.")):
         run_noise(tmp_path)
 
 
