@@ -31,6 +31,14 @@ def slope(x, y, centre, half_width):
     return float(np.polyfit(x[near] - centre, y[near], 2)[1])
 
 
+def same_frequencies(first, second):
+    """Fails unless two sweeps are on the same frequencies."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or not np.allclose(first, second, rtol=1e-9, atol=0):
+        raise ModelError("the two runs of a two-port are not on the same frequencies")
+
+
 def shunt_rc(frequency, admittance):
     """Conductance and capacitance of y = g + j w c, fitted over the band."""
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
@@ -56,6 +64,25 @@ def series_rc(frequency, admittance):
     if elastance <= 0:
         raise ModelError("the series branch is not capacitive")
     return resistance, float(1 / elastance)
+
+
+def stage2_two_port(frequency, y11, y21, y12, y22):
+    """gm2, c_gs, c_gd and c_out of one side of the second stage, from its two-port under differential drive."""
+    _, c_gd = shunt_rc(frequency, -np.asarray(y12))
+    _, c_input = shunt_rc(frequency, y11)
+    gm2, _ = shunt_rc(frequency[:3], y21[:3])
+    _, c_output = shunt_rc(frequency, y22)
+    return gm2, c_input - c_gd, c_gd, c_output - c_gd
+
+
+def miller_two_port(frequency, y11, y12, y22):
+    """r_z, c_c and the shunt capacitance at mid and at out of one side of the Miller network, from its
+    two-port under differential drive."""
+    series = -np.asarray(y12)
+    r_z, c_c = series_rc(frequency, series)
+    _, c_mid = shunt_rc(frequency, y11 - series)
+    _, c_out = shunt_rc(frequency, y22 - series)
+    return r_z, c_c, c_mid, c_out
 
 
 def input_pair(differential, side, small=0.005):

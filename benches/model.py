@@ -60,6 +60,13 @@ class Bench:
         _, *values = self.read(name, *columns)
         return [float(value[0]) for value in values]
 
+    def two_port(self, block):
+        """Frequency, y11, y21, y12 and y22 of one side, from the runs with mid and then out driven."""
+        frequency, y11, y21 = self.read(f"{block}_ac_mid.dat", "y11", "y21", kind="complex")
+        other, y12, y22 = self.read(f"{block}_ac_out.dat", "y12", "y22", kind="complex")
+        fit.same_frequencies(frequency, other)
+        return frequency, y11, y21, y12, y22
+
 
 def measure_blocks(bench):
     p = {}
@@ -82,14 +89,7 @@ def measure_blocks(bench):
     terms, residual = fit.fit_sink(mid, out, sink, v_mid, V_OUT)
     p.update(terms)
     p["v_low"], p["v_high"] = fit.swing(*bench.read("stage2_open.dat", "out"))
-    frequency, y11, y21, y12, y22 = bench.read("stage2_ac.dat", "y11", "y21", "y12", "y22", kind="complex")
-    _, c_gd = fit.shunt_rc(frequency, -y12)
-    _, c_input2 = fit.shunt_rc(frequency, y11)
-    gm2, _ = fit.shunt_rc(frequency[:3], y21[:3])
-    _, c_output2 = fit.shunt_rc(frequency, y22)
-    p["c_gd"] = c_gd
-    p["c_gs"] = c_input2 - c_gd
-    c_out = c_output2 - c_gd
+    gm2, p["c_gs"], p["c_gd"], c_out = fit.stage2_two_port(*bench.two_port("stage2"))
 
     # first stage
     bench.simulate("stage1_balance", v_bias_p=v_bias_p, v_in_cm=v_in_cm, v_mid=v_mid)
@@ -110,11 +110,8 @@ def measure_blocks(bench):
 
     # miller network
     bench.simulate("miller", v_mid=v_mid, v_out=V_OUT)
-    frequency, y11, y21, y12, y22 = bench.read("miller_ac.dat", "y11", "y21", "y12", "y22", kind="complex")
-    series = -y12
-    p["r_z"], p["c_c"] = fit.series_rc(frequency, series)
-    _, c_miller_mid = fit.shunt_rc(frequency, y11 - series)
-    _, c_miller_out = fit.shunt_rc(frequency, y22 - series)
+    frequency, y11, _, y12, y22 = bench.two_port("miller")
+    p["r_z"], p["c_c"], c_miller_mid, c_miller_out = fit.miller_two_port(frequency, y11, y12, y22)
     p["c1"] = c_mid + c_miller_mid
     p["c_out"] = c_out + c_miller_out
 

@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +8,7 @@ import pytest
 from alcentro import macromodel as fit
 from alcentro import waveform
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
@@ -167,3 +169,53 @@ def test_error_is_against_the_transistors():
     assert fit.error_pct(10.0, 11.0) == pytest.approx(100 / 11)
     with pytest.raises(fit.ModelError):
         fit.error_pct(1.0, 0.0)
+
+
+def run_deck(folder, deck, cell, parameters):
+    """Runs a block deck of the model bench on a stand-in cell from tests/cases."""
+    card = " ".join(f"{name}={value}" for name, value in parameters.items())
+    (folder / "setup.spice").write_text(f".control\nset num_threads=1\n.endc\n.param {card}\n"
+                                        f".include {CASES / cell}\n")
+    result = subprocess.run(["ngspice", "-b", str(ROOT / "benches" / "model" / deck)], cwd=folder,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def two_port(folder, block):
+    """Frequency, y11, y21, y12 and y22 from the runs with mid and then out driven."""
+    columns = []
+    for drive, names in (("mid", ("y11", "y21")), ("out", ("y12", "y22"))):
+        path = folder / f"{block}_ac_{drive}.dat"
+        _, frequency, vectors = waveform.read(path)
+        columns.append((frequency, *(waveform.vector(vectors, name, path, "complex") for name in names)))
+    fit.same_frequencies(columns[0][0], columns[1][0])
+    return columns[0][0], columns[0][1], columns[0][2], columns[1][1], columns[1][2]
+
+
+def test_stage2_two_port_counts_coupling_as_the_differential_loop_sees_it(tmp_path):
+    # one side driven alone would read the 2 fF between the mids as c_gd
+    run_deck(tmp_path, "stage2.sp", "model_stage2_coupled.spice",
+             {"vdd": 1.8, "v_bias_p": 0.7, "v_mid": 0.74, "v_out": 0.8, "u_span": 0.03})
+    gm2, c_gs, c_gd, c_out = fit.stage2_two_port(*two_port(tmp_path, "stage2"))
+    assert gm2 == pytest.approx(2e-3, rel=1e-4)
+    assert c_gd == pytest.approx(8e-15 - 0.5e-15, rel=1e-3)
+    assert c_gs == pytest.approx(90e-15 + 2 * 2e-15 + 2 * 0.5e-15, rel=1e-3)
+    assert c_out == pytest.approx(40e-15 + 2 * 3e-15 + 2 * 0.5e-15, rel=1e-3)
+
+
+def test_miller_two_port_counts_coupling_as_the_differential_loop_sees_it(tmp_path):
+    run_deck(tmp_path, "miller.sp", "model_miller_coupled.spice", {"v_mid": 0.74, "v_out": 0.8})
+    frequency, y11, _, y12, y22 = two_port(tmp_path, "miller")
+    r_z, c_c, c_mid, c_out = fit.miller_two_port(frequency, y11, y12, y22)
+    assert r_z == pytest.approx(1.8e3, rel=1e-4)
+    assert c_c == pytest.approx(500e-15, rel=1e-4)
+    assert c_mid == pytest.approx(3e-15 + 2 * 1e-15, rel=1e-3)
+    assert c_out == pytest.approx(6e-15 + 2 * 2e-15, rel=1e-3)
+
+
+def test_two_runs_on_other_frequencies_fail():
+    fit.same_frequencies([1e5, 1e6], [1e5, 1e6])
+    with pytest.raises(fit.ModelError, match="same frequencies"):
+        fit.same_frequencies([1e5, 1e6], [1e5, 2e6])
+    with pytest.raises(fit.ModelError, match="same frequencies"):
+        fit.same_frequencies([1e5, 1e6], [1e5, 1e6, 1e7])

@@ -6,10 +6,10 @@ vdd_open vdd_open 0 {vdd}
 vbias_p bias_p 0 {v_bias_p}
 
 * forced output: sink current over mid and out, and the two-port at the balance point
-vmid_p mid_p 0 dc {v_mid} ac 1
-vmid_n mid_n 0 dc {v_mid} ac 0
+vmid_p mid_p 0 dc {v_mid} ac 0.5
+vmid_n mid_n 0 dc {v_mid} ac 0.5 180
 vout_p out_p 0 dc {v_out} ac 0
-vout_n out_n 0 dc {v_out} ac 1
+vout_n out_n 0 dc {v_out} ac 0
 xforced mid_p mid_n out_p out_n bias_p vdd 0 alcentro_stage2
 
 * open output: the swing
@@ -44,11 +44,21 @@ dc vmid_open $&low $&high 1m
 let out = v(open_p)
 wrdata stage2_open.dat out
 
+* the two-port of one side, driven differentially mid first and then out, so that the capacitance
+* between the sides loads each node as it does in the differential loop
 ac dec 10 100k 100meg
-let y11 = -i(vmid_p)
-let y21 = -i(vout_p)
-let y12 = -i(vmid_n)
-let y22 = -i(vout_n)
-wrdata stage2_ac.dat y11 y21 y12 y22
+let y11 = -i(vmid_p) / 0.5
+let y21 = -i(vout_p) / 0.5
+wrdata stage2_ac_mid.dat y11 y21
+
+alter @vmid_p[acmag] = 0
+alter @vmid_n[acmag] = 0
+alter @vout_p[acmag] = 0.5
+alter @vout_n[acmag] = 0.5
+alter @vout_n[acphase] = 180
+ac dec 10 100k 100meg
+let y12 = -i(vmid_p) / 0.5
+let y22 = -i(vout_p) / 0.5
+wrdata stage2_ac_out.dat y12 y22
 .endc
 .end
