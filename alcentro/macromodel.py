@@ -1,10 +1,43 @@
 import math
+import re
 
 import numpy as np
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
 class ModelError(ValueError):
     pass
+
+
+def spice_number(text):
+    """A SPICE number with its scale letter, such as 10f or 2.5meg."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ModelError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def wire_loads(netlist, cell, ground="vss"):
+    """{net: farads} of the capacitors from a net to ground that a subcircuit holds itself."""
+    loads, inside = {}, False
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("c"):
+            if len(words) < 4 or ground not in words[1:3] or words[1] == words[2]:
+                raise ModelError(f"{cell}: {line.strip()!r} is not a capacitor from a net to {ground}")
+            net = words[2] if words[1] == ground else words[1]
+            loads[net] = loads.get(net, 0.0) + spice_number(words[3])
+    if not loads:
+        raise ModelError(f"{cell} holds no capacitor of its own")
+    return loads
 
 
 def zero_crossing(x, y):

@@ -14,6 +14,9 @@ from alcentro import spectrum, waveform  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "alcentro_ota.osdi"
+OTA = ROOT / "design" / "alcentro_ota.spice"
+# the model holds its bias nodes ideal, so their wire loads have nowhere to go
+BIAS_NETS = ("bias_p", "bias_n")
 V_OUT = 0.8
 U_SPAN = 0.03
 IBIAS = 10e-6
@@ -68,8 +71,21 @@ class Bench:
         return frequency, y11, y21, y12, y22
 
 
+def wires():
+    """alcentro_ota's own wire loads on mid, out and cm_control, which no block run holds."""
+    loads = fit.wire_loads(OTA.read_text(), "alcentro_ota")
+    for net in ("mid", "out"):
+        if not np.isclose(loads.get(f"{net}_p", 0.0), loads.get(f"{net}_n", 0.0), rtol=1e-9, atol=0):
+            raise fit.ModelError(f"alcentro_ota loads {net}_p and {net}_n unequally, and the model is symmetric")
+    unknown = sorted(set(loads) - {"mid_p", "mid_n", "out_p", "out_n", "cm_control", *BIAS_NETS})
+    if unknown:
+        raise fit.ModelError(f"alcentro_ota loads {', '.join(unknown)}, which the model does not have")
+    return loads.get("mid_p", 0.0), loads.get("out_p", 0.0), loads.get("cm_control", 0.0)
+
+
 def measure_blocks(bench):
     p = {}
+    wire_mid, wire_out, wire_control = wires()
     bench.simulate("bias")
     v_ibias, v_bias_p, v_bias_n, supply = bench.point("bias.dat", "v_ibias", "v_bias_p", "v_bias_n", "supply")
     p["r_ibias"] = v_ibias / IBIAS
@@ -112,11 +128,11 @@ def measure_blocks(bench):
     bench.simulate("miller", v_mid=v_mid, v_out=V_OUT)
     frequency, y11, _, y12, y22 = bench.two_port("miller")
     p["r_z"], p["c_c"], c_miller_mid, c_miller_out = fit.miller_two_port(frequency, y11, y12, y22)
-    p["c1"] = c_mid + c_miller_mid
-    p["c_out"] = c_out + c_miller_out
+    p["c1"] = c_mid + c_miller_mid + wire_mid
+    p["c_out"] = c_out + c_miller_out + wire_out
 
     # common-mode feedback
-    bench.simulate("cmfb", v_bias_n=v_bias_n, v_out=V_OUT, c_control=c_control)
+    bench.simulate("cmfb", v_bias_n=v_bias_n, v_out=V_OUT, c_control=c_control + wire_control)
     cmfb_supply, cmfb_control = bench.point("cmfb_op.dat", "supply", "control")
     supply += cmfb_supply
     p["g_sense"], p["c_sense"] = fit.shunt_rc(*bench.read("cmfb_dm.dat", "y_dm", kind="complex"))

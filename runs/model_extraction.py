@@ -9,7 +9,7 @@ import subprocess
 
 from record import CONFIG, DRAWN_CELLS, ROOT, check_unchanged, fail, git, header, number, run, snapshot, table
 
-from alcentro import sweeps
+from alcentro import macromodel, sweeps
 
 OUT = "build/model_extraction"
 RECORD = "runs/model_extraction.md"
@@ -111,6 +111,11 @@ def main():
     inputs = snapshot()
     lines = header("Model bandwidth error with the blocks extracted", "python3 runs/model_extraction.py "
                    f"--before {before_commit}", rows=False)
+    try:
+        loads = macromodel.wire_loads((ROOT / "design" / "alcentro_ota.spice").read_text(), "alcentro_ota")
+        wire_mid, wire_out, wire_control = (loads[net] for net in ("mid_p", "out_p", "cm_control"))
+    except (OSError, KeyError, macromodel.ModelError) as problem:
+        fail(f"the wire loads of alcentro_ota cannot be read ({problem})")
     after, after_parameters = sweep(ROOT, "after", jobs)
     before, before_parameters = sweep(earlier_tree(arguments.before), "before", jobs)
     check_unchanged(inputs)
@@ -162,6 +167,12 @@ def main():
         "second, and read one side, so that every capacitor between the sides counts as it does in the "
         "differential loop. The schematics have no such capacitors, which is why their error did not move.",
         "",
+        "The model also left out the wire loads that `alcentro_ota` holds itself between its blocks, "
+        f"{number(wire_mid * 1e15)} fF on each mid, {number(wire_out * 1e15)} fF on each output and "
+        f"{number(wire_control * 1e15)} fF on `cm_control`, because no block run holds them. They are now "
+        "read from `design/alcentro_ota.spice` and added to the model's nodes, which accounts for the change "
+        "of the error with no block extracted.",
+        "",
         "The capacitors between the sides in the extracted netlists:",
         "",
     ]
@@ -173,16 +184,18 @@ def main():
         fail("the extracted second stage and Miller network hold no capacitor between their sides")
     lines += table(["Cell", "Net", "Net", "Capacitance (fF)"], rows)
 
-    lines += [f"The parameters that moved, at tt, with the block alone extracted, on commit {before_commit} and "
+    lines += [f"The parameters that moved at tt when the block alone was extracted, on commit {before_commit} and "
               "on this tree:", ""]
     rows = []
     for cell in COUPLED:
         for name in PARAMETERS:
-            values = [before_parameters["none"][name], before_parameters[cell][name], after_parameters[cell][name]]
-            if values[1] != values[0] or values[2] != values[0]:
+            values = [before_parameters["none"][name], before_parameters[cell][name],
+                      after_parameters["none"][name], after_parameters[cell][name]]
+            if values[1] != values[0] or values[3] != values[2]:
                 scale, unit = (1, "Ohm") if name == "r_z" else (1e15, "fF")
                 rows.append([cell, name] + [f"{number(value * scale)} {unit}" for value in values])
-    lines += table(["Extracted", "Parameter", "Schematics", f"Before ({before_commit})", "This tree"], rows)
+    lines += table(["Extracted", "Parameter", f"Schematics, {before_commit}", f"Extracted, {before_commit}",
+                    "Schematics, this tree", "Extracted, this tree"], rows)
 
     lines += ["## Bandwidths on this tree", "",
               "The model's and the transistors' -3 dB bandwidth in MHz with every block extracted.", ""]

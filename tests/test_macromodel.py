@@ -219,3 +219,26 @@ def test_two_runs_on_other_frequencies_fail():
         fit.same_frequencies([1e5, 1e6], [1e5, 2e6])
     with pytest.raises(fit.ModelError, match="same frequencies"):
         fit.same_frequencies([1e5, 1e6], [1e5, 1e6, 1e7])
+
+
+@pytest.mark.parametrize("text, value", [("10f", 10e-15), ("2.5MEG", 2.5e6), ("1e-12", 1e-12), ("0.3p", 0.3e-12),
+                                         ("15", 15.0)])
+def test_spice_numbers_with_their_scale(text, value):
+    assert fit.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["10x", "f", "1.2.3p", ""])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(fit.ModelError):
+        fit.spice_number(text)
+
+
+def test_wire_loads_of_the_cell_alone():
+    netlist = ("* ota\n.subckt inner a vss\ncinner a vss 1p\n.ends inner\n"
+               ".subckt ota mid_p out_p vss\nxinner mid_p vss inner\ncwire_mid mid_p vss 10f\n"
+               "cwire_out vss out_p 15f\ncmore_out out_p vss 5f\n.ends ota\n")
+    assert fit.wire_loads(netlist, "ota") == pytest.approx({"mid_p": 10e-15, "out_p": 20e-15})
+    with pytest.raises(fit.ModelError, match="not a capacitor from a net to vss"):
+        fit.wire_loads(netlist.replace("cwire_mid mid_p vss", "cwire_mid mid_p out_p"), "ota")
+    with pytest.raises(fit.ModelError, match="no capacitor"):
+        fit.wire_loads(netlist, "other")

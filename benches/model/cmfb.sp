@@ -7,7 +7,7 @@ vtarget target 0 0.8
 rtarget target cm_target 1k
 vout_p out_p 0 dc {v_out} ac 0.5
 vout_n out_n 0 dc {v_out} ac 0.5 180
-* the gates of the first-stage loads, from that block's own run
+* the gates of the first-stage loads, from that block's own run, and the wire to them
 cgates cm_control 0 {c_control}
 xcmfb out_p out_n cm_target cm_control bias_n vdd 0 alcentro_cmfb
 
