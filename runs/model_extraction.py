@@ -18,7 +18,7 @@ FIGURES = ["bw_model_mhz", "bw_transistors_mhz", "bw_error_pct"]
 PARAMETERS = ["c_gs", "c_gd", "c_out", "c1", "c_c", "r_z"]
 COUPLED = ["alcentro_stage2", "alcentro_miller"]
 CAPACITOR = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
-SIDE = re.compile(r"^(\w+)_([pn])$")
+SIDE = re.compile(r"^(mid|out|zero)_([pn])$")
 
 
 def configurations():
@@ -165,7 +165,7 @@ def main():
         "source and was read as gate-drain capacitance, where the differential loop sees it as twice its "
         "value to ground. The block runs now drive each pair of nets differentially, mid first and out "
         "second, and read one side, so that every capacitor between the sides counts as it does in the "
-        "differential loop. The schematics have no such capacitors, which is why their error did not move.",
+        "differential loop. The schematics have no such capacitors, so either drive reads them alike.",
         "",
         "The model also left out the wire loads that `alcentro_ota` holds itself between its blocks, "
         f"{number(wire_mid * 1e15)} fF on each mid, {number(wire_out * 1e15)} fF on each output and "
