@@ -1,12 +1,15 @@
 # Characterisation
 
-Made by `make characterise` at commit 6d86211 on 2026-12-25 12:40 UTC.
-Note that signoff/alcentro.toml gives alcentro_stage1 its layout (build/gds/alcentro_stage1.gds), so the first stage is the core as extracted and every other block is its schematic.
+Made by `make characterise` at commit e8fb9ba on 2026-12-26 00:28 UTC.
+Note that signoff/alcentro.toml gives every block of the amplifier and the multiplexer its layout under build/gds, so all seven are simulated as extracted.
 
-Every figure comes from transistors, with the first stage as its extracted layout and the other blocks as their schematics, in the surroundings that every bench shares: 100 Ohm source resistors, the 1 pF MIM loads, the 10 uA bench current and the 0.8 V target through 1 kOhm. The runs were:
+Every figure comes from transistors, with every block of the amplifier as its extracted layout, except the noise contributors, which come from the schematics. The surroundings are those that every bench shares: 100 Ohm source resistors, the 1 pF MIM loads, the 10 uA bench current and the 0.8 V target through 1 kOhm. The runs were:
 
 - `signoff sim signoff/alcentro.toml supply slew swing noise rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`
 - `signoff sim signoff/alcentro.toml rejection --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --samples 30`
+- `signoff sim signoff/alcentro.toml noise --corner tt --schematic`
+
+Each run's netlist was checked to hold every block extracted, or every block as its schematic for the last run.
 
 Their run folders and logs are kept under `build/characterise/` until the next `make clean`. None of these figures is a row of the specification, so none is held to a limit.
 
@@ -24,11 +27,11 @@ The `supply` bench averages the current from `vdd` over the last 200 ns of a 2 u
 
 | Corner | Supply current (mA) | Power (mW) |
 |---|---|---|
-| tt | 0.5183 | 0.933 |
-| ss_cold | 0.4659 | 0.7548 |
-| ss_hot | 0.5055 | 0.8189 |
-| ff_cold | 0.5419 | 1.073 |
-| ff_hot | 0.5776 | 1.144 |
+| tt | 0.5184 | 0.9331 |
+| ss_cold | 0.4657 | 0.7544 |
+| ss_hot | 0.5053 | 0.8186 |
+| ff_cold | 0.5423 | 1.074 |
+| ff_hot | 0.5779 | 1.144 |
 
 ## Slew rate
 
@@ -36,11 +39,11 @@ The `slew` bench applies the settling row's step, -0.2 V to +0.2 V differential 
 
 | Corner | Rising (V/us) | Falling (V/us) |
 |---|---|---|
-| tt | 60.36 | 60.36 |
-| ss_cold | 56.42 | 56.42 |
-| ss_hot | 47.08 | 47.08 |
-| ff_cold | 76.21 | 76.2 |
-| ff_hot | 62.56 | 62.56 |
+| tt | 58.01 | 58.01 |
+| ss_cold | 54.57 | 54.57 |
+| ss_hot | 45.58 | 45.58 |
+| ff_cold | 72.61 | 72.61 |
+| ff_hot | 59.68 | 59.67 |
 
 ## Output swing
 
@@ -48,11 +51,11 @@ The `swing` bench sweeps the differential source voltage at DC from -0.45 to +0.
 
 | Corner | Small-signal gain (V/V) | Highest (V) | Lowest (V) | Swing (V) |
 |---|---|---|---|---|
-| tt | 3.953 | 1.361 | -1.361 | 1.361 |
+| tt | 3.953 | 1.362 | -1.362 | 1.362 |
 | ss_cold | 3.958 | 1.375 | -1.375 | 1.375 |
 | ss_hot | 3.956 | 1.265 | -1.265 | 1.265 |
 | ff_cold | 3.946 | 1.403 | -1.403 | 1.403 |
-| ff_hot | 3.944 | 1.291 | -1.291 | 1.291 |
+| ff_hot | 3.944 | 1.292 | -1.292 | 1.292 |
 
 ## Noise
 
@@ -60,37 +63,37 @@ The `noise` bench runs ngspice's `.noise` from 1 kHz to 1 GHz, 20 points a decad
 
 The specification gives no full scale for the ADC, so the 1.6 V differential output step of the settling row is taken as full scale. One LSB of the 10-bit ADC is then 1.5625 mV, and the ratio to it is an estimate on that basis. The ADC samples the output, and ngspice has no periodic noise analysis, so the sampled noise is estimated by the continuous-time rms of `.noise`, into which sampling folds the whole band.
 
-Each run also checks that the kit's res_high_po resistors make noise in `.noise`. The output density of R_in (its head and body resistors) at 1 kHz must be within 10% of 4kTR times the gain, with R taken from the operating point, and every poly resistor group must make noise. The last column gives the measured over expected ratio.
+Each run also checks that the kit's res_high_po resistors make noise in `.noise`. Every poly resistor of the feedback network, the Miller network and the CMFB must make noise at the output. R_in is found by its nets, as the resistors from `sig_p` to `in_p` and from `sig_n` to `in_n`, because extraction renames them, and its resistance is its drop over the source resistor's current at the operating point. Its output density at 1 kHz must be within 10% of 4kTR times the gain. The last column gives the measured over expected ratio.
 
 | Corner | Input at 10 kHz (nV/rtHz) | Input at 1 MHz (nV/rtHz) | Output, 1 kHz to 1 GHz (uV rms) | Ratio to 1 LSB | R_in noise over 4kTR |
 |---|---|---|---|---|---|
-| tt | 188.3 | 48.12 | 862.1 | 0.552 | 0.9992 |
-| ss_cold | 179.3 | 44.55 | 789.4 | 0.505 | 0.9888 |
-| ss_hot | 196.8 | 56.75 | 904.2 | 0.579 | 1.022 |
-| ff_cold | 176.7 | 41.96 | 843 | 0.54 | 0.9888 |
-| ff_hot | 194.4 | 53.7 | 969.2 | 0.62 | 1.022 |
+| tt | 188.3 | 48.12 | 846.6 | 0.542 | 1 |
+| ss_cold | 179.2 | 44.54 | 777.8 | 0.498 | 1 |
+| ss_hot | 196.7 | 56.74 | 890 | 0.57 | 1 |
+| ff_cold | 176.7 | 41.98 | 825.3 | 0.528 | 1 |
+| ff_hot | 194.5 | 53.71 | 948.1 | 0.607 | 1 |
 
 ### Contributors at tt
 
-ngspice's integrated noise of each device, over the same band, is summed in power over the groups below. Devices of the extracted first stage are grouped by their gate nets, because extraction renames them. A share is of the output noise power.
+Extraction renames the devices of every block, so the breakdown by device is taken on the schematics, by the last run above. ngspice's integrated noise of each device, over the same band, is summed in power over the groups below, and a share is of that run's output noise power. The schematics give 859.1 uV rms at tt, against 846.6 uV rms extracted.
 
 | Group | Output (uV rms) | Share (%) |
 |---|---|---|
-| stage-1 loads | 524.2 | 37.0 |
-| stage-1 input pair | 388.1 | 20.3 |
-| shunt resistors R_sh | 362.7 | 17.7 |
-| input resistors R_in | 334.8 | 15.1 |
-| feedback resistors R_f | 167 | 3.8 |
-| stage-2 common-source devices | 150 | 3.0 |
-| nulling resistors R_z | 116.6 | 1.8 |
-| stage-2 loads | 94.25 | 1.2 |
-| bench source resistors | 33.58 | 0.2 |
-| CMFB sense resistors | 4.659 | 0.0 |
-| CMFB error amplifier and mirrors | 0.1554 | 0.0 |
-| bias mirrors | 0.07686 | 0.0 |
-| stage-1 tail | 0.04875 | 0.0 |
-| bench target resistor | 0.01935 | 0.0 |
-| stage-1 dummies | 2.542e-16 | 0.0 |
+| stage-1 loads | 522.5 | 37.0 |
+| stage-1 input pair | 386.8 | 20.3 |
+| shunt resistors R_sh | 362.1 | 17.8 |
+| input resistors R_in | 334.2 | 15.1 |
+| feedback resistors R_f | 166.9 | 3.8 |
+| stage-2 common-source devices | 144 | 2.8 |
+| nulling resistors R_z | 120.5 | 2.0 |
+| stage-2 loads | 90.82 | 1.1 |
+| bench source resistors | 33.52 | 0.2 |
+| CMFB sense resistors | 4.51 | 0.0 |
+| bias mirrors | 5.783e-11 | 0.0 |
+| CMFB error amplifier and mirrors | 1.823e-11 | 0.0 |
+| stage-1 tail | 5.646e-12 | 0.0 |
+| bench target resistor | 2.142e-12 | 0.0 |
+| stage-1 dummies | 0 | 0.0 |
 
 ## Supply and common-mode rejection
 
@@ -100,27 +103,33 @@ A symmetric nominal circuit gives no differential output from `vdd` or from comm
 
 | Corner | PSRR DC worst (dB) | DC median (dB) | 1 MHz worst (dB) | 1 MHz median (dB) | `vdd` to output CM, DC (dB) | Same at 1 MHz (dB) |
 |---|---|---|---|---|---|---|
-| tt | 72.16 | 86.46 | 70.66 | 85.04 | -31.59 | -30.91 |
-| ss_cold | 68.15 | 82.79 | 67.06 | 81.69 | -29.67 | -28.92 |
-| ss_hot | 72 | 86.1 | 70.3 | 84.66 | -30.16 | -29.35 |
-| ff_cold | 72.8 | 87.02 | 71.48 | 85.75 | -31.99 | -31.46 |
-| ff_hot | 74.21 | 88.23 | 72 | 86.37 | -32.52 | -31.77 |
+| tt | 74.43 | 87.39 | 71.81 | 85.7 | -31.46 | -30.57 |
+| ss_cold | 70.31 | 84.01 | 68.6 | 82.91 | -29.63 | -28.71 |
+| ss_hot | 74.57 | 87.03 | 71.67 | 85.05 | -30.04 | -28.96 |
+| ff_cold | 75.02 | 88.2 | 72.65 | 86.51 | -31.87 | -31.15 |
+| ff_hot | 76.68 | 89.24 | 72.94 | 86.79 | -32.41 | -31.35 |
 
 | Corner | CMRR DC worst (dB) | DC median (dB) | 1 MHz worst (dB) | 1 MHz median (dB) | Input common mode to output CM, DC (dB) | Same at 1 MHz (dB) |
 |---|---|---|---|---|---|---|
-| tt | 48.16 | 55.37 | 48.16 | 55.37 | -56.04 | -53.15 |
-| ss_cold | 48.12 | 55.45 | 48.12 | 55.46 | -46.59 | -46.08 |
-| ss_hot | 48.41 | 55.26 | 48.41 | 55.26 | -53.16 | -50.76 |
-| ff_cold | 47.97 | 55.33 | 47.97 | 55.34 | -58.38 | -55.06 |
-| ff_hot | 48.27 | 55.34 | 48.27 | 55.34 | -58.62 | -54.13 |
+| tt | 48.83 | 55.14 | 48.83 | 55.13 | -55.91 | -52.92 |
+| ss_cold | 48.83 | 55.09 | 48.82 | 55.09 | -46.4 | -45.81 |
+| ss_hot | 48.78 | 55.37 | 48.78 | 55.37 | -52.99 | -50.48 |
+| ff_cold | 48.88 | 54.95 | 48.88 | 54.95 | -58.27 | -54.86 |
+| ff_hot | 48.82 | 55.24 | 48.82 | 55.24 | -58.5 | -53.9 |
 
 ## Area
 
-The area is the bounding box of the top cell of `build/gds/alcentro_stage1.gds`, which `make layout` draws. Only the first stage is drawn, so it is the area of the drawn core alone.
+Each area is the bounding box of the top cell of the block's GDS, which `make layout` draws under build/gds. The blocks are not yet assembled, so the sum leaves out the wiring between them.
 
 | Cell | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | alcentro_stage1 | 35.59 | 76.42 | 2720 |
+| alcentro_stage2 | 12.55 | 56.09 | 703.9 |
+| alcentro_miller | 34.37 | 37.34 | 1284 |
+| alcentro_cmfb | 92.62 | 69.84 | 6469 |
+| alcentro_bias | 30.98 | 51.05 | 1581 |
+| alcentro_feedback | 36.98 | 138.9 | 5136 |
+| sum |  |  | 1.789e+04 |
 
 ## Not covered
 
