@@ -1,10 +1,43 @@
 import math
+import re
 
 import numpy as np
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
 class ModelError(ValueError):
     pass
+
+
+def spice_number(text):
+    """A SPICE number with its scale letter, such as 10f or 2.5meg."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ModelError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def wire_loads(netlist, cell, ground="vss"):
+    """{net: farads} of the capacitors from a net to ground that a subcircuit holds itself."""
+    loads, inside = {}, False
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("c"):
+            if len(words) < 4 or ground not in words[1:3] or words[1] == words[2]:
+                raise ModelError(f"{cell}: {line.strip()!r} is not a capacitor from a net to {ground}")
+            net = words[2] if words[1] == ground else words[1]
+            loads[net] = loads.get(net, 0.0) + spice_number(words[3])
+    if not loads:
+        raise ModelError(f"{cell} holds no capacitor of its own")
+    return loads
 
 
 def zero_crossing(x, y):
@@ -29,6 +62,14 @@ def slope(x, y, centre, half_width):
         raise ModelError(f"fewer than four points within {half_width} of {centre}")
     # the quadratic term keeps curvature out of the slope when the window is lopsided
     return float(np.polyfit(x[near] - centre, y[near], 2)[1])
+
+
+def same_frequencies(first, second):
+    """Fails unless two sweeps are on the same frequencies."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or not np.allclose(first, second, rtol=1e-9, atol=0):
+        raise ModelError("the two runs of a two-port are not on the same frequencies")
 
 
 def shunt_rc(frequency, admittance):
@@ -56,6 +97,25 @@ def series_rc(frequency, admittance):
     if elastance <= 0:
         raise ModelError("the series branch is not capacitive")
     return resistance, float(1 / elastance)
+
+
+def stage2_two_port(frequency, y11, y21, y12, y22):
+    """gm2, c_gs, c_gd and c_out of one side of the second stage, from its two-port under differential drive."""
+    _, c_gd = shunt_rc(frequency, -np.asarray(y12))
+    _, c_input = shunt_rc(frequency, y11)
+    gm2, _ = shunt_rc(frequency[:3], y21[:3])
+    _, c_output = shunt_rc(frequency, y22)
+    return gm2, c_input - c_gd, c_gd, c_output - c_gd
+
+
+def miller_two_port(frequency, y11, y12, y22):
+    """r_z, c_c and the shunt capacitance at mid and at out of one side of the Miller network, from its
+    two-port under differential drive."""
+    series = -np.asarray(y12)
+    r_z, c_c = series_rc(frequency, series)
+    _, c_mid = shunt_rc(frequency, y11 - series)
+    _, c_out = shunt_rc(frequency, y22 - series)
+    return r_z, c_c, c_mid, c_out
 
 
 def input_pair(differential, side, small=0.005):

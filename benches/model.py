@@ -14,6 +14,9 @@ from alcentro import spectrum, waveform  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "alcentro_ota.osdi"
+OTA = ROOT / "design" / "alcentro_ota.spice"
+# the model holds its bias nodes ideal, so their wire loads have nowhere to go
+BIAS_NETS = ("bias_p", "bias_n")
 V_OUT = 0.8
 U_SPAN = 0.03
 IBIAS = 10e-6
@@ -60,9 +63,29 @@ class Bench:
         _, *values = self.read(name, *columns)
         return [float(value[0]) for value in values]
 
+    def two_port(self, block):
+        """Frequency, y11, y21, y12 and y22 of one side, from the runs with mid and then out driven."""
+        frequency, y11, y21 = self.read(f"{block}_ac_mid.dat", "y11", "y21", kind="complex")
+        other, y12, y22 = self.read(f"{block}_ac_out.dat", "y12", "y22", kind="complex")
+        fit.same_frequencies(frequency, other)
+        return frequency, y11, y21, y12, y22
+
+
+def wires():
+    """alcentro_ota's own wire loads on mid, out and cm_control, which no block run holds."""
+    loads = fit.wire_loads(OTA.read_text(), "alcentro_ota")
+    for net in ("mid", "out"):
+        if not np.isclose(loads.get(f"{net}_p", 0.0), loads.get(f"{net}_n", 0.0), rtol=1e-9, atol=0):
+            raise fit.ModelError(f"alcentro_ota loads {net}_p and {net}_n unequally, and the model is symmetric")
+    unknown = sorted(set(loads) - {"mid_p", "mid_n", "out_p", "out_n", "cm_control", *BIAS_NETS})
+    if unknown:
+        raise fit.ModelError(f"alcentro_ota loads {', '.join(unknown)}, which the model does not have")
+    return loads.get("mid_p", 0.0), loads.get("out_p", 0.0), loads.get("cm_control", 0.0)
+
 
 def measure_blocks(bench):
     p = {}
+    wire_mid, wire_out, wire_control = wires()
     bench.simulate("bias")
     v_ibias, v_bias_p, v_bias_n, supply = bench.point("bias.dat", "v_ibias", "v_bias_p", "v_bias_n", "supply")
     p["r_ibias"] = v_ibias / IBIAS
@@ -82,14 +105,7 @@ def measure_blocks(bench):
     terms, residual = fit.fit_sink(mid, out, sink, v_mid, V_OUT)
     p.update(terms)
     p["v_low"], p["v_high"] = fit.swing(*bench.read("stage2_open.dat", "out"))
-    frequency, y11, y21, y12, y22 = bench.read("stage2_ac.dat", "y11", "y21", "y12", "y22", kind="complex")
-    _, c_gd = fit.shunt_rc(frequency, -y12)
-    _, c_input2 = fit.shunt_rc(frequency, y11)
-    gm2, _ = fit.shunt_rc(frequency[:3], y21[:3])
-    _, c_output2 = fit.shunt_rc(frequency, y22)
-    p["c_gd"] = c_gd
-    p["c_gs"] = c_input2 - c_gd
-    c_out = c_output2 - c_gd
+    gm2, p["c_gs"], p["c_gd"], c_out = fit.stage2_two_port(*bench.two_port("stage2"))
 
     # first stage
     bench.simulate("stage1_balance", v_bias_p=v_bias_p, v_in_cm=v_in_cm, v_mid=v_mid)
@@ -110,16 +126,13 @@ def measure_blocks(bench):
 
     # miller network
     bench.simulate("miller", v_mid=v_mid, v_out=V_OUT)
-    frequency, y11, y21, y12, y22 = bench.read("miller_ac.dat", "y11", "y21", "y12", "y22", kind="complex")
-    series = -y12
-    p["r_z"], p["c_c"] = fit.series_rc(frequency, series)
-    _, c_miller_mid = fit.shunt_rc(frequency, y11 - series)
-    _, c_miller_out = fit.shunt_rc(frequency, y22 - series)
-    p["c1"] = c_mid + c_miller_mid
-    p["c_out"] = c_out + c_miller_out
+    frequency, y11, _, y12, y22 = bench.two_port("miller")
+    p["r_z"], p["c_c"], c_miller_mid, c_miller_out = fit.miller_two_port(frequency, y11, y12, y22)
+    p["c1"] = c_mid + c_miller_mid + wire_mid
+    p["c_out"] = c_out + c_miller_out + wire_out
 
     # common-mode feedback
-    bench.simulate("cmfb", v_bias_n=v_bias_n, v_out=V_OUT, c_control=c_control)
+    bench.simulate("cmfb", v_bias_n=v_bias_n, v_out=V_OUT, c_control=c_control + wire_control)
     cmfb_supply, cmfb_control = bench.point("cmfb_op.dat", "supply", "control")
     supply += cmfb_supply
     p["g_sense"], p["c_sense"] = fit.shunt_rc(*bench.read("cmfb_dm.dat", "y_dm", kind="complex"))
