@@ -144,45 +144,43 @@ Characterisation
 ----------------
 
 These figures are not rows of the specification and are held to no limit. They come from the
-transistors with the first stage the only block extracted, through ``make characterise`` at commit
-6d86211, which runs the benches slew, swing, noise, rejection and supply with ``signoff sim`` at the
-five corners and records them in runs/characterisation.md with their methods. They were not taken
-again with every block extracted, because the noise bench and its post find R_in and group the
-contributors by the schematic's instance names, which the extracted netlists number afresh. With
-every block extracted the noise bench stops, as ngspice finds no device
-``r.xdut.xfeedback.xinp.rhead`` (``signoff sim signoff/alcentro.toml noise --corner tt``), and so
-does ``make characterise``.
+transistors with every block of the amplifier extracted, through ``make characterise`` at commit
+e8fb9ba, which runs the benches slew, swing, noise, rejection and supply with ``signoff sim`` at the
+five corners and records them in runs/characterisation.md with their methods. Extraction renames
+every device, so the noise bench finds R_in by its nets, and the breakdown of the noise by device
+comes from a run of the schematics at tt.
 
 ============================================== ======== ======== ======== ======== ========
 Figure                                         tt       ss_cold  ss_hot   ff_cold  ff_hot
 ============================================== ======== ======== ======== ======== ========
-Slope of the 1.6 V step, 20 to 80% (V/us)      60.4     56.4     47.1     76.2     62.6
+Slope of the 1.6 V step, 20 to 80% (V/us)      58.0     54.6     45.6     72.6     59.7
 Swing at 1% gain compression (V differential)  +-1.36   +-1.38   +-1.27   +-1.40   +-1.29
-Input noise at 10 kHz (nV/rtHz)                188      179      197      177      194
-Input noise at 1 MHz (nV/rtHz)                 48.1     44.6     56.8     42.0     53.7
-Output noise, 1 kHz to 1 GHz (uV rms)          862      789      904      843      969
-Output noise over one LSB (estimate)           0.55     0.51     0.58     0.54     0.62
-PSRR at DC, worst of 30 samples (dB)           72.2     68.2     72.0     72.8     74.2
-PSRR at 1 MHz, worst of 30 samples (dB)        70.7     67.1     70.3     71.5     72.0
-CMRR at DC and 1 MHz, worst of 30 samples (dB) 48.2     48.1     48.4     48.0     48.3
-Idle power (mW)                                0.933    0.755    0.819    1.073    1.144
+Input noise at 10 kHz (nV/rtHz)                188      179      197      177      195
+Input noise at 1 MHz (nV/rtHz)                 48.1     44.5     56.7     42.0     53.7
+Output noise, 1 kHz to 1 GHz (uV rms)          847      778      890      825      948
+Output noise over one LSB (estimate)           0.54     0.50     0.57     0.53     0.61
+PSRR at DC, worst of 30 samples (dB)           74.4     70.3     74.6     75.0     76.7
+PSRR at 1 MHz, worst of 30 samples (dB)        71.8     68.6     71.7     72.7     72.9
+CMRR at DC and 1 MHz, worst of 30 samples (dB) 48.8     48.8     48.8     48.9     48.8
+Idle power (mW)                                0.933    0.754    0.819    1.074    1.144
 ============================================== ======== ======== ======== ======== ========
 
 The slew figure is the slope of the settling row's step between 20% and 80% of its 1.6 V swing,
 which is part slewing and part linear settling, so the peak slew rate is higher. The swing is
 the differential output at which the incremental closed-loop gain has fallen 1% below its
 small-signal value of 3.95. Input noise is referred to the source voltage ahead of the 100 Ohm
-source resistors. At tt the output noise power comes from the stage-1 loads (37%), the input pair
-(20%), the shunt resistors (18%), R_in (15%), R_f (4%) and the stage-2 devices (3%).
+source resistors. At tt the schematics' output noise power comes from the stage-1 loads (37%), the
+input pair (20%), the shunt resistors (18%), R_in (15%), R_f (4%) and the stage-2 devices (3%), and
+their total of 859 uV rms lies 1.5% above the extracted 847 uV rms.
 
 The specification gives no full scale for the ADC, so the 1.6 V differential step is taken as its
 full scale, which makes one LSB 1.5625 mV. The ratio to the LSB is an estimate on that basis, and
 because ngspice has no periodic noise analysis the sampled noise is estimated by the whole-band
 rms of ``.noise``. PSRR and CMRR are the differential gain over the differential output per volt
 of ``vdd`` ripple or of input common mode. A symmetric circuit gives none, so they are taken over
-30 mismatch samples. The CMRR of 48 dB is set by the mismatch of the feedback network, whose
+30 mismatch samples. The CMRR of 49 dB is set by the mismatch of the feedback network, whose
 resistor ratios turn input common mode into a differential error. The CMFB holds the output
-common mode to -31.6 dB of ``vdd`` ripple at tt.
+common mode to -31.5 dB of ``vdd`` ripple at tt.
 
 Model
 -----
@@ -222,11 +220,17 @@ excursion is saturated, and the outputs are clamped softly at ``v_low`` and ``v_
 The ``model`` bench then closes the model and the transistors in the same ``alcentro`` wiring,
 kit feedback network and 1 pF loads, compares their closed-loop -3 dB bandwidths and prints the
 error, and runs a 1 MHz record of the model of 16 periods, 64 points a period, at 1 Vpp
-differential output for its HD3. With every block extracted the bandwidths agree within 1.25% at
-every corner, the model about 1% low, and within 1.33% at the 13 crossings (runs/crossings.md). On the schematic
-they agree within 0.30%. ``make hd3`` ran the transistors over the model's 16-period record at tt
-at commit d392af9, with the first stage the only block extracted: -90.72 dBc on the model and
--92.23 dBc on the transistors, 1.5 dB apart (runs/hd3.md).
+differential output for its HD3. With every block extracted the bandwidths agree within 0.20% at
+every corner, and within 0.071% on the schematics (``python3 runs/model_extraction.py --before
+aff2176`` at commit e8fb9ba, runs/model_extraction.md). The error had reached 1.25% with every
+block extracted, because the block runs of the second stage and the Miller network drove one side
+at a time and read the capacitance between the two sides, which extraction adds, as gate-drain
+capacitance. Those runs now drive each pair of nets differentially, and the model also carries the
+wire loads that ``alcentro_ota`` places between its blocks. The crossings record
+(runs/crossings.md, within 1.33% at the 13 crossings) was made with the earlier fit. ``make hd3``
+ran the transistors over the model's 16-period record at tt at commit e8fb9ba, with every block
+extracted: -90.35 dBc on the model and -92.09 dBc on the transistors, 1.74 dB apart
+(runs/hd3.md).
 
 The model follows the differential response. Its common-mode loop is a linear fit of small-signal
 block runs, so it does not carry the large-signal common-mode excursion of a step: in the settling
@@ -649,9 +653,10 @@ Fault                       Planted in                                   Caught 
 Not covered: slew, swing and noise are nominal only, the model is not run on the rows other than
 bandwidth, supply current and HD3, and no transient noise was run, because ngspice's devices are
 silent in transient. The blocks are extracted one by one, with capacitance only, and with
-estimated loads on the nets between the amplifier's blocks.
-The characterisation and the HD3 comparison were made with the first stage the only block
-extracted, and the noise bench does not run with every block extracted. The
+estimated loads on the nets between the amplifier's blocks. The wire resistance that the
+capacitance-only extraction leaves out is large in the switches' wiring (see the crossing's wiring
+under Layout). The crossing's target of 0.6 pF a pin is missed, and swap mode's rows hold with the
+capacitance it has. The
 isolation row cannot tell an lvt switch from the nfet_01v8 one, because the kit's leakage is far below the review's estimate (design notes), so the
 device is held by the sizing budget's test instead. The sampled noise of the front end is an
 estimate from ``.noise``. The ADC's sampling network in the front-end benches is a model of the
