@@ -437,7 +437,11 @@ The bandwidth moves by 2% and the margins by about a degree. Settling moves as i
 first stage alone, which gave 62.5 ns: the overshoot after the slew crosses the 1.6 mV band, as the
 note on the settling tail traces. At its worst corner, ss_hot, the extracted amplifier settles in
 73.2 ns. The model's bandwidth error rose from 0.30% to 1.25% (ff_hot), with the model about 1%
-low at every corner. The cause was not isolated.
+low at every corner. The cause was found later by extracting one block at a time (runs/model_extraction.md):
+the block runs of the second stage and the Miller network drove ``mid_p`` and ``out_n`` together and
+read the 1.9 fF that extraction puts between ``mid_p`` and ``mid_n`` as gate-drain capacitance, and
+the model left out the wire loads of ``alcentro_ota``. With both mended the error is 0.197% with
+every block extracted.
 
 Zero read another offset than a sense point
 -------------------------------------------
@@ -569,3 +573,44 @@ The extracted multiplexer makes a front-end corner slower: 36 to 43 s for ``fron
 so its mismatch samples are other draws than the schematic's, for the amplifier's devices as well,
 and the two passes' worst calibration residuals (0.111 and 0.101 mV at ss_hot) differ by the
 spread of the draws as much as by the drawing.
+
+The noise bench with every block extracted
+------------------------------------------
+
+The noise bench found R_in and grouped the contributors by the schematic's instance names, so with
+every block extracted ngspice stopped on a device that the extracted netlist does not hold. The bench
+now finds R_in by its nets, from ``sig_p`` to ``in_p`` and from ``sig_n`` to ``in_n``, and takes its
+resistance from the drop over the source resistor's current, so it runs on either netlist. The total
+comes from the extracted netlist, and the breakdown by device from a run of the schematics, each
+labelled with the netlist it comes from.
+
+The crossing
+------------
+
+The swap switch is sized from position_error, not from the gain error. Each leg carries
+(v_leg - 0.25 V) / R_in, so a switch whose resistance rises with the leg voltage bends the gain line,
+and the multiplexer's switch alone already gives 0.59 mV of position error at ss_cold. The crossing's
+switches are 162/0.15 in 24 fingers, the narrowest that stays under 15 Ohm at ss_hot and 0.5 V
+(14.87 Ohm extracted), and with them in series the position error at ss_cold is 0.702 mV
+(runs/positions.md).
+
+The architecture also asks for at most 0.6 pF on each of the crossing's pins, and the two targets
+cannot be met together with this device. Three runs of the crossing's own bench at ss_hot show it:
+162/0.15 on the schematic (635 fF and 14.79 Ohm), 162/0.15 drawn and extracted (777 fF and
+14.87 Ohm) and 124.8/0.15 drawn and extracted (606 fF and 19.6 Ohm). The product of resistance and
+capacitance is about 9.4 ps on the schematic and 11.5 ps as drawn, where both targets together need
+9.0 ps or less. The resistance is a row and the capacitance a target
+whose reason is a pole outside the amplifier's loop, now near 1.1 GHz, so the crossing keeps the
+resistance, and the capacitance stands on the pending list. Of the 142 fF that the drawing adds,
+about 126 fF is the coupling between the off switch's drain and source columns, counted twice
+because the bench drives the legs differentially.
+
+The crossing's schematic was first written with the junction areas of the drawing, which the sizing
+check refused, because every schematic follows the sizing script's convention of drains inside. It
+now follows that convention. The extracted netlist, which every bench simulates, is not affected.
+
+The sequencer flips the crossing at the edge after the straight strobe, not at the strobe, so that
+the crossing's switches never move in the cycle in which the ADC's sampling switches open. The
+testbench first counted unknown outputs with ``$isunknown`` on a concatenation that holds
+``swap_on``, which Icarus misreads, so the reset checks count the unknown bits one by one.
+
