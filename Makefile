@@ -6,7 +6,7 @@ CONFIGS := $(BLOCKS:%=signoff/alcentro_%.toml) signoff/alcentro.toml
 GDS := $(BLOCKS:%=build/gds/alcentro_%.gds)
 FRONT_LOGIC := build/rtl/front_logic.vvp
 
-.PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-end front-loop positions mux-record overshoot clean
+.PHONY: all settling test pytest layout model rtl flow picture plots signoff hd3 tables sizes tolerance crossings sweeps characterise front-end front-loop positions mux-record overshoot model-extraction clean
 
 all: settling
 
@@ -88,6 +88,10 @@ mux-record: layout rtl
 
 overshoot: layout model
 	$(PYTHON) runs/overshoot.py
+
+# the model bench with one block extracted at a time, against the fit of the commit named
+model-extraction: layout model
+	$(PYTHON) runs/model_extraction.py --before aff2176
 
 clean:
 	rm -rf build

@@ -2,32 +2,37 @@
 
 Alcentro is the analog front end of an accelerator's on-die supply-droop and thermal telemetry.
 A transistor multiplexer connects one of eight differential sense points, or a reference at their
-common mode (`zero`, for offset calibration), to a fully differential two-stage Miller OTA with continuous-time common-mode
+common mode (`zero`, for offset calibration), through a crossing that passes the legs straight or
+crossed, to a fully differential two-stage Miller OTA with continuous-time common-mode
 feedback, closed in a gain-of-4 resistive loop. The amplifier drives the 1 pF sampling capacitors
 of the 10-bit ADC and settles to 0.1% of a 0.4 V differential input step within 200 ns. A
 synchronous SystemVerilog sequencer chooses the position with a break before every change, lets
-the amplifier track for ten clock cycles, and strobes the ADC. It is built from SKY130 1.8 V
+the amplifier track for ten clock cycles, and strobes the ADC. In swap mode it reads every position
+straight and then crossed, and half the pair's difference cancels the offset and the common-mode
+error of everything after the crossing, at any sense level. It is built from SKY130 1.8 V
 devices and sky130hd cells, runs from 1.62 to 1.98 V and covers junction temperatures from -20 to
 105 C.
 
 ```
                        alcentro_frontend
-           +---------------------------------------------------+
- ch0_p/n --|-+ alcentro_mux         sig_p +----------+  out_p  |     +-----------------+
- ch1_p/n --|-+ nfet_01v8 30/0.15 ---------| alcentro |---------|---->| ADC: 1 pF       |
-   ...     | | a leg; zero ties ----------| (below)  |---------|---->| lower-plate     |
- ch7_p/n --|-+ both to zero_ref     sig_n +----------+  out_n  |     | sampled         |
-zero_ref --|-+                                                 |     +-----------------+
-           |   ^ on0..on8                                      |              ^
-           +---|-----------------------------------------------+              | sample
-               | switch_on[8:0]                                               |
-           +---+------------------------------+                               |
- clk ------| alcentro_sequencer (sky130hd)    |-------------------------------+
- rst_n ----| break 1, track 10, convert 14    |---- sample_channel[3:0]
- scan -----| cycles of the 50 MHz clock       |
- mask -----|                                  |
- channel --|                                  |
-           +----------------------------------+
+           +------------------------------------------------------------------+
+ ch0_p/n --|-+ alcentro_mux        sig_p +---------------+ amp_p +----------+ | out_p  +-------------+
+ ch1_p/n --|-+ nfet_01v8 30/0.15 --------| alcentro_swap |-------| alcentro |-|------->| ADC: 1 pF   |
+   ...     | | a leg; zero ties ---------| 162/0.15,     |-------| (below)  |-|------->| lower-plate |
+ ch7_p/n --|-+ both to zero_ref    sig_n | straight or   | amp_n +----------+ | out_n  | sampled     |
+zero_ref --|-+                           | crossed       |                    |        +-------------+
+           |   ^ on0..on8                +---------------+                    |               ^
+           |   |                           ^ straight, crossed                |               |
+           +---|---------------------------|----------------------------------+               |
+               | switch_on[8:0]            | swap_on[1:0]                                     | sample
+           +---+---------------------------+------+                                           |
+ clk ------| alcentro_sequencer (sky130hd)        |-------------------------------------------+
+ rst_n ----| break 1, track 10, convert 14        |---- sample_channel[3:0]
+ scan -----| cycles of the 50 MHz clock           |---- sample_crossed
+ mask -----|                                      |
+ channel --|                                      |
+ swap -----|                                      |
+           +--------------------------------------+
 ```
 
 The amplifier, `alcentro`:
@@ -148,10 +153,12 @@ parameters come from block runs of the leaf cells at each corner, made by the `m
 (`benches/model.py` and the decks in `benches/model/`). The bench closes the model and the
 transistors in the same loop and load, prints the error of the model's closed-loop bandwidth,
 and reads the model's HD3 at 1 MHz and 1 Vpp from a 16-period record. With every block extracted
-the model's bandwidth is about 1% below the transistors' at every corner (1.25% at worst, ff_hot),
-against 0.30% on the schematic. `make hd3` ran the transistors over the same 16-period record at
-tt at commit d392af9, with the first stage the only block extracted (`runs/hd3.md`): -90.72 dBc on
-the model against -92.23 dBc on the transistors, 1.5 dB apart. The model follows the
+the model's bandwidth agrees with the transistors' within 0.20% at every corner, and within 0.071% on
+the schematics (`make model-extraction`, `runs/model_extraction.md`, at commit e8fb9ba), after the
+block runs of the second stage and the Miller network were made to drive each pair of nets
+differentially. `make hd3` ran the transistors over the same 16-period record at tt at commit e8fb9ba,
+with every block extracted (`runs/hd3.md`): -90.35 dBc on the model against -92.09 dBc on the
+transistors, 1.74 dB apart. The model follows the
 differential response only. In the settling step its output common mode moves by 4.7 mV where the
 transistors' moves by 28.9 mV at tt (`make overshoot`, `runs/overshoot.md`). The planted fault
 `miller_crossed` returns each Miller network to the other side's first-stage output, which no
@@ -160,13 +167,13 @@ rises to between 41% and 64%.
 
 ## Drawn blocks
 
-Each block of the amplifier and the multiplexer is drawn by its own gdstk script,
+Each block of the amplifier, the multiplexer and the crossing is drawn by its own gdstk script,
 `layout/alcentro_BLOCK.py`, from placement strings, which the placement checker
 (`alcentro/placement.py`) reads first for centroids and diffusion joints of MOS rows, for the
 mirror image of two rows, and for the centroids and series order of resistor segments. The
 scripts share one module of layers, rules and unit devices, `layout/units.py`: MOS finger rows
 with their buses (minimum-length fingers joined in one poly bar a unit), tap rings, labels, a row
-of like res_high_po segments and a cap_mim_m3_1. `make layout` draws the seven GDS files under
+of like res_high_po segments and a cap_mim_m3_1. `make layout` draws the eight GDS files under
 `build/gds/`, and `make picture` draws them side by side in `doc/layout.png`.
 
 | Block | Arrangement | Area (um2) | Own row | Worst, extracted |
@@ -178,18 +185,19 @@ of like res_high_po segments and a cap_mim_m3_1. `make layout` draws the seven G
 | `alcentro_bias` | reference, sink and `bias_n` diode units interdigitated in two rows, and the PMOS diode and mirror units likewise, with end dummies | 1581 | largest mirror error, at most 10% | 8.5% (ss_cold) |
 | `alcentro_feedback` | R_in and the four R_f units of both sides as one row of like 2/60 units with the p and n sides on one centroid, dummies at both ends and in the middle; the two shunts as a pair between dummies | 5136 | side-to-side offset at the input, at most 0.3 mV | under 1 nV |
 | `alcentro_mux` | the p and n legs as two rows of 36 fingers, mirror images about the line between the `sig` rails, each switch sharing its outer drains on `sig`; `zero` in the middle, with `zero_ref` entering there; the nine enables in met3 on one length across both legs; the buffers at the switches' pitch behind N and P guard rings | 995 | on-resistance, at most 100 Ohm | 80.1 Ohm (ss_hot) |
+| `alcentro_swap` | the p leg above and the n leg below as its mirror image; in each leg the straight and crossed switches share the `sig` drain in the middle as left-right reflections; `amp_p` and `amp_n` cross once between the legs, in met3 and met4 | 1325 | on-resistance of each path, at most 15 Ohm | 14.87 Ohm (ss_hot) |
 
 Each block has its own configuration, `signoff/alcentro_BLOCK.toml`, of kind analog around its
 locked corners, with a testbench of the block alone (`benches/BLOCK.sp`) that sets its own
 operating point. Each passes DRC in KLayout and Magic, LVS against `design/alcentro_BLOCK.spice`
-and its row at the five corners, in `signoff run` at commit c8b7a7a for the amplifier's blocks and
-at 54cfab5 for the multiplexer. Each row's limit comes from the architecture's budget or, for
+and its row at the five corners, in `signoff run` at commit c8b7a7a for the amplifier's blocks,
+at 54cfab5 for the multiplexer and at COMMIT_SWAP for the crossing. Each row's limit comes from the architecture's budget or, for
 the multiplexer, from the front end's on-resistance row, and is derived in the configuration. The
-areas are the bounding boxes that signoff reports, 18888 um2 in all, without the wiring between
+areas are the bounding boxes that signoff reports, 20213 um2 in all, without the wiring between
 the blocks, which are not yet assembled. The first stage's planted fault `load_joint` types one
 load unit the wrong way round, so that `mid_p` shares a diffusion with `vss`, and LVS catches it.
-The multiplexer's `mux_strap_moved` lands enable 5's strap on the gate pad of position 6, and LVS
-catches it too.
+The multiplexer's `mux_strap_moved` lands enable 5's strap on the gate pad of position 6, and the
+crossing's `swap_strap_moved` lands the `amp_p` strap on the `amp_n` bus, and LVS catches both.
 
 The multiplexer's bench holds it alone and prints, besides the on-resistance, the largest
 difference between the two legs of a position, the capacitance on each `sig` pin, the 10 to 90%
@@ -211,7 +219,7 @@ and the legs' matching shows in the enable's charge.
 | Calibration residual, 30 samples | 0.111 mV | 0.101 mV | ss_hot |
 | Isolation, 30 samples | 0.38 uV | 0.38 uV | ss_hot |
 
-![the seven drawn blocks, from the left: stage 1, stage 2, the Miller network and the CMFB above, the bias block, the feedback network and the multiplexer below, drawn by make layout and pictured by make picture](doc/layout.png)
+![the eight drawn blocks, from the left: stage 1, stage 2, the Miller network and the CMFB above, the bias block, the feedback network, the multiplexer and the crossing below, drawn by make layout and pictured by make picture](doc/layout.png)
 
 ## Pins
 
@@ -223,19 +231,24 @@ and the legs' matching shows in the enable's charge.
 | `on0` to `on7` | input | switch enables of the sense points, from `switch_on[7:0]` |
 | `zero_ref` | input | 0.4 V, the sense points' common mode, behind at most 100 Ohm; `zero` ties both legs to it |
 | `on8` | input | enable of `zero`, from `switch_on[8]` |
+| `straight` | input | crossing enable, `sig_p` to the amplifier's `sig_p` and `sig_n` to its `sig_n`, from `swap_on[0]` |
+| `crossed` | input | crossing enable, `sig_p` to the amplifier's `sig_n` and `sig_n` to its `sig_p`, from `swap_on[1]` |
 
 The sequencer's ports:
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | `clk` | input | 1 | 50 MHz telemetry clock |
-| `rst_n` | input | 1 | clears `switch_on` at once and closes `zero` at the second rising edge, for as long as it is held; released through two flops, which also clear `sample` and `sample_channel`; held across two rising edges at power-up |
+| `rst_n` | input | 1 | clears `switch_on` and `swap_on` at once and closes `zero` and `straight` at the second rising edge, for as long as it is held; released through two flops, which also clear `sample`, `sample_channel` and `sample_crossed`; held across two rising edges at power-up |
 | `scan` | input | 1 | 1: scan the positions set in `mask`, ascending and wrapping; 0: hold `channel` |
 | `mask` | input | 9 | positions of the scan, bit 8 being `zero` |
 | `channel` | input | 4 | position in fixed mode, 0 to 7, or 8 to 15 for `zero` |
 | `switch_on` | output | 9 | switch enables, at most one set, registered |
 | `sample` | output | 1 | one-cycle strobe to the ADC, registered |
 | `sample_channel` | output | 4 | the position on at the strobe |
+| `swap` | input | 1 | 1: read every position straight, then crossed; taken where a step starts, so a pair is never split |
+| `swap_on` | output | 2 | crossing enables, bit 0 `straight` and bit 1 `crossed`, at most one set, registered; `straight` closes with `zero` in a reset |
+| `sample_crossed` | output | 1 | the polarity on at the strobe, registered with `sample_channel` |
 
 The amplifier's pins:
 
@@ -276,19 +289,20 @@ pending list.
 |---|---|
 | `make` | the GDS, then the settling bench at tt |
 | `make test` | pytest, the GDS, the model and the logic, then `signoff run` on every configuration |
-| `make layout` | `build/gds/alcentro_BLOCK.gds` of the seven blocks, drawn from their placement strings |
+| `make layout` | `build/gds/alcentro_BLOCK.gds` of the eight blocks, drawn from their placement strings |
 | `make model` | `build/model/alcentro_ota.osdi`, compiled by OpenVAF |
 | `make rtl` | `build/rtl/front_logic.vvp`, the sequencer and the ADC's conversion timer for the front-end decks, compiled by Icarus |
 | `make flow` | the stock OpenROAD flow on the sequencer under `build/flow/`, and its violations and slack |
-| `make picture` | `doc/layout.png`, the seven blocks side by side, through KLayout |
+| `make picture` | `doc/layout.png`, the eight blocks side by side, through KLayout |
 | `make plots` | the datasheet's curves in `doc/plots/`, from signoff runs kept under `build/plots/` |
 | `make hd3` | the model's HD3 against the transistors over the same 16-period record at tt, recorded in `runs/hd3.md` |
-| `make front-end` | sampling, gain error, isolation, on-resistance and the sampled noise estimate of the front end at the five corners, recorded in `runs/front_end.md` |
+| `make front-end` | sampling in scan, fixed and swap mode, gain error, isolation, on-resistance and the sampled noise estimate of the front end at the five corners, recorded in `runs/front_end.md` |
 | `make front-loop` | both loop margins of the front end with `zero` selected and with every switch open, recorded in `runs/front_loop_gain.md` |
 | `make mux-record` | the front-end benches and the multiplexer's own bench at the five corners with the multiplexer as its schematic and as extracted, recorded in `runs/mux_extracted.md` |
-| `make positions` | each position's gain error and position error at the five corners, and the offset and calibration residual over 30 mismatch samples, recorded in `runs/positions.md` |
+| `make positions` | each position's gain error, position error and swap error at the five corners, and the offset and both calibrations' residuals by common mode over 30 mismatch samples, recorded in `runs/positions.md` |
 | `make overshoot` | the settling tail traced on the model one parameter at a time, and Rz tried on the transistors, recorded in `runs/overshoot.md` |
-| `make characterise` | slew, swing, noise, rejection, power and area at the five corners, recorded in `runs/characterisation.md`; its noise bench finds R_in by the schematic's instance name, so it does not run with every block extracted |
+| `make characterise` | slew, swing, noise, rejection, power and area at the five corners with every block extracted, and the noise by device on the schematics, recorded in `runs/characterisation.md` |
+| `make model-extraction` | the model's bandwidth error with each block extracted alone, against the earlier fit, recorded in `runs/model_extraction.md` |
 | `make tables` | the gm/ID tables under `sizing/tables/`, from ngspice sweeps of the kit's devices |
 | `make sizes` | the device sizes of `sizing/budget.toml`, from the tables |
 | `make crossings` | every bench once at the corner crossings of the specification's ranges, recorded in `runs/crossings.md` |
