@@ -103,33 +103,43 @@ every part of the specification is built, so the list is empty.
 
 ### Front end and logic
 
-These rows come from the whole `signoff run signoff/alcentro.toml` at commit 54cfab5, which ended in
-SIGNOFF PASS (31 of 31 rows, 5 of 5 faults), with every block of the amplifier and the multiplexer
-extracted. The front-end rows are the project's own and hold at the five
+These rows come from the whole `signoff run signoff/alcentro.toml` at commit b5b7e5e, which ended in
+SIGNOFF PASS (36 of 36 rows, 7 of 7 faults), with every block of the amplifier, the multiplexer and
+the crossing extracted. The front-end rows are the project's own and hold at the five
 corners; the logic rows are the specification's and run once, in Icarus and in the OpenROAD flow.
 The transient rows run `alcentro_frontend` with the sequencer inside ngspice through Icarus, and
 each output loaded by the ADC's 1 pF sampled on its lower plate. In `front_scan` the ADC returns
 holding its last sample and the scan wraps; in `front_fixed` it clears its capacitors to `vss`
-while converting, and a reset arrives in a strobe cycle.
+while converting, and a reset arrives in a strobe cycle; in `front_swap` one position at +full scale
+is read straight and crossed in turn, so the output steps by 1.6 V under every conversion and the
+ADC returns holding the sample of the other sign.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Held-sample error, scan mode | at most 1.6 mV | 0.071 mV | ff_hot | met |
 | Held-sample error, fixed mode, through a reset | at most 1.6 mV | 0.071 mV | ff_hot | met |
-| Track settling to 0.1%, scan mode | at most 200 ns | 72.2 ns | ss_hot | met |
+| Held-sample error, swap mode | at most 1.6 mV | 0.071 mV | ff_hot | met |
+| Track settling to 0.1%, scan mode | at most 200 ns | 78.7 ns | ss_hot | met |
 | Track settling to 0.1% after the ADC returns cleared, fixed mode | at most 200 ns | 74.9 ns | ss_cold | met |
-| Strobe width, both modes | at least 19 ns | 19.99 ns | every corner | met |
-| Position error against the mean gain line, nine positions | at most 0.8 mV | 0.592 mV | ss_cold | met |
-| Output with `zero` selected | at most 0.8 mV | under 1 nV | ss_cold | met |
-| Calibration residual, `zero` against a sense point at zero, every sample | at most 0.78 mV | 0.101 mV | ss_hot, 30 samples | met |
+| Track settling to 0.1% after the flip, swap mode | at most 200 ns | 66.6 ns | ss_cold | met |
+| Strobe width, every mode | at least 19 ns | 19.99 ns | every corner | met |
+| Position error against the mean gain line, nine positions, through the crossing | at most 0.8 mV | 0.702 mV | ss_cold | met |
+| Swap error, half of each pair against the pairs' mean gain line | at most 0.8 mV | 0.702 mV | ss_cold | met |
+| Output with `zero` selected | at most 0.8 mV | under 1 nV | ff_hot | met |
+| Calibration residual, `zero` against a sense point at zero and `zero_ref`'s common mode, every sample | at most 0.78 mV | 0.093 mV | ss_hot, 30 samples | met |
+| Swap residual, half the pair of a sense point at zero, worst of 0.30 to 0.50 V common mode, every sample | at most 0.39 mV | 0.145 mV | ss_cold, 30 samples | met |
 | Isolation from the other channels at the rails | at most 0.78 mV | 0.00036 mV | ss_hot | met |
 | Isolation, every mismatch sample | at most 0.78 mV | 0.00038 mV | ss_hot, 30 samples | met |
 | Switch on-resistance, worst leg | at most 100 Ohm | 80.3 Ohm | ss_hot | met |
 | Failed checks of the sequencer's testbench | 0 | 0 | Icarus | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
 | Violations left in the routed sequencer | 0 | 0 | OpenROAD flow | met |
-| Setup slack, slow and fast corners | at least 0 | 4.24 ns and 4.68 ns | OpenROAD flow | met |
-| Hold slack, slow and fast corners | at least 0 | 0.63 ns and 0.16 ns | OpenROAD flow | met |
+| Setup slack, slow and fast corners | at least 0 | 4.12 ns and 4.64 ns | OpenROAD flow | met |
+| Hold slack, slow and fast corners | at least 0 | 0.26 ns and 0.16 ns | OpenROAD flow | met |
+
+Calibrating on `zero` holds only at `zero_ref`'s common mode: a sense point at zero differential
+and 0.30 V reads up to 1.75 mV off the `zero` reading over 30 samples, and swap mode leaves at most
+0.145 mV of it at any common mode from 0.30 to 0.50 V (`make positions`, `runs/positions.md`).
 
 `make positions` recorded the gain error of each position at each corner (-1.53% to -1.93%) and
 the offset over 30 mismatch samples in `runs/positions.md` at commit 0c0440c: 9.05 mV sigma at the
