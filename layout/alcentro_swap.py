@@ -6,8 +6,8 @@ import sys
 from alcentro.placement import Device, mirror_problems
 from layout import units
 from layout.alcentro_mux import PORT, SIDE, STRAP, WELL_GAP, strap
-from layout.units import (BUS, CombArray, Drawing, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RING, RING_GAP,
-                          RING_MET, VIA2, VIA2_CUT, VIA3, VIA3_CUT, WELL_ENCLOSURE, ring)
+from layout.units import (CombArray, Drawing, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RING, RING_GAP, RING_MET,
+                          VIA2, VIA2_CUT, VIA3, VIA3_CUT, WELL_ENCLOSURE, cuts, ring)
 
 CELL = "alcentro_swap"
 STATES = ("straight", "crossed")
@@ -42,12 +42,21 @@ PMOS = buffers("vdd")
 SWITCH_W, SWITCH_L = 6750, 150
 NMOS_W, PMOS_W, BUFFER_L = 1000, 2000, 150
 
-# the amp nets cross between the rows, amp_p in met3 and amp_n in met4, each stepping over at its
-# own height and distance from the centre, so that they meet at one crossing only
-AMP_P_STEP, AMP_N_STEP = 1000, 2200
-AMP_P_RISE, AMP_N_RISE = 400, -400
-JOG = 400           # met4 over a via3
-PAD = 500           # met3 under a via3, for the met3 area rule
+# the amp nets cross in the channel on two layers each, met3 down to the legs and met4 across and out to the
+# pins, amp_p at NEAR either side of the centre and amp_n at FAR. Each jog sits as far off the centre line as
+# its risers stand off the centre, so that its right corner, where the exit leaves, is as far from one leg's
+# bus as from the other's, and the shorter jog's longer exit gives both nets the same length to the pins.
+WIRE = 1000         # risers, jogs and exits
+NEAR, FAR = 1500, 2900
+EXIT_STEP = 10000   # where each exit steps up to its pin, half the distance between the jogs
+# a met3 foot along each amp bus half takes the riser's current through a row of via2s
+FOOT = (950, 5650)  # clear of the sig stack and of the gate straps
+FOOT_BELOW, FOOT_ABOVE = 400, 800
+CUT_PITCH = 400
+# sig enters each leg at the shared drain in the middle, through a via2 and via3 stack from a met4 feed
+STACK = (1300, 680)
+STACK_MET3 = 740    # met3 enclosure of a via2 row
+BRANCHES = [("amp_p", "top", -NEAR), ("amp_p", "bottom", NEAR), ("amp_n", "top", FAR), ("amp_n", "bottom", -FAR)]
 
 
 def state_nets(prefix):
@@ -103,49 +112,60 @@ def draw():
         strap(drawing, buffer + SIDE, [(nmos, "gate", state), (pmos, "gate", state)], bottom=0)
         drawing.label(MET3, state, buffer + SIDE - STRAP // 2, 0, buffer + SIDE + STRAP // 2, PORT)
 
-    # sig leaves to the left, amp to the right from the lower row's side
+    centre = (switch_ring[0] + switch_ring[1]) // 2
     for side, leg in (("top", "p"), ("bottom", "n")):
-        y = switches.bus(drawing, side, f"sig_{leg}", reach=[-outer - PORT])
-        drawing.label(MET2, f"sig_{leg}", -outer - PORT, y - BUS // 2, -outer, y + BUS // 2)
-
-    middle = (switches.run_centre(0, 2) + switches.run_centre(0, 26)) // 2
-    channel = switches.gate_bus_y("gate_straight")
-    crossing(drawing, switches, middle, channel, outer)
+        sig_feed(drawing, switches, side, f"sig_{leg}", outer)
+    crossing(drawing, switches, centre, outer)
 
     drawing.label(MET1, "vdd", -inner, pmos_ring[1] - RING_MET, inner, pmos_ring[1])
     drawing.label(MET1, "vss", -outer, switch_ring[1] - RING_MET, outer, switch_ring[1])
     return drawing.cell
 
 
-def crossing(drawing, switches, middle, channel, outer):
+def sig_feed(drawing, switches, side, net, outer):
+    """met4 from the pin at the left edge to a stack on the shared sig drain at x = 0."""
+    y = switches.bus(drawing, side, net)
+    width, height = STACK
+    drawing.box(MET2, -width // 2, y - height // 2, width // 2, y + height // 2)
+    drawing.box(MET3, -width // 2, y - STACK_MET3 // 2, width // 2, y + STACK_MET3 // 2)
+    for x in cuts(-width // 2, width // 2, VIA2_CUT, CUT_PITCH, 150):
+        for row in (-1, 1):
+            drawing.square(VIA2, x, y + row * CUT_PITCH // 2, VIA2_CUT)
+            drawing.square(VIA3, x, y + row * CUT_PITCH // 2, VIA3_CUT)
+    drawing.box(MET4, -outer - PORT, y - STACK_MET3 // 2, width // 2, y + STACK_MET3 // 2)
+    drawing.label(MET4, net, -outer - PORT, y - STACK_MET3 // 2, -outer, y + STACK_MET3 // 2)
+
+
+def crossing(drawing, switches, centre, outer):
     """amp_p from the straight switch of the p leg to the crossed one of the n leg, and amp_n the other way."""
-    top_p = switches.bus(drawing, "top", "amp_p", reach=[middle - AMP_P_STEP])
-    bottom_p = switches.bus(drawing, "bottom", "amp_p", reach=[middle + AMP_P_STEP, outer + PORT])
-    top_n = switches.bus(drawing, "top", "amp_n", reach=[middle + AMP_N_STEP, outer + PORT])
-    bottom_n = switches.bus(drawing, "bottom", "amp_n", reach=[middle - AMP_N_STEP])
+    jogs = {"amp_p": centre + NEAR, "amp_n": centre - FAR}
+    for net, side, x in BRANCHES:
+        branch(drawing, switches, net, side, x, jogs[net])
 
-    jog_p = channel + AMP_P_RISE
-    drawing.square(VIA2, middle - AMP_P_STEP, top_p, VIA2_CUT)
-    drawing.square(VIA2, middle + AMP_P_STEP, bottom_p, VIA2_CUT)
-    step(drawing, MET3, STRAP, middle - AMP_P_STEP, top_p, middle + AMP_P_STEP, bottom_p, jog_p)
-
-    jog_n = channel + AMP_N_RISE
-    for x, y in ((middle + AMP_N_STEP, top_n), (middle - AMP_N_STEP, bottom_n)):
-        drawing.square(VIA2, x, y, VIA2_CUT)
-        drawing.square(MET3, x, y, PAD)
-        drawing.square(VIA3, x, y, VIA3_CUT)
-    step(drawing, MET4, JOG, middle + AMP_N_STEP, top_n, middle - AMP_N_STEP, bottom_n, jog_n)
-
-    for net, y in (("amp_n", top_n), ("amp_p", bottom_p)):
-        drawing.label(MET2, net, outer, y - BUS // 2, outer + PORT, y + BUS // 2)
+    pin_offset = (NEAR + FAR) // 2
+    half = WIRE // 2
+    for net, reach, pin in (("amp_p", NEAR, centre + pin_offset), ("amp_n", FAR, centre - pin_offset)):
+        jog = jogs[net]
+        drawing.box(MET4, -reach - half, jog - half, EXIT_STEP + half, jog + half)
+        drawing.box(MET4, EXIT_STEP - half, min(jog, pin) - half, EXIT_STEP + half, max(jog, pin) + half)
+        drawing.box(MET4, EXIT_STEP - half, pin - half, outer + PORT, pin + half)
+        drawing.label(MET4, net, outer, pin - half, outer + PORT, pin + half)
 
 
-def step(drawing, layer, width, x_top, y_top, x_bottom, y_bottom, y_jog):
-    """A wire from (x_top, y_top) down to y_jog, across to x_bottom and down to (x_bottom, y_bottom)."""
-    half = width // 2
-    drawing.box(layer, x_top - half, y_jog - half, x_top + half, y_top + half)
-    drawing.box(layer, min(x_top, x_bottom) - half, y_jog - half, max(x_top, x_bottom) + half, y_jog + half)
-    drawing.box(layer, x_bottom - half, y_bottom - half, x_bottom + half, y_jog + half)
+def branch(drawing, switches, net, side, x, jog):
+    """A met3 foot on the net's bus half on the side of x, and a riser at x from it to the jog."""
+    y = switches.bus(drawing, side, net)
+    sign = 1 if x > 0 else -1
+    below, above = (FOOT_BELOW, FOOT_ABOVE) if side == "top" else (FOOT_ABOVE, FOOT_BELOW)
+    drawing.box(MET3, sign * FOOT[0], y - below, sign * FOOT[1], y + above)
+    for offset in cuts(FOOT[0], FOOT[1], VIA2_CUT, CUT_PITCH, 100):
+        drawing.square(VIA2, sign * offset, y, VIA2_CUT)
+
+    half = WIRE // 2
+    drawing.box(MET3, x - half, min(y, jog) - half, x + half, max(y, jog) + half)
+    for dx in (-1, 1):
+        for dy in (-1, 1):
+            drawing.square(VIA3, x + dx * CUT_PITCH // 2, jog + dy * CUT_PITCH // 2, VIA3_CUT)
 
 
 def placement_problems():

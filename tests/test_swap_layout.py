@@ -109,21 +109,55 @@ def test_gate_straps_cross_both_legs_alike(cell):
     assert centres[0] - left == pytest.approx(right - centres[1], abs=5)
 
 
-def test_amp_nets_cross_once(cell):
-    _, bottom, top = legs_window(cell)
-    pad = (layout.PAD, layout.PAD)
-    amp_p = [box for box in boxes(cell, MET3)
-             if box[3] < top and box[1] > bottom and (box[2] - box[0], box[3] - box[1]) != pad]
-    amp_n = boxes(cell, MET4)
-    overlaps = [(p, n) for p in amp_p for n in amp_n
-                if p[0] < n[2] and n[0] < p[2] and p[1] < n[3] and n[1] < p[3]]
-    assert len(amp_n) == 3 and len(overlaps) == 1
+def amp_routes(cell):
+    """Centre-line length from each amp riser's bus end to its pin's edge, in nm, keyed by riser (x, bus y)."""
+    risers = [box for box in boxes(cell, MET3) if box[2] - box[0] == layout.WIRE]
+    wires = [box for box in boxes(cell, MET4) if layout.WIRE in (box[2] - box[0], box[3] - box[1])]
+    runs = [box for box in wires if box[3] - box[1] == layout.WIRE and box[2] - box[0] > layout.WIRE]
+    steps = [box for box in wires if box[2] - box[0] == layout.WIRE and box[3] - box[1] > layout.WIRE]
+    edge = max(box[2] for box in runs)
+    jogs = [box for box in runs if box[0] < 0]
+    pins = [box for box in runs if box[2] == edge]
+    assert len(risers) == 4 and len(jogs) == 2 and len(pins) == 2 and len(steps) == 2
+
+    found = {}
+    for riser in risers:
+        x = (riser[0] + riser[2]) // 2
+        ends = (riser[1] + layout.WIRE // 2, riser[3] - layout.WIRE // 2)
+        jog = [box for box in jogs if (box[1] + box[3]) // 2 in ends]
+        assert len(jog) == 1
+        jog_y = (jog[0][1] + jog[0][3]) // 2
+        bus_y = ends[0] if ends[1] == jog_y else ends[1]
+        step = [box for box in steps if box[1] <= jog_y <= box[3]]
+        assert len(step) == 1
+        pin = [box for box in pins if step[0][1] <= (box[1] + box[3]) // 2 <= step[0][3]]
+        assert len(pin) == 1
+        pin_y = (pin[0][1] + pin[0][3]) // 2
+        found[x, bus_y] = abs(bus_y - jog_y) + (edge - x) + abs(pin_y - jog_y)
+    return found
+
+
+def test_every_amp_riser_is_as_far_from_its_pin(cell):
+    routes = amp_routes(cell)
+    centre, _, _ = legs_window(cell)
+    # one riser on each bus half, each net's two on opposite legs and opposite halves
+    assert {(x > 0, y > centre) for x, y in routes} == {(True, True), (True, False), (False, True), (False, False)}
+    assert len(set(routes.values())) == 1
+
+
+def test_amp_routes_catch_risers_off_their_jog(monkeypatch):
+    shift = 200
+    wide = layout.NEAR + shift
+    branches = [(net, side, (wide if x > 0 else -wide) if net == "amp_p" else x) for net, side, x in layout.BRANCHES]
+    monkeypatch.setattr(layout, "BRANCHES", branches)
+    lengths = sorted(amp_routes(layout.draw()).values())
+    assert lengths[-1] - lengths[0] == 2 * shift
 
 
 def test_pins_are_mirrored(cell):
     centre, _, _ = legs_window(cell)
     pins = {label.text: label.origin for label in cell.labels}
-    for upper, lower in (("sig_p", "sig_n"), ("amp_n", "amp_p")):
+    for upper, lower in (("sig_p", "sig_n"), ("amp_p", "amp_n")):
         assert pins[upper][0] == pins[lower][0]
         assert pins[upper][1] * 1000 - centre == pytest.approx(centre - pins[lower][1] * 1000, abs=1)
         assert pins[upper][1] * 1000 > centre
