@@ -6,8 +6,8 @@ import sys
 from alcentro.placement import Device, mirror_problems
 from layout import units
 from layout.alcentro_mux import PORT, SIDE, STRAP, WELL_GAP, strap
-from layout.units import (CombArray, Drawing, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RING, RING_GAP, RING_MET,
-                          VIA2, VIA2_CUT, VIA3, VIA3_CUT, WELL_ENCLOSURE, cuts, ring)
+from layout.units import (BUS, CombArray, Drawing, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RING, RING_GAP,
+                          RING_MET, STRIP, VIA, VIA2, VIA2_CUT, VIA3, VIA3_CUT, VIA_CUT, WELL_ENCLOSURE, cuts, ring)
 
 CELL = "alcentro_swap"
 STATES = ("straight", "crossed")
@@ -46,16 +46,22 @@ NMOS_W, PMOS_W, BUFFER_L = 1000, 2000, 150
 # pins, amp_p at NEAR either side of the centre and amp_n at FAR. Each jog sits as far off the centre line as
 # its risers stand off the centre, so that its right corner, where the exit leaves, is as far from one leg's
 # bus as from the other's, and the shorter jog's longer exit gives both nets the same length to the pins.
-WIRE = 1000         # risers, jogs and exits
-NEAR, FAR = 1500, 2900
-EXIT_STEP = 10000   # where each exit steps up to its pin, half the distance between the jogs
-# a met3 foot along each amp bus half takes the riser's current through a row of via2s
+WIRE = 2000         # risers, jogs and exits
+NEAR, FAR = 1950, 4250
+EXIT_STEP = 10000   # both exits climb (FAR - NEAR) / 2 here, to pins at mirror heights
+# a met3 foot along each amp bus half takes the riser's current through two rows of via2s
 FOOT = (950, 5650)  # clear of the sig stack and of the gate straps
 FOOT_BELOW, FOOT_ABOVE = 400, 800
 CUT_PITCH = 400
+# each bus is widened in met2 where its side has room: amp outward over the ring, sig inward over its leg,
+# where every sig strip gets more via1s
+AMP_GROWTH = 770
+SIG_GROWTH = 2000
+STRIP_VIAS = 5
+# each amp strip runs on past its bus for a second via1, stopping short of the ring's met1
+AMP_VIA, AMP_STRIP_END = 330, 490
 # sig enters each leg at the shared drain in the middle, through a via2 and via3 stack from a met4 feed
-STACK = (1300, 680)
-STACK_MET3 = 740    # met3 enclosure of a via2 row
+STACK_WIDTH = 1300
 BRANCHES = [("amp_p", "top", -NEAR), ("amp_p", "bottom", NEAR), ("amp_n", "top", FAR), ("amp_n", "bottom", -FAR)]
 
 
@@ -125,15 +131,32 @@ def draw():
 def sig_feed(drawing, switches, side, net, outer):
     """met4 from the pin at the left edge to a stack on the shared sig drain at x = 0."""
     y = switches.bus(drawing, side, net)
-    width, height = STACK
-    drawing.box(MET2, -width // 2, y - height // 2, width // 2, y + height // 2)
-    drawing.box(MET3, -width // 2, y - STACK_MET3 // 2, width // 2, y + STACK_MET3 // 2)
-    for x in cuts(-width // 2, width // 2, VIA2_CUT, CUT_PITCH, 150):
-        for row in (-1, 1):
-            drawing.square(VIA2, x, y + row * CUT_PITCH // 2, VIA2_CUT)
-            drawing.square(VIA3, x, y + row * CUT_PITCH // 2, VIA3_CUT)
-    drawing.box(MET4, -outer - PORT, y - STACK_MET3 // 2, width // 2, y + STACK_MET3 // 2)
-    drawing.label(MET4, net, -outer - PORT, y - STACK_MET3 // 2, -outer, y + STACK_MET3 // 2)
+    inward = -1 if side == "top" else 1
+    edge = y - inward * (BUS // 2)
+    low, high = sorted((edge, y + inward * (BUS // 2 + SIG_GROWTH)))
+    widen(drawing, switches, side, net, low, high)
+
+    row = 0 if side == "top" else 1
+    for region in switches.parsed[row].regions:
+        if region.nets[0] == net:
+            x = switches.region_x(row, region.x)
+            for offset in range(1, STRIP_VIAS):
+                drawing.square(VIA, x, y + inward * offset * CUT_PITCH, VIA_CUT)
+
+    half = STACK_WIDTH // 2
+    drawing.box(MET3, -half, low - 70, half, high + 70)
+    drawing.box(MET4, -outer - PORT, low - 70, half, high + 70)
+    for x in cuts(-half, half, VIA2_CUT, CUT_PITCH, 150):
+        for y_cut in cuts(low, high, VIA2_CUT, CUT_PITCH, 40):
+            drawing.square(VIA2, x, y_cut, VIA2_CUT)
+            drawing.square(VIA3, x, y_cut, VIA3_CUT)
+    drawing.label(MET4, net, -outer - PORT, low - 70, -outer, high + 70)
+
+
+def widen(drawing, switches, side, net, low, high):
+    """Extra met2 over a bus's length from low to high."""
+    left, right = switches.bus_ends[(side, net)]
+    drawing.box(MET2, left - VIA2_CUT // 2 - 85, low, right + VIA2_CUT // 2 + 85, high)
 
 
 def crossing(drawing, switches, centre, outer):
@@ -155,11 +178,20 @@ def crossing(drawing, switches, centre, outer):
 def branch(drawing, switches, net, side, x, jog):
     """A met3 foot on the net's bus half on the side of x, and a riser at x from it to the jog."""
     y = switches.bus(drawing, side, net)
+    outward = 1 if side == "top" else -1
+    widen(drawing, switches, side, net, y, y + outward * (BUS // 2 + AMP_GROWTH))
+    row = 0 if side == "top" else 1
+    for region in switches.parsed[row].regions:
+        if region.nets[0] == net:
+            strip_x = switches.region_x(row, region.x)
+            drawing.box(MET1, strip_x - STRIP // 2, y, strip_x + STRIP // 2, y + outward * AMP_STRIP_END)
+            drawing.square(VIA, strip_x, y + outward * AMP_VIA, VIA_CUT)
     sign = 1 if x > 0 else -1
     below, above = (FOOT_BELOW, FOOT_ABOVE) if side == "top" else (FOOT_ABOVE, FOOT_BELOW)
     drawing.box(MET3, sign * FOOT[0], y - below, sign * FOOT[1], y + above)
     for offset in cuts(FOOT[0], FOOT[1], VIA2_CUT, CUT_PITCH, 100):
-        drawing.square(VIA2, sign * offset, y, VIA2_CUT)
+        for row in (0, 1):
+            drawing.square(VIA2, sign * offset, y + outward * row * CUT_PITCH, VIA2_CUT)
 
     half = WIRE // 2
     drawing.box(MET3, x - half, min(y, jog) - half, x + half, max(y, jog) + half)

@@ -84,17 +84,22 @@ def test_straight_and_crossed_switches_are_reflections(cell):
     assert inside > 1000
 
 
-def test_each_source_climbs_to_its_own_half_of_one_level(cell):
+def test_each_source_climbs_to_its_own_half_of_its_levels(cell):
     _, bottom, top = legs_window(cell)
     left, right = switch_span(cell)
     middle = (left + right) / 2
     vias = [box for box in boxes(cell, VIA) if bottom < box[1] < top and left < box[0] < right]
     levels = sorted({(box[1] + box[3]) // 2 for box in vias})
-    # sig and amp above the p leg, the gate bus between the legs, sig and amp below the n leg
-    assert len(levels) == 5
-    for level in (levels[0], levels[-1]):
+    # on each side two amp levels outermost, then sig's bus and its strip vias; the gate bus between the legs
+    sig_levels = layout.STRIP_VIAS
+    assert len(levels) == 2 * (2 + sig_levels) + 1
+    for level in levels[:2] + levels[-2:]:
         xs = [(box[0] + box[2]) / 2 for box in vias if (box[1] + box[3]) // 2 == level]
         assert len(xs) == 24
+        assert sum(x < middle for x in xs) == sum(x > middle for x in xs) == 12
+    for level in levels[2:2 + sig_levels] + levels[-2 - sig_levels:-2]:
+        xs = [(box[0] + box[2]) / 2 for box in vias if (box[1] + box[3]) // 2 == level]
+        assert len(xs) == 25
         assert sum(x < middle for x in xs) == sum(x > middle for x in xs) == 12
 
 
