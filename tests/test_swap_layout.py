@@ -1,3 +1,7 @@
+import sys
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from alcentro.placement import Device
@@ -167,3 +171,67 @@ def test_pins_are_mirrored(cell):
         assert pins[upper][1] * 1000 - centre == pytest.approx(centre - pins[lower][1] * 1000, abs=1)
         assert pins[upper][1] * 1000 > centre
     assert pins["sig_p"][0] < 0 < pins["amp_p"][0]
+
+
+def wiring():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "runs"))
+    import swap_wiring
+    return swap_wiring
+
+
+PATHS_OHM = {"straight_p": 10.0, "straight_n": 11.0, "crossed_p": 10.5, "crossed_n": 12.0}
+
+
+def test_wiring_differences_take_each_leg_and_the_legs_apart():
+    found = wiring().differences(PATHS_OHM)
+    assert found == pytest.approx({"p": -0.5, "n": -1.0, "legs": 2.5})
+
+
+def test_wiring_residual_has_the_n_legs_sign():
+    swap_wiring = wiring()
+    assert swap_wiring.residual_volts(PATHS_OHM) == pytest.approx(2 * 0.25 * 2.5 / 9.9e3)
+    flipped = {"straight_p": 11.0, "straight_n": 10.0, "crossed_p": 12.0, "crossed_n": 10.5}
+    assert swap_wiring.residual_volts(flipped) == pytest.approx(-2 * 0.25 * 2.5 / 9.9e3)
+    assert swap_wiring.residual_volts(PATHS_OHM, leg_v=0.3) == pytest.approx(2 * 0.05 * 2.5 / 9.9e3)
+
+
+def write_sweep(path, rows):
+    lines = [" v-sweep straight_p straight_n crossed_p crossed_n"]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_wiring_reads_the_paths_at_the_half_volt_point(tmp_path):
+    path = tmp_path / "resistance.dat"
+    write_sweep(path, [(0.3, 9, 8, 7, 6), (0.4, 1, 2, 3, 4), (0.5, 14, 13, 12, 11)])
+    assert wiring().paths_at(path) == {"straight_p": 14, "straight_n": 13, "crossed_p": 12, "crossed_n": 11}
+
+
+def test_wiring_refuses_a_sweep_short_of_the_point_or_garbled(tmp_path):
+    swap_wiring = wiring()
+    short = tmp_path / "short.dat"
+    write_sweep(short, [(0.3, 9, 8, 7, 6), (0.4, 1, 2, 3, 4)])
+    with pytest.raises(ValueError, match="0 points at 0.5 V"):
+        swap_wiring.paths_at(short)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" v-sweep straight_p straight_n crossed_p crossed_n\n 0.5 1 2 3\n")
+    with pytest.raises(ValueError):
+        swap_wiring.paths_at(garbled)
+    open_path = tmp_path / "open.dat"
+    write_sweep(open_path, [(0.3, 9, 8, 7, 6), (0.5, 1, -2, 3, 4)])
+    with pytest.raises(ValueError, match="straight_n"):
+        swap_wiring.paths_at(open_path)
+
+
+def test_wiring_config_adds_resistance_for_the_crossing_alone():
+    settings = tomllib.loads(wiring().rc_config())
+    assert settings["cell"] == [{"name": "alcentro_swap", "parasitics": "rc"}]
+    assert settings["library"]["cells"] == ["alcentro_swap"]
+
+
+def test_wiring_counts_resistors_and_nothing_else(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt x a b\nRw0 a n1 0.43\nrw1 n1 b 12\nC0 a 0 1f\nX1 a b c d nfet\n.ends\n")
+    assert wiring().resistor_count(netlist) == 2
+    netlist.write_text(".subckt x a b\nC0 a 0 1f\n.ends\n")
+    assert wiring().resistor_count(netlist) == 0
