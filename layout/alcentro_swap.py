@@ -190,14 +190,14 @@ def branch(drawing, switches, net, side, x, jog):
     below, above = (FOOT_BELOW, FOOT_ABOVE) if side == "top" else (FOOT_ABOVE, FOOT_BELOW)
     drawing.box(MET3, sign * FOOT[0], y - below, sign * FOOT[1], y + above)
     for offset in cuts(FOOT[0], FOOT[1], VIA2_CUT, CUT_PITCH, 100):
-        for row in (0, 1):
-            drawing.square(VIA2, sign * offset, y + outward * row * CUT_PITCH, VIA2_CUT)
+        for level in (0, 1):
+            drawing.square(VIA2, sign * offset, y + outward * level * CUT_PITCH, VIA2_CUT)
 
     half = WIRE // 2
     drawing.box(MET3, x - half, min(y, jog) - half, x + half, max(y, jog) + half)
-    for dx in (-1, 1):
-        for dy in (-1, 1):
-            drawing.square(VIA3, x + dx * CUT_PITCH // 2, jog + dy * CUT_PITCH // 2, VIA3_CUT)
+    for cut_x in cuts(x - half, x + half, VIA3_CUT, CUT_PITCH, 150):
+        for cut_y in cuts(jog - half, jog + half, VIA3_CUT, CUT_PITCH, 150):
+            drawing.square(VIA3, cut_x, cut_y, VIA3_CUT)
 
 
 def placement_problems():
