@@ -66,6 +66,10 @@ def residual_volts(paths, leg_v=LEG_V, ground_v=GROUND_V, input_ohm=INPUT_OHM):
     return 2 * (leg_v - ground_v) * differences(paths)["legs"] / input_ohm
 
 
+def listed(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def resistor_count(netlist):
     return len(RESISTOR.findall(netlist.read_text()))
 
@@ -74,6 +78,11 @@ def simulate(config, name):
     out = f"{OUT}/{name}"
     command = ["signoff", "sim", config, BENCH, "--corner", ",".join(CORNERS), "-j", "2", "--out", out]
     code, output, minutes = timed_run(command, f"{out}.log")
+    return command, code, collect(output, out), minutes
+
+
+def collect(output, out):
+    """{corner: (row figure, {path: ohms at the leg}, resistors in the netlist)} of one call's runs."""
     found = {}
     for corner in CORNERS:
         folder = ROOT / out / "spec" / BENCH / corner
@@ -83,7 +92,7 @@ def simulate(config, name):
                              resistor_count(folder / "cells.spice"))
         except (OSError, ValueError) as problem:
             fail(f"{problem}, see {out}.log")
-    return command, code, found, minutes
+    return found
 
 
 def main():
@@ -94,8 +103,9 @@ def main():
     (ROOT / RC_CONFIG).write_text(rc_config())
     try:
         limit = sweeps.read_limits(FRONT_CONFIG, ROOT)["swap_residual"]
+        row_limit = sweeps.read_limits(CONFIG, ROOT)["on_resistance"]
     except (KeyError, OSError, ValueError) as problem:
-        fail(f"{FRONT_CONFIG} gives no swap_residual bound ({problem})")
+        fail(f"{FRONT_CONFIG} or {CONFIG} gives no bound of its row ({problem})")
 
     inputs = snapshot()
     c_command, c_code, c_only, c_minutes = simulate(CONFIG, "c")
@@ -124,7 +134,7 @@ def main():
         f"signed off and once with `{CELL}` extracted with wire resistance as well, through a copy of the "
         f"configuration under `{OUT}` that adds `parasitics = \"rc\"` for the cell. It is a check outside the "
         "sign-off, and no row reads its figures. Each run's netlist was checked for resistors, none in the "
-        "first and thousands in the second. The runs were:",
+        f"first and {min(found[2] for found in rc.values())} in the second. The runs were:",
         "",
         f"- `{' '.join(c_command)}` ({number(c_minutes, 2)} min, exit status {c_code})",
         f"- `{' '.join(rc_command)}` ({number(rc_minutes, 2)} min, exit status {rc_code})",
@@ -144,6 +154,17 @@ def main():
         row.append(f"{number(c_only[corner][0])} / {number(rc[corner][0])}")
         rows.append(row)
     lines += table(["Corner", *PATHS, "Row figure, C / RC"], rows)
+    beyond = [corner for corner in CORNERS if row_limit.margin(rc[corner][0]) < 0]
+    held = [corner for corner in CORNERS if row_limit.margin(c_only[corner][0]) < 0]
+    lines += [
+        f"With the capacitance-only extraction the row ({row_limit.text()}) "
+        + (f"is missed at {listed(held)}" if held else "holds at every corner")
+        + ". With the wiring extracted the largest path "
+        + (f"exceeds the bound at {listed(beyond)}, which is why the second run ends with exit status "
+           f"{rc_code}" if beyond else "stays within the bound at every corner")
+        + ".",
+        "",
+    ]
 
     lines += [
         "## Differences and the residual",
@@ -160,14 +181,14 @@ def main():
     for corner in CORNERS:
         found = differences(rc[corner][1])
         rows.append([corner, f"{found['p']:+.4f}", f"{found['n']:+.4f}", f"{found['legs']:+.4f}",
-                     f"{residual_volts(rc[corner][1]) * 1e6:+.2f}"])
+                     f"{residual_volts(rc[corner][1]) * 1e6:+.3f}"])
     lines += table(["Corner", "Straight - crossed, p leg (Ohm)", "Straight - crossed, n leg (Ohm)",
                     "n paths - p paths (Ohm)", "Residual estimate (uV)"], rows)
     worst = max(abs(residual_volts(rc[corner][1])) for corner in CORNERS)
     small = max(abs(value) for corner in CORNERS for value in differences(c_only[corner][1]).values())
     if small >= 1e-3:
         fail(f"the capacitance-only paths differ by {small:.3g} Ohm, where the schematic's switches are alike")
-    lines.append(f"The largest estimate is {worst * 1e3:.4f} mV, against the bound of "
+    lines.append(f"The largest estimate is {worst * 1e6:.3f} uV, against the row's bound of "
                  f"{limit.maximum:g} {limit.unit}.")
 
     (ROOT / RECORD).write_text("\n".join(lines).rstrip() + "\n")

@@ -235,3 +235,9 @@ def test_wiring_counts_resistors_and_nothing_else(tmp_path):
     assert wiring().resistor_count(netlist) == 2
     netlist.write_text(".subckt x a b\nC0 a 0 1f\n.ends\n")
     assert wiring().resistor_count(netlist) == 0
+
+
+def test_wiring_lists_corners_in_a_sentence():
+    assert wiring().listed(["ss_hot"]) == "ss_hot"
+    assert wiring().listed(["ss_cold", "ss_hot"]) == "ss_cold and ss_hot"
+    assert wiring().listed(["tt", "ss_cold", "ss_hot"]) == "tt, ss_cold and ss_hot"
