@@ -309,7 +309,7 @@ switches serve every position. Each is an nfet_01v8 of 162/0.15 in 24 fingers, b
 Each leg's current is (v_leg - 0.25 V) / R_in, so a switch whose resistance rises with the leg
 voltage bends the gain line, and the switch is sized to stay under 15 Ohm at every corner over
 0.3 to 0.5 V rather than from the gain error. Each enable drives its two switch gates through
-inverters of 2/0.15 and 4/0.15 and then 8/0.15 and 16/0.15, for a gate edge of 0.36 ns at worst
+inverters of 2/0.15 and 4/0.15 and then 8/0.15 and 16/0.15, for a gate edge of 0.37 ns at worst
 (ss_cold, extracted).
 The sequencer never turns both enables on, which would short a sense point's legs through two
 switches.
@@ -525,7 +525,7 @@ strings, on one module of layers, rules and unit devices (``layout/units.py``), 
 writes the eight GDS files. Each block passes DRC in KLayout and Magic, matches its schematic in
 netgen, and meets a row of its own in its own configuration, ``signoff run
 signoff/alcentro_BLOCK.toml``, the amplifier's blocks at commit c8b7a7a, the multiplexer at
-54cfab5 and the crossing at COMMIT_SWAP, each with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
+54cfab5 and the crossing at cc31730, each with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
 
 ===================== ============================================================== =========== ================================ ====================
 Block                 Arrangement                                                    Area (um2)  Own row                          Worst, extracted
@@ -550,13 +550,14 @@ Block                 Arrangement                                               
                       between the sig rails, every switch sharing its outer drains
                       on sig; the nine enables in met3 across both legs; the
                       buffers in a row of their own behind N and P guard rings
-``alcentro_swap``     the p leg above and the n leg below as its mirror image; in     1325        on-resistance at most 15 Ohm     14.87 Ohm (ss_hot)
+``alcentro_swap``     the p leg above and the n leg below as its mirror image; in     1310        on-resistance at most 15 Ohm     14.87 Ohm (ss_hot)
                       each leg the straight and crossed switches share the ``sig``
-                      drain in the middle as left-right reflections; ``amp_p`` and
-                      ``amp_n`` cross once between the legs, in met3 and met4
+                      drain in the middle as left-right reflections, fed from met4;
+                      ``amp_p`` and ``amp_n`` cross between the legs on met3
+                      risers and met4 jogs of equal length; pins on met4
 ===================== ============================================================== =========== ================================ ====================
 
-The blocks are not yet assembled, so the 20213 um2 in all leaves out the wiring between them, and
+The blocks are not yet assembled, so the 20198 um2 in all leaves out the wiring between them, and
 the estimated wire loads on the nets between the amplifier's blocks stay in ``alcentro_ota`` and
 ``alcentro``. The picture shows stage 1, stage 2, the Miller network and the CMFB in the upper row,
 and the bias block, the feedback network, the multiplexer and the crossing in the lower row, drawn
@@ -604,7 +605,7 @@ The enable's common-mode charge on a leg is 25 to 47 fC, so the drawn legs diffe
 The crossing's own bench gives each of its four paths over a DC sweep of the leg from 0.3 to 0.5 V,
 the difference between the straight and the crossed path of one leg, the gate edge and the
 capacitance on each pin, all on the extracted netlist from ``signoff run
-signoff/alcentro_swap.toml`` at commit COMMIT_SWAP. Each pin is driven at 10 MHz with the switch
+signoff/alcentro_swap.toml`` at commit cc31730. Each pin is driven at 10 MHz with the switch
 closed, so its figure is that of the whole leg, both sides of the closed switch included. The four
 paths agree to the print resolution at every corner, because the extraction holds no wire
 resistance.
@@ -613,17 +614,28 @@ resistance.
 Figure (extracted)                        tt       ss_cold  ss_hot   ff_cold  ff_hot
 ========================================= ======== ======== ======== ======== ========
 On-resistance, each path (Ohm)            7.62     12.28    14.87    3.57     7.26
-Gate edge, 10 to 90% (ns)                 0.279    0.364    0.337    0.245    0.252
-Capacitance on ``sig_p``, ``sig_n`` (fF)  741      768      777      702      709
-Capacitance on ``amp_p``, ``amp_n`` (fF)  718      736      735      691      687
+Gate edge, 10 to 90% (ns)                 0.280    0.366    0.340    0.247    0.253
+Capacitance on ``sig_p``, ``sig_n`` (fF)  774      801      809      735      742
+Capacitance on ``amp_p``, ``amp_n`` (fF)  750      768      767      723      719
 ========================================= ======== ======== ======== ======== ========
 
 The architecture allows 0.6 pF on each of these pins, so that the pole with the 180 Ohm of
 source and switches stays above 1.4 GHz, and that target is missed (signoff/pending). The
-product of a switch's resistance and its capacitance is about 9.4 ps on the schematic and 11.5 ps
-as drawn at ss_hot, where both targets together need at most 9.0 ps. At 124.8/0.15 the drawn
-crossing reads 606 fF and 19.6 Ohm at ss_hot, and the schematic at 162/0.15 already holds 635 fF.
+product of a switch's resistance and its capacitance is about 9.4 ps on the schematic and 12.0 ps
+as drawn at ss_hot, where both targets together need at most 9.0 ps. The first drawing at
+124.8/0.15 read 606 fF and 19.6 Ohm at ss_hot, and the schematic at 162/0.15 already holds 635 fF.
+The redrawn wiring below added about 32 fF a pin.
 The pole stays near 1.1 GHz, and every loop and settling row holds with the crossing in series.
+
+The capacitance-only extraction leaves the wiring's resistance out of the crossing's row, as of
+every block. ``python3 runs/swap_wiring.py`` at commit 2d4622a (runs/swap_wiring.md) runs the
+crossing's bench once more with the wiring extracted as well. The first drawing added 13.5 to
+28.2 Ohm a path, unequally, through a met4 jog with single vias and a ``sig`` pin at one end of its
+bus, which would have left an uncancelled swap residual of about 0.3 mV at 0.5 V common mode. The
+straps were redrawn so that every path carries the same wiring: with it extracted the four paths
+agree within 0.014 Ohm, and the wiring adds 4.4 Ohm, so a path reads 19.31 Ohm at ss_hot and
+16.72 Ohm at ss_cold, over the 15 Ohm of the row (signoff/pending). A constant resistance adds to
+the gain error and does not bend the gain line, which the row is there to limit.
 
 Verification
 ------------

@@ -614,3 +614,20 @@ the crossing's switches never move in the cycle in which the ADC's sampling swit
 testbench first counted unknown outputs with ``$isunknown`` on a concatenation that holds
 ``swap_on``, which Icarus misreads, so the reset checks count the unknown bits one by one.
 
+The crossing's wiring
+---------------------
+
+The sign-off extracts capacitance only, so the crossing's bench read its four paths equal to the
+print resolution whatever the wiring did. A run of the bench with the wiring extracted as well
+(``parasitics = "rc"`` for the cell, in a copy of the configuration) showed the first drawing adding
+13.5 to 28.2 Ohm a path, and unequally: the ``sig`` pins sat at one end of their 0.32 um met2 buses,
+and ``amp_n`` crossed through a met4 jog with four single vias in series, so straight and crossed
+differed by 8.8 Ohm on the p leg and 14.7 Ohm on the n leg. A path difference times the leg current
+is an offset that the pair does not cancel, about 0.3 mV at the output at 0.5 V common mode against
+the swap residual's 0.39 mV. Both ``amp`` nets now cross on met3 risers and met4 jogs of equal
+length with 4x4 via3s at each corner, ``sig`` enters each leg at its shared middle drain from met4,
+and the buses are widened with more vias. With the wiring extracted the paths agree within
+0.014 Ohm and the wiring adds 4.4 Ohm (runs/swap_wiring.md), at the cost of about 32 fF a pin. A
+path then reads 19.31 Ohm at ss_hot, over the row's 15 Ohm, which stands on the pending list. A
+constant resistance adds gain error and no bend, so position_error is not moved by it.
+
