@@ -635,7 +635,8 @@ bus, which would have left an uncancelled swap residual of about 0.3 mV at 0.5 V
 straps were redrawn so that every path carries the same wiring: with it extracted the four paths
 agree within 0.014 Ohm, and the wiring adds 4.4 Ohm, so a path reads 19.31 Ohm at ss_hot and
 16.72 Ohm at ss_cold, over the 15 Ohm of the row (signoff/pending). A constant resistance adds to
-the gain error and does not bend the gain line, which the row is there to limit.
+the gain error and does not bend the gain line, which the row is there to limit. No front-end bench
+was run with the wiring extracted.
 
 Verification
 ------------

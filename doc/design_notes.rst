@@ -629,5 +629,6 @@ length with 4x4 via3s at each corner, ``sig`` enters each leg at its shared midd
 and the buses are widened with more vias. With the wiring extracted the paths agree within
 0.014 Ohm and the wiring adds 4.4 Ohm (runs/swap_wiring.md), at the cost of about 32 fF a pin. A
 path then reads 19.31 Ohm at ss_hot, over the row's 15 Ohm, which stands on the pending list. A
-constant resistance adds gain error and no bend, so position_error is not moved by it.
+constant resistance adds gain error and no bend, so it should leave position_error where it is. No
+front-end bench was run with the wiring extracted.
 
