@@ -98,8 +98,10 @@ devices finger by finger, draw other samples than the schematic, and a sigma tak
 samples moves by about 13% from one draw to the next. `make crossings` runs every bench at the corner
 crossings of the specification's ranges, and with every block extracted every row holds there, the
 slowest settling being 70.1 ns (`runs/crossings.md`, at commit c8b7a7a).
-`signoff/pending` lists what is not met or not built yet, and CI prints it. Every row is met and
-every part of the specification is built, so the list is empty.
+`signoff/pending` lists what is not met or not built yet, and CI prints it. Every row is met. The
+list holds two targets of the crossing that its drawing misses, the capacitance of at most 0.6 pF a
+pin and, with the wiring's resistance extracted, the 15 Ohm of its row (see Drawn blocks), and the
+parts not built yet: the power-down mode, and the amplifier and the front end drawn as macros.
 
 ### Front end and logic
 
@@ -228,6 +230,14 @@ and the legs' matching shows in the enable's charge.
 | Held-sample error, scan and fixed | 0.071 mV | 0.071 mV | ff_hot |
 | Calibration residual, 30 samples | 0.111 mV | 0.101 mV | ss_hot |
 | Isolation, 30 samples | 0.38 uV | 0.38 uV | ss_hot |
+
+The crossing's own bench (`signoff/alcentro_swap.toml`, at commit cc31730) reads 14.87 Ohm on each
+of its four paths at ss_hot, equal to the print resolution, a gate edge of 0.37 ns at worst, and
+735 to 809 fF on each `sig` pin and 719 to 768 fF on each `amp` pin, the whole leg with its switch
+closed. That misses the architecture's 0.6 pF a pin, because a switch of 15 Ohm holds 635 fF even on
+the schematic. With the wiring's resistance extracted as well (`python3 runs/swap_wiring.py`,
+`runs/swap_wiring.md`) the four paths still agree within 0.014 Ohm, so the pair cancels what
+follows the crossing, and the wiring adds 4.4 Ohm, which takes a path to 19.31 Ohm at ss_hot.
 
 ![the eight drawn blocks, from the left: stage 1, stage 2, the Miller network and the CMFB above, the bias block, the feedback network, the multiplexer and the crossing below, drawn by make layout and pictured by make picture](doc/layout.png)
 
