@@ -641,10 +641,10 @@ was run with the wiring extracted.
 Verification
 ------------
 
-CI (``bash .ci/run``) runs pytest, draws the seven GDS files and compiles the model and the
+CI (``bash .ci/run``) runs pytest, draws the eight GDS files and compiles the model and the
 front-end logic from source, then ``signoff run`` on each block's configuration and on the whole
 circuit's, which runs the sequencer's testbench in
-Icarus and the OpenROAD flow from the RTL. Seven faults are planted in copies of the project, and
+Icarus and the OpenROAD flow from the RTL. Ten faults are planted in copies of the project, and
 each must turn a passing item into a failing one.
 
 =========================== ============================================ =========================
@@ -652,15 +652,22 @@ Fault                       Planted in                                   Caught 
 =========================== ============================================ =========================
 ``cmfb_inputs_swapped``     ``alcentro_cmfb``, schematic and layout      cmfb_recovery
 ``miller_tenth``            ``alcentro_miller``, schematic and layout    phase_margin_diff
-``miller_crossed``          ``alcentro_ota``, each Miller network on the model_agreement (41 to
-                            other side's stage-1 output                  64% error)
+``miller_crossed``          ``alcentro_ota``, each Miller network on the model_agreement (42 to
+                            other side's stage-1 output                  66% error)
 ``load_joint``              placement string of the layout script        LVS
 ``sequencer_no_break``      ``alcentro_sequencer``, the next position    logic_failures
                             closes in the cycle the last one opens
+``sequencer_no_swap_break`` ``alcentro_sequencer``, no break between the logic_failures
+                            two crossing enables
 ``mux_legs_crossed``        ``alcentro_mux``, the legs of channel 5,     position_error (1033 mV)
                             schematic and layout
 ``mux_strap_moved``         layout script of ``alcentro_mux``, enable 5  LVS
                             landed on position 6's gate pad
+``swap_crossed_landed``     ``alcentro_swap``, the crossed switch from   swap_error (470 to
+                            ``sig_n`` landed on ``amp_n``, schematic     473 mV)
+                            and layout
+``swap_strap_moved``        layout script of ``alcentro_swap``, the      LVS
+                            ``amp_p`` strap landed on the ``amp_n`` bus
 =========================== ============================================ =========================
 
 Not covered: slew, swing and noise are nominal only, the model is not run on the rows other than
