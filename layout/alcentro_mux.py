@@ -72,30 +72,7 @@ def draw():
     pmos = CombArray(BUFFER_ROWS, PMOS, PMOS_W, BUFFER_L, [nets("off"), nets("on")], [nets("gate")], [nets("off")],
                      "vdd")
 
-    # floor plan, bottom up: nmos buffers in a p ring, pmos buffers in an n ring, the legs in their own p ring
-    outer = switches.span // 2 + RING_GAP + RING
-    inner = pmos.span // 2 + RING_GAP + RING
-
-    nmos_y = RING + 100
-    nmos_ring = (0, nmos_y + nmos.height + 100 + RING)
-    nmos.draw(drawing, -(nmos.span // 2), nmos_y, NSDM, (nmos_ring[0] + RING, nmos_ring[1] - RING))
-    ring(drawing, -outer, nmos_ring[0], outer, nmos_ring[1], PSDM)
-
-    well_bottom = nmos_ring[1] + WELL_GAP
-    pmos_ring = (well_bottom + WELL_ENCLOSURE, well_bottom + WELL_ENCLOSURE + 2 * (RING + 100) + pmos.height)
-    pmos.draw(drawing, -(pmos.span // 2), pmos_ring[0] + RING + 100, PSDM, (pmos_ring[0] + RING, pmos_ring[1] - RING))
-    ring(drawing, -inner, pmos_ring[0], inner, pmos_ring[1], NSDM)
-    well_top = pmos_ring[1] + WELL_ENCLOSURE
-    drawing.box(NWELL, -inner - WELL_ENCLOSURE, well_bottom, inner + WELL_ENCLOSURE, well_top)
-
-    switch_ring = (well_top + WELL_GAP, well_top + WELL_GAP + 2 * (RING + 100) + switches.height)
-    switches.draw(drawing, -(switches.span // 2), switch_ring[0] + RING + 100, NSDM,
-                  (switch_ring[0] + RING, switch_ring[1] - RING))
-    ring(drawing, -outer, switch_ring[0], outer, switch_ring[1], PSDM)
-
-    # both p rings joined down the sides, outside the n ring
-    for x in (-outer, outer - RING_MET):
-        drawing.box(MET1, x, nmos_ring[1] - RING, x + RING_MET, switch_ring[0] + RING)
+    outer, inner, pmos_ring, switch_ring = floor_plan(drawing, switches, nmos, pmos)
 
     # every enable at its position's centre, from the driver drains across both legs to the top ring
     centres = [switches.run_centre(0, 2 + 4 * index) for index in range(len(POSITIONS))]
@@ -128,6 +105,35 @@ def draw():
     drawing.label(MET1, "vdd", -inner, pmos_ring[1] - RING_MET, inner, pmos_ring[1])
     drawing.label(MET1, "vss", -outer, switch_ring[1] - RING_MET, outer, switch_ring[1])
     return drawing.cell
+
+
+def floor_plan(drawing, switches, nmos, pmos):
+    """Bottom up: nmos buffers in a p ring, pmos buffers in an n ring, the switches in their own p ring;
+    the outer and inner ring half-widths, and the pmos and switch rings' (bottom, top)."""
+    outer = switches.span // 2 + RING_GAP + RING
+    inner = pmos.span // 2 + RING_GAP + RING
+
+    nmos_y = RING + 100
+    nmos_ring = (0, nmos_y + nmos.height + 100 + RING)
+    nmos.draw(drawing, -(nmos.span // 2), nmos_y, NSDM, (nmos_ring[0] + RING, nmos_ring[1] - RING))
+    ring(drawing, -outer, nmos_ring[0], outer, nmos_ring[1], PSDM)
+
+    well_bottom = nmos_ring[1] + WELL_GAP
+    pmos_ring = (well_bottom + WELL_ENCLOSURE, well_bottom + WELL_ENCLOSURE + 2 * (RING + 100) + pmos.height)
+    pmos.draw(drawing, -(pmos.span // 2), pmos_ring[0] + RING + 100, PSDM, (pmos_ring[0] + RING, pmos_ring[1] - RING))
+    ring(drawing, -inner, pmos_ring[0], inner, pmos_ring[1], NSDM)
+    well_top = pmos_ring[1] + WELL_ENCLOSURE
+    drawing.box(NWELL, -inner - WELL_ENCLOSURE, well_bottom, inner + WELL_ENCLOSURE, well_top)
+
+    switch_ring = (well_top + WELL_GAP, well_top + WELL_GAP + 2 * (RING + 100) + switches.height)
+    switches.draw(drawing, -(switches.span // 2), switch_ring[0] + RING + 100, NSDM,
+                  (switch_ring[0] + RING, switch_ring[1] - RING))
+    ring(drawing, -outer, switch_ring[0], outer, switch_ring[1], PSDM)
+
+    # both p rings joined down the sides, outside the n ring
+    for x in (-outer, outer - RING_MET):
+        drawing.box(MET1, x, nmos_ring[1] - RING, x + RING_MET, switch_ring[0] + RING)
+    return outer, inner, pmos_ring, switch_ring
 
 
 def strap(drawing, x, stops, bottom=None, top=None):

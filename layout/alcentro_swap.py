@@ -5,9 +5,9 @@ import sys
 
 from alcentro.placement import Device, mirror_problems
 from layout import units
-from layout.alcentro_mux import PORT, SIDE, STRAP, WELL_GAP, strap
-from layout.units import (BUS, CombArray, Drawing, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RING, RING_GAP,
-                          RING_MET, STRIP, VIA, VIA2, VIA2_CUT, VIA3, VIA3_CUT, VIA_CUT, WELL_ENCLOSURE, cuts, ring)
+from layout.alcentro_mux import PORT, SIDE, STRAP, floor_plan, strap
+from layout.units import (BUS, CombArray, Drawing, MET1, MET2, MET3, MET4, RING_MET, STRIP, VIA, VIA2, VIA2_CUT, VIA3,
+                          VIA3_CUT, VIA_CUT, cuts)
 
 CELL = "alcentro_swap"
 STATES = ("straight", "crossed")
@@ -79,29 +79,7 @@ def draw():
     pmos = CombArray(BUFFER_ROWS, PMOS, PMOS_W, BUFFER_L, [state_nets("off_"), STATES], [state_nets("gate_")],
                      [state_nets("off_")], "vdd")
 
-    # floor plan, bottom up: nmos buffers in a p ring, pmos buffers in an n ring, the legs in their own p ring
-    outer = switches.span // 2 + RING_GAP + RING
-    inner = pmos.span // 2 + RING_GAP + RING
-
-    nmos_y = RING + 100
-    nmos_ring = (0, nmos_y + nmos.height + 100 + RING)
-    nmos.draw(drawing, -(nmos.span // 2), nmos_y, NSDM, (nmos_ring[0] + RING, nmos_ring[1] - RING))
-    ring(drawing, -outer, nmos_ring[0], outer, nmos_ring[1], PSDM)
-
-    well_bottom = nmos_ring[1] + WELL_GAP
-    pmos_ring = (well_bottom + WELL_ENCLOSURE, well_bottom + WELL_ENCLOSURE + 2 * (RING + 100) + pmos.height)
-    pmos.draw(drawing, -(pmos.span // 2), pmos_ring[0] + RING + 100, PSDM, (pmos_ring[0] + RING, pmos_ring[1] - RING))
-    ring(drawing, -inner, pmos_ring[0], inner, pmos_ring[1], NSDM)
-    well_top = pmos_ring[1] + WELL_ENCLOSURE
-    drawing.box(NWELL, -inner - WELL_ENCLOSURE, well_bottom, inner + WELL_ENCLOSURE, well_top)
-
-    switch_ring = (well_top + WELL_GAP, well_top + WELL_GAP + 2 * (RING + 100) + switches.height)
-    switches.draw(drawing, -(switches.span // 2), switch_ring[0] + RING + 100, NSDM,
-                  (switch_ring[0] + RING, switch_ring[1] - RING))
-    ring(drawing, -outer, switch_ring[0], outer, switch_ring[1], PSDM)
-
-    for x in (-outer, outer - RING_MET):
-        drawing.box(MET1, x, nmos_ring[1] - RING, x + RING_MET, switch_ring[0] + RING)
+    outer, inner, pmos_ring, switch_ring = floor_plan(drawing, switches, nmos, pmos)
 
     # each enable's gate strap at its switches' centre, across both legs to the top ring; the buffer's
     # own straps stand beside its centre
