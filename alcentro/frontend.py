@@ -10,7 +10,8 @@ from alcentro.sampling import BEFORE, OWN
 from alcentro.settling import BAND_FRACTION
 
 GAIN = 4
-STROBE_LINE = re.compile(rf"strobe at (?P<rise>\S+) ns: position (?P<position>\d+), settled (?P<settled>\S+) mV "
+STROBE_LINE = re.compile(rf"strobe at (?P<rise>\S+) ns: position (?P<position>\d+)(?: (?P<polarity>straight|crossed))?, "
+                         rf"settled (?P<settled>\S+) mV "
                          rf"(?P<reference>{OWN}|{BEFORE}), held (?P<held>\S+) mV at (?P<read>\S+) ns, "
                          r"error (?P<error>\S+) mV, track settling (?P<track>\S+) ns, width (?P<width>\S+) ns")
 MADE_BY = re.compile(r"^Made by `(?P<command>[^`]+)` at commit (?P<commit>\w+) on (?P<date>[^.]+ UTC)\.$",
@@ -32,6 +33,7 @@ class StrobeLine:
     error_mv: float
     track_settle_ns: float
     width_ns: float
+    polarity: str = ""
 
 
 def _number(text, source):
@@ -66,7 +68,7 @@ def read_strobes(path):
         rise, settled, held, read, error, track, width = (
             _number(match[name], source) for name in ("rise", "settled", "held", "read", "error", "track", "width"))
         found.append(StrobeLine(rise, int(match["position"]), settled, match["reference"], held, read, error, track,
-                                width))
+                                width, match["polarity"] or ""))
     if not found:
         raise FrontEndError(f"{path}: no strobe line")
     return found

@@ -100,6 +100,10 @@ extraction. The schematic column is ``signoff run signoff/alcentro.toml -D drawn
 commit, which gives no block a layout and also ended in SIGNOFF PASS. Each figure is the worst over
 the five corners, and over 30 fixed-seed mismatch samples where the row names them. The model
 column is the Verilog-A model, closed in the same loop by the ``model`` bench of the extracted run.
+The two model rows were taken again after the model's fit was mended: the extracted figures come
+from the whole run at commit cc31730, which ended in SIGNOFF PASS with the crossing drawn, and the
+schematic figures from ``signoff sim signoff/alcentro.toml model --schematic`` at the five corners
+at commit COMMIT_MODEL.
 
 =================================================== =============== ============ ============ ========== ================= ==============
 Row                                                 Limit           Schematic    Extracted    Model      Worst (extracted) Bench
@@ -116,8 +120,8 @@ Untrimmed offset sigma (stretch)                    at most 1.5 mV  1.21 mV     
 Open-loop gain, every mismatch sample               at least 55 dB  71.95 dB     71.99 dB     not run    ss_hot            open_loop
 Output common mode off target, every sample         at most 30 mV   12.2 mV      11.4 mV      not run    ss_cold           closed_loop
 Supply current                                      at most 1.2 mA  0.518 mA     0.518 mA     0.518 mA   tt                supply
-Model against transistors, closed-loop bandwidth    at most 10%     0.30%        1.25%        (the row)  ff_hot            model
-HD3 at 1 Vpp and 1 MHz, on the model (stretch)      at most -60     -85.4 dBc    -84.7 dBc    (the row)  ss_hot            model
+Model against transistors, closed-loop bandwidth    at most 10%     0.071%       0.197%       (the row)  ff_cold           model
+HD3 at 1 Vpp and 1 MHz, on the model (stretch)      at most -60     -85.3 dBc    -84.5 dBc    (the row)  ss_hot            model
 =================================================== =============== ============ ============ ========== ================= ==============
 
 The supply current includes the 10 uA bench current. The model's supply current is the sum of
@@ -133,11 +137,11 @@ Figure (extracted)          tt         ss_cold    ss_hot     ff_cold    ff_hot
 =========================== ========== ========== ========== ========== ==========
 Open-loop DC gain (dB)      74.5       76.6       72.0       75.5       71.0
 Closed-loop bandwidth (MHz) 18.18      18.43      13.01      24.88      17.23
-Model bandwidth (MHz)       17.98      18.26      12.86      24.62      17.01
+Model bandwidth (MHz)       18.18      18.44      13.00      24.93      17.23
 Phase margin, diff (deg)    70.0       68.1       72.4       67.5       72.1
 Phase margin, cm (deg)      66.3       69.9       68.2       64.0       62.7
 Settling to 0.1% (ns)       65.3       71.2       73.2       53.7       55.4
-Model HD3 (dBc)             -90.6      -92.0      -84.7      -93.7      -86.8
+Model HD3 (dBc)             -90.35     -91.72     -84.51     -93.48     -86.59
 =========================== ========== ========== ========== ========== ==========
 
 Characterisation
@@ -411,25 +415,27 @@ same gate sampling on its top plate, the error is 6.06 mV at tt and 5.69 mV at s
 ``vdd``.
 
 The gain error of each position is its output against four times its sense voltage. It comes
-mostly from the 100 Ohm source and the switch in series with R_in, and it moves with the sense
-point's common mode, most at ss_cold, where it is -1.53% at 0.35 V and -1.82% at 0.45 V. The
+mostly from the 100 Ohm source and the two switches in series with R_in, and it moves with the sense
+point's common mode, most at ss_cold, where it is -1.62% at 0.35 V and -1.97% at 0.45 V. The
 position error is a position's distance from the corner's mean gain line.
 
-The table gives each position's sense voltage and common mode, and its gain error in percent.
+The table gives each position's sense voltage and common mode, and its gain error in percent, from
+``make positions`` at commit 7df34b9 (runs/positions.md).
 
 ================ ======= ======= ======= ======= ======= ======= ======= =======
 Position         0       1       2       3       4       5       6       7
 ================ ======= ======= ======= ======= ======= ======= ======= =======
 Sense (mV)       +200    -200    +100    -100    +50     -150    +150    -50
 Common mode (V)  0.40    0.40    0.35    0.45    0.45    0.38    0.42    0.35
-tt               -1.612  -1.612  -1.559  -1.653  -1.649  -1.586  -1.624  -1.556
-ss_cold          -1.690  -1.690  -1.533  -1.824  -1.807  -1.609  -1.729  -1.527
-ss_hot           -1.816  -1.816  -1.677  -1.927  -1.915  -1.746  -1.848  -1.670
-ff_cold          -1.583  -1.583  -1.565  -1.593  -1.592  -1.574  -1.585  -1.564
-ff_hot           -1.835  -1.835  -1.805  -1.849  -1.846  -1.819  -1.837  -1.802
+tt               -1.690  -1.690  -1.627  -1.740  -1.735  -1.660  -1.705  -1.625
+ss_cold          -1.807  -1.807  -1.623  -1.967  -1.947  -1.712  -1.854  -1.615
+ss_hot           -1.947  -1.947  -1.783  -2.082  -2.067  -1.865  -1.987  -1.776
+ff_cold          -1.626  -1.626  -1.605  -1.639  -1.637  -1.615  -1.629  -1.603
+ff_hot           -1.916  -1.916  -1.880  -1.935  -1.932  -1.898  -1.920  -1.878
 ================ ======= ======= ======= ======= ======= ======= ======= =======
 
-The output offset is nil at the nominal corners, which have no mismatch. Over 30 mismatch samples
+The output offset is nil at the nominal corners, which have no mismatch. Over 30 mismatch samples,
+in the same record,
 it is as below, with ``zero`` selected. The calibration residual is the difference between that
 reading and channel 0's at zero differential, both taken in one DC sweep on one mismatch draw, so
 it is what remains of a sense point's offset after subtracting the ``zero`` reading. Its row holds
@@ -438,10 +444,10 @@ it to 0.78 mV on every sample.
 ================================================ ================= =================
 Over 30 mismatch samples                         ss_cold           ss_hot
 ================================================ ================= =================
-Output offset, sigma (mV)                        8.87              9.05
-Output offset, least to greatest (mV)            -11.09 to 19.74   -11.21 to 20.01
-Offset at the sense point, sigma (mV)            2.26              2.30
-Calibration residual, largest (mV)               0.100             0.101
+Output offset, sigma (mV)                        10.40             10.60
+Output offset, least to greatest (mV)            -26.39 to 20.69   -26.82 to 21.35
+Offset at the sense point, sigma (mV)            2.64              2.69
+Calibration residual, largest (mV)               0.091             0.093
 ================================================ ================= =================
 
 The residual was 0.280 mV at commit 874388d, with the multiplexer as its schematic and ``zero``'s
@@ -449,7 +455,8 @@ legs 10/0.15 in one finger. The drawing made them channel switches, 30/0.15 in f
 that ``zero`` now differs from a sense point by its 100 Ohm alone, and the schematic pass of
 ``make mux-record`` at commit 68062ce, with those legs, reads 0.111 mV at ss_hot. The extracted multiplexer lists
 its devices finger by finger, so these 30 samples are other draws than the schematic's, for the
-amplifier's devices as well; the spread of the output offset moved with the draw.
+amplifier's devices as well, and the crossing's devices moved the draws again; the spread of the
+output offset moved with the draw.
 
 The sampled noise is an estimate, because ngspice has no periodic noise analysis. The amplifier's
 output noise from ``.noise`` (runs/characterisation.md) is taken for the noise of one sample and

@@ -29,9 +29,10 @@ def main():
 
     lines += [
         f"`{' '.join(command)}` runs the loop_gain bench's Tian probes on the amplifier behind "
-        "`alcentro_mux`, with every sense point and `zero_ref` at mid-scale behind 100 Ohm a leg, once with "
-        "`zero` selected and once with every switch open. The operating point is checked as in the loop_gain "
-        "bench, with the mux's switches and buffers left out of the saturation check.",
+        "`alcentro_mux` and `alcentro_swap`, with every sense point and `zero_ref` at mid-scale behind 100 Ohm a "
+        "leg, once with `zero` and `straight` selected and once with every switch open, the crossing's too. The "
+        "operating point is checked as in the loop_gain bench, with the switches and buffers of the multiplexer and "
+        "the crossing left out of the saturation check.",
         "",
         "| Corner | State | Differential margin (deg) | Crossover (MHz) | Common-mode margin (deg) | Crossover (MHz) |",
         "|---|---|---|---|---|---|",

@@ -15,6 +15,9 @@ CONFIG = "signoff/alcentro.toml"
 DRAWN_CELLS = ("alcentro_stage1", "alcentro_stage2", "alcentro_miller", "alcentro_cmfb", "alcentro_bias",
                "alcentro_feedback")
 MUX = "alcentro_mux"
+SWAP = "alcentro_swap"
+FRONT = (MUX, SWAP)
+FRONT_NAMES = {MUX: "the multiplexer", SWAP: "the crossing"}
 LAYOUT_KEYS = ("layout", "extracted", "netlist")
 INPUTS = ("signoff", "design", "benches", "alcentro", "layout", "build/gds")
 
@@ -103,30 +106,31 @@ def drawn_blocks(config=CONFIG):
 
 
 def source_note(config=CONFIG):
-    """Which blocks the configuration simulates from layout, the amplifier's and the multiplexer's, as a sentence."""
+    """Which blocks the configuration simulates from layout, the amplifier's and the front end's, as a sentence."""
     layouts = drawn_blocks(config)
     extracted = [cell for cell, path in layouts.items() if path]
-    mux = layout_of(MUX, config)
+    front = [cell for cell in FRONT if layout_of(cell, config)]
+    names = " and ".join(FRONT_NAMES[cell] for cell in front)
+    if len(extracted) == len(layouts) and len(front) == len(FRONT):
+        return (f"{config} gives every block of the amplifier, the multiplexer and the crossing its layout under "
+                "build/gds, so every one is simulated as extracted")
     if len(extracted) == len(layouts):
-        if mux:
-            return (f"{config} gives every block of the amplifier and the multiplexer its layout under build/gds, "
-                    "so all seven are simulated as extracted")
-        return (f"{config} gives every block of the amplifier its layout under build/gds, so all six are "
-                "simulated as extracted and the multiplexer as its schematic")
+        rest = f", and {names} too" if front else ""
+        return (f"{config} gives every block of the amplifier its layout under build/gds{rest}, so those are "
+                "simulated as extracted and every other block as its schematic")
     if not extracted:
-        if mux:
-            return (f"{config} gives only the multiplexer a layout, so it is simulated as extracted and every "
+        if front:
+            return (f"{config} gives only {names} a layout, so those are simulated as extracted and every "
                     "block of the amplifier from its schematic")
         return f"{config} gives no block a layout, so every block is simulated from its schematic"
-    if mux:
-        extracted.append(MUX)
+    extracted += front
     return (f"{config} gives {', '.join(extracted)} a layout, so those are simulated as extracted and "
             "every other block as its schematic")
 
 
 def every_layout(config=CONFIG):
-    """Layout file of the amplifier's drawn blocks and of the multiplexer, or None for each left schematic."""
-    return {**drawn_blocks(config), MUX: layout_of(MUX, config)}
+    """Layout file of the amplifier's drawn blocks and of the front end's, or None for each left schematic."""
+    return {**drawn_blocks(config), **{cell: layout_of(cell, config) for cell in FRONT}}
 
 
 def header(title, command, rows=True):

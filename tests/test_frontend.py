@@ -30,6 +30,18 @@ def test_read_strobes():
     assert {strobe.reference for strobe in strobes} == {frontend.OWN}
 
 
+def test_read_strobes_with_their_polarity(tmp_path):
+    path = tmp_path / "post.log"
+    crossed = LINE.replace("position 0,", "position 0 crossed,").replace("-787.103", "787.103")
+    path.write_text(f"{LINE.replace('position 0,', 'position 0 straight,')}\n{crossed}\n{LINE}\n")
+    strobes = frontend.read_strobes(path)
+    assert [strobe.polarity for strobe in strobes] == ["straight", "crossed", ""]
+    assert strobes[1].settled_mv == pytest.approx(787.103)
+    path.write_text(LINE.replace("position 0,", "position 0 sideways,") + "\n")
+    with pytest.raises(frontend.FrontEndError, match="not a whole strobe line"):
+        frontend.read_strobes(path)
+
+
 def test_read_strobes_of_a_cut_strobe():
     strobes = frontend.read_strobes(FIXED)
     assert [strobe.reference for strobe in strobes] == [frontend.OWN, frontend.BEFORE, frontend.OWN]

@@ -87,10 +87,12 @@ figures and the characterisation.
 | Open-loop gain, every mismatch sample | at least 55 dB | 72.0 dB | 72.0 dB | ss_hot | met |
 | Output common mode off target, every sample | at most 30 mV | 12.2 mV | 11.4 mV | ss_cold | met |
 | Supply current | at most 1.2 mA | 0.518 mA | 0.518 mA | tt | met |
-| Model against transistors, closed-loop bandwidth | at most 10% | 0.30% | 1.25% | ff_hot | met |
-| HD3 at 1 Vpp and 1 MHz, on the model (stretch) | at most -60 dBc | -85.4 dBc | -84.7 dBc | ss_hot | met |
+| Model against transistors, closed-loop bandwidth | at most 10% | 0.071% | 0.197% | ff_cold | met |
+| HD3 at 1 Vpp and 1 MHz, on the model (stretch) | at most -60 dBc | -85.3 dBc | -84.5 dBc | ss_hot | met |
 
-The supply current includes the 10 uA bench current. Over 300 samples at ss_cold the offset sigma
+The two model rows come from the model's mended fit: extracted, the whole run at commit cc31730, and
+on the schematics, `signoff sim signoff/alcentro.toml model --schematic` at the five corners at commit
+COMMIT_MODEL. The supply current includes the 10 uA bench current. Over 300 samples at ss_cold the offset sigma
 is 0.998 mV with every block extracted (`make sweeps`, recorded in `runs/sweeps.md` with the
 other 300-sample figures and the settling time over supply and temperature). The mismatch samples
 are drawn in the order of the devices in the netlist, so the extracted blocks, which list their
@@ -105,7 +107,7 @@ parts not built yet: the power-down mode, and the amplifier and the front end dr
 
 ### Front end and logic
 
-These rows come from the whole `signoff run signoff/alcentro.toml` at commit b5b7e5e, which ended in
+These rows come from the whole `signoff run signoff/alcentro.toml` at commit cc31730, which ended in
 SIGNOFF PASS (36 of 36 rows, 7 of 7 faults), with every block of the amplifier, the multiplexer and
 the crossing extracted. The front-end rows are the project's own and hold at the five
 corners; the logic rows are the specification's and run once, in Icarus and in the OpenROAD flow.
@@ -121,7 +123,7 @@ ADC returns holding the sample of the other sign.
 | Held-sample error, scan mode | at most 1.6 mV | 0.071 mV | ff_hot | met |
 | Held-sample error, fixed mode, through a reset | at most 1.6 mV | 0.071 mV | ff_hot | met |
 | Held-sample error, swap mode | at most 1.6 mV | 0.071 mV | ff_hot | met |
-| Track settling to 0.1%, scan mode | at most 200 ns | 78.7 ns | ss_hot | met |
+| Track settling to 0.1%, scan mode | at most 200 ns | 78.8 ns | ss_hot | met |
 | Track settling to 0.1% after the ADC returns cleared, fixed mode | at most 200 ns | 74.9 ns | ss_cold | met |
 | Track settling to 0.1% after the flip, swap mode | at most 200 ns | 66.6 ns | ss_cold | met |
 | Strobe width, every mode | at least 19 ns | 19.99 ns | every corner | met |
