@@ -103,7 +103,7 @@ column is the Verilog-A model, closed in the same loop by the ``model`` bench of
 The two model rows were taken again after the model's fit was mended: the extracted figures come
 from the whole run at commit cc31730, which ended in SIGNOFF PASS with the crossing drawn, and the
 schematic figures from ``signoff sim signoff/alcentro.toml model --schematic`` at the five corners
-at commit COMMIT_MODEL.
+at commit 3bd0547.
 
 =================================================== =============== ============ ============ ========== ================= ==============
 Row                                                 Limit           Schematic    Extracted    Model      Worst (extracted) Bench
@@ -379,35 +379,40 @@ return of the capacitors, which still hold the straight sample of the other sign
 Characteristics of the front end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``make front-end`` (runs/front_end.md) and ``make positions``
-(runs/positions.md), both at commit 0c0440c: ``signoff sim`` of the ``front_scan``,
-``front_fixed``, ``isolation`` and ``positions`` benches at the five corners, on the transistors
-with every block of the amplifier and the multiplexer extracted. In both
+The figures below come from ``make front-end`` at commit 9e4c1fd (runs/front_end.md) and ``make
+positions`` at commit 7df34b9 (runs/positions.md): ``signoff sim`` of the ``front_scan``,
+``front_fixed``, ``front_swap``, ``isolation`` and ``positions`` benches at the five corners, on the
+transistors with every block extracted, the crossing included. In the
 transient benches the sequencer runs inside ngspice as Icarus code, its outputs reach the
-multiplexer's buffers through bridges with 0.1 ns edges, and each output is loaded by the ADC's
-sampling network, 1 pF sampled on its lower plate: the lower-plate switch opens first and the
-top-plate gate 1 to 3.3 ns later, so that the gate's charge does not reach the held sample. In
-``front_scan`` the ADC returns from each conversion holding its last sample, and the scan wraps to
-its first position. In ``front_fixed`` the ADC clears both capacitors to ``vss`` while it converts,
-and a reset arrives in one strobe cycle.
+buffers of the multiplexer and the crossing through bridges with 0.1 ns edges, and each output is
+loaded by the ADC's sampling network, 1 pF sampled on its lower plate: the lower-plate switch opens
+first and the top-plate gate 1 to 3.3 ns later, so that the gate's charge does not reach the held
+sample. In ``front_scan`` the ADC returns from each conversion holding its last sample, and the
+scan wraps to its first position. In ``front_fixed`` the ADC clears both capacitors to ``vss``
+while it converts, and a reset arrives in one strobe cycle. In ``front_swap`` position 1 at
++full scale is read straight and crossed in turn, and the ADC returns holding the sample of the
+other sign.
 
 ================================================ ======== ======== ======== ======== ========
 Figure                                           tt       ss_cold  ss_hot   ff_cold  ff_hot
 ================================================ ======== ======== ======== ======== ========
 Held-sample error, scan (mV)                     0.054    0.034    0.050    0.053    0.071
-Held-sample error, fixed (mV)                    0.055    0.035    0.051    0.053    0.071
-Track settling to 0.1%, scan (ns)                61.9     66.7     72.2     48.8     44.7
-Track settling to 0.1%, fixed (ns)               61.9     74.9     69.0     55.3     50.4
+Held-sample error, fixed (mV)                    0.056    0.035    0.053    0.053    0.071
+Held-sample error, swap (mV)                     0.054    0.034    0.050    0.053    0.071
+Track settling to 0.1%, scan (ns)                64.4     69.5     78.8     49.1     45.6
+Track settling to 0.1%, fixed (ns)               61.9     74.9     68.9     55.3     50.4
+Track settling to 0.1%, swap (ns)                61.9     66.6     66.6     48.8     47.2
 Strobe width (ns)                                20       20       20       20       20
-Position error (mV)                              0.191    0.592    0.502    0.059    0.096
+Position error (mV)                              0.227    0.702    0.599    0.071    0.117
+Swap error (mV)                                  0.227    0.702    0.599    0.071    0.117
 Output with ``zero`` selected (mV)               0.000    0.000    0.000    0.000    0.000
 Switch on-resistance, worst leg (Ohm)            41.1     66.2     80.3     19.1     38.9
-Isolation (uV)                                   0.0018   0.00003  0.36     0.00002  0.19
+Isolation (uV)                                   0.0018   0.00004  0.36     0.00002  0.19
 ================================================ ======== ======== ======== ======== ========
 
 The project's own rows hold the held-sample error to 1.6 mV, the track settling to 200 ns, the
-strobe width to at least 19 ns, the position error and the output with ``zero`` selected to
-0.8 mV, the isolation to 0.78 mV (half an LSB), also over 30 mismatch samples at ss_hot, and the
+strobe width to at least 19 ns, the position error, the swap error and the output with ``zero``
+selected to 0.8 mV, the isolation to 0.78 mV (half an LSB), also over 30 mismatch samples at ss_hot, and the
 on-resistance to 100 Ohm. The held-sample error is the difference between the differential sample
 on the ADC's capacitors, read 15 ns after the strobe, and the position's settled output. With the
 same gate sampling on its top plate, the error is 6.06 mV at tt and 5.69 mV at ss_hot, from
@@ -459,28 +464,30 @@ amplifier's devices as well, and the crossing's devices moved the draws again; t
 output offset moved with the draw.
 
 The sampled noise is an estimate, because ngspice has no periodic noise analysis. The amplifier's
-output noise from ``.noise`` (runs/characterisation.md) is taken for the noise of one sample and
-added in power to the 451 uV rms quantisation noise of a 10-bit ADC over 1.6 V. The switches add
-about 15 to 30 uV rms, a hand estimate that moves the total by under 0.05%.
+output noise from ``.noise`` (runs/characterisation.md, every block extracted) is taken for the
+noise of one sample and added in power to the 451 uV rms quantisation noise of a 10-bit ADC over
+1.6 V (runs/front_end.md). The switches of the multiplexer and the crossing add about 20 to 33 uV
+rms, a hand estimate that moves the total by under 0.1%.
 
 ================================================ ======== ======== ======== ======== ========
 Noise                                            tt       ss_cold  ss_hot   ff_cold  ff_hot
 ================================================ ======== ======== ======== ======== ========
-Amplifier, at the output (uV rms)                862      789      904      843      969
-With quantisation, one sample (uV rms)           973      909      1010     956      1069
-Effective bits, one sample                       8.89     8.99     8.84     8.92     8.76
-Effective bits, mean of four in fixed mode       9.53     9.59     9.50     9.55     9.45
+Amplifier, at the output (uV rms)                847      778      890      825      948
+With quantisation, one sample (uV rms)           959      899      998      941      1050
+Effective bits, one sample                       8.91     9.00     8.85     8.94     8.78
+Effective bits, mean of four in fixed mode       9.54     9.60     9.51     9.56     9.46
 ================================================ ======== ======== ======== ======== ========
 
 The mean of four takes the samples' noise as uncorrelated, which the flicker noise is not, so
-those figures are an upper bound. The amplifier's noise is that of the characterisation record at
-commit 6d86211, with the first stage the only block extracted.
+those figures are an upper bound.
 
 With ``zero`` selected the differential loop keeps at least 67.6 degrees of margin at the five
-corners, and with every switch open it falls to 42.8 degrees at ff_cold (``make front-loop``,
-runs/front_loop_gain.md, at commit 0c0440c), because ``sig`` floats and the feedback factor rises.
-The sequencer leaves every switch open only for the one-cycle break between two positions and for
-one cycle after a reset arrives.
+corners, and with every switch open, the crossing's included, it falls to 42.9 degrees at ff_cold
+(``make front-loop``, runs/front_loop_gain.md, at commit 9e4c1fd), because the amplifier's inputs
+float and the feedback factor rises.
+The sequencer leaves the amplifier's inputs open only for the one-cycle break between two positions,
+for one cycle after a reset arrives, and in swap mode for the one-cycle break between the two
+readings of a pair, which falls inside a conversion.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~

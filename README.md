@@ -92,7 +92,7 @@ figures and the characterisation.
 
 The two model rows come from the model's mended fit: extracted, the whole run at commit cc31730, and
 on the schematics, `signoff sim signoff/alcentro.toml model --schematic` at the five corners at commit
-COMMIT_MODEL. The supply current includes the 10 uA bench current. Over 300 samples at ss_cold the offset sigma
+3bd0547. The supply current includes the 10 uA bench current. Over 300 samples at ss_cold the offset sigma
 is 0.998 mV with every block extracted (`make sweeps`, recorded in `runs/sweeps.md` with the
 other 300-sample figures and the settling time over supply and temperature). The mismatch samples
 are drawn in the order of the devices in the netlist, so the extracted blocks, which list their
@@ -145,20 +145,24 @@ Calibrating on `zero` holds only at `zero_ref`'s common mode: a sense point at z
 and 0.30 V reads up to 1.75 mV off the `zero` reading over 30 samples, and swap mode leaves at most
 0.145 mV of it at any common mode from 0.30 to 0.50 V (`make positions`, `runs/positions.md`).
 
-`make positions` recorded the gain error of each position at each corner (-1.53% to -1.93%) and
-the offset over 30 mismatch samples in `runs/positions.md` at commit 0c0440c: 9.05 mV sigma at the
-output at ss_hot, 2.30 mV at the sense point, and at most 0.101 mV left after calibrating on `zero`.
-`make front-end` recorded the front end corner by corner in `runs/front_end.md` at the same commit,
-with the sampled noise estimate (8.76 to 8.99 effective bits for one sample, up to 9.59 for the mean
-of four in fixed mode), and `make front-loop` the loop margins in `runs/front_loop_gain.md`: at least
-67.6 degrees differential with `zero` selected, and 42.8 degrees with every switch open, a state
-that the sequencer holds only for the one-cycle break and for one cycle after a reset arrives. All
-three ran with the multiplexer extracted. One corner of `front_scan` takes 43 to 49 s and of
-`front_fixed` 36 to 39 s, each ngspice run on one thread with eight running at once
-(`runs/front_end.md`), and of `positions` 4 to 6 s (`runs/mux_extracted.md`). The planted fault
-`sequencer_no_break` closes the next position's switch in the cycle in which the last one opens,
-and in the fault run of the same whole run the testbench counts 1266 failed checks;
-`mux_legs_crossed` crosses the legs of channel 5 and moves its output 1033 mV off the gain line.
+`make positions` recorded the gain error of each position at each corner (-1.60% to -2.08%), the
+swap error, the offset and both calibrations' residuals by common mode over 30 mismatch samples in
+`runs/positions.md` at commit 7df34b9: 10.6 mV sigma at the output at ss_hot, 2.69 mV at the sense
+point, at most 0.093 mV left after calibrating on `zero` at `zero_ref`'s common mode, and at most
+0.145 mV left in swap mode at any common mode. `make front-end` recorded the front end corner by
+corner in `runs/front_end.md` at commit 9e4c1fd, with the sampled noise estimate (8.78 to 9.00
+effective bits for one sample, up to 9.60 for the mean of four in fixed mode), and `make front-loop`
+the loop margins in `runs/front_loop_gain.md` at the same commit: at least 67.6 degrees
+differential with `zero` selected, and 42.9 degrees with every switch open, a state that the
+sequencer holds only for one-cycle breaks and for one cycle after a reset arrives. All three ran
+with every block extracted, the crossing included. One corner of `front_scan` takes 58 to 60 s, of
+`front_fixed` 47 to 51 s and of `front_swap` 58 to 62 s, each ngspice run on one thread with eight
+running at once (`runs/front_end.md`). The planted fault `sequencer_no_break` closes the next
+position's switch in the cycle in which the last one opens, and in the fault run of the same whole
+run the testbench counts 3439 failed checks, and `sequencer_no_swap_break` drops the break between
+the crossing's enables, 1832 failed checks; `mux_legs_crossed` crosses the legs of channel 5 and
+moves its output 1033 mV off the gain line, and `swap_crossed_landed` lands the crossed switch from
+`sig_n` on `amp_n` and moves half the pair up to 473 mV off its gain line.
 
 ## Model
 
@@ -205,7 +209,7 @@ Each block has its own configuration, `signoff/alcentro_BLOCK.toml`, of kind ana
 locked corners, with a testbench of the block alone (`benches/BLOCK.sp`) that sets its own
 operating point. Each passes DRC in KLayout and Magic, LVS against `design/alcentro_BLOCK.spice`
 and its row at the five corners, in `signoff run` at commit c8b7a7a for the amplifier's blocks,
-at 54cfab5 for the multiplexer and at COMMIT_SWAP for the crossing. Each row's limit comes from the architecture's budget or, for
+at 54cfab5 for the multiplexer and at cc31730 for the crossing. Each row's limit comes from the architecture's budget or, for
 the multiplexer, from the front end's on-resistance row, and is derived in the configuration. The
 areas are the bounding boxes that signoff reports, 20213 um2 in all, without the wiring between
 the blocks, which are not yet assembled. The first stage's planted fault `load_joint` types one
