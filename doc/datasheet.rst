@@ -370,7 +370,7 @@ mismatch moves each position's gain. Its row is taken without mismatch, as the p
 
 The timing diagram comes from the ``front_scan``, ``front_fixed`` and ``front_swap`` runs at tt,
 on the transistors with every block extracted, drawn by ``python3 runs/plots.py timing`` (the
-timing figure of ``make plots``) at commit COMMIT_TIMING. In fixed mode it shows the strobe in whose cycle
+timing figure of ``make plots``) at commit 69e5f27. In fixed mode it shows the strobe in whose cycle
 the reset arrives: the sample stays whole, position 1 opens at once, and ``zero`` closes two edges
 later. The swap pair shows position 1 at +full scale read straight and then crossed: the output
 steps by 1.6 V under the straight sample's conversion, and the crossed sample settles from the
