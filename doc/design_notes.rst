@@ -609,6 +609,11 @@ The crossing's schematic was first written with the junction areas of the drawin
 check refused, because every schematic follows the sizing script's convention of drains inside. It
 now follows that convention. The extracted netlist, which every bench simulates, is not affected.
 
+With the crossing in series the scan deck's track settling at ss_hot rose from 72.2 to 78.8 ns
+(runs/front_end.md), because each leg now carries about 0.8 pF more, and the position error at
+ss_cold from 0.592 to 0.702 mV (runs/positions.md), because the crossing's resistance also rises
+with the leg voltage and adds to the multiplexer's slope.
+
 The sequencer flips the crossing at the edge after the straight strobe, not at the strobe, so that
 the crossing's switches never move in the cycle in which the ADC's sampling switches open. The
 testbench first counted unknown outputs with ``$isunknown`` on a concatenation that holds

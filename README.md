@@ -60,7 +60,8 @@ to `in_n`. `out_p - out_n` is 4 (`sig_p - sig_n`), less the small loss in the 10
 
 ## Results
 
-Every row is held with every block of the amplifier and the multiplexer drawn and extracted.
+Every row is held with every block of the amplifier, the multiplexer and the crossing drawn and
+extracted.
 
 ### Amplifier
 
@@ -295,10 +296,10 @@ python3 -m pip install -r requirements.txt && make
 bash .ci/run
 ```
 
-The first draws the six blocks of the amplifier and the multiplexer and runs the main job, the
+The first draws the eight blocks of the amplifier, the multiplexer and the crossing and runs the main job, the
 settling bench at typical with every block extracted, and prints the settling time. The second is
 what CI runs: it installs the Debian and PyPI packages that the project uses, then runs `make
-test`, which is pytest, the seven blocks' GDS drawn from source, the model and the front-end logic compiled from source, and `signoff run` on
+test`, which is pytest, the eight blocks' GDS drawn from source, the model and the front-end logic compiled from source, and `signoff run` on
 each block's configuration and on `signoff/alcentro.toml`. The latter runs the stock OpenROAD
 flow on the sequencer from its RTL.
 
