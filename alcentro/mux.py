@@ -215,19 +215,23 @@ def charge_figures(charges):
     return (key, float(difference)), (largest, float(common[largest]))
 
 
+def pin_capacitance(frequency, voltage, current, where, error_type):
+    """Farads of a pin from its ac voltage and the current into it; anything but a positive finite value fails
+    as error_type, naming where."""
+    try:
+        farads = capacitance(frequency, voltage, current)
+    except ValueError as error:
+        raise error_type(f"{where}: {error}") from None
+    if not (math.isfinite(farads) and farads > 0):
+        raise error_type(f"{where} reads {farads:.4g} F, not a positive capacitance")
+    return farads
+
+
 def sig_capacitance(path, frequency):
     """{"p": farads, "n": farads} that each sig pin presents at frequency."""
     sig_p, sig_n, hold_p, hold_n = point(path, ("sig_p", "sig_n", "hold_p", "hold_n"), frequency)
-    values = {}
-    for side, node, hold in (("p", sig_p, hold_p), ("n", sig_n, hold_n)):
-        try:
-            farads = capacitance(frequency, node, hold)
-        except ValueError as error:
-            raise MuxError(f"{path}: sig_{side}: {error}") from None
-        if not (math.isfinite(farads) and farads > 0):
-            raise MuxError(f"{path}: sig_{side} reads {farads:.4g} F, not a positive capacitance")
-        values[side] = farads
-    return values
+    return {side: pin_capacitance(frequency, node, hold, f"{path}: sig_{side}", MuxError)
+            for side, node, hold in (("p", sig_p, hold_p), ("n", sig_n, hold_n))}
 
 
 def main(argv=None):

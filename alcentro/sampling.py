@@ -134,7 +134,7 @@ def strobes(time, output, held, clock, sample, convert, busy, switches, enables,
         raise SamplingError(f"{rises.size} strobes where {expected} are expected")
 
     found = []
-    lost = []
+    cut = 0
     for rise in rises:
         if clock_edges.size == 0 or np.min(np.abs(clock_edges - rise)) > EDGE_TOLERANCE_S:
             raise SamplingError(f"the strobe at {rise * 1e9:.2f} ns is not on a rising clock edge")
@@ -180,9 +180,9 @@ def strobes(time, output, held, clock, sample, convert, busy, switches, enables,
         stop = back - GAP_S
         if stop - window <= rise:
             raise SamplingError(f"the conversion of the strobe at {rise * 1e9:.2f} ns is shorter than the window")
-        if not stays_high(time, enables[position], level, rise, stop):
-            lost.append(rise)
-        if all(stays_high(time, path, level, rise, stop) for path in paths):
+        position_held = stays_high(time, enables[position], level, rise, stop)
+        cut += not position_held
+        if position_held and all(stays_high(time, path, level, rise, stop) for path in paths[1:]):
             reference = OWN
         else:
             reference = BEFORE
@@ -212,7 +212,6 @@ def strobes(time, output, held, clock, sample, convert, busy, switches, enables,
         found.append(Strobe(rise, foot, read, width, position, polarity, start, reference, settled, sampled,
                             abs(sampled - settled), track_settle))
 
-    cut = len(lost)
     if cut != expected_cut:
         raise SamplingError(f"{cut} strobes lose their position before the end of their conversion where "
                             f"{expected_cut} are expected")

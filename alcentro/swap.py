@@ -2,15 +2,14 @@
 from the swap deck."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
 from alcentro import waveform
 from alcentro.isolation import LEG_RANGE_V, checked_log, in_range, on_resistance
-from alcentro.mux import slowest_edge
-from alcentro.transconductance import capacitance, point
+from alcentro.mux import pin_capacitance, slowest_edge
+from alcentro.transconductance import point
 from alcentro.worst import worst
 
 STATES = ("straight", "crossed")
@@ -70,18 +69,9 @@ def pin_capacitances(path, frequency):
     names = [f"{state}_{pin}{suffix}" for state in STATES for pin in PINS for suffix in ("", "_current")]
     values = dict(zip(names, point(path, names, frequency)))
 
-    found = {}
-    for state in STATES:
-        for pin in PINS:
-            name = f"{state}_{pin}"
-            try:
-                farads = capacitance(frequency, values[name], values[f"{name}_current"])
-            except ValueError as error:
-                raise SwapError(f"{path}: {name}: {error}") from None
-            if not (math.isfinite(farads) and farads > 0):
-                raise SwapError(f"{path}: {name} reads {farads:.4g} F, not a positive capacitance")
-            found[state, pin] = farads
-    return found
+    return {(state, pin): pin_capacitance(frequency, values[f"{state}_{pin}"], values[f"{state}_{pin}_current"],
+                                          f"{path}: {state}_{pin}", SwapError)
+            for state in STATES for pin in PINS}
 
 
 def main(argv=None):
