@@ -619,6 +619,11 @@ the crossing's switches never move in the cycle in which the ADC's sampling swit
 testbench first counted unknown outputs with ``$isunknown`` on a concatenation that holds
 ``swap_on``, which Icarus misreads, so the reset checks count the unknown bits one by one.
 
+The first ``make front-end`` with the crossing stopped on its own strobe lines, because the sampling
+post now names each strobe's polarity (``position 0 straight``) and the record's reader did not allow
+the word. The reader takes an optional polarity now, and a test holds both forms and refuses another
+word.
+
 The crossing's wiring
 ---------------------
 
