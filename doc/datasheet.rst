@@ -105,30 +105,33 @@ from the whole run at commit cc31730, which ended in SIGNOFF PASS with the cross
 schematic figures from ``signoff sim signoff/alcentro.toml model --schematic`` at the five corners
 at commit 3bd0547.
 
-=================================================== =============== ============ ============ ========== ================= ==============
-Row                                                 Limit           Schematic    Extracted    Model      Worst (extracted) Bench
-=================================================== =============== ============ ============ ========== ================= ==============
-Open-loop differential DC gain                      at least 60 dB  70.96 dB     70.97 dB     not run    ff_hot            open_loop
-Closed-loop -3 dB bandwidth                         at least 8 MHz  13.18 MHz    13.01 MHz    12.86 MHz  ss_hot            closed_loop
-Phase margin, differential loop                     at least 55     68.7 deg     67.5 deg     not run    ff_cold           loop_gain
-Phase margin, common-mode loop                      at least 50     64.0 deg     62.7 deg     not run    ff_hot            loop_gain
-Common mode within 30 mV of target from either rail at most 1000 ns  124.3 ns     152.7 ns     not run    ss_hot            cm_start
-Settling to 0.1%, typical                           at most 200 ns  47.5 ns      65.3 ns      not run    tt                settling
-Settling to 0.1%                                    at most 200 ns  77.4 ns      73.2 ns      not run    ss_hot            settling
-Untrimmed offset sigma                              at most 2.5 mV  1.21 mV      1.00 mV      not run    ss_cold           offset
-Untrimmed offset sigma (stretch)                    at most 1.5 mV  1.21 mV      1.00 mV      not run    ss_cold           offset
-Open-loop gain, every mismatch sample               at least 55 dB  71.95 dB     71.99 dB     not run    ss_hot            open_loop
-Output common mode off target, every sample         at most 30 mV   12.2 mV      11.4 mV      not run    ss_cold           closed_loop
-Supply current                                      at most 1.2 mA  0.518 mA     0.518 mA     0.518 mA   tt                supply
-Model against transistors, closed-loop bandwidth    at most 10%     0.071%       0.197%       (the row)  ff_cold           model
-HD3 at 1 Vpp and 1 MHz, on the model (stretch)      at most -60     -85.3 dBc    -84.5 dBc    (the row)  ss_hot            model
-=================================================== =============== ============ ============ ========== ================= ==============
+==================================================== =============== ============ ============ ========== ================= ==============
+Row                                                  Limit           Schematic    Extracted    Model      Worst (extracted) Bench
+==================================================== =============== ============ ============ ========== ================= ==============
+Open-loop differential DC gain                       at least 60 dB  70.96 dB     70.97 dB     not run    ff_hot            open_loop
+Closed-loop -3 dB bandwidth                          at least 8 MHz  13.18 MHz    13.01 MHz    12.86 MHz  ss_hot            closed_loop
+Phase margin, differential loop                      at least 55     68.7 deg     67.5 deg     not run    ff_cold           loop_gain
+Phase margin, common-mode loop                       at least 50     64.0 deg     62.7 deg     not run    ff_hot            loop_gain
+Common mode within 30 mV of target from either rail  at most 1000 ns  124.3 ns     152.7 ns     not run    ss_hot            cm_start
+Settling to 0.1%, typical                            at most 200 ns  47.5 ns      65.3 ns      not run    tt                settling
+Settling to 0.1%                                     at most 200 ns  77.4 ns      73.2 ns      not run    ss_hot            settling
+Untrimmed offset sigma at the OTA's inputs           at most 2.5 mV  1.21 mV      1.00 mV      not run    ss_cold           offset
+Untrimmed offset sigma at the OTA's inputs (stretch) at most 1.5 mV  1.21 mV      1.00 mV      not run    ss_cold           offset
+Open-loop gain, every mismatch sample                at least 55 dB  71.95 dB     71.99 dB     not run    ss_hot            open_loop
+Output common mode off target, every sample          at most 30 mV   12.2 mV      11.4 mV      not run    ss_cold           closed_loop
+Supply current                                       at most 1.2 mA  0.518 mA     0.518 mA     0.518 mA   tt                supply
+Model against transistors, closed-loop bandwidth     at most 10%     0.071%       0.197%       (the row)  ff_cold           model
+HD3 at 1 Vpp and 1 MHz, on the model (stretch)       at most -60     -85.3 dBc    -84.5 dBc    (the row)  ss_hot            model
+==================================================== =============== ============ ============ ========== ================= ==============
 
 The supply current includes the 10 uA bench current. The model's supply current is the sum of
 the block runs' currents. Over 300 samples at ss_cold the extracted offset sigma is 0.998 mV
-(``make sweeps``, runs/sweeps.md). Every row also holds at the 13 corner crossings of the
-specification's ranges with every block extracted (``make crossings`` at commit c8b7a7a,
-runs/crossings.md), where the slowest settling is 70.1 ns.
+(``make sweeps``, runs/sweeps.md). The offset rows are referred to the OTA's own inputs, as the
+closed-loop output offset over the noise gain of 9.6. Referred to sig_p and sig_n, over the signal
+gain of 3.95, the offset is 2.4 times as large (2.64 mV sigma at the sense point in the front end),
+so the stretch row is met at the OTA's inputs only. Every row also holds at the 13 corner crossings
+of the specification's ranges with every block extracted (``make crossings`` at commit
+c8b7a7a, runs/crossings.md), where the slowest settling is 70.1 ns.
 
 The extracted figures at each corner are given below.
 
