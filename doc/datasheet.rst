@@ -128,10 +128,11 @@ The supply current includes the 10 uA bench current. The model's supply current 
 the block runs' currents. Over 300 samples at ss_cold the extracted offset sigma is 0.998 mV
 (``make sweeps``, runs/sweeps.md). The offset rows are referred to the OTA's own inputs, as the
 closed-loop output offset over the noise gain of 9.6. Referred to sig_p and sig_n, over the signal
-gain of 3.95, the offset is 2.4 times as large (2.64 mV sigma at the sense point in the front end),
-so the stretch row is met at the OTA's inputs only. Every row also holds at the 13 corner crossings
-of the specification's ranges with every block extracted (``make crossings`` at commit
-c8b7a7a, runs/crossings.md), where the slowest settling is 70.1 ns.
+gain of 3.95, the offset is 2.4 times as large (2.64 mV sigma at the sense point in the front end,
+over 30 samples at ss_cold with every block extracted, ``make positions`` at commit 7df34b9,
+runs/positions.md), so the stretch row is met at the OTA's inputs only. Every row also holds at the
+13 corner crossings of the specification's ranges with every block extracted (``make crossings``
+at commit c8b7a7a, runs/crossings.md), where the slowest settling is 70.1 ns.
 
 The extracted figures at each corner are given below.
 

@@ -98,12 +98,14 @@ is 0.998 mV with every block extracted (`make sweeps`, recorded in `runs/sweeps.
 other 300-sample figures and the settling time over supply and temperature). The offset rows are
 referred to the OTA's own inputs, as the closed-loop output offset over the noise gain of 9.6.
 Referred to sig_p and sig_n, over the signal gain of 3.95, the offset is 2.4 times as large (2.64 mV
-sigma at the sense point in the front end), so the stretch row is met at the OTA's inputs only. The
-mismatch samples are drawn in the order of the devices in the netlist, so the extracted blocks,
-which list their devices finger by finger, draw other samples than the schematic, and a sigma taken
-from 30 samples moves by about 13% from one draw to the next. `make crossings` runs every bench at
-the corner crossings of the specification's ranges, and with every block extracted every row holds there, the
-slowest settling being 70.1 ns (`runs/crossings.md`, at commit c8b7a7a).
+sigma at the sense point in the front end, over 30 samples at ss_cold with every block extracted,
+`make positions` at commit 7df34b9, `runs/positions.md`), so the stretch row is met at the OTA's
+inputs only. The mismatch samples are drawn in the order of the devices in the netlist, so the
+extracted blocks, which list their devices finger by finger, draw other samples than the schematic,
+and a sigma taken from 30 samples moves by about 13% from one draw to the next. `make crossings`
+runs every bench at the corner crossings of the specification's ranges, and with every block
+extracted every row holds there, the slowest settling being 70.1 ns (`runs/crossings.md`, at
+commit c8b7a7a).
 `signoff/pending` lists what is not met or not built yet, and CI prints it. Every row is met. The
 list holds two targets of the crossing that its drawing misses, the capacitance of at most 0.6 pF a
 pin and, with the wiring's resistance extracted, the 15 Ohm of its row (see Drawn blocks), and the
