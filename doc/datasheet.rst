@@ -543,7 +543,10 @@ strings, on one module of layers, rules and unit devices (``layout/units.py``), 
 writes the eight GDS files. Each block passes DRC in KLayout and Magic, matches its schematic in
 netgen, and meets a row of its own in its own configuration, ``signoff run
 signoff/alcentro_BLOCK.toml``, the amplifier's blocks at commit c8b7a7a, the multiplexer at
-54cfab5 and the crossing at cc31730, each with SIGNOFF PASS. The areas are the bounding boxes that signoff reports.
+54cfab5 and the crossing at cc31730, each with SIGNOFF PASS. The KLayout deck that the sign-off
+runs holds npc round a poly licon only inside the core area, so the kit's 0.1 um rule outside it
+(licon.15) is read on all eight drawings by ``tests/test_head_npc.py``. The areas are the bounding
+boxes that signoff reports.
 
 ===================== ============================================================== =========== ================================ ====================
 Block                 Arrangement                                                    Area (um2)  Own row                          Worst, extracted

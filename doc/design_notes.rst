@@ -642,3 +642,14 @@ path then reads 19.31 Ohm at ss_hot, over the row's 15 Ohm, which stands on the 
 constant resistance adds gain error and no bend, so it should leave position_error where it is. No
 front-end bench was run with the wiring extracted.
 
+npc round the head contacts
+---------------------------
+
+The kit's rule licon.15 asks for 0.1 um of npc round every poly licon. The shared MOS array drew
+its npc 0.1 um past the first and last gate, but an end finger's head contact sits off the finger
+centre (``ShortGateArray``) or overhangs a lone finger (``CombArray``). Four licons each had 0.05 um
+of npc in the second stage and 0.09 um in the multiplexer and the crossing. The sign-off's DRC did
+not report them: its KLayout deck holds npc round a poly licon only inside the core area. The npc
+now spans the outermost licons as well as the gates. Of the eight GDS files, only npc in those three
+changed, compared layer by layer, and ``tests/test_head_npc.py`` reads the rule on all eight
+drawings.

@@ -234,8 +234,11 @@ class Array:
             away = 1 if heads_down else -1
             for gate_x0, gate_x1, _ in gates:
                 drawing.box(DIFF, x0 + gate_x0 - SD, bottom, x0 + gate_x1 + SD, top)
-            self.draw_gates(drawing, x0, regions, gates, (bottom, top), heads_down, bus_ends)
-            first, last = x0 + gates[0][0], x0 + gates[-1][1]
+            licon_left, licon_right = self.draw_gates(drawing, x0, regions, gates, (bottom, top), heads_down,
+                                                      bus_ends)
+            # npc over the heads, 0.1 um round every gate licon (licon.15), the offset licon of an end
+            # finger included, which stands past the finger's edge
+            first, last = min(x0 + gates[0][0], licon_left), max(x0 + gates[-1][1], licon_right)
             drawing.box(NPC, first - 100, edge - away * HEAD, last + 100, edge - away * 150)
 
             # sources and drains up or down to their bus or ring
@@ -270,13 +273,17 @@ class Array:
         return edge, away, far, edge - away * (HEAD_LICON + CUT // 2)
 
     def draw_gates(self, drawing, x0, regions, gates, span, heads_down, bus_ends):
-        """Poly of every finger of a row, each with its own head contact and met1 stub to its gate bus."""
+        """Poly of every finger of a row, each with its own head contact and met1 stub to its gate bus.
+
+        Returns the x of the outer edges of the row's leftmost and rightmost gate licons."""
         edge, away, far, licon_y = self.head_side(span, heads_down)
         offset = -self.head_offset() if heads_down else self.head_offset()
+        licon_edges = []
         for gate_x0, gate_x1, finger in gates:
             x0g, x1g = x0 + gate_x0, x0 + gate_x1
             drawing.box(POLY, x0g, edge - away * HEAD, x1g, far)
             licon_x = (x0g + x1g) // 2 + offset
+            licon_edges += [licon_x - CUT // 2, licon_x + CUT // 2]
             if self.pad:
                 drawing.square(POLY, licon_x, licon_y, self.pad)
             drawing.square(LICON, licon_x, licon_y, CUT)
@@ -289,6 +296,7 @@ class Array:
                             licon_y - away * (LI_WIDE // 2))
                 continue
             self.stub_to_bus(drawing, licon_x, licon_y, away, finger.gate, bus_ends)
+        return min(licon_edges), max(licon_edges)
 
     def stub_to_bus(self, drawing, x, licon_y, away, net, bus_ends):
         """mcon over a head's li, and a met1 stub from it to the net's gate bus."""
@@ -336,6 +344,7 @@ class CombArray(Array):
 
     def draw_gates(self, drawing, x0, regions, gates, span, heads_down, bus_ends):
         edge, away, far, licon_y = self.head_side(span, heads_down)
+        licon_edges = []
         for run in self.runs(gates):
             left, right = x0 + run[0][0], x0 + run[-1][1]
             for gate_x0, gate_x1, _ in run:
@@ -345,6 +354,7 @@ class CombArray(Array):
             grow += grow % 5
             drawing.box(POLY, left - grow, edge - away * self.BAR_NEAR, right + grow, edge - away * HEAD)
             licons = cuts(left, right, CUT, LICON_PITCH, 80)
+            licon_edges += [licons[0] - CUT // 2, licons[-1] + CUT // 2]
             for x in licons:
                 drawing.square(LICON, x, licon_y, CUT)
             drawing.box(LI, licons[0] - CUT // 2 - 80, licon_y - LI_WIDE // 2, licons[-1] + CUT // 2 + 80,
@@ -361,6 +371,7 @@ class CombArray(Array):
                 drawing.box(LI, tie - LI_WIDE // 2, edge + away * 200, tie + LI_WIDE // 2, licon_y)
                 continue
             self.stub_to_bus(drawing, centre, licon_y, away, finger.gate, bus_ends)
+        return min(licon_edges), max(licon_edges)
 
     @staticmethod
     def runs(gates):

@@ -212,16 +212,19 @@ of like res_high_po segments and a cap_mim_m3_1. `make layout` draws the eight G
 | `alcentro_swap` | the p leg above and the n leg below as its mirror image; in each leg the straight and crossed switches share the `sig` drain in the middle as left-right reflections; `amp_p` and `amp_n` cross once between the legs, in met3 and met4 | 1325 | on-resistance of each path, at most 15 Ohm | 14.87 Ohm (ss_hot) |
 
 Each block has its own configuration, `signoff/alcentro_BLOCK.toml`, of kind analog around its
-locked corners, with a testbench of the block alone (`benches/BLOCK.sp`) that sets its own
-operating point. Each passes DRC in KLayout and Magic, LVS against `design/alcentro_BLOCK.spice`
-and its row at the five corners, in `signoff run` at commit c8b7a7a for the amplifier's blocks,
-at 54cfab5 for the multiplexer and at cc31730 for the crossing. Each row's limit comes from the architecture's budget or, for
-the multiplexer, from the front end's on-resistance row, and is derived in the configuration. The
-areas are the bounding boxes that signoff reports, 20213 um2 in all, without the wiring between
-the blocks, which are not yet assembled. The first stage's planted fault `load_joint` types one
-load unit the wrong way round, so that `mid_p` shares a diffusion with `vss`, and LVS catches it.
-The multiplexer's `mux_strap_moved` lands enable 5's strap on the gate pad of position 6, and the
-crossing's `swap_strap_moved` lands the `amp_p` strap on the `amp_n` bus, and LVS catches both.
+locked corners, with a testbench of the block alone (`benches/BLOCK.sp`) that sets its own operating
+point. Each passes DRC in KLayout and Magic, LVS against `design/alcentro_BLOCK.spice` and its row
+at the five corners, in `signoff run` at commit c8b7a7a for the amplifier's blocks, at 54cfab5 for
+the multiplexer and at cc31730 for the crossing. The KLayout deck that the sign-off runs holds npc
+round a poly licon only inside the core area, so the kit's 0.1 um rule outside it (licon.15) is read
+on all eight drawings by `tests/test_head_npc.py`. Each row's limit comes from the architecture's
+budget or, for the multiplexer, from the front end's on-resistance row, and is derived in the
+configuration. The areas are the bounding boxes that signoff reports, 20213 um2 in all, without the
+wiring between the blocks, which are not yet assembled. The first stage's planted fault `load_joint`
+types one load unit the wrong way round, so that `mid_p` shares a diffusion with `vss`, and LVS
+catches it. The multiplexer's `mux_strap_moved` lands enable 5's strap on the gate pad of position
+6, and the crossing's `swap_strap_moved` lands the `amp_p` strap on the `amp_n` bus, and LVS catches
+both.
 
 The multiplexer's bench holds it alone and prints, besides the on-resistance, the largest
 difference between the two legs of a position, the capacitance on each `sig` pin, the 10 to 90%
